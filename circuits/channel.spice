@@ -1,0 +1,16 @@
+* goosefe channel: wires the four blocks (included by the benches; not a cell of its own).
+*   in      detector input (strip, 14 pF, with its leakage)
+*   cal     calibration input (through the CSA's 100 fF Ccal)
+*   vthp/vthn  threshold (the comparator fires when sp - sn > vthp - vthn)
+*   out     open-drain current output (100 uA on)
+*   bias_en_l rst_l blr_fast_l mask_l  sequencer controls, VDDD logic
+.include circuits/csa.spice
+.include circuits/shaper.spice
+.include circuits/comparator.spice
+.include circuits/bias.spice
+.subckt channel in cal vthp vthn out bias_en_l rst_l blr_fast_l mask_l vddd vdda vss
+xcsa in cal x rst rstb vbp vcasc vdda vss csa
+xsh x sp sn nb nb_blr blr_fast blr_fastb vdda vss shaper
+xcmp sp sn vthp vthn gate out nb nb_out vdda vss comparator
+xbias bias_en_l rst_l blr_fast_l mask_l vddd vdda vss vbp vcasc nb nb_blr nb_out rst rstb blr_fast blr_fastb gate bias
+.ends channel

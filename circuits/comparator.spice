@@ -1,0 +1,99 @@
+* comparator: four-input threshold comparator with hysteresis, gate and open-drain current sink
+* Fires when (sp - sn) > (vthp - vthn). Signal pair and threshold pair share one load (d1, d2):
+*   d1 collects sp and vthn, d2 collects sn and vthp, so I(d1) - I(d2) ~ gm [(sp-sn) - (vthp-vthn)].
+* The PMOS diode load keeps d1/d2 swings small; copies of the two load currents are compared at
+* one high-impedance node h (high = fired). Hysteresis without a latch: the decision steers a small
+* current onto the winning side of the load (positive feedback, about 8 mV input-referred).
+* Inverters, a NAND with gate, and a series switch enable a 20-unit mirror of nb_out (100 uA) on out.
+* nb, nb_out: gates of a diode-connected w=2u l=2u sg13_hv_nmos unit at 5 uA (PTAT). In power-down
+* both sit at VSS: every branch stops, the detector (pdx) pulls h low, the sink is off.
+.subckt comparator sp sn vthp vthn gate out nb nb_out vdda vss
+
+* --- tail reference: the input sources sit at about 0.13 V (CM 0.85 V, ss_cold, Vgs 0.72 V), too
+* --- low for w=2u l=2u units (Vdsat 0.27 V); re-mirror 5 uA into wide, long tail devices.
+XR1  pr  nb  vss  vss  sg13_hv_nmos w=2u l=2u ng=1    ; unit: 5 uA from nb
+XR2  pr  pr  vdda vdda sg13_hv_pmos w=4u l=4u ng=1    ; PMOS diode, long for a quiet copy
+XR3  nt  pr  vdda vdda sg13_hv_pmos w=1u l=4u ng=1    ; 1.25 uA into the tail diode
+XT0  nt  nt  vss  vss  sg13_hv_nmos w=5u l=8u ng=1    ; tail diode, 1/4 of a tail unit: Vdsat about 0.12 V
+* tails: 2 units each = 10 uA; 320 um2 per tail keeps the tail-to-tail error near 1 %, which
+* the threshold (60 mV) turns into about 0.6-1 mV of input offset
+XTA1 ta  nt  vss  vss  sg13_hv_nmos w=20u l=8u ng=2   ; signal-pair tail, unit 1
+XTA2 ta  nt  vss  vss  sg13_hv_nmos w=20u l=8u ng=2   ; signal-pair tail, unit 2
+XTB1 tb  nt  vss  vss  sg13_hv_nmos w=20u l=8u ng=2   ; threshold-pair tail, unit 1
+XTB2 tb  nt  vss  vss  sg13_hv_nmos w=20u l=8u ng=2   ; threshold-pair tail, unit 2
+
+* --- input pairs: 100 um2 each (1.0 mV sigma per pair at 7 mV.um), W/L 25 for a low Vgs
+XA1  d1  sp   ta  vss  sg13_hv_nmos w=50u l=2u ng=10  ; signal +
+XA2  d2  sn   ta  vss  sg13_hv_nmos w=50u l=2u ng=10  ; signal -
+XB1  d2  vthp tb  vss  sg13_hv_nmos w=50u l=2u ng=10  ; threshold + (opposes sp)
+XB2  d1  vthn tb  vss  sg13_hv_nmos w=50u l=2u ng=10  ; threshold - (adds to sp)
+
+* --- shared load: plain PMOS diodes, 2 units a side (W/L 5: d1, d2 near 0.6 V at ss_cold).
+* --- The threshold pair holds the load about 90 mV out of balance at rest; a low-gain load keeps
+* --- that swing small, so the large input devices do not slew it back slowly
+XL1a d1  d1  vdda vdda sg13_hv_pmos w=5u l=2u ng=1    ; load side 1, unit a
+XL1b d1  d1  vdda vdda sg13_hv_pmos w=5u l=2u ng=1    ; load side 1, unit b
+XL2a d2  d2  vdda vdda sg13_hv_pmos w=5u l=2u ng=1    ; load side 2, unit a
+XL2b d2  d2  vdda vdda sg13_hv_pmos w=5u l=2u ng=1    ; load side 2, unit b
+Cw_d1 d1 vss 5f                                       ; estimated wire load
+Cw_d2 d2 vss 5f                                       ; estimated wire load
+
+* --- second stage: each side's load current copied 1:1 (2 units, about 10 uA); side 2 is
+* --- turned by an NMOS mirror and subtracted at h, a high-impedance node of about 20 fF;
+* --- each 1 % of side current error there reads about 1.3 mV at the input
+XM5a h   d1  vdda vdda sg13_hv_pmos w=5u l=2u ng=1    ; copy of side 1 (sp wins: h high)
+XM5b h   d1  vdda vdda sg13_hv_pmos w=5u l=2u ng=1
+XM6a m   d2  vdda vdda sg13_hv_pmos w=5u l=2u ng=1    ; copy of side 2
+XM6b m   d2  vdda vdda sg13_hv_pmos w=5u l=2u ng=1
+* XM7/XM8: 1 % of their current is about 1.3 mV at the input; l=4u (16 um2) trades matching against
+* the gate load on m, which delays the side-2 path (l=12u: 2.5 mV sigma but 11 ns spread)
+XM7  m   m   vss  vss  sg13_hv_nmos w=4u l=4u ng=1    ; NMOS diode
+XM8  h   m   vss  vss  sg13_hv_nmos w=4u l=4u ng=1    ; subtracts side 2 at h
+
+* --- hysteresis: a small current steered by the decision onto the winning side of the load
+* --- (draws from d1 when fired, from d2 when not); input-referred +-ih/gm, about 8 mV in all
+XHT  th  nt  vss  vss  sg13_hv_nmos w=1u l=8u ng=1    ; ih = 1.25 uA x 1/5 = 0.25 uA
+XH1  d1  f   th  vss  sg13_hv_nmos w=1u l=0.45u ng=1  ; on when fired
+XH2  d2  hb  th  vss  sg13_hv_nmos w=1u l=0.45u ng=1  ; on when not fired
+
+* --- power-down detector: pdx high when nb is parked at VSS
+XP1  pdx nb   vss  vss  sg13_hv_nmos w=2u l=2u ng=1   ; 5 uA when biased: wins over XP2
+XP2  pdx vss  vdda vdda sg13_hv_pmos w=0.5u l=10u ng=1 ; weak pull-up, about 1 uA
+XP3  h   pdx  vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1 ; parks h low in power-down
+
+* --- logic at VDDA: h -> hb -> fired; en = fired AND gate
+XI1p hb  h     vdda vdda sg13_hv_pmos w=0.5u l=0.45u ng=1 ; skewed: trips near 0.6 V, h (resting
+XI1n hb  h     vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1    ; near VSS) swings less before it acts
+XI2p f   hb    vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1
+XI2n f   hb    vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1
+XN1p nd  f     vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1 ; NAND(fired, gate)
+XN2p nd  gate  vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1
+XN1n nd  f     nx   vss  sg13_hv_nmos w=2u l=0.45u ng=1
+XN2n nx  gate  vss  vss  sg13_hv_nmos w=2u l=0.45u ng=1
+XI3p en  nd    vdda vdda sg13_hv_pmos w=4u l=0.45u ng=1 ; drives the switch gate
+XI3n en  nd    vss  vss  sg13_hv_nmos w=2u l=0.45u ng=1
+Cw_en en vss 5f                                       ; estimated wire load
+
+* --- output: series switch over a 20-unit mirror of nb_out (20 x 5 uA = 100 uA)
+XSW  out en   s    vss  sg13_hv_nmos w=10u l=0.45u ng=2 ; about 1 kohm on: 0.1 V at 100 uA
+XO1  s  nb_out vss vss sg13_hv_nmos w=2u l=2u ng=1
+XO2  s  nb_out vss vss sg13_hv_nmos w=2u l=2u ng=1
+XO3  s  nb_out vss vss sg13_hv_nmos w=2u l=2u ng=1
+XO4  s  nb_out vss vss sg13_hv_nmos w=2u l=2u ng=1
+XO5  s  nb_out vss vss sg13_hv_nmos w=2u l=2u ng=1
+XO6  s  nb_out vss vss sg13_hv_nmos w=2u l=2u ng=1
+XO7  s  nb_out vss vss sg13_hv_nmos w=2u l=2u ng=1
+XO8  s  nb_out vss vss sg13_hv_nmos w=2u l=2u ng=1
+XO9  s  nb_out vss vss sg13_hv_nmos w=2u l=2u ng=1
+XO10 s  nb_out vss vss sg13_hv_nmos w=2u l=2u ng=1
+XO11 s  nb_out vss vss sg13_hv_nmos w=2u l=2u ng=1
+XO12 s  nb_out vss vss sg13_hv_nmos w=2u l=2u ng=1
+XO13 s  nb_out vss vss sg13_hv_nmos w=2u l=2u ng=1
+XO14 s  nb_out vss vss sg13_hv_nmos w=2u l=2u ng=1
+XO15 s  nb_out vss vss sg13_hv_nmos w=2u l=2u ng=1
+XO16 s  nb_out vss vss sg13_hv_nmos w=2u l=2u ng=1
+XO17 s  nb_out vss vss sg13_hv_nmos w=2u l=2u ng=1
+XO18 s  nb_out vss vss sg13_hv_nmos w=2u l=2u ng=1
+XO19 s  nb_out vss vss sg13_hv_nmos w=2u l=2u ng=1
+XO20 s  nb_out vss vss sg13_hv_nmos w=2u l=2u ng=1
+.ends comparator

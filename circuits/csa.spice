@@ -1,0 +1,79 @@
+* goosefe charge amplifier (CSA): common-emitter npn13G2 input at its noise-optimum current,
+* sg13_hv_nmos cascode, sg13_hv_pmos active load fed from the bias through a low-noise RC filter,
+* feedback Rf (rhigh, 8 x 125 kOhm units = 1.0 MOhm) in parallel with Cf (cap_cmim 100 fF),
+* MOS reset switch across the feedback, calibration capacitor Ccal (cap_cmim 100 fF).
+*
+* Noise-optimum collector current (why Ic is near 250 uA):
+*   series noise   e_n^2 = 4kT (rbb + re) + 2 (kT)^2 / (q Ic)      (collector shot through 1/gm)
+*   parallel noise i_n^2 = 2 q Ic / beta                          (base shot)
+*   CR-RC (tau = t_peak): ENC^2 = (e^2/8) [ i_n^2 tau + e_n^2 C_in^2 / tau ] / q^2
+*   d/dIc = 0 on the two Ic terms gives  Ic_opt = C_in VT sqrt(beta) / tau
+*   C_in = 14 pF strip + about 1.3 pF (Cf, Ccal, Cbe, wiring) = 15.3 pF, VT = 25.9 mV, beta = 1000,
+*   tau = 33 ns:  Ic_opt = 15.3p * 25.9m * 31.6 / 33n = 380 uA. ENC is flat near the optimum
+*   (at Ic_opt/1.5 it rises by 4 %), and 250 uA keeps the CSA inside its power share, so Ic = 250 uA
+*   at tt. Ic = 25 x dVBE/R_rhigh from the bias, so it is PTAT: about 150 uA at ss_cold (beta 460:
+*   Ic_opt = 250 uA, ENC within 5 %) and about 420 uA at ff_hot (beta 2000: Ic_opt = 600 uA).
+*   At 250 uA: collector shot 2(kT)^2/(q Ic) = 4kT x 52 Ohm; rbb + re of Q1 (Nx = 8) about 20 Ohm,
+*   so the series noise is 4kT x 72 Ohm, and base shot 0.28 pA/rtHz.
+*
+* DC: x = Vbe + (Ib - Ileak) Rf; with Ic = VT ln(8)/R (R in rhigh like Rf) Ib Rf no longer depends
+* on rhigh's spread: 0.25 V at tt. The cascode gate vcasc = replica Vgs + PTAT 0.5 V from the bias
+* holds Vce(Q1) near 0.5 V at every corner; in power-down vcasc is at VSS, so Q1's collector can
+* only fall, and the npn never sees more than its Vce limit.
+*
+* Ports: in (detector), cal (calibration input), x (output to the pole-zero network of the shaper),
+*        rst/rstb (VDDA logic, reset while rst high), vbp (load bias from the bias block),
+*        vcasc (cascode gate), vdda, vss.
+.subckt csa in cal x rst rstb vbp vcasc vdda vss
+* Input transistor: Nx = 8 brings rbb + re to about 20 Ohm (Nx = 1: about 135 Ohm, 4kT x 135 would
+* double the series noise); Cbe adds well under 1 % to the 14 pF strip.
+XQ1 n1 in vss vss npn13G2 Nx=8
+* Current splitting: the bleed supplies 200 uA of Q1's 250 uA straight into the cascode's source,
+* so the load and cascode carry 50 uA. The load's output resistance (Early voltage about 7 V at
+* L = 1 um) then rises five-fold and the open-loop gain at x reaches about 1000 with gm(Q1) kept.
+* The bleed sees 1.3 V of Vsd, far from triode. 20 fingers of the bias' w=10u l=1u reference unit.
+XMB n1 vbpf vdda vdda sg13_hv_pmos w=200u l=1u ng=20
+* Cascode: 50 uA, five 4 um fingers of the bias' replica (w=4u l=0.45u at 10 uA), the same current
+* density, so Vce(Q1) = vcasc - Vgs = the bias' PTAT 0.5 V at every corner.
+XMC x vcasc n1 vss sg13_hv_nmos w=20u l=0.45u ng=5
+* Active load: 5 fingers of the bias' w=10u l=1u reference (5 x 10 uA = 50 uA). Vsd,sat about
+* 0.2 V fits the 0.27 V headroom at ss_cold. Its drain noise counts like Q1's collector noise.
+XMP x vbpf vdda vdda sg13_hv_pmos w=50u l=1u ng=5
+* Low-noise filter of the load bias: 1 MOhm (8 Rf units) and 2 pF, corner 80 kHz, so the bias
+* core's noise, multiplied by 25 in the mirrors, is filtered far below the 5 MHz shaping band.
+XRF1 vbp nf1 vdda rhigh w=0.5u l=38.5u
+XRF2 nf1 nf2 vdda rhigh w=0.5u l=38.5u
+XRF3 nf2 nf3 vdda rhigh w=0.5u l=38.5u
+XRF4 nf3 nf4 vdda rhigh w=0.5u l=38.5u
+XRF5 nf4 nf5 vdda rhigh w=0.5u l=38.5u
+XRF6 nf5 nf6 vdda rhigh w=0.5u l=38.5u
+XRF7 nf6 nf7 vdda rhigh w=0.5u l=38.5u
+XRF8 nf7 vbpf vdda rhigh w=0.5u l=38.5u
+XCF vdda vbpf cap_cmim w=36.3u l=36.3u
+* Bypass of the filter while in reset, so the load current settles within the reset time
+* (2 us time constant otherwise): a transmission gate, since at ss_cold vbp sits at 0.7 V, below
+* what a PMOS alone (gate at 0 V) passes; the NMOS half carries it there.
+XMBYP vbpf rstb vbp vdda sg13_hv_pmos w=10u l=0.45u
+XMBYN vbpf rst vbp vss sg13_hv_nmos w=20u l=0.45u
+* Feedback resistor: 8 series rhigh units of 125 kOhm (w = 0.5 um keeps their capacitance on x small;
+* the shaper's pole-zero resistor uses the same unit, and the layout interleaves them).
+XR1 x r1 vss rhigh w=0.5u l=38.5u
+XR2 r1 r2 vss rhigh w=0.5u l=38.5u
+XR3 r2 r3 vss rhigh w=0.5u l=38.5u
+XR4 r3 r4 vss rhigh w=0.5u l=38.5u
+XR5 r4 r5 vss rhigh w=0.5u l=38.5u
+XR6 r5 r6 vss rhigh w=0.5u l=38.5u
+XR7 r6 r7 vss rhigh w=0.5u l=38.5u
+XR8 r7 in vss rhigh w=0.5u l=38.5u
+* Feedback capacitor: 100 fF cap_cmim unit (same unit as the shaper's Cd), top plate on x.
+XCF1 x in cap_cmim w=8.12u l=8.12u
+* Reset switch across Rf || Cf: small, so its junction capacitance adds little to Cf; long enough
+* off (L = 0.45 um) that its leakage is far below the 10 nA detector current.
+XMR x rst in vss sg13_hv_nmos w=1u l=0.45u
+* Calibration capacitor, the same 100 fF unit: the benches measure the charge it injects.
+XCC cal in cap_cmim w=8.12u l=8.12u
+* Estimated wire loads (the kit's cparasitic, which follows the corner): the input net runs from the pad to Q1's base and the feedback network.
+XCw_in in vss cparasitic c=30f
+XCw_x x vss cparasitic c=15f
+XCw_n1 n1 vss cparasitic c=10f
+.ends csa

@@ -1,0 +1,134 @@
+* goosefe CR-RC shaper with baseline holder.
+*
+* Signal path (positive input charge -> sp - sn positive):
+*   x --(Cd || Rpz)--> si : pole-zero in current mode. Cd = Cf and Rpz = Rf (the CSA's units), so the
+*       CSA's Rf*Cf decay is cancelled and a charge Q at the detector arrives at si as a charge Q.
+*   si : emitter of a common-base npn (low-impedance input, re about 20 kOhm at 1.3 uA against about
+*       150 fF on si: 3 ns). Its collector c1 carries Rd || Cd1: tau_d = rppd x cmim (the CR).
+*   stage 2 : npn pair, c1 against the replica level c1ref, degenerated, gain 6 (linear to about
+*       +-50 mV in, so 2 fC is not compressed), wide band.
+*   stage 3 : four repeated npn per side (offset 1.8 mV), degenerated, gain 5.4, loads RL3 || CL3:
+*       tau_i = rppd x cmim (the RC), differential output sp/sn at a common mode of VDDA - 0.8 V.
+*   Peak gain about 10 mV/fC x 6 x 5.4 x 1/e = 120 mV/fC before the CSA's loop factor.
+*
+* Baseline holder: a gm-C integrator senses stage 2's output (d2a - d2b) and sets the current of a
+*   degenerated sink at si. Sensing before tau_i keeps one shaping pole out of the loop. Awake tau
+*   about 1 us; while blr_fast a 5 uA tail raises the OTA's gm about twenty-fold (tau about 55 ns).
+*   Every offset before d2 (Rpz's DC current, Rd/Re spread, stage 2 offset) is removed; stage 3's
+*   offset (1.8 mV x 5.4) is not, and is budgeted in the threshold spread.
+*
+* Noise at si (a current there is a charge at the CSA input, Cd = Cf): 4kT/Re + 4kT/Ra + 4kT/Rd
+*   = (0.19^2 + 0.16^2 + 0.22^2)^0.5 = 0.33 pA/rtHz, plus Rpz (0.13 pA/rtHz).
+*
+* Bias: nb and nb_blr are gates of the bias block's w=2u l=2u NMOS unit at 5 uA (PTAT, rppd), so
+*   currents x rppd resistors give ratio-set, PTAT voltages.
+*
+* Ports: x (CSA output), sp sn (to the comparator), nb, nb_blr, blr_fast/blr_fastb (VDDA logic,
+*        servo fast while blr_fast high), vdda, vss.
+.subckt shaper x sp sn nb nb_blr blr_fast blr_fastb vdda vss
+*
+* --- pole-zero: the same units as the CSA's Rf (8 x 125 kOhm rhigh) and Cf (100 fF cmim)
+XPZ1 x p1 vss rhigh w=0.5u l=38.5u
+XPZ2 p1 p2 vss rhigh w=0.5u l=38.5u
+XPZ3 p2 p3 vss rhigh w=0.5u l=38.5u
+XPZ4 p3 p4 vss rhigh w=0.5u l=38.5u
+XPZ5 p4 p5 vss rhigh w=0.5u l=38.5u
+XPZ6 p5 p6 vss rhigh w=0.5u l=38.5u
+XPZ7 p6 p7 vss rhigh w=0.5u l=38.5u
+XPZ8 p7 si vss rhigh w=0.5u l=38.5u
+XCD x si cap_cmim w=8.12u l=8.12u
+*
+* --- common-base input
+* Nx = 1: the smallest npn keeps Ccb and Cbe on si and c1 small.
+XQCB c1 vb1 si vss npn13G2 Nx=1
+* Re: pulls 1.3 uA out of si (v_si about 0.58 V); with the servo's sink of about 0.5 uA it takes
+* the CB's 1.3 uA and Rpz's 0.5 uA. rppd, like Rb, Rd and Rref: v_si is about 5 uA x Rb (PTAT x
+* rppd), so Re's current, the CB's and the bias all move together and the servo only takes up
+* Rpz's current and mismatch (rhigh's +-25 % here used up the servo's range). 446 kOhm, as large
+* as v_si allows, since its noise 4kT/Re counts as input noise.
+XRE si vss vss rppd w=0.5u l=913u
+* Rd || Cd1: tau_d = 330 kOhm x 100 fF: 40 fF cmim, plus about 60 fF of Rd's own distributed
+* capacitance (324 um2 of rppd), Ccb, Ccs and stage 2's input.
+XRD vdda c1 vss rppd w=0.5u l=540u
+XCD1 vdda c1 cap_cmim w=3.2u l=3.2u
+*
+* --- CB base bias: vb1 = Vbe + 5 uA x 110 kOhm (PTAT x rppd, so 0.55 V above a Vbe at every
+* corner); fed by a PMOS mirror of one nb unit, filtered by 2 pF so its noise does not reach si.
+XMB1 pb nb vss vss sg13_hv_nmos w=2u l=2u
+XMB2 pb pb vdda vdda sg13_hv_pmos w=4u l=2u
+XMB3 vb1 pb vdda vdda sg13_hv_pmos w=4u l=2u
+XRB vb1 qb vss rppd w=0.5u l=216u
+XQB qb qb vss vss npn13G2 Nx=1
+XCB1 vb1 vss cap_cmim w=36.3u l=36.3u
+*
+* --- replica level for stage 2: c1ref = VDDA - 5 uA x 86 kOhm (0.43 V), where the servo puts c1
+* (Ic(CB) = 0.43 V / 330 kOhm = 1.3 uA); 1 pF to VDDA filters the unit's noise.
+XRREF vdda c1ref vss rppd w=0.5u l=169u
+XMREF c1ref nb vss vss sg13_hv_nmos w=2u l=2u
+XCREF vdda c1ref cap_cmim w=25.6u l=25.6u
+*
+* --- stage 2: npn pair, one 10 uA tail per side (2 nb units each), emitters joined by Rdeg2, so
+* no DC drop; gain = RL2 / (re + Rdeg2/2) = 50k / (2.6k + 5.75k) = 6.
+XQ2A d2a c1 e2a vss npn13G2 Nx=1
+XQ2B d2b c1ref e2b vss npn13G2 Nx=1
+XRDG2 e2a e2b vss rppd w=0.5u l=22.6u
+XMT2A1 e2a nb vss vss sg13_hv_nmos w=2u l=2u
+XMT2A2 e2a nb vss vss sg13_hv_nmos w=2u l=2u
+XMT2B1 e2b nb vss vss sg13_hv_nmos w=2u l=2u
+XMT2B2 e2b nb vss vss sg13_hv_nmos w=2u l=2u
+* RL2: 50 kOhm x 10 uA = 0.5 V, so d2 sits at VDDA - 0.5 V, high enough for stage 3's tails.
+XRL2A vdda d2a vss rppd w=0.5u l=98u
+XRL2B vdda d2b vss rppd w=0.5u l=98u
+*
+* --- stage 3: four repeated npn per side (the servo does not see this offset), 10 uA per side,
+* Rdeg3 between the emitter nodes; gain = RL3 / (re + Rdeg3/2) = 80k / (2.6k + 12.2k) = 5.4.
+XQ3A1 sn d2a e3a vss npn13G2 Nx=1
+XQ3A2 sn d2a e3a vss npn13G2 Nx=1
+XQ3A3 sn d2a e3a vss npn13G2 Nx=1
+XQ3A4 sn d2a e3a vss npn13G2 Nx=1
+XQ3B1 sp d2b e3b vss npn13G2 Nx=1
+XQ3B2 sp d2b e3b vss npn13G2 Nx=1
+XQ3B3 sp d2b e3b vss npn13G2 Nx=1
+XQ3B4 sp d2b e3b vss npn13G2 Nx=1
+XRDG3 e3a e3b vss rppd w=0.5u l=48u
+XMT3A1 e3a nb vss vss sg13_hv_nmos w=2u l=2u
+XMT3A2 e3a nb vss vss sg13_hv_nmos w=2u l=2u
+XMT3B1 e3b nb vss vss sg13_hv_nmos w=2u l=2u
+XMT3B2 e3b nb vss vss sg13_hv_nmos w=2u l=2u
+* RL3 || CL3: 80 kOhm x 10 uA = 0.8 V (PTAT: common mode 0.95 V at ss_cold, 1.07 V at ff_hot);
+* tau_i = 80 kOhm x 412 fF (370 fF cmim + comparator input and wiring).
+XRL3A vdda sn vss rppd w=0.5u l=157u
+XRL3B vdda sp vss rppd w=0.5u l=157u
+XCL3A vdda sn cap_cmim w=9u l=9u
+XCL3B vdda sp cap_cmim w=9u l=9u
+*
+* --- baseline holder (servo): 5-transistor OTA integrating on Cint (node vint), driving an NMOS
+* sink that pulls current out of si. NMOS pair w=10u l=5u (offset 7 mV.um/sqrt(50 um2) x sqrt(2)
+* = 1.4 mV, divided by stage 2's gain of 6 when referred to c1). d2a rising (c1 low, too much
+* collector current) turns vint down and the sink off: d2b is the diode side.
+XMS1 ds1 d2b ts vss sg13_hv_nmos w=10u l=5u
+XMS2 vint d2a ts vss sg13_hv_nmos w=10u l=5u
+XMS3 ds1 ds1 vdda vdda sg13_hv_pmos w=2u l=4u
+XMS4 vint ds1 vdda vdda sg13_hv_pmos w=2u l=4u
+* Awake tail: about 0.25 uA (nb_blr unit at twenty times its length): gm about 3.5 uS.
+XMTS ts nb_blr vss vss sg13_hv_nmos w=2u l=40u
+* Fast tail: one nb_blr unit (5 uA) switched in while blr_fast: gm about 60 uS.
+XMTF tf nb_blr vss vss sg13_hv_nmos w=2u l=2u
+XMSW ts blr_fast tf vss sg13_hv_nmos w=4u l=0.45u
+* Integrating capacitor: 9 pF cmim.
+XCINT vint vss cap_cmim w=77u l=77u
+* Actuator: sink of 0 to about 1.8 uA out of si as vint moves from 0.8 to 1.55 V. Degenerated by
+* 400 kOhm of rppd (tracks Re and Rd, so the servo's range is centred at every corner), so its noise
+* is close to 4kT/400k = 0.2 pA/rtHz and its gm about 2.5 uS: loop gain from vint to d2
+* K = 2.5 uS x 275k x 6 = 4; tau = Cint/(gm_ota K) = 9p/(3.5u x 4) = 0.6 us awake.
+XMA si vint sa vss sg13_hv_nmos w=2u l=2u
+XRA sa vss vss rppd w=0.5u l=785u
+*
+* Estimated wire loads (the kit's cparasitic, which follows the corner).
+XCw_si si vss cparasitic c=20f
+XCw_c1 c1 vss cparasitic c=10f
+XCw_d2a d2a vss cparasitic c=10f
+XCw_d2b d2b vss cparasitic c=10f
+XCw_sp sp vss cparasitic c=20f
+XCw_sn sn vss cparasitic c=20f
+.ends shaper
