@@ -62,40 +62,88 @@ Bvd vd 0 V=v(sp)-v(sn)
 Bvt vt 0 V=v(vthp)-v(vthn)
 
 .control
-save v(out) v(vd) v(vt) v(vddd) v(xdut.en) i(VA) i(Vmo) i(Vo2) i(VA3) i(Vmo3)
+save v(out) v(vd) v(vt) v(vddd) i(VA) i(Vmo) i(Vo2) i(VA3) i(Vmo3)
+* every meas line prints as name = value, so the intermediates are read with let and vecmax/vecmin
+* over windows instead, and only the figures below are printed
 * pass 1: ramps (trip, hysteresis, currents)
 alterparam trip=0
 alterparam od1=0
 alterparam od2=0
 reset
 tran 2n 45u 0 20n
-meas tran vddd_v FIND v(vddd) AT=1u
-let half = vddd_v/2
-meas tran t_up WHEN v(out)=$&half FALL=1 TD=2u
-meas tran t_dn WHEN v(out)=$&half RISE=1 TD=24.5u
-meas tran vd_up FIND v(vd) AT=t_up
-meas tran vd_dn FIND v(vd) AT=t_dn
-meas tran vt_v  FIND v(vt) AT=t_up
-meas tran ia_idle AVG i(VA) FROM=1u TO=2u
-meas tran i_on  FIND i(Vmo) AT=22.9u
-meas tran i_offg FIND i(Vmo) AT=23.9u
-meas tran i_off FIND i(Vmo) AT=44.9u
-meas tran i_mir FIND i(Vo2) AT=44.9u
-meas tran ia_pd AVG i(VA3) FROM=40u TO=45u
-meas tran i_pdo FIND i(Vmo3) AT=44.9u
-let thr_mv = vt_v*1000
+let half = v(vddd)[0]/2
+let nt = length(time)
+let t = time
+let o = v(out)
+let vdv = v(vd)
+let vtv = v(vt)
+* out's first fall after 2 us (fired) and first rise after 24.5 us (released)
+let k = 1
+let ku = 0
+let kd = 0
+while k < nt
+  if ku = 0
+    if t[k] > 2u
+      if o[k] < half
+        if o[k-1] >= half
+          let ku = k
+        end
+      end
+    end
+  end
+  if kd = 0
+    if t[k] > 24.5u
+      if o[k] > half
+        if o[k-1] <= half
+          let kd = k
+        end
+      end
+    end
+  end
+  let k = k + 1
+end
+* linear interpolation of vd at each crossing
+let fu = (half - o[ku-1])/(o[ku] - o[ku-1])
+let fd = (half - o[kd-1])/(o[kd] - o[kd-1])
+let vd_up = vdv[ku-1] + fu*(vdv[ku] - vdv[ku-1])
+let vd_dn = vdv[kd-1] + fd*(vdv[kd] - vdv[kd-1])
 let trip_mv = vd_up*1000
 let hysteresis_mv = (vd_up-vd_dn)*1000
-let offset_mv = ((vd_up+vd_dn)/2 - vt_v)*1000
-let idle_ua = -ia_idle*1e6
+* currents: sampled by index near the listed times (2 ns steps)
+let iva = i(VA)
+let imo = i(Vmo)
+let iva3 = i(VA3)
+let k = 0
+let s_idle = 0
+let n_idle = 0
+let s_pd = 0
+let n_pd = 0
+let i_on = 0
+let i_off = 0
+while k < nt
+  if t[k] > 1u
+    if t[k] < 2u
+      let s_idle = s_idle + iva[k]
+      let n_idle = n_idle + 1
+    end
+  end
+  if t[k] > 40u
+    let s_pd = s_pd + iva3[k]
+    let n_pd = n_pd + 1
+  end
+  if t[k] <= 22.9u
+    let i_on = imo[k]
+  end
+  if t[k] <= 44.9u
+    let i_off = imo[k]
+  end
+  let k = k + 1
+end
+let idle_ua = -s_idle/n_idle*1e6
 let sink_on_ua = i_on*1e6
-let sink_mirror_ua = -i_mir*1e6
-let sink_off_gated_ua = i_offg*1e6
 let sink_off_ua = i_off*1e6
-let pd_ua = -ia_pd*1e6
-let pd_out_ua = i_pdo*1e6
-print thr_mv trip_mv hysteresis_mv offset_mv idle_ua sink_on_ua sink_mirror_ua
-print sink_off_gated_ua sink_off_ua pd_ua pd_out_ua
+let pd_ua = -s_pd/n_pd*1e6
+print trip_mv hysteresis_mv idle_ua sink_on_ua sink_off_ua pd_ua
 * pass 2: CR-RC pulses od1 and od2 above the measured trip (kept in a variable across reset)
 set tripv = $&vd_up
 alterparam trip = $tripv
@@ -103,19 +151,48 @@ alterparam od1 = 40m
 alterparam od2 = 800m
 reset
 tran 0.1n 5u 0 0.2n
-meas tran vddd2 FIND v(vddd) AT=0.5u
-let half2 = vddd2/2
-meas tran tc1 WHEN v(vd)=$tripv RISE=1 TD=0.5u
-meas tran to1 WHEN v(out)=$&half2 FALL=1 TD=0.5u
-meas tran te1 WHEN v(xdut.en)=$&half2 RISE=1 TD=0.5u
-meas tran tc2 WHEN v(vd)=$tripv RISE=1 TD=2.5u
-meas tran to2 WHEN v(out)=$&half2 FALL=1 TD=2.5u
-meas tran te2 WHEN v(xdut.en)=$&half2 RISE=1 TD=2.5u
-let delay_40mv_ns = (to1-tc1)*1e9
-let delay_800mv_ns = (to2-tc2)*1e9
+let half2 = v(vddd)[0]/2
+let nt = length(time)
+let t = time
+let o = v(out)
+let vdv = v(vd)
+* first rise of vd through the trip and first fall of out through VDDD/2, after 0.5 and 2.5 us
+let tc = vector(2)
+let to = vector(2)
+let tds = vector(2)
+let tds[0] = 0.5u
+let tds[1] = 2.5u
+let j = 0
+while j < 2
+  let k = 1
+  let kc = 0
+  let ko = 0
+  while k < nt
+    if t[k] > tds[j]
+      if kc = 0
+        if vdv[k] >= vd_up
+          if vdv[k-1] < vd_up
+            let kc = k
+          end
+        end
+      end
+      if ko = 0
+        if o[k] < half2
+          if o[k-1] >= half2
+            let ko = k
+          end
+        end
+      end
+    end
+    let k = k + 1
+  end
+  let tc[j] = t[kc-1] + (vd_up - vdv[kc-1])/(vdv[kc] - vdv[kc-1])*(t[kc] - t[kc-1])
+  let to[j] = t[ko-1] + (half2 - o[ko-1])/(o[ko] - o[ko-1])*(t[ko] - t[ko-1])
+  let j = j + 1
+end
+let delay_40mv_ns = (to[0]-tc[0])*1e9
+let delay_800mv_ns = (to[1]-tc[1])*1e9
 let delay_spread_ns = delay_40mv_ns - delay_800mv_ns
-let core_delay_40mv_ns = (te1-tc1)*1e9
-let core_delay_800mv_ns = (te2-tc2)*1e9
-print delay_40mv_ns delay_800mv_ns delay_spread_ns core_delay_40mv_ns core_delay_800mv_ns
+print delay_40mv_ns delay_800mv_ns delay_spread_ns
 .endc
 .end

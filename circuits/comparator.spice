@@ -5,6 +5,9 @@
 * one high-impedance node h (high = fired). Hysteresis without a latch: the decision steers a small
 * current onto the winning side of the load (positive feedback, about 8 mV input-referred).
 * Inverters, a NAND with gate, and a series switch enable a 20-unit mirror of nb_out (100 uA) on out.
+* Speed: the threshold pair holds d1/d2 and h out of balance at rest, so each firing first undoes
+* that swing; short loads (l=1u) and a 20 uA side current keep d1/d2 and m fast, and the delay spread
+* between small and large overdrive comes mostly from how slowly h crosses the first inverter.
 * nb, nb_out: gates of a diode-connected w=2u l=2u sg13_hv_nmos unit at 5 uA (PTAT). In power-down
 * both sit at VSS: every branch stops, the detector (pdx) pulls h low, the sink is off.
 .subckt comparator sp sn vthp vthn gate out nb nb_out vdda vss
@@ -13,46 +16,59 @@
 * --- low for w=2u l=2u units (Vdsat 0.27 V); re-mirror 5 uA into wide, long tail devices.
 XR1  pr  nb  vss  vss  sg13_hv_nmos w=2u l=2u ng=1    ; unit: 5 uA from nb
 XR2  pr  pr  vdda vdda sg13_hv_pmos w=4u l=4u ng=1    ; PMOS diode, long for a quiet copy
-XR3  nt  pr  vdda vdda sg13_hv_pmos w=1u l=4u ng=1    ; 1.25 uA into the tail diode
+XR3  nt  pr  vdda vdda sg13_hv_pmos w=2u l=4u ng=1    ; 2.5 uA into the tail diode
 XT0  nt  nt  vss  vss  sg13_hv_nmos w=5u l=8u ng=1    ; tail diode, 1/4 of a tail unit: Vdsat about 0.12 V
-* tails: 2 units each = 10 uA; 320 um2 per tail keeps the tail-to-tail error near 1 %, which
+* tails: 2 units each = 20 uA (more gm and side current for speed); 320 um2 per tail keeps the tail-to-tail error near 1 %, which
 * the threshold (60 mV) turns into about 0.6-1 mV of input offset
 XTA1 ta  nt  vss  vss  sg13_hv_nmos w=20u l=8u ng=2   ; signal-pair tail, unit 1
 XTA2 ta  nt  vss  vss  sg13_hv_nmos w=20u l=8u ng=2   ; signal-pair tail, unit 2
 XTB1 tb  nt  vss  vss  sg13_hv_nmos w=20u l=8u ng=2   ; threshold-pair tail, unit 1
 XTB2 tb  nt  vss  vss  sg13_hv_nmos w=20u l=8u ng=2   ; threshold-pair tail, unit 2
 
-* --- input pairs: 100 um2 each (1.0 mV sigma per pair at 7 mV.um), W/L 25 for a low Vgs
-XA1  d1  sp   ta  vss  sg13_hv_nmos w=50u l=2u ng=10  ; signal +
-XA2  d2  sn   ta  vss  sg13_hv_nmos w=50u l=2u ng=10  ; signal -
-XB1  d2  vthp tb  vss  sg13_hv_nmos w=50u l=2u ng=10  ; threshold + (opposes sp)
-XB2  d1  vthn tb  vss  sg13_hv_nmos w=50u l=2u ng=10  ; threshold - (adds to sp)
+* --- input pairs: 40 um2 each (1.1 mV sigma per pair at 7 mV.um), W/L 40 for gm at 10 uA;
+* --- l=1u quarters the gate and drain load of the old l=2u pair (w=20u: 0.3 ns more spread, w=10u: 0.4)
+XA1  d1  sp   ta  vss  sg13_hv_nmos w=40u l=1u ng=4   ; signal +
+XA2  d2  sn   ta  vss  sg13_hv_nmos w=40u l=1u ng=4   ; signal -
+XB1  d2  vthp tb  vss  sg13_hv_nmos w=40u l=1u ng=4   ; threshold + (opposes sp)
+XB2  d1  vthn tb  vss  sg13_hv_nmos w=40u l=1u ng=4   ; threshold - (adds to sp)
 
-* --- shared load: plain PMOS diodes, 2 units a side (W/L 5: d1, d2 near 0.6 V at ss_cold).
+* --- shared load: plain PMOS diodes, 4 units a side (W/L 2.5 each, 5 uA a unit); l=1u keeps the
+* --- gate load on d1/d2 a quarter of l=2u's, so the load's pole sits near 0.3 ns.
 * --- The threshold pair holds the load about 90 mV out of balance at rest; a low-gain load keeps
 * --- that swing small, so the large input devices do not slew it back slowly
-XL1a d1  d1  vdda vdda sg13_hv_pmos w=5u l=2u ng=1    ; load side 1, unit a
-XL1b d1  d1  vdda vdda sg13_hv_pmos w=5u l=2u ng=1    ; load side 1, unit b
-XL2a d2  d2  vdda vdda sg13_hv_pmos w=5u l=2u ng=1    ; load side 2, unit a
-XL2b d2  d2  vdda vdda sg13_hv_pmos w=5u l=2u ng=1    ; load side 2, unit b
-Cw_d1 d1 vss 5f                                       ; estimated wire load
-Cw_d2 d2 vss 5f                                       ; estimated wire load
+XL1a d1  d1  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=1  ; load side 1, unit a
+XL1b d1  d1  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=1  ; load side 1, unit b
+XL1c d1  d1  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=1  ; load side 1, unit c
+XL1d d1  d1  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=1  ; load side 1, unit d
+XL2a d2  d2  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=1  ; load side 2, unit a
+XL2b d2  d2  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=1  ; load side 2, unit b
+XL2c d2  d2  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=1  ; load side 2, unit c
+XL2d d2  d2  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=1  ; load side 2, unit d
+XCw_d1 d1 vss cparasitic c=5f                         ; estimated wire load
+XCw_d2 d2 vss cparasitic c=5f                         ; estimated wire load
 
-* --- second stage: each side's load current copied 1:1 (2 units, about 10 uA); side 2 is
-* --- turned by an NMOS mirror and subtracted at h, a high-impedance node of about 20 fF;
-* --- each 1 % of side current error there reads about 1.3 mV at the input
-XM5a h   d1  vdda vdda sg13_hv_pmos w=5u l=2u ng=1    ; copy of side 1 (sp wins: h high)
-XM5b h   d1  vdda vdda sg13_hv_pmos w=5u l=2u ng=1
-XM6a m   d2  vdda vdda sg13_hv_pmos w=5u l=2u ng=1    ; copy of side 2
-XM6b m   d2  vdda vdda sg13_hv_pmos w=5u l=2u ng=1
-* XM7/XM8: 1 % of their current is about 1.3 mV at the input; l=4u (16 um2) trades matching against
-* the gate load on m, which delays the side-2 path (l=12u: 2.5 mV sigma but 11 ns spread)
-XM7  m   m   vss  vss  sg13_hv_nmos w=4u l=4u ng=1    ; NMOS diode
-XM8  h   m   vss  vss  sg13_hv_nmos w=4u l=4u ng=1    ; subtracts side 2 at h
+* --- second stage: each side's load current copied 1:1 (4 units, about 20 uA); side 2 is
+* --- turned by an NMOS mirror and subtracted at h, a high-impedance node of about 30 fF;
+* --- each 1 % of side current error there reads about 1.3 mV at the input (1:1.5 copies: slower, the
+* --- extra drain and gate load outweighs the current)
+XM5a h   d1  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=1  ; copy of side 1 (sp wins: h high)
+XM5b h   d1  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=1
+XM5c h   d1  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=1
+XM5d h   d1  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=1
+XM6a m   d2  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=1  ; copy of side 2
+XM6b m   d2  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=1
+XM6c m   d2  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=1
+XM6d m   d2  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=1
+* XM7/XM8: the gate load on m delays the side-2 path, so they are short (2.4 um2, about 4 mV sigma
+* at 7 mV.um, 2-3 mV at the input): l=2u gave 5.0 ns spread, l=1u 3.7, l=0.6u 3.2 (w=10u tails);
+* their low output resistance also sets h's finite gain, which leaves about -3 mV of systematic offset.
+* A cascode on XM8 raised that gain but moved the trip by -15 mV and slowed the side-2 path.
+XM7  m   m   vss  vss  sg13_hv_nmos w=4u l=0.6u ng=1  ; NMOS diode
+XM8  h   m   vss  vss  sg13_hv_nmos w=4u l=0.6u ng=1  ; subtracts side 2 at h
 
 * --- hysteresis: a small current steered by the decision onto the winning side of the load
 * --- (draws from d1 when fired, from d2 when not); input-referred +-ih/gm, about 8 mV in all
-XHT  th  nt  vss  vss  sg13_hv_nmos w=1u l=8u ng=1    ; ih = 1.25 uA x 1/5 = 0.25 uA
+XHT  th  nt  vss  vss  sg13_hv_nmos w=1.2u l=8u ng=1  ; ih = 2.5 uA x 1.2/5 = 0.6 uA (gm doubled)
 XH1  d1  f   th  vss  sg13_hv_nmos w=1u l=0.45u ng=1  ; on when fired
 XH2  d2  hb  th  vss  sg13_hv_nmos w=1u l=0.45u ng=1  ; on when not fired
 
@@ -72,7 +88,7 @@ XN1n nd  f     nx   vss  sg13_hv_nmos w=2u l=0.45u ng=1
 XN2n nx  gate  vss  vss  sg13_hv_nmos w=2u l=0.45u ng=1
 XI3p en  nd    vdda vdda sg13_hv_pmos w=4u l=0.45u ng=1 ; drives the switch gate
 XI3n en  nd    vss  vss  sg13_hv_nmos w=2u l=0.45u ng=1
-Cw_en en vss 5f                                       ; estimated wire load
+XCw_en en vss cparasitic c=5f                        ; estimated wire load
 
 * --- output: series switch over a 20-unit mirror of nb_out (20 x 5 uA = 100 uA)
 XSW  out en   s    vss  sg13_hv_nmos w=10u l=0.45u ng=2 ; about 1 kohm on: 0.1 V at 100 uA

@@ -36,6 +36,11 @@ XMB n1 vbpf vdda vdda sg13_hv_pmos w=200u l=1u ng=20
 * Cascode: 50 uA, five 4 um fingers of the bias' replica (w=4u l=0.45u at 10 uA), the same current
 * density, so Vce(Q1) = vcasc - Vgs = the bias' PTAT 0.5 V at every corner.
 XMC x vcasc n1 vss sg13_hv_nmos w=20u l=0.45u ng=5
+* Collector clamp: in power-down vcasc is at VSS, the cascode is off, and the off bleed's leakage
+* would float Q1's collector up to VDDA (Vce 1.98 V at ff_hot). This PMOS, gated by vcasc, turns on
+* once n1 rises a threshold above vcasc and holds Vce(Q1) under about 0.9 V; awake (vcasc 1.35 V,
+* n1 0.5 V) it is off by 0.85 V and adds only its junction to n1.
+XMCL vss vcasc n1 vdda sg13_hv_pmos w=1u l=1u
 * Active load: 5 fingers of the bias' w=10u l=1u reference (5 x 10 uA = 50 uA). Vsd,sat about
 * 0.2 V fits the 0.27 V headroom at ss_cold. Its drain noise counts like Q1's collector noise.
 XMP x vbpf vdda vdda sg13_hv_pmos w=50u l=1u ng=5

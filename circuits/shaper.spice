@@ -7,7 +7,7 @@
 *       150 fF on si: 3 ns). Its collector c1 carries Rd || Cd1: tau_d = rppd x cmim (the CR).
 *   stage 2 : npn pair, c1 against the replica level c1ref, degenerated, gain 6 (linear to about
 *       +-50 mV in, so 2 fC is not compressed), wide band.
-*   stage 3 : four repeated npn per side (offset 1.8 mV), degenerated, gain 5.4, loads RL3 || CL3:
+*   stage 3 : eight repeated npn per side (offset 1.3 mV), degenerated, gain 5.4, loads RL3 || CL3:
 *       tau_i = rppd x cmim (the RC), differential output sp/sn at a common mode of VDDA - 0.8 V.
 *   Peak gain about 10 mV/fC x 6 x 5.4 x 1/e = 120 mV/fC before the CSA's loop factor.
 *
@@ -15,7 +15,7 @@
 *   degenerated sink at si. Sensing before tau_i keeps one shaping pole out of the loop. Awake tau
 *   about 1 us; while blr_fast a 5 uA tail raises the OTA's gm about twenty-fold (tau about 55 ns).
 *   Every offset before d2 (Rpz's DC current, Rd/Re spread, stage 2 offset) is removed; stage 3's
-*   offset (1.8 mV x 5.4) is not, and is budgeted in the threshold spread.
+*   offset (1.3 mV x 5.4) is not, nor the servo's own (1.4 mV x 5.4); both are in the threshold spread.
 *
 * Noise at si (a current there is a charge at the CSA input, Cd = Cf): 4kT/Re + 4kT/Ra + 4kT/Rd
 *   = (0.19^2 + 0.16^2 + 0.22^2)^0.5 = 0.33 pA/rtHz, plus Rpz (0.13 pA/rtHz).
@@ -80,40 +80,56 @@ XMT2B2 e2b nb vss vss sg13_hv_nmos w=2u l=2u
 XRL2A vdda d2a vss rppd w=0.5u l=98u
 XRL2B vdda d2b vss rppd w=0.5u l=98u
 *
-* --- stage 3: four repeated npn per side (the servo does not see this offset), 10 uA per side,
-* Rdeg3 between the emitter nodes; gain = RL3 / (re + Rdeg3/2) = 80k / (2.6k + 12.2k) = 5.4.
+* --- stage 3: eight repeated npn per side (offset 2.6 mV/sqrt(8) x sqrt(2) = 1.3 mV: the servo
+* does not see this stage), one common 20 uA tail (4 nb units), so the tail's mismatch is
+* common mode; each emitter through Rdeg3 = 12.2 kOhm (0.12 V drop, tail node about 0.2 V at
+* ss_cold); gain = RL3 / (re + Rdeg3) = 80k / (2.6k + 12.2k) = 5.4.
 XQ3A1 sn d2a e3a vss npn13G2 Nx=1
 XQ3A2 sn d2a e3a vss npn13G2 Nx=1
 XQ3A3 sn d2a e3a vss npn13G2 Nx=1
 XQ3A4 sn d2a e3a vss npn13G2 Nx=1
+XQ3A5 sn d2a e3a vss npn13G2 Nx=1
+XQ3A6 sn d2a e3a vss npn13G2 Nx=1
+XQ3A7 sn d2a e3a vss npn13G2 Nx=1
+XQ3A8 sn d2a e3a vss npn13G2 Nx=1
 XQ3B1 sp d2b e3b vss npn13G2 Nx=1
 XQ3B2 sp d2b e3b vss npn13G2 Nx=1
 XQ3B3 sp d2b e3b vss npn13G2 Nx=1
 XQ3B4 sp d2b e3b vss npn13G2 Nx=1
-XRDG3 e3a e3b vss rppd w=0.5u l=48u
-XMT3A1 e3a nb vss vss sg13_hv_nmos w=2u l=2u
-XMT3A2 e3a nb vss vss sg13_hv_nmos w=2u l=2u
-XMT3B1 e3b nb vss vss sg13_hv_nmos w=2u l=2u
-XMT3B2 e3b nb vss vss sg13_hv_nmos w=2u l=2u
-* RL3 || CL3: 80 kOhm x 10 uA = 0.8 V (PTAT: common mode 0.95 V at ss_cold, 1.07 V at ff_hot);
+XQ3B5 sp d2b e3b vss npn13G2 Nx=1
+XQ3B6 sp d2b e3b vss npn13G2 Nx=1
+XQ3B7 sp d2b e3b vss npn13G2 Nx=1
+XQ3B8 sp d2b e3b vss npn13G2 Nx=1
+XRDG3A e3a t3 vss rppd w=1u l=47u
+XRDG3B e3b t3 vss rppd w=1u l=47u
+XMT31 t3 nb vss vss sg13_hv_nmos w=2u l=2u
+XMT32 t3 nb vss vss sg13_hv_nmos w=2u l=2u
+XMT33 t3 nb vss vss sg13_hv_nmos w=2u l=2u
+XMT34 t3 nb vss vss sg13_hv_nmos w=2u l=2u
+* RL3 || CL3: w = 1 um for matching (0.5 % of 0.8 V is 4 mV of offset); 80 kOhm x 10 uA = 0.8 V (PTAT: common mode 0.95 V at ss_cold, 1.07 V at ff_hot);
 * tau_i = 80 kOhm x 412 fF (370 fF cmim + comparator input and wiring).
-XRL3A vdda sn vss rppd w=0.5u l=157u
-XRL3B vdda sp vss rppd w=0.5u l=157u
-XCL3A vdda sn cap_cmim w=9u l=9u
-XCL3B vdda sp cap_cmim w=9u l=9u
+XRL3A vdda sn vss rppd w=1u l=310u
+XRL3B vdda sp vss rppd w=1u l=310u
+XCL3A vdda sn cap_cmim w=6u l=6u
+XCL3B vdda sp cap_cmim w=6u l=6u
 *
 * --- baseline holder (servo): 5-transistor OTA integrating on Cint (node vint), driving an NMOS
 * sink that pulls current out of si. NMOS pair w=10u l=5u (offset 7 mV.um/sqrt(50 um2) x sqrt(2)
-* = 1.4 mV, divided by stage 2's gain of 6 when referred to c1). d2a rising (c1 low, too much
+* = 1.4 mV at d2: the servo holds d2a - d2b at it, and stage 3 multiplies it by 5.4; a larger pair
+* would lower it, but its gate capacitance on d2 (0.25 pF here, 50 kOhm) is a pole of the signal path). d2a rising (c1 low, too much
 * collector current) turns vint down and the sink off: d2b is the diode side.
 XMS1 ds1 d2b ts vss sg13_hv_nmos w=10u l=5u
 XMS2 vint d2a ts vss sg13_hv_nmos w=10u l=5u
-XMS3 ds1 ds1 vdda vdda sg13_hv_pmos w=2u l=4u
-XMS4 vint ds1 vdda vdda sg13_hv_pmos w=2u l=4u
+* Mirror w=8u l=2u: its Vsg at the fast tail's 8 uA a side stays small enough that the diode-side
+* input (gate at d2, about 1.3 V) keeps its Vds (w=2u l=4u here cut the fast gm to a fifth).
+XMS3 ds1 ds1 vdda vdda sg13_hv_pmos w=8u l=2u
+XMS4 vint ds1 vdda vdda sg13_hv_pmos w=8u l=2u
 * Awake tail: about 0.25 uA (nb_blr unit at twenty times its length): gm about 3.5 uS.
 XMTS ts nb_blr vss vss sg13_hv_nmos w=2u l=40u
-* Fast tail: one nb_blr unit (5 uA) switched in while blr_fast: gm about 60 uS.
-XMTF tf nb_blr vss vss sg13_hv_nmos w=2u l=2u
+* Fast tail: three nb_blr units (15 uA) switched in while blr_fast: gm about 60 uS.
+XMTF1 tf nb_blr vss vss sg13_hv_nmos w=2u l=2u
+XMTF2 tf nb_blr vss vss sg13_hv_nmos w=2u l=2u
+XMTF3 tf nb_blr vss vss sg13_hv_nmos w=2u l=2u
 XMSW ts blr_fast tf vss sg13_hv_nmos w=4u l=0.45u
 * Integrating capacitor: 9 pF cmim.
 XCINT vint vss cap_cmim w=77u l=77u

@@ -1,0 +1,27 @@
+# goosefe: build the sequencer for the benches, characterise the channel, run the sign-off.
+#   make        build, then the typical-corner figures of the channel (schematic)
+#   make test   what CI runs: build, then the whole sign-off on every configuration
+SHELL := /bin/bash
+CONFIG := signoff/goosefe.toml
+BENCHES_TT := pulse noise walk power channel
+
+.PHONY: all rtl typ test clean
+
+all: rtl typ
+
+rtl: build/rtl/sequencer.vvp
+
+# d_cosim (ivlng) loads the compiled design; ivlng.vpi is loaded by ngspice itself
+build/rtl/sequencer.vvp: rtl/sequencer.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+# the main figures at the typical corner, one bench at a time
+typ: rtl
+	@for b in $(BENCHES_TT); do signoff sim $(CONFIG) $$b --corner tt | head -n 1; done
+
+test: rtl
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

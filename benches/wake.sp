@@ -1,0 +1,136 @@
+* goosefe wake bench: enable to ready through the sequencer, then a 2 fC pulse after ready against the
+* gain of the same channel 10 us later, false hits from enable through the first pulse, and Vce of
+* the input npn in power-down, through wake-up and awake.
+*
+* xch (the fixture's channel) starts parked: rst_n low, en low, so the operating point is the
+* power-down state. en rises at 0.2 us; the sequencer (N = 60, 40 MHz) raises ready about 1.56 us
+* later. The calibration source steps up by 20 mV (2 fC nominal) at 2.1 us, about 0.35 us after
+* ready, and again at 12.5 us, over 10 us after ready, with the servo (tau about 0.6-1 us) long
+* settled. The steps only go up, so no return edge injects a negative charge.
+* Both peaks of sp - sn are taken from the settled baseline (the average just before the late
+* step) and divided by their own measured charge.
+*
+* Threshold: 0.7 fC x the gain measured earlier in the same run. The sequencer's RTL runs in Icarus
+* through d_cosim, which runs once per process, so no second transient of xch can follow a first
+* one. A second copy of the channel, xrep, is awake and settled from the operating point on (static
+* controls, comparator held off by a 0.5 V threshold and the mask): 2 fC nominal at 50 ns; ideal
+* sample-and-hold elements keep its baseline, its peak and its measured charge, and thsrc is
+* 0.7 fC x (peak - baseline) / charge from about 0.1 us on, before en rises.
+.include benches/fixture.inc
+.include benches/seq.inc
+* parked, some nodes have no DC path (the servo's vint on 9 pF, between off devices): 1 TOhm from
+* every node to ground gives the operating point one (1 pA per volt)
+.option rshunt=1e12
+
+.param ten=0.2u t1=2.1u t2=12.5u tstop=13.2u
+
+* sequencer: 40 MHz, 1 ns edges through the resistance of a clock line; reset low at t = 0
+vclk clk_s 0 pulse(0 {vddd} 10n 1n 1n 11.5n 25n)
+rclk clk_s clk 100
+vrst rst_n 0 pwl(0 0 30n 0 31n {vddd})
+ven en 0 pwl(0 0 {ten} 0 {ten+1n} {vddd})
+xseq clk rst_n en vddd 0 ben rs bf mk ready seqdrv cnt=60
+
+* calibration steps on xch: 2 fC nominal at t1 and another 2 fC at t2, 1 ns edges
+vcal calsrc 0 pwl(0 0 {t1} 0 {t1+1n} 20m {t2} 20m {t2+1n} 40m)
+
+* ---- gain reference: xrep, awake from the operating point, with the fixture's detector and
+* calibration input
+xrep inr calr vthpr vthnr outr hi_r lo_r lo_r hi_r vddd vdda 0 channel
+vhir hi_r 0 {vddd}
+vlor lo_r 0 0
+cdetr inr 0 14p
+idetr 0 inr 10n
+vcalr calsrcr 0 pwl(0 0 50n 0 51n 20m)
+rcalr calsrcr calmr 50
+vqr calmr calr 0
+vthpr vthpr 0 {thcm + 0.25}
+vthnr vthnr 0 {thcm - 0.25}
+routr vddd outr 10k
+coutr outr 0 1p
+* baseline: tracks sp - sn (1 ns) until 45 ns, then holds
+bbsr 0 bsr i = (time < 45n) ? 1m*(v(xrep.sp) - v(xrep.sn) - v(bsr)) : 0
+cbsr bsr 0 1p
+rbsr bsr 0 1T
+* peak: tracks until 45 ns, then follows only upward (1 ns) and holds (1 TOhm: 1 s of droop)
+bpkr 0 pkr i = ((time < 45n) || (v(xrep.sp) - v(xrep.sn) > v(pkr))) ? 1m*(v(xrep.sp) - v(xrep.sn) - v(pkr)) : 0
+cpkr pkr 0 1p
+rpkr pkr 0 1T
+* charge: integral of i(vqr), in fC (1 pF, x 1000); cleared until 40 ns
+bqr 0 qr i = 1k*i(vqr) - ((time < 40n) ? 1m*v(qr) : 0)
+cqr qr 0 1p
+rqr qr 0 1T
+* the threshold of xch: 0.7 fC x gain (V/fC)
+bth thsrc 0 v = 0.7*(v(pkr) - v(bsr))/max(abs(v(qr)), 0.1)
+
+.control
+set noaskquit
+save en ready vddd out thsrc vthp vthn pkr bsr qr i(vq) i(vqr) xch.sp xch.sn xch.xcsa.n1 xch.x
+save xch.xsh.vint xch.xsh.c1 xch.rst xch.blr_fast xch.gate xch.vcasc
+tran 0.5n 13.2u 0 1n
+let vh = v(vddd)[0]/2
+let vd = v(xch.sp) - v(xch.sn)
+let ten = 0.2u
+let t1 = 2.1u
+let t2 = 12.5u
+* ready: en and ready through VDDD/2
+meas tran t_en when v(en)=$&vh rise=1
+meas tran t_ready when v(ready)=$&vh rise=1
+let ready_us = (t_ready - t_en)*1e6
+echo "ready_us = $&ready_us"
+* Vce of the input npn (emitter on VSS) over the whole run, the operating point included
+meas tran vce_pk max v(xch.xcsa.n1)
+let vce_max_v = vce_pk
+echo "vce_max_v = $&vce_max_v"
+* charges and peaks
+meas tran q1 integ i(vq) from=2.09u to=2.5u
+meas tran q2 integ i(vq) from=12.49u to=12.9u
+meas tran base2 avg vd from=11.5u to=12.49u
+meas tran base1 avg vd from=1.9u to=2.09u
+meas tran pk1 max vd from=2.1u to=2.4u
+meas tran pk2 max vd from=12.5u to=12.8u
+let q1_fc = abs(q1)*1e15
+let q2_fc = abs(q2)*1e15
+let g1 = (pk1 - base2)*1e3/q1_fc
+let g2 = (pk2 - base2)*1e3/q2_fc
+* falling crossings of out through VDDD/2, counted on the raw time points
+let np = length(v(out))
+let vout = v(out)
+let hi0 = vout[0,np-2] gt vh
+let hi1 = vout[1,np-1] gt vh
+let tt1 = time[1,np-1]
+let fall = hi0*(1 - hi1)
+let w_pre = (tt1 ge ten)*(tt1 lt t1)
+let w_early = (tt1 ge t1)*(tt1 le t1 + 1u)
+let w_mid = (tt1 gt t1 + 1u)*(tt1 lt t2)
+let w_late = (tt1 ge t2)*(tt1 le t2 + 0.7u)
+let hits_pre = floor(mean(fall*w_pre)*length(fall) + 0.5)
+let hits_early = floor(mean(fall*w_early)*length(fall) + 0.5)
+let hits_mid = floor(mean(fall*w_mid)*length(fall) + 0.5)
+let hits_late = floor(mean(fall*w_late)*length(fall) + 0.5)
+let false_hits = hits_pre + hits_early - (hits_early gt 0)
+echo "false_hits = $&false_hits"
+if hits_early eq 1
+  let gain_dev_pct = 100*abs(g1 - g2)/g2
+  echo "gain_dev_pct = $&gain_dev_pct"
+else
+  echo "no gain_dev_pct: the early pulse gave $&hits_early hits"
+end
+* for the record
+let vthd = v(vthp) - v(vthn)
+let vth_mv = vthd[np-1]*1e3
+let thr_fc = vth_mv/g2
+let base_dev_mv = (base1 - base2)*1e3
+meas tran vint_t1 find v(xch.xsh.vint) at=2.1u
+meas tran vint_end find v(xch.xsh.vint) at=12.49u
+echo "gain_early_mv_fc = $&g1"
+echo "gain_late_mv_fc = $&g2"
+echo "q_early_fc = $&q1_fc"
+echo "q_late_fc = $&q2_fc"
+echo "thr_fc = $&thr_fc"
+echo "base_dev_mv = $&base_dev_mv"
+echo "hits_early = $&hits_early"
+echo "hits_late = $&hits_late"
+echo "hits_between = $&hits_mid"
+.endc
+.end

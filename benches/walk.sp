@@ -1,0 +1,53 @@
+* goosefe walk bench: time walk from 1.25 to 10 fC with the threshold at 0.7 fC (set from a gain
+* measured earlier in the same run). Delay: middle of the injection edge to the output's fall
+* through VDDD/2; walk = the largest delay less the smallest over 1.25, 2, 4 and 10 fC.
+.include benches/fixture.inc
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+vbe ben 0 {vddd}
+vrs rs 0 0
+vbf bf 0 0
+vmk mk 0 0
+vth thsrc 0 0.07
+vcal calsrc 0 0
+.control
+set noaskquit
+* 1. gain from a 2 fC pulse
+alter vcal pwl = [ 0 0 0.2u 0 0.201u 20m ]
+tran 0.25n 0.6u 0 0.25n
+let vd = v(xch.sp) - v(xch.sn)
+let iq = i(vq)
+meas tran qg integ iq from=0.19u to=0.6u
+meas tran bg avg vd from=0.1u to=0.199u
+meas tran pg max vd from=0.2u to=0.5u
+let vthr = 0.7 * (pg - bg) / (abs(qg) * 1e15)
+* 2. staircase of positive steps: 1.25, 2, 4, 10 fC nominal at 0.5, 2.5, 4.5, 6.5 us
+alter vth dc = $&vthr
+alter vcal pwl = [ 0 0 0.5u 0 0.501u 12.5m 2.5u 12.5m 2.501u 32.5m 4.5u 32.5m 4.501u 72.5m 6.5u 72.5m 6.501u 172.5m ]
+tran 0.1n 7.5u 0 0.1n
+let iq = i(vq)
+meas tran q1 integ iq from=0.4u to=2u
+meas tran q2 integ iq from=2.4u to=4u
+meas tran q3 integ iq from=4.4u to=6u
+meas tran q4 integ iq from=6.4u to=7.5u
+let vh = 0.5 * v(vddd)[0]
+meas tran t1 when v(out)=$&vh fall=1 from=0.5u to=1.5u
+meas tran t2 when v(out)=$&vh fall=1 from=2.5u to=3.5u
+meas tran t3 when v(out)=$&vh fall=1 from=4.5u to=5.5u
+meas tran t4 when v(out)=$&vh fall=1 from=6.5u to=7.5u
+let d1 = (t1 - 0.5005u) * 1e9
+let d2 = (t2 - 2.5005u) * 1e9
+let d3 = (t3 - 4.5005u) * 1e9
+let d4 = (t4 - 6.5005u) * 1e9
+let dd = vector(4)
+let dd[0] = d1
+let dd[1] = d2
+let dd[2] = d3
+let dd[3] = d4
+let walk_ns = vecmax(dd) - vecmin(dd)
+echo "delay_125fc_ns = $&d1"
+echo "delay_2fc_ns = $&d2"
+echo "delay_4fc_ns = $&d3"
+echo "delay_10fc_ns = $&d4"
+echo "walk_ns = $&walk_ns"
+.endc
+.end

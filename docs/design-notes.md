@@ -1,0 +1,72 @@
+# Design notes: failures met, with cause and fix
+
+Each entry names the bench and corner that showed it. Figures are from the schematic.
+
+## Charge amplifier (circuits/csa.spice)
+1. **Charge gain 0.63 instead of about 0.87** (CSA alone, tt). Cause: the 250 uA PMOS load at
+   L = 1 um has an Early voltage of about 7 V, so the gain node saw 28 kOhm and the open-loop gain
+   at 1 MHz was about 270. Fix: current splitting. A bleed of 20 reference units feeds 200 uA
+   straight into the cascode's source; the load and cascode carry 50 uA, and the open-loop gain
+   reaches about 1000.
+2. **The CSA rose slowly (about 6 ns).** Cause: Rf and Rpz were drawn at w = 1 um, and their
+   distributed capacitance sat on x. Fix: w = 0.5 um units. This cut the area, and the
+   capacitance, to a quarter.
+3. **Load-bias filter bypass off at ss_cold** (startup bench, ss_cold: settling over 4 us). Cause:
+   vbp sits at 0.70 V there, and a PMOS switch with its gate at 0 V does not conduct at that level.
+   Fix: a transmission gate (PMOS with rstb, NMOS with rst).
+
+## Shaper (circuits/shaper.spice)
+4. **Baseline 170 mV off** (CSA + shaper, tt). Cause: the servo's OTA drove si through a resistor
+   directly, so the OTA's output current was itself the correction. The "integrator" was a
+   proportional stage with a loop gain of 14. Fix: the OTA integrates on Cint at a node with no DC
+   path. That node sets the gate of a degenerated NMOS sink at si.
+5. **Servo out of range at ss_cold and ff_hot** (pulse bench: vint at a rail, baseline -0.16 V or
+   +32 mV). Cause: Re in rhigh (+-25 %, -2300 ppm/K) and an undegenerated actuator in rhigh moved
+   the needed correction by more than its range. Fix: Re, Rd, Rb, Rref and the actuator's
+   degeneration are all rppd. The CB current, Re's current and the bias then move together
+   (PTAT x rppd), and the servo takes up only Rpz's current and mismatch. Re was then raised, so
+   that the servo's node sits near the middle of its range at every corner (vint 1.04 to 1.20 V).
+6. **Peaking time 52 ns** (tt). Cause: the 330 kOhm rppd Rd has about 60 fF of its own
+   distributed capacitance, which made tau_d 47 ns. The CSA's and CB input's rise added about
+   10 ns on top. Fix: the cmim capacitors were cut to leave the parasitics inside the 33 ns; Rd
+   became 275 kOhm. Peaking is now 36 ns at tt, 42 ns at ss_cold and 32 ns at ff_hot.
+7. **Threshold spread 0.19 fC** (thresh, 30 samples, tt). Cause: the baseline offset at sp - sn
+   had a sigma of 21 mV. Stage 3 had one tail per side, so the tails' mismatch (about 1.2 %, into
+   80 kOhm) was an output offset; four npn per side also contributed. Fix: a common tail with
+   emitter degeneration, eight npn per side, and RL3 at w = 1 um. The baseline sigma fell to
+   10 mV and thr_sigma to 0.125 fC.
+8. **Peaking time 50 ns after a larger servo pair** (pulse, tt). Cause: a w=20u l=10u servo input
+   pair puts 1 pF on d2, and with RL2 = 50 kOhm that is a 50 ns pole in the signal path. Fix: back
+   to w=10u l=5u (0.25 pF). The servo's own offset, 1.4 mV x 5.4, is carried in the threshold
+   spread.
+
+## Comparator (circuits/comparator.spice)
+9. **Hysteresis 37 mV, then 60 mV.** Cause: the cross-coupled load ratio (1.2) and then an NMOS
+   decision latch (1.25) were far too strong, because both input pairs are compressed at the
+   threshold. Fix: hysteresis is a small current (0.25 uA), steered by the decision onto the
+   winning side of the load.
+10. **64 ns delay, and a 40 mV pulse that never fired.** Cause: a latching load swung d1/d2 from
+    rail to rail, drove the inputs into triode and left large capacitances to slew. Fix: a plain
+    diode load with small swing, with the decision made at a separate high-impedance node.
+11. **Delay spread 5.6 ns** between 40 mV and 800 mV overdrive (comp bench). This is open: the
+    walk row misses at 16.4 ns (walk, tt). The decision node charges from a few uA.
+
+## Bias (circuits/bias.spice)
+12. **The core's cascode, gated by vcasc, had a second stable state** at about 6.8 uA. Cause:
+    vcasc falls with I1, so the 8x collectors saturate and hold the core low. Fix: an NMOS gated
+    by the enable, in triode.
+13. **Voltage-sensed start-up let go too early at -20 C.** The core restarted only after 0.5 us.
+    Fix: current sensing, with a 0.4x PMOS copy of the reference against a 0.2 uA weak pull-down.
+14. **A kick into the base node slewed vbp too slowly** (about 0.5 us). Fix: the kick pulls vbp
+    down directly, through an enable switch.
+15. **The parked operating point fails** (.op at ss_cold, and in the whole channel with the bias
+    off). The power and startup benches start from all nodes at 0 V (or a supply ramp) and let the
+    parked state settle before they average.
+
+## Sequencer and benches
+16. **A reset held low from t = 0 was never seen** by the RTL's asynchronous reset in d_cosim,
+    because its inputs start at 0 and only changes are passed on. Fix: a 50 ps start pulse, ORed
+    into rst_n in the bench's sequencer wrapper (benches/seq.inc).
+17. **ngspice control traps.** `<` and `>` inside `let` are file redirections, so the benches use
+    lt/gt. A vector made with `let` lives in the plot that was current, and every `tran` opens a
+    new one: searches keep their state in shell variables (thresh). A failed `.meas` voids the run.
