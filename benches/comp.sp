@@ -63,8 +63,8 @@ Bvt vt 0 V=v(vthp)-v(vthn)
 
 .control
 save v(out) v(vd) v(vt) v(vddd) i(VA) i(Vmo) i(Vo2) i(VA3) i(Vmo3)
-* every meas line prints as name = value, so the intermediates are read with let and vecmax/vecmin
-* over windows instead, and only the figures below are printed
+* every meas line prints as name = value, so crossings and averages are found with vector
+* operations (first index where a condition holds) and only the figures below are printed
 * pass 1: ramps (trip, hysteresis, currents)
 alterparam trip=0
 alterparam od1=0
@@ -73,76 +73,27 @@ reset
 tran 2n 45u 0 20n
 let half = v(vddd)[0]/2
 let nt = length(time)
-let t = time
+let idx = vector(nt)
+let big = nt + 1
 let o = v(out)
 let vdv = v(vd)
-let vtv = v(vt)
 * out's first fall after 2 us (fired) and first rise after 24.5 us (released)
-let k = 1
-let ku = 0
-let kd = 0
-while k < nt
-  if ku = 0
-    if t[k] > 2u
-      if o[k] < half
-        if o[k-1] >= half
-          let ku = k
-        end
-      end
-    end
-  end
-  if kd = 0
-    if t[k] > 24.5u
-      if o[k] > half
-        if o[k-1] <= half
-          let kd = k
-        end
-      end
-    end
-  end
-  let k = k + 1
-end
-* linear interpolation of vd at each crossing
-let fu = (half - o[ku-1])/(o[ku] - o[ku-1])
-let fd = (half - o[kd-1])/(o[kd] - o[kd-1])
-let vd_up = vdv[ku-1] + fu*(vdv[ku] - vdv[ku-1])
-let vd_dn = vdv[kd-1] + fd*(vdv[kd] - vdv[kd-1])
+let ku = big - vecmax((time gt 2u) * (o lt half) * (big - idx))
+let kd = big - vecmax((time gt 24.5u) * (o gt half) * (big - idx))
+let vd_up = vdv[ku-1] + (half - o[ku-1])/(o[ku] - o[ku-1])*(vdv[ku] - vdv[ku-1])
+let vd_dn = vdv[kd-1] + (half - o[kd-1])/(o[kd] - o[kd-1])*(vdv[kd] - vdv[kd-1])
 let trip_mv = vd_up*1000
 let hysteresis_mv = (vd_up-vd_dn)*1000
-* currents: sampled by index near the listed times (2 ns steps)
-let iva = i(VA)
+* currents: idle and power-down as window means, the sink at the last point before 22.9 / 44.9 us
+let wi = (time gt 1u) * (time lt 2u)
+let wp = (time gt 40u)
+let idle_ua = -mean(wi * i(VA))/mean(wi)*1e6
+let pd_ua = -mean(wp * i(VA3))/mean(wp)*1e6
+let kon = vecmax((time le 22.9u) * idx)
+let koff = vecmax((time le 44.9u) * idx)
 let imo = i(Vmo)
-let iva3 = i(VA3)
-let k = 0
-let s_idle = 0
-let n_idle = 0
-let s_pd = 0
-let n_pd = 0
-let i_on = 0
-let i_off = 0
-while k < nt
-  if t[k] > 1u
-    if t[k] < 2u
-      let s_idle = s_idle + iva[k]
-      let n_idle = n_idle + 1
-    end
-  end
-  if t[k] > 40u
-    let s_pd = s_pd + iva3[k]
-    let n_pd = n_pd + 1
-  end
-  if t[k] <= 22.9u
-    let i_on = imo[k]
-  end
-  if t[k] <= 44.9u
-    let i_off = imo[k]
-  end
-  let k = k + 1
-end
-let idle_ua = -s_idle/n_idle*1e6
-let sink_on_ua = i_on*1e6
-let sink_off_ua = i_off*1e6
-let pd_ua = -s_pd/n_pd*1e6
+let sink_on_ua = imo[kon]*1e6
+let sink_off_ua = imo[koff]*1e6
 print trip_mv hysteresis_mv idle_ua sink_on_ua sink_off_ua pd_ua
 * pass 2: CR-RC pulses od1 and od2 above the measured trip (kept in a variable across reset)
 set tripv = $&vd_up
@@ -151,47 +102,25 @@ alterparam od1 = 40m
 alterparam od2 = 800m
 reset
 tran 0.1n 5u 0 0.2n
+let vtr = $tripv
 let half2 = v(vddd)[0]/2
 let nt = length(time)
-let t = time
+let idx = vector(nt)
+let big = nt + 1
 let o = v(out)
 let vdv = v(vd)
+let t = time
 * first rise of vd through the trip and first fall of out through VDDD/2, after 0.5 and 2.5 us
-let tc = vector(2)
-let to = vector(2)
-let tds = vector(2)
-let tds[0] = 0.5u
-let tds[1] = 2.5u
-let j = 0
-while j < 2
-  let k = 1
-  let kc = 0
-  let ko = 0
-  while k < nt
-    if t[k] > tds[j]
-      if kc = 0
-        if vdv[k] >= vd_up
-          if vdv[k-1] < vd_up
-            let kc = k
-          end
-        end
-      end
-      if ko = 0
-        if o[k] < half2
-          if o[k-1] >= half2
-            let ko = k
-          end
-        end
-      end
-    end
-    let k = k + 1
-  end
-  let tc[j] = t[kc-1] + (vd_up - vdv[kc-1])/(vdv[kc] - vdv[kc-1])*(t[kc] - t[kc-1])
-  let to[j] = t[ko-1] + (half2 - o[ko-1])/(o[ko] - o[ko-1])*(t[ko] - t[ko-1])
-  let j = j + 1
-end
-let delay_40mv_ns = (to[0]-tc[0])*1e9
-let delay_800mv_ns = (to[1]-tc[1])*1e9
+let kc1 = big - vecmax((time gt 0.5u) * (vdv ge vtr) * (big - idx))
+let ko1 = big - vecmax((time gt 0.5u) * (o lt half2) * (big - idx))
+let kc2 = big - vecmax((time gt 2.5u) * (vdv ge vtr) * (big - idx))
+let ko2 = big - vecmax((time gt 2.5u) * (o lt half2) * (big - idx))
+let tc1 = t[kc1-1] + (vtr - vdv[kc1-1])/(vdv[kc1] - vdv[kc1-1])*(t[kc1] - t[kc1-1])
+let to1 = t[ko1-1] + (half2 - o[ko1-1])/(o[ko1] - o[ko1-1])*(t[ko1] - t[ko1-1])
+let tc2 = t[kc2-1] + (vtr - vdv[kc2-1])/(vdv[kc2] - vdv[kc2-1])*(t[kc2] - t[kc2-1])
+let to2 = t[ko2-1] + (half2 - o[ko2-1])/(o[ko2] - o[ko2-1])*(t[ko2] - t[ko2-1])
+let delay_40mv_ns = (to1-tc1)*1e9
+let delay_800mv_ns = (to2-tc2)*1e9
 let delay_spread_ns = delay_40mv_ns - delay_800mv_ns
 print delay_40mv_ns delay_800mv_ns delay_spread_ns
 .endc

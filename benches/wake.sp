@@ -65,7 +65,7 @@ bth thsrc 0 v = 0.7*(v(pkr) - v(bsr))/max(abs(v(qr)), 0.1)
 
 .control
 set noaskquit
-save en ready vddd out thsrc vthp vthn pkr bsr qr i(vq) i(vqr) xch.sp xch.sn xch.xcsa.n1 xch.x
+save en ready vddd out in thsrc vthp vthn pkr bsr qr i(vq) i(vqr) xch.sp xch.sn xch.xcsa.n1 xch.x
 save xch.xsh.vint xch.xsh.c1 xch.rst xch.blr_fast xch.gate xch.vcasc
 tran 0.5n 13.2u 0 1n
 let vh = v(vddd)[0]/2
@@ -83,8 +83,14 @@ meas tran vce_pk max v(xch.xcsa.n1)
 let vce_max_v = vce_pk
 echo "vce_max_v = $&vce_max_v"
 * charges and peaks
-meas tran q1 integ i(vq) from=2.09u to=2.5u
-meas tran q2 integ i(vq) from=12.49u to=12.9u
+* charge: the integral of i(vq) less the current flowing before the edge (Ccal x the input's drift,
+* zero once the CSA has settled)
+meas tran i1 avg i(vq) from=1.9u to=2.09u
+meas tran i2 avg i(vq) from=12.3u to=12.49u
+meas tran q1i integ i(vq) from=2.09u to=2.5u
+meas tran q2i integ i(vq) from=12.49u to=12.9u
+let q1 = q1i - i1*0.41u
+let q2 = q2i - i2*0.41u
 meas tran base2 avg vd from=11.5u to=12.49u
 meas tran base1 avg vd from=1.9u to=2.09u
 meas tran pk1 max vd from=2.1u to=2.4u
@@ -123,6 +129,10 @@ let thr_fc = vth_mv/g2
 let base_dev_mv = (base1 - base2)*1e3
 meas tran vint_t1 find v(xch.xsh.vint) at=2.1u
 meas tran vint_end find v(xch.xsh.vint) at=12.49u
+meas tran vin_t1 find v(in) at=2.1u
+meas tran vin_end find v(in) at=12.49u
+meas tran x_t1 find v(xch.x) at=2.1u
+meas tran x_end find v(xch.x) at=12.49u
 echo "gain_early_mv_fc = $&g1"
 echo "gain_late_mv_fc = $&g2"
 echo "q_early_fc = $&q1_fc"

@@ -18,8 +18,8 @@
 *
 * DC: x = Vbe + (Ib - Ileak) Rf; with Ic = VT ln(8)/R (R in rhigh like Rf) Ib Rf no longer depends
 * on rhigh's spread: 0.25 V at tt. The cascode gate vcasc = replica Vgs + PTAT 0.5 V from the bias
-* holds Vce(Q1) near 0.5 V at every corner; in power-down vcasc is at VSS, so Q1's collector can
-* only fall, and the npn never sees more than its Vce limit.
+* holds Vce(Q1) near 0.5 V at every corner; in power-down and reset Q1's collector is switched to
+* its base (Vce = Vbe), so the npn never sees more than its Vce limit.
 *
 * Ports: in (detector), cal (calibration input), x (output to the pole-zero network of the shaper),
 *        rst/rstb (VDDA logic, reset while rst high), vbp (load bias from the bias block),
@@ -36,11 +36,23 @@ XMB n1 vbpf vdda vdda sg13_hv_pmos w=200u l=1u ng=20
 * Cascode: 50 uA, five 4 um fingers of the bias' replica (w=4u l=0.45u at 10 uA), the same current
 * density, so Vce(Q1) = vcasc - Vgs = the bias' PTAT 0.5 V at every corner.
 XMC x vcasc n1 vss sg13_hv_nmos w=20u l=0.45u ng=5
-* Collector clamp: in power-down vcasc is at VSS, the cascode is off, and the off bleed's leakage
-* would float Q1's collector up to VDDA (Vce 1.98 V at ff_hot). This PMOS, gated by vcasc, turns on
-* once n1 rises a threshold above vcasc and holds Vce(Q1) under about 0.9 V; awake (vcasc 1.35 V,
-* n1 0.5 V) it is off by 0.85 V and adds only its junction to n1.
-XMCL vss vcasc n1 vdda sg13_hv_pmos w=1u l=1u
+* Collector reset switch: while rst is high (power-down and the first half of wake-up) Q1's
+* collector is tied to its base, so Q1 is a diode that takes the bleed's and the load's current
+* (the load's through the feedback reset switch): Vce(Q1) = Vbe, about 0.8 V, in every state,
+* and the 14 pF detector charges to Vbe in about 50 ns from the bleed's 200 uA instead of through
+* Rf (14 us). Without it the bleed, on before Q1 conducts, lifted n1 to VDDA during wake-up.
+* Width: until the input reaches Vbe all of the bleed's current (up to 430 uA at ff_hot) flows
+* through it into the detector, with Vds under 0.45 V (so Vce(Q1) < 1.2 V) at Vgs down to 1 V.
+* Off (awake) it sees 0.3 V; its junctions add about 20 fF to n1 (a pole near 1 GHz).
+* A transmission gate: at ss_cold the NMOS has only VDDA - Vbe = 0.82 V of gate drive, so the PMOS
+* (gate rstb at 0 V, well on n1) carries the charging current there, and it conducts harder the
+* higher n1 goes (Vsg = n1): 156 uA at n1 = 1.2 V needs W/L near 50.
+XMRC n1 rst in vss sg13_hv_nmos w=20u l=0.45u
+XMRCP in rstb n1 n1 sg13_hv_pmos w=24u l=0.45u
+* Collector clamp for power-down whatever rst holds: with vcasc at VSS this PMOS (its well on n1,
+* so no body effect) conducts once n1 is a threshold above vcasc and holds Vce(Q1) near 0.7 V
+* against the off bleed's leakage; awake (vcasc 1.35 V, n1 0.5 V) it is off by 0.85 V.
+XMCL vss vcasc n1 n1 sg13_hv_pmos w=1u l=1u
 * Active load: 5 fingers of the bias' w=10u l=1u reference (5 x 10 uA = 50 uA). Vsd,sat about
 * 0.2 V fits the 0.27 V headroom at ss_cold. Its drain noise counts like Q1's collector noise.
 XMP x vbpf vdda vdda sg13_hv_pmos w=50u l=1u ng=5
@@ -57,9 +69,12 @@ XRF8 nf7 vbpf vdda rhigh w=0.5u l=38.5u
 XCF vdda vbpf cap_cmim w=36.3u l=36.3u
 * Bypass of the filter while in reset, so the load current settles within the reset time
 * (2 us time constant otherwise): a transmission gate, since at ss_cold vbp sits at 0.7 V, below
-* what a PMOS alone (gate at 0 V) passes; the NMOS half carries it there.
+* what a PMOS alone (gate at 0 V) passes; the NMOS half carries it there. Equal widths: the two
+* halves' channel charges, released onto vbpf as reset ends, then cancel to first order (NMOS at
+* twice the width left a 5 mV step on vbpf that the 3 us filter took microseconds to recover, and
+* the load current drifted through the first pulse after ready).
 XMBYP vbpf rstb vbp vdda sg13_hv_pmos w=10u l=0.45u
-XMBYN vbpf rst vbp vss sg13_hv_nmos w=20u l=0.45u
+XMBYN vbpf rst vbp vss sg13_hv_nmos w=10u l=0.45u
 * Feedback resistor: 8 series rhigh units of 125 kOhm (w = 0.5 um keeps their capacitance on x small;
 * the shaper's pole-zero resistor uses the same unit, and the layout interleaves them).
 XR1 x r1 vss rhigh w=0.5u l=38.5u
@@ -72,9 +87,13 @@ XR7 r6 r7 vss rhigh w=0.5u l=38.5u
 XR8 r7 in vss rhigh w=0.5u l=38.5u
 * Feedback capacitor: 100 fF cap_cmim unit (same unit as the shaper's Cd), top plate on x.
 XCF1 x in cap_cmim w=8.12u l=8.12u
-* Reset switch across Rf || Cf: small, so its junction capacitance adds little to Cf; long enough
-* off (L = 0.45 um) that its leakage is far below the 10 nA detector current.
-XMR x rst in vss sg13_hv_nmos w=1u l=0.45u
+* Reset switch across Rf || Cf: in reset it carries the load's 50 uA from x to the input with
+* about 0.1 V across it (w = 1 um left x at the rail during reset, so x jumped 0.7 V at release);
+* its off leakage is far below the 10 nA detector current.
+* A PMOS beside it (gate rstb, well at VDDA, so no well capacitance on x) carries the load at
+* ss_cold, where the NMOS has 0.82 V of gate drive and left x at the rail.
+XMR x rst in vss sg13_hv_nmos w=10u l=0.45u
+XMRP in rstb x vdda sg13_hv_pmos w=10u l=0.45u
 * Calibration capacitor, the same 100 fF unit: the benches measure the charge it injects.
 XCC cal in cap_cmim w=8.12u l=8.12u
 * Estimated wire loads (the kit's cparasitic, which follows the corner): the input net runs from the pad to Q1's base and the feedback network.
