@@ -57,12 +57,13 @@ let h1 = mean(fall * w1) * m
 let h2 = mean(fall * w2) * m
 let h3 = mean(fall * w3) * m
 let h4 = mean(fall * w4) * m
-* a window is correct: exactly one hit at 1.25 fC or more, none below 0.7 fC (the threshold)
-let c0 = ((abs(q0) * 1e15 ge 1.25) * (h0 eq 1)) + ((abs(q0) * 1e15 lt 0.7) * (h0 eq 0))
-let c1 = ((abs(q1) * 1e15 ge 1.25) * (h1 eq 1)) + ((abs(q1) * 1e15 lt 0.7) * (h1 eq 0))
-let c2 = ((abs(q2) * 1e15 ge 1.25) * (h2 eq 1)) + ((abs(q2) * 1e15 lt 0.7) * (h2 eq 0))
-let c3 = ((abs(q3) * 1e15 ge 1.25) * (h3 eq 1)) + ((abs(q3) * 1e15 lt 0.7) * (h3 eq 0))
-let c4 = ((abs(q4) * 1e15 ge 1.25) * (h4 eq 1)) + ((abs(q4) * 1e15 lt 0.7) * (h4 eq 0))
+* a window is correct: exactly one hit at 1.25 fC or more, none below 0.7 fC (the threshold);
+* the counts are sums of floating-point products, so they are compared with half-count margins
+let c0 = ((abs(q0) * 1e15 ge 1.25) * (h0 gt 0.5) * (h0 lt 1.5)) + ((abs(q0) * 1e15 lt 0.7) * (h0 lt 0.5))
+let c1 = ((abs(q1) * 1e15 ge 1.25) * (h1 gt 0.5) * (h1 lt 1.5)) + ((abs(q1) * 1e15 lt 0.7) * (h1 lt 0.5))
+let c2 = ((abs(q2) * 1e15 ge 1.25) * (h2 gt 0.5) * (h2 lt 1.5)) + ((abs(q2) * 1e15 lt 0.7) * (h2 lt 0.5))
+let c3 = ((abs(q3) * 1e15 ge 1.25) * (h3 gt 0.5) * (h3 lt 1.5)) + ((abs(q3) * 1e15 lt 0.7) * (h3 lt 0.5))
+let c4 = ((abs(q4) * 1e15 ge 1.25) * (h4 gt 0.5) * (h4 lt 1.5)) + ((abs(q4) * 1e15 lt 0.7) * (h4 lt 0.5))
 let correct = c0 + c1 + c2 + c3 + c4
 echo "hits_0fc = $&h0"
 echo "hits_035fc = $&h1"

@@ -6,6 +6,9 @@
 * The charge injected through Ccal is measured as the integral of i(vq), the 0 V meter in series
 * with the calibration input: benches scale by it, never by the nominal 100 fF.
 .include circuits/channel.spice
+* 1 TOhm from every node to ground (1 pA per volt): parked or mismatched, some nodes (the servo's
+* vint on 9 pF between off devices) have no other DC path, and the operating point failed without it
+.option rshunt=1e12
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 * detector: 14 pF strip and 10 nA of leakage (into the input, as from a p-strip)

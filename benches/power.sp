@@ -13,9 +13,8 @@ vth thsrc 0 0.5
 vcal calsrc 0 0
 .control
 set noaskquit
-* the parked state has no DC solution that ngspice finds (a failed .op): start from all nodes at 0
-* with the supplies on (uic) and let it settle for 10 us before averaging
-tran 1n 18u 0 5n uic
+* the fixture's 1 TOhm shunts give the parked operating point its DC paths
+tran 1n 18u 0 5n
 let ia = -i(vdda)
 meas tran ipd avg ia from=10u to=12u
 meas tran iact avg ia from=16u to=18u

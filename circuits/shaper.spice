@@ -12,8 +12,9 @@
 *   Peak gain about 10 mV/fC x 6 x 5.4 x 1/e = 120 mV/fC before the CSA's loop factor.
 *
 * Baseline holder: a gm-C integrator senses stage 2's output (d2a - d2b) and sets the current of a
-*   degenerated sink at si. Sensing before tau_i keeps one shaping pole out of the loop. Awake tau
-*   about 1 us; while blr_fast a 5 uA tail raises the OTA's gm about twenty-fold (tau about 55 ns).
+*   degenerated sink at si. Sensing before tau_i keeps one shaping pole out of the loop. Awake: loop
+*   crossover about 230 kHz (tau 0.7 us); while blr_fast a 15 uA tail raises the OTA's gm about
+*   tenfold (crossover about 2 MHz, tau 80 ns, 73 deg of margin at tt, blr bench).
 *   Every offset before d2 (Rpz's DC current, Rd/Re spread, stage 2 offset) is removed; stage 3's
 *   offset (1.3 mV x 5.4) is not, nor the servo's own (1.4 mV x 5.4); both are in the threshold spread.
 *
@@ -120,12 +121,13 @@ XCL3B vdda sp cap_cmim w=6u l=6u
 * collector current) turns vint down and the sink off: d2b is the diode side.
 XMS1 ds1 d2b ts vss sg13_hv_nmos w=10u l=5u
 XMS2 vint d2a ts vss sg13_hv_nmos w=10u l=5u
-* Mirror w=4u l=1u: its Vsg at the fast tail's 8 uA a side stays small enough that the diode-side
-* input (gate at d2, about 1.3 V) keeps its Vds (w=2u l=4u here cut the fast gm to a fifth); and
-* its gate area is small, since the charge that leaves ds1 as the fast current fades (C x dVsg)
-* lands on vint (w=8u l=2u: 45 fC, 5 mV on vint, about 100 mV at sp - sn).
-XMS3 ds1 ds1 vdda vdda sg13_hv_pmos w=4u l=1u
-XMS4 vint ds1 vdda vdda sg13_hv_pmos w=4u l=1u
+* Mirror w=8u l=2u: its Vsg at the fast tail's 8 uA a side stays small enough that the diode-side
+* input (gate at d2, about 1.3 V) keeps its Vds (w=2u l=4u here cut the fast gm to a fifth). Its
+* area sets two things: the charge that leaves ds1 as the fast current fades (C x dVsg, onto vint)
+* and the mirror's Vt mismatch, which is the servo's offset at d2 (times 5.4 at sp - sn). At
+* w=4u l=1u the threshold spread grew from 0.13 to 0.19 fC, so the area stays.
+XMS3 ds1 ds1 vdda vdda sg13_hv_pmos w=8u l=2u
+XMS4 vint ds1 vdda vdda sg13_hv_pmos w=8u l=2u
 * Awake tail: about 0.5 uA (nb_blr unit at ten times its length): gm about 7 uS; twice that
 * settled the wake-up residual a little sooner (12 % against 14 % at tt) but cost 17 e of noise.
 XMTS ts nb_blr vss vss sg13_hv_nmos w=2u l=20u
