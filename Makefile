@@ -1,11 +1,11 @@
 # goosefe: build the sequencer for the benches, characterise the channel, run the sign-off.
 #   make        build, then the typical-corner figures of the channel (schematic)
-#   make test   what CI runs: build, then the whole sign-off on every configuration
+#   make test   what CI runs: build, the measurement-code tests, then the whole sign-off
 SHELL := /bin/bash
 CONFIG := signoff/goosefe.toml
 BENCHES_TT := pulse noise walk power channel
 
-.PHONY: all rtl typ test clean
+.PHONY: all rtl typ test test-measure clean
 
 all: rtl typ
 
@@ -20,7 +20,11 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 typ: rtl
 	@for b in $(BENCHES_TT); do signoff sim $(CONFIG) $$b --corner tt | head -n 1; done
 
-test: rtl
+# the benches' own measurement code on signals with known answers
+test-measure:
+	bash tests/measure/run.sh
+
+test: rtl test-measure
 	signoff run $(CONFIG)
 
 clean:

@@ -36,7 +36,8 @@ let rf = v(rfa) / 1u
 let tk = v(tnode) + 273.15
 alter irf dc = 0
 * gain in volts per electron from a 2 fC transient (charge from the meter)
-tran 0.25n 0.6u 0 0.25n
+* 0.1 ns steps: at 0.25 ns the charge meter reads 1.3 % low (tests/measure/charge.sp)
+tran 0.1n 0.6u 0 0.1n
 let vd = v(xch.sp) - v(xch.sn)
 let iq = i(vq)
 meas tran qm integ iq from=0.19u to=0.6u

@@ -19,7 +19,8 @@ let vsd_load = v(vdda) - v(xch.x)
 echo "x_dc_v = $&x_dc"
 echo "vce_q1_v = $&vce_q1"
 echo "vsd_load_v = $&vsd_load"
-tran 0.25n 1.7u 0 0.25n
+* 0.1 ns steps: at 0.25 ns the charge meter reads 1.3 % low (tests/measure/charge.sp)
+tran 0.1n 1.7u 0 0.1n
 let vd = v(xch.sp) - v(xch.sn)
 let iq = i(vq)
 meas tran q2 integ iq from=0.19u to=0.6u

@@ -13,7 +13,8 @@ vcal calsrc 0 0
 set noaskquit
 * 1. this sample's gain and calibration capacitor, from a 2 fC pulse (20 mV step)
 alter vcal pwl = [ 0 0 0.2u 0 0.201u 20m ]
-tran 0.25n 0.6u 0 0.25n
+* 0.1 ns steps: at 0.25 ns the charge meter reads 1.3 % low (tests/measure/charge.sp)
+tran 0.1n 0.6u 0 0.1n
 let vd = v(xch.sp) - v(xch.sn)
 let iq = i(vq)
 meas tran qg integ iq from=0.19u to=0.6u

@@ -13,17 +13,24 @@ vcal calsrc 0 0
 set noaskquit
 * 1. gain from a 2 fC pulse
 alter vcal pwl = [ 0 0 0.2u 0 0.201u 20m ]
-tran 0.25n 0.6u 0 0.25n
+* 0.1 ns steps: at 0.25 ns the charge meter reads 1.3 % low (tests/measure/charge.sp)
+tran 0.1n 0.6u 0 0.1n
 let vd = v(xch.sp) - v(xch.sn)
 let iq = i(vq)
 meas tran qg integ iq from=0.19u to=0.6u
 meas tran bg avg vd from=0.1u to=0.199u
 meas tran pg max vd from=0.2u to=0.5u
 let vthr = 0.7 * (pg - bg) / (abs(qg) * 1e15)
-* 2. staircase of positive steps: 1.25, 2, 4, 10 fC nominal at 0.5, 2.5, 4.5, 6.5 us
+* steps sized by the measured calibration capacitor (it moves +-10 % with the corner)
+let ccal = abs(qg) / 20m
+let s1 = 1.25e-15 / ccal
+let s2 = s1 + 2e-15 / ccal
+let s3 = s2 + 4e-15 / ccal
+let s4 = s3 + 10e-15 / ccal
+* 2. staircase of positive steps: 1.25, 2, 4, 10 fC at 0.5, 2.5, 4.5, 6.5 us
 alter vth dc = $&vthr
-alter vcal pwl = [ 0 0 0.5u 0 0.501u 12.5m 2.5u 12.5m 2.501u 32.5m 4.5u 32.5m 4.501u 72.5m 6.5u 72.5m 6.501u 172.5m ]
-tran 0.1n 7.5u 0 0.1n
+alter vcal pwl = [ 0 0 0.5u 0 0.501u $&s1 2.5u $&s1 2.501u $&s2 4.5u $&s2 4.501u $&s3 6.5u $&s3 6.501u $&s4 ]
+tran 0.2n 7.5u 0 0.2n
 let iq = i(vq)
 meas tran q1 integ iq from=0.4u to=2u
 meas tran q2 integ iq from=2.4u to=4u
@@ -38,12 +45,13 @@ let d1 = (t1 - 0.5005u) * 1e9
 let d2 = (t2 - 2.5005u) * 1e9
 let d3 = (t3 - 4.5005u) * 1e9
 let d4 = (t4 - 6.5005u) * 1e9
-let dd = vector(4)
-let dd[0] = d1
-let dd[1] = d2
-let dd[2] = d3
-let dd[3] = d4
-let walk_ns = vecmax(dd) - vecmin(dd)
+let mvals = vector(4)
+let mvals[0] = d1
+let mvals[1] = d2
+let mvals[2] = d3
+let mvals[3] = d4
+.include benches/meas/spread.ctl
+let walk_ns = mspread
 echo "delay_125fc_ns = $&d1"
 echo "delay_2fc_ns = $&d2"
 echo "delay_4fc_ns = $&d3"

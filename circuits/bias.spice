@@ -192,12 +192,13 @@ XOO2 nb_out vbp2 vdda vdda sg13_hv_pmos w=5u l=2u ng=1
 XOON nb_out nb_out vss vss sg13_hv_nmos w=2u l=2u ng=1
 XOOD nb_out pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 
-* estimated wire load: outputs running to the other blocks, and the switch-control nets
-Cw_vbp vbp vss 10f
-Cw_vcasc vcasc vss 10f
-Cw_nb nb vss 10f
-Cw_nb_blr nb_blr vss 10f
-Cw_nb_out nb_out vss 10f
-Cw_en en vss 5f
-Cw_pd pd vss 5f
+* estimated wire loads (the kit's cparasitic, which follows the corner): outputs running to the
+* other blocks, and the switch-control nets
+XCw_vbp vbp vss cparasitic c=10f
+XCw_vcasc vcasc vss cparasitic c=10f
+XCw_nb nb vss cparasitic c=10f
+XCw_nb_blr nb_blr vss cparasitic c=10f
+XCw_nb_out nb_out vss cparasitic c=10f
+XCw_en en vss cparasitic c=5f
+XCw_pd pd vss cparasitic c=5f
 .ends bias

@@ -3,13 +3,14 @@
 * Signal path (positive input charge -> sp - sn positive):
 *   x --(Cd || Rpz)--> si : pole-zero in current mode. Cd = Cf and Rpz = Rf (the CSA's units), so the
 *       CSA's Rf*Cf decay is cancelled and a charge Q at the detector arrives at si as a charge Q.
-*   si : emitter of a common-base npn (low-impedance input, re about 20 kOhm at 1.3 uA against about
-*       150 fF on si: 3 ns). Its collector c1 carries Rd || Cd1: tau_d = rppd x cmim (the CR).
+*   si : emitter of a common-base npn (low-impedance input, re about 16 kOhm at 1.6 uA against about
+*       200 fF on si: 3 ns). Its collector c1 carries Rd || Cd1: tau_d = rppd x cmim (the CR).
 *   stage 2 : npn pair, c1 against the replica level c1ref, degenerated, gain 6 (linear to about
 *       +-50 mV in, so 2 fC is not compressed), wide band.
 *   stage 3 : eight repeated npn per side (offset 1.3 mV), degenerated, gain 5.4, loads RL3 || CL3:
 *       tau_i = rppd x cmim (the RC), differential output sp/sn at a common mode of VDDA - 0.8 V.
-*   Peak gain about 10 mV/fC x 6 x 5.4 x 1/e = 120 mV/fC before the CSA's loop factor.
+*   Peak gain about 10 mV/fC x 6 x 5.4 x 1/e = 120 mV/fC before the CSA's loop factor; the
+*   pulse bench reads 115 mV/fC at tt (109 to 121 over the corners).
 *
 * Baseline holder: a gm-C integrator senses stage 2's output (d2a - d2b) and sets the current of a
 *   degenerated sink at si. Sensing before tau_i keeps one shaping pole out of the loop. Awake: loop
@@ -19,7 +20,7 @@
 *   offset (1.3 mV x 5.4) is not, nor the servo's own (1.4 mV x 5.4); both are in the threshold spread.
 *
 * Noise at si (a current there is a charge at the CSA input, Cd = Cf): 4kT/Re + 4kT/Ra + 4kT/Rd
-*   = (0.19^2 + 0.16^2 + 0.22^2)^0.5 = 0.33 pA/rtHz, plus Rpz (0.13 pA/rtHz).
+*   = (0.19^2 + 0.20^2 + 0.25^2)^0.5 = 0.37 pA/rtHz, plus Rpz (0.13 pA/rtHz).
 *
 * Bias: nb and nb_blr are gates of the bias block's w=2u l=2u NMOS unit at 5 uA (PTAT, rppd), so
 *   currents x rppd resistors give ratio-set, PTAT voltages.
@@ -42,14 +43,15 @@ XCD x si cap_cmim w=8.12u l=8.12u
 * --- common-base input
 * Nx = 1: the smallest npn keeps Ccb and Cbe on si and c1 small.
 XQCB c1 vb1 si vss npn13G2 Nx=1
-* Re: pulls 1.3 uA out of si (v_si about 0.58 V); with the servo's sink of about 0.5 uA it takes
-* the CB's 1.3 uA and Rpz's 0.5 uA. rppd, like Rb, Rd and Rref: v_si is about 5 uA x Rb (PTAT x
+* Re: pulls 1.25 uA out of si (v_si about 0.58 V); with the servo's sink of about 0.8 uA it takes
+* the CB's 1.6 uA and Rpz's 0.5 uA. rppd, like Rb, Rd and Rref: v_si is about 5 uA x Rb (PTAT x
 * rppd), so Re's current, the CB's and the bias all move together and the servo only takes up
-* Rpz's current and mismatch (rhigh's +-25 % here used up the servo's range). 446 kOhm, as large
-* as v_si allows, since its noise 4kT/Re counts as input noise.
+* Rpz's current and mismatch (rhigh's +-25 % here used up the servo's range). 465 kOhm, raised
+* until the servo's vint sits mid-range at every corner (1.04 V at ff_hot, 1.20 V at ss_cold);
+* its noise 4kT/Re counts as input noise.
 XRE si vss vss rppd w=0.5u l=913u
-* Rd || Cd1: tau_d = 330 kOhm x 100 fF: 40 fF cmim, plus about 60 fF of Rd's own distributed
-* capacitance (324 um2 of rppd), Ccb, Ccs and stage 2's input.
+* Rd || Cd1: tau_d = 275 kOhm x about 100 fF: 16 fF cmim, plus Rd's own distributed capacitance
+* (270 um2 of rppd, about 50 fF), Ccb, Ccs and stage 2's input. 330 kOhm gave 47 ns.
 XRD vdda c1 vss rppd w=0.5u l=540u
 XCD1 vdda c1 cap_cmim w=3.2u l=3.2u
 *
@@ -63,7 +65,7 @@ XQB qb qb vss vss npn13G2 Nx=1
 XCB1 vb1 vss cap_cmim w=36.3u l=36.3u
 *
 * --- replica level for stage 2: c1ref = VDDA - 5 uA x 86 kOhm (0.43 V), where the servo puts c1
-* (Ic(CB) = 0.43 V / 330 kOhm = 1.3 uA); 1 pF to VDDA filters the unit's noise.
+* (Ic(CB) = 0.43 V / 275 kOhm = 1.6 uA); 1 pF to VDDA filters the unit's noise.
 XRREF vdda c1ref vss rppd w=0.5u l=169u
 XMREF c1ref nb vss vss sg13_hv_nmos w=2u l=2u
 XCREF vdda c1ref cap_cmim w=25.6u l=25.6u
@@ -108,11 +110,12 @@ XMT32 t3 nb vss vss sg13_hv_nmos w=2u l=2u
 XMT33 t3 nb vss vss sg13_hv_nmos w=2u l=2u
 XMT34 t3 nb vss vss sg13_hv_nmos w=2u l=2u
 * RL3 || CL3: w = 1 um for matching (0.5 % of 0.8 V is 4 mV of offset); 80 kOhm x 10 uA = 0.8 V (PTAT: common mode 0.95 V at ss_cold, 1.07 V at ff_hot);
-* tau_i = 80 kOhm x 412 fF (370 fF cmim + comparator input and wiring).
+* tau_i = 80 kOhm x about 0.4 pF: 100 fF cmim, the eight collectors, RL3's own capacitance, the
+* comparator's input and wiring; the cmim sets the peaking time at 35 ns at tt (30 to 41 ns).
 XRL3A vdda sn vss rppd w=1u l=310u
 XRL3B vdda sp vss rppd w=1u l=310u
-XCL3A vdda sn cap_cmim w=6u l=6u
-XCL3B vdda sp cap_cmim w=6u l=6u
+XCL3A vdda sn cap_cmim w=8.2u l=8.2u
+XCL3B vdda sp cap_cmim w=8.2u l=8.2u
 *
 * --- baseline holder (servo): 5-transistor OTA integrating on Cint (node vint), driving an NMOS
 * sink that pulls current out of si. NMOS pair w=10u l=5u (offset 7 mV.um/sqrt(50 um2) x sqrt(2)
