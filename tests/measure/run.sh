@@ -10,12 +10,13 @@ run() { ngspice -b "$1" 2>&1; }
 value() { printf '%s\n' "$2" | sed -n "s/^$1 = \([-+0-9.eE]*\)\$/\1/p" | tail -n 1; }
 # check CASE OUTPUT NAME LOW HIGH: the figure lies in [LOW, HIGH]
 check() {
-  local v; v=$(value "$3" "$2")
-  if [ -n "$v" ] && awk -v v="$v" -v lo="$4" -v hi="$5" 'BEGIN { exit !(v >= lo && v <= hi) }'; then
-    pass=$((pass + 1)); echo "pass  $1: $3 = $v"
-  else
-    fail=$((fail + 1)); echo "FAIL  $1: $3 = '${v}' (expected $4 to $5)"
-  fi
+  local v ok=1; v=$(value "$3" "$2")
+  [ -n "$v" ] && awk -v v="$v" -v lo="$4" -v hi="$5" 'BEGIN { exit !(v >= lo && v <= hi) }' && ok=0
+  tally $ok "$1: $3 = $v" "$1: $3 = '${v}' (expected $4 to $5)"
+}
+# tally STATUS PASS-TEXT FAIL-TEXT: counts one case (status 0 passes)
+tally() {
+  if [ "$1" -eq 0 ]; then pass=$((pass + 1)); echo "pass  $2"; else fail=$((fail + 1)); echo "FAIL  $3"; fi
 }
 out=$(run falls.sp)
 check falls "$out" falls_a 1 1
@@ -24,22 +25,14 @@ check falls "$out" falls_c 0 0
 check falls "$out" falls_d 3 3
 check falls "$out" falls_inverted_c 1 1
 out=$(run falls_missing.sp)
-if printf '%s\n' "$out" | grep -q '^Error' && [ -z "$(value falls "$out")" ]; then
-  pass=$((pass + 1)); echo "pass  falls_missing: an error and no figure"
-else
-  fail=$((fail + 1)); echo "FAIL  falls_missing: a figure came out of a missing input"
-fi
+ok=1; printf '%s\n' "$out" | grep -q '^Error' && [ -z "$(value falls "$out")" ] && ok=0
+tally $ok "falls_missing: an error and no figure" "falls_missing: a figure, or no error, from a missing input"
 out=$(run spread.sp)
 check spread "$out" spread_up 15 15
 check spread "$out" spread_down 15 15
 out=$(run charge.sp)
-# a known charge within 1 %; the 10 % larger capacitor must fall outside that band
+# a known charge within 1 %; 10 % more capacitance reads 10 % more, outside that band
 check charge "$out" q_100f_fc 1.98 2.02
-v=$(value q_110f_fc "$out")
-if [ -n "$v" ] && awk -v v="$v" 'BEGIN { exit !(v > 2.02 && v > 2.15 && v < 2.25) }'; then
-  pass=$((pass + 1)); echo "pass  charge: 110 fF reads $v fC, outside the 1 % band of 2 fC"
-else
-  fail=$((fail + 1)); echo "FAIL  charge: 110 fF reads '$v' fC"
-fi
+check charge "$out" q_110f_fc 2.17 2.23
 echo "measure: $pass passed, $fail failed"
 [ "$fail" -eq 0 ]
