@@ -26,7 +26,8 @@ A clocked power sequencer in SystemVerilog drives it. Its headline is noise: at 
 ## Results
 
 Every figure below comes from the transistor-level schematic (kit devices, estimated wire loads),
-from a run of `signoff run signoff/goosefe.toml`. "bench" is the deck in benches/. No block is drawn
+from one run of `make test` (`signoff run signoff/goosefe.toml`) on a clean clone. The noise figures are
+.noise estimates at the awake operating point (ngspice's devices are silent in transient). "bench" is the deck in benches/. No block is drawn
 yet, so the rows that the specification sets on extracted layout (ENC, gain) are shown on the
 schematic. Corners: tt (1.8 V, 27 C), ss_cold (ss, passives and npn wcs, 1.62 V, -20 C), ff_hot (ff,
 bcs, 1.98 V, 70 C).
@@ -34,22 +35,22 @@ bcs, 1.98 V, 70 C).
 | row | limit | tt | ss_cold | ff_hot | bench | status |
 |---|---|---|---|---|---|---|
 | main function (windows right, of 5) | 5 | 5 | 5 | 5 | channel | met |
-| ENC at 14 pF (e rms) | <= 1100 (stretch 900) | 853 | 832 | 862 | noise | met, stretch met |
-| of which Rf (e rms) | | 111 | 92 | 137 | noise | kit resistor noise = 4kT/R (ratio 1.00) |
-| peaking time, 2 fC (ns) | 28 to 45 | 35.2 | 40.8 | 30.2 | pulse | met |
-| gain at the comparator input (mV/fC) | >= 60 | 115 | 109 | 121 | pulse | met |
-| time walk 1.25 to 10 fC (ns) | <= 15 | 13.4 | 13.0 | 10.7 | walk | met |
-| threshold spread (fC, sigma of 30 mismatch samples) | <= 0.15 | 0.145 | | | thresh | met |
+| ENC at 14 pF (e rms) | <= 1100 (stretch 900) | 858 | 837 | 871 | noise | met, stretch met |
+| of which Rf (e rms) | | 115 | 96 | 142 | noise | kit resistor noise = 4kT/R (ratio 1.00) |
+| peaking time, 2 fC (ns) | 28 to 45 | 34.8 | 40.4 | 29.6 | pulse | met |
+| gain at the comparator input (mV/fC) | >= 60 | 152 | 142 | 159 | pulse | met |
+| time walk 1.25 to 10 fC (ns) | <= 15 | 13.2 | 12.3 | 11.0 | walk | met |
+| threshold spread (fC, sigma of 30 mismatch samples) | <= 0.15 | 0.135 | | | thresh | met |
 | enable to ready (us) | <= 2 | 1.56 | 1.56 | 1.56 | wake | met |
-| 2 fC after ready vs a long run (%) | <= 5 | 23 | no figure (no hit) | 20 | wake | **unmet** (pending) |
-| false hits, enable through the first pulse | 0 | 0 | 2 | 0 | wake | **unmet at ss_cold** (pending) |
+| 2 fC after ready vs a long run (%) | <= 5 | 21 | no figure (no single hit) | 16 | wake | **unmet** (pending) |
+| false hits, enable through the first pulse | 0 | 0 | 1 | 0 | wake | **unmet at ss_cold** (pending) |
 | Vce of the input npn, all states (V) | <= 1.2 | 0.75 | 0.95 | 0.71 | wake | met |
-| analog active power (mW) | <= 1.4 | 0.83 | | | power | met |
+| analog active power (mW) | <= 1.4 | 0.83 | | (1.39) | power | met (the row is at tt) |
 | analog power-down current (uA) | <= 2 | | | 0.003 | power | met |
 | CSA loop phase margin (deg) | >= 45 | 99.5 | 99.4 | 99.4 | loop | met |
-| servo phase margin, awake (deg) | >= 45 | 87.2 | 87.6 | 86.9 | blr | met |
-| servo phase margin, fast (deg) | | 72.5 | 74.3 | 71.2 | blr | no row |
-| bias start-up to 1 % of dVBE/R (us) | <= 1 | 0.47 | 0.89 | 0.32 | startup | met |
+| servo phase margin, awake (deg) | >= 45 | 86.3 | 86.8 | 85.8 | blr | met |
+| servo phase margin, fast (deg) | | 67.8 | 69.9 | 66.1 | blr | no row |
+| bias start-up to 1 % of dVBE/R (us) | <= 1 | 0.47 | 0.89 | 0.31 | startup | met |
 
 The DC table (pulse bench, schematic):
 
@@ -64,6 +65,10 @@ behavioural model and its agreement row, the sequencer's logic bench, reset test
 datasheet, three of the four planted faults, and the crossing runs. The wake-up gain and false-hit
 rows are unmet: the baseline has not settled when the first pulse after ready arrives (see
 docs/design-notes.md, entries 18 to 22).
+
+The sign-off's kind "models" does not itself check that the corners are present or that the blocks are
+transistors: every bench here instantiates circuits/channel.spice (transistors only, kit devices) and
+runs at all three corners.
 
 ## Commands
 
