@@ -64,7 +64,11 @@ Not built yet, and listed in signoff/pending: the core layout and its extracted 
 behavioural model and its agreement row, the sequencer's logic bench, reset test and flow, the
 datasheet, three of the four planted faults, and the crossing runs. The wake-up gain and false-hit
 rows are unmet: the baseline has not settled when the first pulse after ready arrives (see
-docs/design-notes.md, entries 17 to 21).
+docs/design-notes.md, entries 18 to 22).
+
+One design rule is broken: in power-down the shaper's common-base npn has Vce = VDDA (1.98 V at ff_hot,
+read from the power bench's parked window), over the 1.5 V allowed to every npn13G2. No row measures
+it; it is listed in signoff/pending (docs/design-notes.md, entry 10).
 
 The sign-off's kind "models" does not itself check that the corners are present or that the blocks are
 transistors: every bench here instantiates circuits/channel.spice (transistors only, kit devices) and

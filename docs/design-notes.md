@@ -45,15 +45,21 @@ Each entry names the bench and corner that showed it. Figures are from the schem
    and the servo's own) are referred to the input through the gain ahead of d2. Fix: stage 2's
    gain from 6 to 8 (Rdeg2 7.3 kOhm). The spread is now 0.135 fC and the gain 152 mV/fC at tt.
 
+10. **Open: the common-base npn sees Vce = VDDA in power-down** (power bench at ff_hot, read from
+    its parked window: 1.98 V; stage 2 and 3 npn under 0.25 V). Cause: with the bias off, Rd pulls
+    c1 to VDDA and Re pulls si to VSS, and no current flows to lift si or drop c1. A clamp between
+    c1 and si would draw several uA in power-down against the 2 uA row. Not fixed yet; listed in
+    signoff/pending (shaper_cb_vce). A likely fix: a high-side switch on Rd, off in power-down.
+
 ## Comparator (circuits/comparator.spice)
-10. **Hysteresis 37 mV, then 60 mV.** Cause: the cross-coupled load ratio (1.2) and then an NMOS
+11. **Hysteresis 37 mV, then 60 mV.** Cause: the cross-coupled load ratio (1.2) and then an NMOS
    decision latch (1.25) were far too strong, because both input pairs are compressed at the
    threshold. Fix: hysteresis is a small current (0.25 uA), steered by the decision onto the
    winning side of the load.
-11. **64 ns delay, and a 40 mV pulse that never fired.** Cause: a latching load swung d1/d2 from
+12. **64 ns delay, and a 40 mV pulse that never fired.** Cause: a latching load swung d1/d2 from
     rail to rail, drove the inputs into triode and left large capacitances to slew. Fix: a plain
     diode load with small swing, with the decision made at a separate high-impedance node.
-12. **Delay spread 5.6 ns** between 40 mV and 800 mV overdrive (comp bench), and a walk of
+13. **Delay spread 5.6 ns** between 40 mV and 800 mV overdrive (comp bench), and a walk of
     16.4 ns (walk, tt, limit 15). Cause: the decision node h charged from a few uA, and the long
     loads and 50u/2u inputs put about 0.3 pF on d1/d2. Fix: 20 uA tails, inputs at w=40u l=1u,
     loads at l=1u and the side-2 mirror at l=0.6u; idle current is 90 uA. The spread is now
@@ -61,37 +67,37 @@ Each entry names the bench and corner that showed it. Figures are from the schem
     h and a cascode on the mirror were each tried and were slower.
 
 ## Bias (circuits/bias.spice)
-13. **The core's cascode, gated by vcasc, had a second stable state** at about 6.8 uA. Cause:
+14. **The core's cascode, gated by vcasc, had a second stable state** at about 6.8 uA. Cause:
     vcasc falls with I1, so the 8x collectors saturate and hold the core low. Fix: an NMOS gated
     by the enable, in triode.
-14. **Voltage-sensed start-up let go too early at -20 C.** The core restarted only after 0.5 us.
+15. **Voltage-sensed start-up let go too early at -20 C.** The core restarted only after 0.5 us.
     Fix: current sensing, with a 0.4x PMOS copy of the reference against a 0.2 uA weak pull-down.
-15. **A kick into the base node slewed vbp too slowly** (about 0.5 us). Fix: the kick pulls vbp
+16. **A kick into the base node slewed vbp too slowly** (about 0.5 us). Fix: the kick pulls vbp
     down directly, through an enable switch.
-16. **The parked operating point fails** (.op at ss_cold, and in the whole channel with the bias
+17. **The parked operating point fails** (.op at ss_cold, and in the whole channel with the bias
     off; one mismatch sample of thresh too, which then started from a transient operating point
     with x at the rail and read 1.2 fC). Cause: parked, the servo's vint (9 pF between off
     devices) and a few other nodes have no DC path. Fix: the bench fixture puts 1 TOhm from every
     node to ground (1 pA per volt); the startup bench ramps its supply from 0 V.
 
 ## Wake-up (wake bench; recorded attempts on wake.gain_dev_pct, wake.false_hits, wake.vce_max_v)
-17. **Vce(Q1) 1.75 V during wake-up** (tt; 1.96 V at ff_hot). Cause: the bleed turns on before
+18. **Vce(Q1) 1.75 V during wake-up** (tt; 1.96 V at ff_hot). Cause: the bleed turns on before
     the input has charged to Vbe (the 14 pF detector starts at 0 V), so nothing takes its 200 uA
     and n1 rises to VDDA. Fix: in reset a switch ties Q1's collector to its base. Q1 is then a
     diode, and the bleed charges the detector in about 50 ns. A PMOS clamp gated by vcasc covers
     power-down whatever rst holds. Vce is now 0.75 V (tt) and 0.95 V (ss_cold).
-18. **x at the rail during reset, then a 0.7 V jump at release** (tt). Cause: the w = 1 um reset
+19. **x at the rail during reset, then a 0.7 V jump at release** (tt). Cause: the w = 1 um reset
     switch could not carry the load's 50 uA. At ss_cold both NMOS switches had only 0.82 V of gate
     drive. Fix: wider switches, each with a PMOS beside it (gate rstb), forming transmission gates.
-19. **Baseline 80 to 100 mV off after blr_fast drops** (attempt 2; false hit at tt). Cause: switched
+20. **Baseline 80 to 100 mV off after blr_fast drops** (attempt 2; false hit at tt). Cause: switched
     off at once, the servo OTA's mirror slewed from 15 uA to 0.25 uA, and its gate charge landed
     on vint. From vint to sp - sn the gain is K x A3 = 22. Fix: the fast tail's switch follows
     blr_fast through a 250 ns RC, a soft hand-over. Result: no false hit at tt; gain deviation
     28 % at tt.
-20. **Attempt 3: smaller servo mirror (w=4u l=1u).** Less gate charge: 14 % at tt. Its Vt
+21. **Attempt 3: smaller servo mirror (w=4u l=1u).** Less gate charge: 14 % at tt. Its Vt
     mismatch, however, raised the threshold spread from 0.145 to 0.19 fC, so the mirror went back
     to w=8u l=2u (23 % at tt).
-21. **Attempt 4: faster awake servo (1 uA tail).** 12 % at tt, but 17 e more noise; reverted. A
+22. **Attempt 4: faster awake servo (1 uA tail).** 12 % at tt, but 17 e more noise; reverted. A
     shorter load-bias filter (250 kOhm) was also tried: no gain at ss_cold, and 22 e more noise;
     reverted. Equal NMOS/PMOS widths in the filter bypass kept (its charge injection left a 5 mV
     step on vbpf). What is left is the change in the servo OTA's offset between its fast and
@@ -99,16 +105,16 @@ Each entry names the bench and corner that showed it. Figures are from the schem
     are open: wake_gain and wake_false stay in signoff/pending.
 
 ## Sequencer and benches
-22. **A reset held low from t = 0 was never seen** by the RTL's asynchronous reset in d_cosim,
+23. **A reset held low from t = 0 was never seen** by the RTL's asynchronous reset in d_cosim,
     because its inputs start at 0 and only changes are passed on. Fix: a 50 ps start pulse, ORed
     into rst_n in the bench's sequencer wrapper (benches/seq.inc).
-23. **Charge meter 1.3 % low** (tests/measure/charge.sp: 20 mV into an ideal 100 fF read
+24. **Charge meter 1.3 % low** (tests/measure/charge.sp: 20 mV into an ideal 100 fF read
     1.974 fC). Cause: at a 0.25 ns time step the 1 ns edge's current is not resolved. Fix: every
     charge-measuring transient runs at 0.1 ns (2.00 fC within 0.1 %).
-24. **func at ff_hot: 4 of 5 windows with every hit right.** Cause: the channel bench stepped
+25. **func at ff_hot: 4 of 5 windows with every hit right.** Cause: the channel bench stepped
     by the nominal 100 fF, and at ff_hot (cmim bcs) the 1.25 fC window held 1.13 fC, which is
     neither a hit charge nor a no-hit one. Fix: every step is sized by the calibration capacitor
     measured in the same run (channel and walk).
-25. **ngspice control traps.** `<` and `>` inside `let` are file redirections, so the benches use
+26. **ngspice control traps.** `<` and `>` inside `let` are file redirections, so the benches use
     lt/gt. A vector made with `let` lives in the plot that was current, and every `tran` opens a
     new one: searches keep their state in shell variables (thresh). A failed `.meas` voids the run.
