@@ -41,8 +41,11 @@ XPZ8 p7 si vss rhigh w=0.5u l=38.5u
 XCD x si cap_cmim w=8.12u l=8.12u
 *
 * --- common-base input
+* selft=0 on every npn of the shaper: they run at 1.6 to 10 uA with Vce under 1 V (under 10 uW, so the
+* omitted self-heating is negligible), and the CB npn sits at zero current in power-down, where the
+* model's self-heating network stalls the operating point.
 * Nx = 1: the smallest npn keeps Ccb and Cbe on si and c1 small.
-XQCB c1 vb1 si vss npn13G2 Nx=1
+XQCB c1 vb1 si vss npn13G2 Nx=1 selft=0
 * Re: pulls 1.25 uA out of si (v_si about 0.58 V); with the servo's sink of about 0.8 uA it takes
 * the CB's 1.6 uA and Rpz's 0.5 uA. rppd, like Rb, Rd and Rref: v_si is about 5 uA x Rb (PTAT x
 * rppd), so Re's current, the CB's and the bias all move together and the servo only takes up
@@ -52,7 +55,7 @@ XQCB c1 vb1 si vss npn13G2 Nx=1
 XRE si vss vss rppd w=0.5u l=913u
 * Rd || Cd1: tau_d = 275 kOhm x about 100 fF: 16 fF cmim, plus Rd's own distributed capacitance
 * (270 um2 of rppd, about 50 fF), Ccb, Ccs and stage 2's input. 330 kOhm gave 47 ns.
-XRD vdda c1 vss rppd w=0.5u l=540u
+XRD rdt c1 vss rppd w=0.5u l=540u
 XCD1 vdda c1 cap_cmim w=3.2u l=3.2u
 *
 * --- CB base bias: vb1 = Vbe + 5 uA x 110 kOhm (PTAT x rppd, so 0.55 V above a Vbe at every
@@ -61,8 +64,43 @@ XMB1 pb nb vss vss sg13_hv_nmos w=2u l=2u
 XMB2 pb pb vdda vdda sg13_hv_pmos w=4u l=2u
 XMB3 vb1 pb vdda vdda sg13_hv_pmos w=4u l=2u
 XRB vb1 qb vss rppd w=0.5u l=216u
-XQB qb qb vss vss npn13G2 Nx=1
+XQB qb qb vss vss npn13G2 Nx=1 selft=0
 XCB1 vb1 vss cap_cmim w=36.3u l=36.3u
+* Wake-up: the 2 pF filter gives vb1 a 0.23 us time constant (115 kOhm); from power-down it first
+* slews at 5 uA, and the reset-release step, through the CB's base current, knocked it by 4 mV (tt).
+* Every mV still to come on vb1 at the servo's hand-over moves si by a mV, 3 nA through Re and Rpz,
+* which the slow awake servo takes microseconds to follow (14 mV at sp - sn per mV). So while
+* blr_fast is high, four copies of the whole vb1 branch (nb unit, PMOS diode and mirror, resistor,
+* npn: the same voltage at the same current density) hold vb1 through a transmission gate
+* (23 kOhm with the branch itself, 46 ns). blr_fast opens the gate at once; the copies' current
+* stops only after bfg falls (250 ns later), so their collapse never reaches vb1. What their
+* mismatch leaves on vb1 (about 1 mV sigma) is a baseline step that the awake servo takes up;
+* nominally it is nil. Awake, the copies draw nothing. A copy fed through a series supply switch
+* sat 4 mV low (the switch's drop cut the mirrors' Vsd), so each copy has its own diode and the
+* switch sits in the diodes' NMOS leg, where its drop sets nothing.
+XMBRN1 nr nb vss vss sg13_hv_nmos w=2u l=2u
+XMBRN2 nr nb vss vss sg13_hv_nmos w=2u l=2u
+XMBRN3 nr nb vss vss sg13_hv_nmos w=2u l=2u
+XMBRN4 nr nb vss vss sg13_hv_nmos w=2u l=2u
+XMBRS pbr bfg nr vss sg13_hv_nmos w=4u l=0.45u
+XMBRD1 pbr pbr vdda vdda sg13_hv_pmos w=4u l=2u
+XMBRD2 pbr pbr vdda vdda sg13_hv_pmos w=4u l=2u
+XMBRD3 pbr pbr vdda vdda sg13_hv_pmos w=4u l=2u
+XMBRD4 pbr pbr vdda vdda sg13_hv_pmos w=4u l=2u
+XMBRC1 vbr pbr vdda vdda sg13_hv_pmos w=4u l=2u
+XMBRC2 vbr pbr vdda vdda sg13_hv_pmos w=4u l=2u
+XMBRC3 vbr pbr vdda vdda sg13_hv_pmos w=4u l=2u
+XMBRC4 vbr pbr vdda vdda sg13_hv_pmos w=4u l=2u
+XRBR1 vbr qbr1 vss rppd w=0.5u l=216u
+XRBR2 vbr qbr2 vss rppd w=0.5u l=216u
+XRBR3 vbr qbr3 vss rppd w=0.5u l=216u
+XRBR4 vbr qbr4 vss rppd w=0.5u l=216u
+XQBR1 qbr1 qbr1 vss vss npn13G2 Nx=1 selft=0
+XQBR2 qbr2 qbr2 vss vss npn13G2 Nx=1 selft=0
+XQBR3 qbr3 qbr3 vss vss npn13G2 Nx=1 selft=0
+XQBR4 qbr4 qbr4 vss vss npn13G2 Nx=1 selft=0
+XMBTN vb1 blr_fast vbr vss sg13_hv_nmos w=1u l=0.45u
+XMBTP vb1 blr_fastb vbr vdda sg13_hv_pmos w=1u l=0.45u
 *
 * --- replica level for stage 2: c1ref = VDDA - 5 uA x 86 kOhm (0.43 V), where the servo puts c1
 * (Ic(CB) = 0.43 V / 275 kOhm = 1.6 uA); 1 pF to VDDA filters the unit's noise.
@@ -75,8 +113,8 @@ XCREF vdda c1ref cap_cmim w=25.6u l=25.6u
 * does not remove (stage 3's pair and the servo's own) sit at d2, so this gain divides them when
 * referred to the input: at a gain of 6 the threshold spread was 0.151 fC. Linear to about
 * +-40 mV in (2 fC is 20 mV at c1).
-XQ2A d2a c1 e2a vss npn13G2 Nx=1
-XQ2B d2b c1ref e2b vss npn13G2 Nx=1
+XQ2A d2a c1 e2a vss npn13G2 Nx=1 selft=0
+XQ2B d2b c1ref e2b vss npn13G2 Nx=1 selft=0
 XRDG2 e2a e2b vss rppd w=0.5u l=14.3u
 XMT2A1 e2a nb vss vss sg13_hv_nmos w=2u l=2u
 XMT2A2 e2a nb vss vss sg13_hv_nmos w=2u l=2u
@@ -90,22 +128,22 @@ XRL2B vdda d2b vss rppd w=0.5u l=98u
 * does not see this stage), one common 20 uA tail (4 nb units), so the tail's mismatch is
 * common mode; each emitter through Rdeg3 = 12.2 kOhm (0.12 V drop, tail node about 0.2 V at
 * ss_cold); gain = RL3 / (re + Rdeg3) = 80k / (2.6k + 12.2k) = 5.4.
-XQ3A1 sn d2a e3a vss npn13G2 Nx=1
-XQ3A2 sn d2a e3a vss npn13G2 Nx=1
-XQ3A3 sn d2a e3a vss npn13G2 Nx=1
-XQ3A4 sn d2a e3a vss npn13G2 Nx=1
-XQ3A5 sn d2a e3a vss npn13G2 Nx=1
-XQ3A6 sn d2a e3a vss npn13G2 Nx=1
-XQ3A7 sn d2a e3a vss npn13G2 Nx=1
-XQ3A8 sn d2a e3a vss npn13G2 Nx=1
-XQ3B1 sp d2b e3b vss npn13G2 Nx=1
-XQ3B2 sp d2b e3b vss npn13G2 Nx=1
-XQ3B3 sp d2b e3b vss npn13G2 Nx=1
-XQ3B4 sp d2b e3b vss npn13G2 Nx=1
-XQ3B5 sp d2b e3b vss npn13G2 Nx=1
-XQ3B6 sp d2b e3b vss npn13G2 Nx=1
-XQ3B7 sp d2b e3b vss npn13G2 Nx=1
-XQ3B8 sp d2b e3b vss npn13G2 Nx=1
+XQ3A1 sn d2a e3a vss npn13G2 Nx=1 selft=0
+XQ3A2 sn d2a e3a vss npn13G2 Nx=1 selft=0
+XQ3A3 sn d2a e3a vss npn13G2 Nx=1 selft=0
+XQ3A4 sn d2a e3a vss npn13G2 Nx=1 selft=0
+XQ3A5 sn d2a e3a vss npn13G2 Nx=1 selft=0
+XQ3A6 sn d2a e3a vss npn13G2 Nx=1 selft=0
+XQ3A7 sn d2a e3a vss npn13G2 Nx=1 selft=0
+XQ3A8 sn d2a e3a vss npn13G2 Nx=1 selft=0
+XQ3B1 sp d2b e3b vss npn13G2 Nx=1 selft=0
+XQ3B2 sp d2b e3b vss npn13G2 Nx=1 selft=0
+XQ3B3 sp d2b e3b vss npn13G2 Nx=1 selft=0
+XQ3B4 sp d2b e3b vss npn13G2 Nx=1 selft=0
+XQ3B5 sp d2b e3b vss npn13G2 Nx=1 selft=0
+XQ3B6 sp d2b e3b vss npn13G2 Nx=1 selft=0
+XQ3B7 sp d2b e3b vss npn13G2 Nx=1 selft=0
+XQ3B8 sp d2b e3b vss npn13G2 Nx=1 selft=0
 XRDG3A e3a t3 vss rppd w=1u l=47u
 XRDG3B e3b t3 vss rppd w=1u l=47u
 XMT31 t3 nb vss vss sg13_hv_nmos w=2u l=2u
@@ -120,46 +158,76 @@ XRL3B vdda sp vss rppd w=1u l=310u
 XCL3A vdda sn cap_cmim w=8.2u l=8.2u
 XCL3B vdda sp cap_cmim w=8.2u l=8.2u
 *
-* --- baseline holder (servo): 5-transistor OTA integrating on Cint (node vint), driving an NMOS
-* sink that pulls current out of si. NMOS pair w=10u l=5u (offset 7 mV.um/sqrt(50 um2) x sqrt(2)
-* = 1.4 mV at d2: the servo holds d2a - d2b at it, and stage 3 multiplies it by 5.4; a larger pair
-* would lower it, but its gate capacitance on d2 (0.25 pF here, 50 kOhm) is a pole of the signal path). d2a rising (c1 low, too much
-* collector current) turns vint down and the sink off: d2b is the diode side.
+* --- baseline holder (servo): two OTAs on one integrating node vint (Cint), which sets an NMOS sink
+* that pulls current out of si. d2a rising (c1 low, too much collector current) turns vint down and
+* the sink off: d2b is each OTA's diode side.
+*
+* Awake OTA (always on): a 5-transistor OTA at about 50 nA, in weak inversion: gm about 0.8 uS,
+* so the loop's crossover is near 80 kHz (tau about 2 us), and its output current is limited to the
+* tail's 50 nA. A hit drives d2 by 0.16 V (2 fC) to 0.5 V (10 fC), past the pair's linear range
+* (about +-70 mV), so the charge a hit puts on Cint is the tail current times the time d2 stays
+* out (tens of ns): about 5 fC, 0.5 mV at vint, about 0.1 fC at sp - sn, spread over the loop's
+* 2 us. A faster awake servo (0.5 uA tail, 0.3 MHz) left an undershoot of 8 % of a 2 fC peak.
+* Pair w=10u l=5u: its offset (7 mV.um / sqrt(50 um2) x sqrt(2) = 1.4 mV at d2) is the servo's
+* offset, times 5.4 at sp - sn; its gate capacitance on d2 (50 kOhm) is a pole of the signal path,
+* so it is not larger.
 XMS1 ds1 d2b ts vss sg13_hv_nmos w=10u l=5u
 XMS2 vint d2a ts vss sg13_hv_nmos w=10u l=5u
-* Mirror w=8u l=2u: its Vsg at the fast tail's 8 uA a side stays small enough that the diode-side
-* input (gate at d2, about 1.3 V) keeps its Vds (w=2u l=4u here cut the fast gm to a fifth). Its
-* area sets two things: the charge that leaves ds1 as the fast current fades (C x dVsg, onto vint)
-* and the mirror's Vt mismatch, which is the servo's offset at d2 (times 5.4 at sp - sn). At
-* w=4u l=1u the threshold spread grew from 0.13 to 0.19 fC, so the area stays.
+* Mirror w=8u l=2u: 4.5 mV.um / 4 um = 1.1 mV of offset (times the pair's gm over the mirror's:
+* about 1 in weak inversion).
 XMS3 ds1 ds1 vdda vdda sg13_hv_pmos w=8u l=2u
 XMS4 vint ds1 vdda vdda sg13_hv_pmos w=8u l=2u
-* Awake tail: about 0.5 uA (nb_blr unit at ten times its length): gm about 7 uS; twice that
-* settled the wake-up residual a little sooner (12 % against 14 % at tt) but cost 17 e of noise.
-XMTS ts nb_blr vss vss sg13_hv_nmos w=2u l=20u
-* Fast tail: three nb_blr units (15 uA) switched in while blr_fast: gm about 60 uS.
-XMTF1 tf nb_blr vss vss sg13_hv_nmos w=2u l=2u
-XMTF2 tf nb_blr vss vss sg13_hv_nmos w=2u l=2u
-XMTF3 tf nb_blr vss vss sg13_hv_nmos w=2u l=2u
-XMSW ts bfg tf vss sg13_hv_nmos w=4u l=0.45u
-* Soft hand-over: the switch's gate follows blr_fast through 500 kOhm and 0.5 pF (250 ns), so the
-* fast tail fades out while the loop still tracks. Switched at once, the OTA's mirror (at 0.25 uA
-* after 15 uA) slewed for some 0.3 us and left about 3 mV on vint, which is 65 mV at sp - sn
-* (vint to sp - sn is K x A3 = 22), with the awake servo's 1.2 us to recover.
+* Tail: the nb_blr unit (w=2u l=2u, 5 uA) at 1/100 of its W/L: about 50 nA.
+XMTS ts nb_blr vss vss sg13_hv_nmos w=1u l=100u
+*
+* Fast OTA (while blr_fast): 15 uA (three nb_blr units), gm about 60 uS: crossover about 2.6 MHz,
+* so the reset-release step (x rises by Ib x Rf) settles within the fast window. It drives vint
+* through a transmission gate that blr_fast opens at once as the fast mode ends; its tail fades
+* only afterwards (through 250 ns), so the OTA's own collapse never reaches vint. Nothing of its
+* mirror is shared with the awake OTA, so the hand-over moves no charge onto vint: only the gate's
+* channel charge (about 0.3 fC, 30 uV at vint). What stays is the two pairs' offset difference,
+* which the awake loop takes up over its 2 us.
+* Pair w=8u l=2u: gate capacitance on d2 about a quarter of the awake pair's; offset about 2.5 mV.
+XMF1 df1 d2b tf vss sg13_hv_nmos w=4u l=4u
+XMF2 vf d2a tf vss sg13_hv_nmos w=4u l=4u
+XMF3 df1 df1 vdda vdda sg13_hv_pmos w=40u l=2u
+XMF4 vf df1 vdda vdda sg13_hv_pmos w=40u l=2u
+XMTF1 tfs nb_blr vss vss sg13_hv_nmos w=2u l=2u
+XMTF2 tfs nb_blr vss vss sg13_hv_nmos w=2u l=2u
+XMTF3 tfs nb_blr vss vss sg13_hv_nmos w=2u l=2u
+XMSW tf bfg tfs vss sg13_hv_nmos w=4u l=0.45u
+* tail switch gate: blr_fast through 500 kOhm and 0.5 pF (250 ns), so the tail goes after the gate
 XRBF1 blr_fast bf1 vss rhigh w=0.5u l=38.5u
 XRBF2 bf1 bf2 vss rhigh w=0.5u l=38.5u
 XRBF3 bf2 bf3 vss rhigh w=0.5u l=38.5u
 XRBF4 bf3 bfg vss rhigh w=0.5u l=38.5u
 XCBF bfg vss cap_cmim w=18u l=18u
+* output gate vf -> vint: NMOS and PMOS of equal size, so their channel charges cancel to first
+* order; vint sits at 0.8 to 1.55 V, where one of the two is always well on.
+XMGN vint blr_fast vf vss sg13_hv_nmos w=1u l=0.45u
+XMGP vint blr_fastb vf vdda sg13_hv_pmos w=1u l=0.45u
+*
 * Integrating capacitor: 9 pF cmim.
 XCINT vint vss cap_cmim w=77u l=77u
 * Actuator: sink of 0 to about 1.8 uA out of si as vint moves from 0.8 to 1.55 V. Degenerated by
 * 400 kOhm of rppd (tracks Re and Rd, so the servo's range is centred at every corner), so its noise
 * is close to 4kT/400k = 0.2 pA/rtHz and its gm about 2.5 uS: loop gain from vint to d2
-* K = 2.5 uS x 275k x 8 = 5.5; tau = Cint/(gm_ota K) = 9p/(7u x 5.5) = 0.25 us by this estimate
-* (the blr bench reads a crossover of about 0.3 MHz awake).
-XMA si vint sa vss sg13_hv_nmos w=2u l=2u
+* K = 2.5 uS x 275k x 8 = 5.5.
+XMA si vint sa vss sg13_hv_nmos w=8u l=2u
 XRA sa vss vss rppd w=0.5u l=785u
+*
+* --- power-down: pdx is high while nb is parked at VSS (the bias is off). Then Rd's top is
+* switched off and the common-base npn's collector is tied to its emitter (Vce = 0, no current:
+* with Rd to VDDA and Re to VSS it saw Vce = VDDA), and vint is parked at VSS instead of floating
+* between off devices; the fast OTA brings it up on wake-up.
+* Detector: an nb unit (5 uA when biased) against a weak, long PMOS (about 0.1 uA), so pdx sits
+* near VSS awake; parked, no current flows.
+XPD1 pdx nb vss vss sg13_hv_nmos w=2u l=2u
+XPD2 pdx vss vdda vdda sg13_hv_pmos w=0.45u l=50u
+* Rd's high-side switch: w=10u keeps its on-resistance (about 2 kOhm) under 1 % of Rd.
+XPRD rdt pdx vdda vdda sg13_hv_pmos w=10u l=0.45u
+XPCE c1 pdx si vss sg13_hv_nmos w=1u l=0.45u
+XPVI vint pdx vss vss sg13_hv_nmos w=1u l=0.45u
 *
 * Estimated wire loads (the kit's cparasitic, which follows the corner).
 XCw_si si vss cparasitic c=20f
