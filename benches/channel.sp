@@ -22,16 +22,21 @@ let qe = 1.602177e-19
 alter vcal pwl = [ 0 0 0.2u 0 0.201u 20m ]
 * 0.1 ns steps: at 0.25 ns the charge meter reads 1.3 % low (tests/measure/charge.sp)
 tran 0.1n 0.6u 0 0.1n
-let vd = v(xch.sp) - v(xch.sn)
-let iq = i(vq)
-meas tran qg integ iq from=0.19u to=0.6u
-meas tran bg avg vd from=0.1u to=0.199u
-meas tran pg max vd from=0.2u to=0.5u
-let gain_v_fc = (pg - bg) / (abs(qg) * 1e15)
+* charge, baseline, peak and gain (benches/meas/gain.ctl)
+let mwave = v(xch.sp) - v(xch.sn)
+let mcur = i(vq)
+let mqfrom = 0.19u
+let mqto = 0.6u
+let mbfrom = 0.1u
+let mbto = 0.199u
+let mpfrom = 0.2u
+let mpto = 0.5u
+.include benches/meas/gain.ctl
+let gain_v_fc = mgain
 let vthr = 0.7 * gain_v_fc
 * the calibration capacitor as measured (it moves +-10 % with the corner): every step below is
 * scaled by it, so the windows hold the charges they are named for
-let ccal = abs(qg) / 20m
+let ccal = mqfc * 1e-15 / 20m
 let s1 = 0.35e-15 / ccal
 let s2 = s1 + 1.25e-15 / ccal
 let s3 = s2 + 2e-15 / ccal

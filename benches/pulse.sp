@@ -21,16 +21,20 @@ echo "vce_q1_v = $&vce_q1"
 echo "vsd_load_v = $&vsd_load"
 * 0.1 ns steps: at 0.25 ns the charge meter reads 1.3 % low (tests/measure/charge.sp)
 tran 0.1n 1.7u 0 0.1n
-let vd = v(xch.sp) - v(xch.sn)
-let iq = i(vq)
-meas tran q2 integ iq from=0.19u to=0.6u
-meas tran base2 avg vd from=0.1u to=0.199u
-meas tran pk2 max vd from=0.2u to=0.5u
-meas tran tpk2 max_at vd from=0.2u to=0.5u
+* 2 fC: charge, baseline, peak and gain (benches/meas/gain.ctl)
+let mwave = v(xch.sp) - v(xch.sn)
+let mcur = i(vq)
+let mqfrom = 0.19u
+let mqto = 0.6u
+let mbfrom = 0.1u
+let mbto = 0.199u
+let mpfrom = 0.2u
+let mpto = 0.5u
+.include benches/meas/gain.ctl
 * from the middle of the injection edge
-let tpeak_ns = (tpk2 - 0.2005u)*1e9
-let gain_mv_fc = (pk2 - base2)*1e3 / (abs(q2)*1e15)
-let qin_fc = abs(q2)*1e15
+let tpeak_ns = (mtpeak - 0.2005u) * 1e9
+let gain_mv_fc = mgain * 1e3
+let qin_fc = mqfc
 * 10 fC: the cascode's margin at the CSA's lowest output (x falls, Vds of the cascode shrinks)
 meas tran xmin10 min v(xch.x) from=1.4u to=1.7u
 meas tran n1at10 min v(xch.xcsa.n1) from=1.4u to=1.7u

@@ -24,9 +24,16 @@ check falls "$out" falls_b 2 2
 check falls "$out" falls_c 0 0
 check falls "$out" falls_d 3 3
 check falls "$out" falls_inverted_c 1 1
+# refused CASE OUTPUT NAME...: an ngspice error, and none of the figures NAME printed
+refused() {
+  local c="$1" o="$2" ok=1 n; shift 2
+  if printf '%s\n' "$o" | grep -q '^Error'; then
+    ok=0; for n in "$@"; do [ -n "$(value "$n" "$o")" ] && ok=1; done
+  fi
+  tally $ok "$c: an error and no figure ($*)" "$c: a figure, or no error, from a bad input ($*)"
+}
 out=$(run falls_missing.sp)
-ok=1; printf '%s\n' "$out" | grep -q '^Error' && [ -z "$(value falls "$out")" ] && ok=0
-tally $ok "falls_missing: an error and no figure" "falls_missing: a figure, or no error, from a missing input"
+refused falls_missing "$out" falls
 out=$(run spread.sp)
 check spread "$out" spread_up 15 15
 check spread "$out" spread_down 15 15
@@ -34,5 +41,34 @@ out=$(run charge.sp)
 # a known charge within 1 %; 10 % more capacitance reads 10 % more, outside that band
 check charge "$out" q_100f_fc 1.98 2.02
 check charge "$out" q_110f_fc 2.17 2.23
+out=$(run gain.sp)
+# a known charge and pulse: 2 fC, baseline 10 mV, peak 310 mV at 235 ns, 0.15 V/fC, each within 1 %
+check gain "$out" a_q_fc 1.98 2.02
+check gain "$out" a_base 0.0099 0.0101
+check gain "$out" a_peak 0.307 0.313
+check gain "$out" a_tpeak_ns 234 236
+check gain "$out" a_gain 0.1485 0.1515
+# the two peaks in the other order: the larger is taken wherever it stands
+check gain "$out" b_peak 0.307 0.313
+check gain "$out" b_tpeak_ns 349 351
+check gain "$out" b_gain 0.1485 0.1515
+# signs: a negative charge reads a negative gain, a negative-going pulse a gain near zero
+check gain "$out" c_q_fc -2.02 -1.98
+check gain "$out" c_gain -0.1515 -0.1485
+check gain "$out" d_gain -0.001 0.001
+# the bump before the step is in the signal (taken when the window is opened there), never in A or B
+check gain "$out" e_peak 0.59 0.61
+out=$(run gain_missing.sp)
+check gain_missing "$out" good 0.1485 0.1515
+refused gain_missing "$out" gain peak
+out=$(run specint.sp)
+# a flat density is integrated exactly; a one-pole density reads 0.22 % high at 20 points a decade;
+# the .noise of 1 MOhm into 1 pF gives kT/C
+check specint "$out" flat_ratio 0.999 1.001
+check specint "$out" onepole_ratio 0.995 1.01
+check specint "$out" ktc_ratio 0.99 1.01
+out=$(run specint_missing.sp)
+check specint_missing "$out" good 3.99e-9 4.01e-9
+refused specint_missing "$out" missing unequal
 echo "measure: $pass passed, $fail failed"
 [ "$fail" -eq 0 ]
