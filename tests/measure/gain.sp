@@ -1,17 +1,19 @@
 * test of benches/meas/gain.ctl on signals with a known answer
 * meter "current" (node i, read as amperes): 100 nA from 0.2 us for 20 ns with 1 ns edges, a
 * charge of 2 fC (100n x 19n + 2 x 100n x 1n / 2); its negative in node ineg.
-* output (node o): 10 mV of baseline from 0.08 us, a 0.6 V bump before it (0.03 to 0.07 us, higher
-* than the pulse: never to be taken for the peak), the step at 0.2 us, a peak of 310 mV at 0.235 us
+* output (node o): a baseline rising from 5 to 15 mV over the baseline window (0.1 to 0.199 us: its
+* average is 10 mV, its largest and last value 15 mV); two 0.6 V bumps before the step, higher than
+* the pulse and never to be taken for its peak: one at 0.03 to 0.07 us, one between the baseline
+* window's end and the step (0.1993 to 0.1997 us); the step at 0.2 us, a peak of 310 mV at 0.235 us
 * and a second, lower one of 210 mV at 0.35 us: gain (310 - 10) mV / 2 fC = 0.15 V/fC.
 * node o2 holds the two peaks in the other order (210 mV at 0.235 us, 310 mV at 0.35 us).
 vi i 0 pwl(0 0 0.2u 0 0.201u 100n 0.22u 100n 0.221u 0)
 ri i 0 1k
 vineg ineg 0 pwl(0 0 0.2u 0 0.201u -100n 0.22u -100n 0.221u 0)
 rineg ineg 0 1k
-vo o 0 pwl(0 0 0.03u 0 0.04u 0.6 0.06u 0.6 0.07u 0 0.08u 0.01 0.2u 0.01 0.235u 0.31 0.3u 0.01 0.35u 0.21 0.4u 0.01 0.6u 0.01)
+vo o 0 pwl(0 0 0.03u 0 0.04u 0.6 0.06u 0.6 0.07u 0 0.08u 0.005 0.1u 0.005 0.199u 0.015 0.1993u 0.015 0.1995u 0.6 0.1997u 0.015 0.2u 0.015 0.235u 0.31 0.3u 0.01 0.35u 0.21 0.4u 0.01 0.6u 0.01)
 ro o 0 1k
-vo2 o2 0 pwl(0 0 0.03u 0 0.04u 0.6 0.06u 0.6 0.07u 0 0.08u 0.01 0.2u 0.01 0.235u 0.21 0.3u 0.01 0.35u 0.31 0.4u 0.01 0.6u 0.01)
+vo2 o2 0 pwl(0 0 0.03u 0 0.04u 0.6 0.06u 0.6 0.07u 0 0.08u 0.005 0.1u 0.005 0.199u 0.015 0.1993u 0.015 0.1995u 0.6 0.1997u 0.015 0.2u 0.015 0.235u 0.21 0.3u 0.01 0.35u 0.31 0.4u 0.01 0.6u 0.01)
 ro2 o2 0 1k
 .control
 tran 0.1n 0.6u 0 0.1n
@@ -50,9 +52,10 @@ let mcur = v(i)
 let mwave = 0.02 - v(o)
 .include ../../benches/meas/gain.ctl
 echo "d_gain = $&mgain"
-* E: the peak window opened before the step (from 0): the bump is then taken, so the window matters
+* E: the peak window opened 1 ns before the step: the bump there is then taken, so the window's
+* start matters
 let mwave = v(o)
-let mpfrom = 0
+let mpfrom = 0.199u
 .include ../../benches/meas/gain.ctl
 echo "e_peak = $&mpeak"
 .endc
