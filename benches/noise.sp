@@ -12,17 +12,19 @@
 * spectrum less the named groups, in quadrature; share_total_e is the total with the leakage, so
 * the squares of all shares add up to its square. enc_e (the locked row) is ngspice's own integral of
 * the same spectrum, without the leakage; the trapezoid reads about 0.2 % above it.
-* Groups (device names as the netlist gives them; the last match in this list decides):
+* Groups, by the device names that the netlist gives (under xch, the channel):
 *   comparator     xch.xcmp.*
 *   bias           xch.xbias.*, and the CSA's load-bias filter resistors xch.xcsa.xrf*
-*   servo          xch.xsh.* not named below: the shaper's baseline holder, whatever its devices
+*   servo          xch.xsh.* that no other group names: the shaper's baseline holder, whatever its
+*                  devices are called (today xms*, xmts, xmtf*, xmsw, xrbf*, xcbf, xcint, xma)
 *   shaper_stages  the signal path after si: xqcb, xcd1, stage 2 (xq2*, xrdg2, xmt2*, xrl2*),
 *                  stage 3 (xq3*, xrdg3*, xmt3*, xrl3*, xcl3*)
 *   shaper_ref     the shaper's local references: vb1 (xmb1-3, xrb, xqb, xcb1) and c1ref (xmref,
 *                  xrref, xcref)
 *   rpz            the pole-zero network: xch.xsh.xpz* and xcd
-*   shaper_in      the shaper's input resistors at si: xch.xsh.xre, xrd, xra
-*   rf             xch.xcsa.xr1-8 (xch.xcsa.xr*, the filter's xrf* excepted)
+*   shaper_in      the shaper's input resistors at si: xch.xsh.xre, xrd, and xra (the servo's sink
+*                  degeneration, whose noise enters si as theirs does)
+*   rf             xch.xcsa.xr1-8 (xch.xcsa.xr*, but for the filter's xrf*)
 *   bleed_load     xch.xcsa.xmb, xmp
 *   q1_series      xch.xcsa.xq1 (the input npn and its wrapper's resistors), less q1_base
 *   q1_base        Q1's base current noise: its sources _ib, _ibep (shot) and _1overfbe* (flicker)
@@ -108,7 +110,7 @@ foreach g q1 q1_base rf rpz shaper_in bleed_load bias servo shaper_ref shaper_st
   let n_{$g} = 0
 end
 let mfreq = noise1.frequency
-let rest_top = 0
+let rest_top_p = 0
 set rest_top = none
 set cur = none
 set isq1 = 0
@@ -221,8 +223,8 @@ while 1
         if $k eq 0
           let mpsd = noise1.{$nm}^2
           .include benches/meas/specint.ctl
-          if mpower gt rest_top
-            let rest_top = mpower
+          if mpower gt rest_top_p
+            let rest_top_p = mpower
             set rest_top = "$nm"
           end
         end
@@ -276,12 +278,14 @@ end
 if (share_total_e gt 0) and (share_total_e lt 1e6)
   echo "share_total_e = $&share_total_e"
 end
-let rest_top_e = sqrt(rest_top) / vpe
+let rest_top_e = sqrt(rest_top_p) / vpe
 echo "largest device of the rest: $rest_top ($&rest_top_e e)"
 * Rf: its share from the device's own noise against 4kT/R times its transfer
 echo "enc_rf_e = $&enc_rf_e"
-let rf_share_vs_4kt = e_rf / enc_rf_e
-echo "rf_share_vs_4kt = $&rf_share_vs_4kt"
+if (n_rf gt 0) and (e_rf gt 0)
+  let rf_share_vs_4kt = e_rf / enc_rf_e
+  echo "rf_share_vs_4kt = $&rf_share_vs_4kt"
+end
 * the kit resistors' own noise density at 10 kHz against sqrt(4kTR) at the run's temperature (a
 * one-point .noise leaves its spectrum as the current plot)
 alter irf ac = 1
