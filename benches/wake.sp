@@ -1,6 +1,8 @@
 * goosefe wake bench: enable to ready through the sequencer, then a 2 fC pulse after ready against the
-* gain of the same channel 10 us later, false hits from enable through the first pulse, and Vce of
-* the input npn in power-down, through wake-up and awake.
+* gain of the same channel 10 us later, false hits from enable through the first pulse, Vce of
+* the input npn in power-down, through wake-up and awake (vce_max_v), the highest Vce of every npn13G2
+* of the channel over the same run (npn_vce_max_v), and the baseline at ready against the long run's
+* (base_ready_mv, base_ready_fc).
 *
 * xch (the fixture's channel) starts parked: rst_n low, en low, so the operating point is the
 * power-down state. en rises at 0.2 us; the sequencer (N = 60, 40 MHz) raises ready about 1.56 us
@@ -67,6 +69,10 @@ bth thsrc 0 v = 0.7*(v(pkr) - v(bsr))/max(abs(v(qr)), 0.1)
 set noaskquit
 save en ready vddd out in thsrc vthp vthn pkr bsr qr i(vq) i(vqr) xch.sp xch.sn xch.xcsa.n1 xch.x
 save xch.xsh.vint xch.xsh.c1 xch.rst xch.blr_fast xch.gate xch.vcasc
+* every npn13G2 of the channel: collector and emitter (the diodes' Vce is their Vbe)
+save xch.xsh.si xch.xsh.d2a xch.xsh.e2a xch.xsh.d2b xch.xsh.e2b xch.xsh.e3a xch.xsh.e3b
+save xch.xsh.qb xch.xsh.qbr1 xch.xsh.qbr2 xch.xsh.qbr3 xch.xsh.qbr4
+save xch.xbias.c1 xch.xbias.e1 xch.xbias.c2 xch.xbias.e2 xch.xbias.vb1 xch.xbias.vb2
 tran 0.5n 13.2u 0 1n
 let vh = v(vddd)[0]/2
 let vd = v(xch.sp) - v(xch.sn)
@@ -82,6 +88,40 @@ echo "ready_us = $&ready_us"
 meas tran vce_pk max v(xch.xcsa.n1)
 let vce_max_v = vce_pk
 echo "vce_max_v = $&vce_max_v"
+* the highest Vce of every npn13G2 in the channel, the operating point (power-down) included
+let vq_q1 = vecmax(v(xch.xcsa.n1))
+let vq_cb = vecmax(v(xch.xsh.c1)-v(xch.xsh.si))
+let vq_q2a = vecmax(v(xch.xsh.d2a)-v(xch.xsh.e2a))
+let vq_q2b = vecmax(v(xch.xsh.d2b)-v(xch.xsh.e2b))
+let vq_q3a = vecmax(v(xch.sn)-v(xch.xsh.e3a))
+let vq_q3b = vecmax(v(xch.sp)-v(xch.xsh.e3b))
+let vq_qb = vecmax(v(xch.xsh.qb))
+let vq_qbr1 = vecmax(v(xch.xsh.qbr1))
+let vq_qbr2 = vecmax(v(xch.xsh.qbr2))
+let vq_qbr3 = vecmax(v(xch.xsh.qbr3))
+let vq_qbr4 = vecmax(v(xch.xsh.qbr4))
+let vq_b1 = vecmax(v(xch.xbias.c1)-v(xch.xbias.e1))
+let vq_b1d = vecmax(v(xch.xbias.vb1))
+let vq_b2 = vecmax(v(xch.xbias.c2)-v(xch.xbias.e2))
+let vq_b2d = vecmax(v(xch.xbias.vb2))
+let vq = vector(15)
+let vq[0] = vq_q1
+let vq[1] = vq_cb
+let vq[2] = vq_q2a
+let vq[3] = vq_q2b
+let vq[4] = vq_q3a
+let vq[5] = vq_q3b
+let vq[6] = vq_qb
+let vq[7] = vq_qbr1
+let vq[8] = vq_qbr2
+let vq[9] = vq_qbr3
+let vq[10] = vq_qbr4
+let vq[11] = vq_b1
+let vq[12] = vq_b1d
+let vq[13] = vq_b2
+let vq[14] = vq_b2d
+let npn_vce_max_v = vecmax(vq)
+echo "npn_vce_max_v = $&npn_vce_max_v"
 * charges and peaks
 * charge: the integral of i(vq) less the current flowing before the edge (Ccal x the input's drift,
 * zero once the CSA has settled)
@@ -127,6 +167,13 @@ let vthd = v(vthp) - v(vthn)
 let vth_mv = vthd[np-1]*1e3
 let thr_fc = vth_mv/g2
 let base_dev_mv = (base1 - base2)*1e3
+* the baseline at ready (the 50 ns before ready rises) against the long run's settled baseline
+let tr0 = t_ready - 50n
+meas tran base_rdy avg vd from=$&tr0 to=$&t_ready
+let base_ready_mv = (base_rdy - base2)*1e3
+let base_ready_fc = base_ready_mv/g2
+echo "base_ready_mv = $&base_ready_mv"
+echo "base_ready_fc = $&base_ready_fc"
 meas tran vint_t1 find v(xch.xsh.vint) at=2.1u
 meas tran vint_end find v(xch.xsh.vint) at=12.49u
 meas tran vin_t1 find v(in) at=2.1u

@@ -1,0 +1,177 @@
+* goosefe double-pulse bench: a 10 fC hit followed by a 1.25 fC pulse 0.3, 0.5 and 1 us later (the
+* charges are the parameters qbig and qsmall; the figure names keep 10fc and 125fc), with
+* the threshold at 0.7 fC (set from a gain measured earlier in the same run). Whatever the baseline
+* holder and the shaper leave after the large pulse (undershoot, a knocked reference) must not cost
+* the small one its hit. Each pair starts from the settled, awake channel (its own transient from
+* the operating point). A pair is correct when each pulse gives exactly one hit (falls of the output
+* through VDDD/2, benches/meas/falls.ctl) in its own window.
+* Prints: correct (pairs, of 3), and per pair the delay of the 1.25 fC hit less the 10 fC hit's delay
+* (walk_03_ns, walk_05_ns, walk_10_ns: the time walk from 1.25 to 10 fC with the pulse on the
+* large one's tail), and its shift against a 1.25 fC pulse on its own (shift_03_ns ...).
+* Delay: from the middle of the injection edge to the output's fall through VDDD/2.
+.include benches/fixture.inc
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+vbe ben 0 {vddd}
+vrs rs 0 0
+vbf bf 0 0
+vmk mk 0 0
+vth thsrc 0 0.07
+vcal calsrc 0 0
+* the two charges, in fC (a crossing run uses 80 then 2)
+.param qbig=10 qsmall=1.25
+* as node voltages, for the control section
+vqbig nqbig 0 {qbig}
+vqsmall nqsmall 0 {qsmall}
+.control
+set noaskquit
+* 1. gain and calibration capacitor from a 2 fC pulse (benches/meas/gain.ctl)
+alter vcal pwl = [ 0 0 0.2u 0 0.201u 20m ]
+* 0.1 ns steps: at 0.25 ns the charge meter reads 1.3 % low (tests/measure/charge.sp)
+tran 0.1n 0.6u 0 0.1n
+let mwave = v(xch.sp) - v(xch.sn)
+let mcur = i(vq)
+let mqfrom = 0.19u
+let mqto = 0.6u
+let mbfrom = 0.1u
+let mbto = 0.199u
+let mpfrom = 0.2u
+let mpto = 0.5u
+.include benches/meas/gain.ctl
+let vthr = 0.7 * mgain
+let ccal = mqfc * 1e-15 / 20m
+let s10 = v(nqbig)[0] * 1e-15 / ccal
+let s125 = v(nqsmall)[0] * 1e-15 / ccal
+let vh = 0.5 * v(vddd)[0]
+alter vth dc = $&vthr
+* every tran opens a new plot of vectors: the state lives in shell variables
+set s10v = "$&s10"
+set s125v = "$&s125"
+set vhv = "$&vh"
+* 2. a 1.25 fC pulse on its own at 0.2 us: its delay
+alter vcal pwl = [ 0 0 0.2u 0 0.201u $s125v ]
+tran 0.2n 1u 0 0.2n
+let mwave = v(out)
+let mlevel = $vhv
+let mfrom = 0.2u
+let mto = 1u
+.include benches/meas/falls.ctl
+let below = (time ge 0.2u) * (v(out) le $vhv)
+let tfirst = vecmin(time + (1 - below))
+let d_alone = (tfirst - 0.2005u) * 1e9
+set h_alone = "$&mfalls"
+set d_alone = "$&d_alone"
+echo "hits_alone = $h_alone"
+echo "delay_125_alone_ns = $d_alone"
+set npairs = 0
+* 3. the pairs: 10 fC at 0.2 us, then 1.25 fC after the gap; two windows split at the second step
+* pair: 10 fC, then 1.25 fC 0.3 us later
+let t2 = 0.2u + 0.3 * 1u
+let t2e = t2 + 1n
+let lv = $s10v + $s125v
+alter vcal pwl = [ 0 0 0.2u 0 0.201u $s10v $&t2 $s10v $&t2e $&lv ]
+let tend = t2 + 0.8u
+tran 0.2n $&tend 0 0.2n
+let t2 = 0.2u + 0.3 * 1u
+let mwave = v(out)
+let mlevel = $vhv
+let mfrom = 0.2u
+let mto = t2
+.include benches/meas/falls.ctl
+let h1 = mfalls
+let mwave = v(out)
+let mfrom = t2
+let mto = t2 + 0.8u
+.include benches/meas/falls.ctl
+let h2 = mfalls
+let below1 = (time ge 0.2u) * (v(out) le $vhv)
+let d1 = (vecmin(time + (1 - below1)) - 0.2005u) * 1e9
+let below2 = (time ge t2) * (v(out) le $vhv)
+let d2 = (vecmin(time + (1 - below2)) - t2 - 0.5n) * 1e9
+let ok = (h1 eq 1) * (h2 eq 1)
+echo "hits_10fc_03 = $&h1"
+echo "hits_125fc_03 = $&h2"
+echo "delay_10fc_03_ns = $&d1"
+echo "delay_125fc_03_ns = $&d2"
+if ok eq 1
+  let npairs = $npairs + 1
+  set npairs = "$&npairs"
+  let walk = d2 - d1
+  let shift = d2 - $d_alone
+  echo "walk_03_ns = $&walk"
+  echo "shift_03_ns = $&shift"
+end
+* pair: 10 fC, then 1.25 fC 0.5 us later
+let t2 = 0.2u + 0.5 * 1u
+let t2e = t2 + 1n
+let lv = $s10v + $s125v
+alter vcal pwl = [ 0 0 0.2u 0 0.201u $s10v $&t2 $s10v $&t2e $&lv ]
+let tend = t2 + 0.8u
+tran 0.2n $&tend 0 0.2n
+let t2 = 0.2u + 0.5 * 1u
+let mwave = v(out)
+let mlevel = $vhv
+let mfrom = 0.2u
+let mto = t2
+.include benches/meas/falls.ctl
+let h1 = mfalls
+let mwave = v(out)
+let mfrom = t2
+let mto = t2 + 0.8u
+.include benches/meas/falls.ctl
+let h2 = mfalls
+let below1 = (time ge 0.2u) * (v(out) le $vhv)
+let d1 = (vecmin(time + (1 - below1)) - 0.2005u) * 1e9
+let below2 = (time ge t2) * (v(out) le $vhv)
+let d2 = (vecmin(time + (1 - below2)) - t2 - 0.5n) * 1e9
+let ok = (h1 eq 1) * (h2 eq 1)
+echo "hits_10fc_05 = $&h1"
+echo "hits_125fc_05 = $&h2"
+echo "delay_10fc_05_ns = $&d1"
+echo "delay_125fc_05_ns = $&d2"
+if ok eq 1
+  let npairs = $npairs + 1
+  set npairs = "$&npairs"
+  let walk = d2 - d1
+  let shift = d2 - $d_alone
+  echo "walk_05_ns = $&walk"
+  echo "shift_05_ns = $&shift"
+end
+* pair: 10 fC, then 1.25 fC 1.0 us later
+let t2 = 0.2u + 1.0 * 1u
+let t2e = t2 + 1n
+let lv = $s10v + $s125v
+alter vcal pwl = [ 0 0 0.2u 0 0.201u $s10v $&t2 $s10v $&t2e $&lv ]
+let tend = t2 + 0.8u
+tran 0.2n $&tend 0 0.2n
+let t2 = 0.2u + 1.0 * 1u
+let mwave = v(out)
+let mlevel = $vhv
+let mfrom = 0.2u
+let mto = t2
+.include benches/meas/falls.ctl
+let h1 = mfalls
+let mwave = v(out)
+let mfrom = t2
+let mto = t2 + 0.8u
+.include benches/meas/falls.ctl
+let h2 = mfalls
+let below1 = (time ge 0.2u) * (v(out) le $vhv)
+let d1 = (vecmin(time + (1 - below1)) - 0.2005u) * 1e9
+let below2 = (time ge t2) * (v(out) le $vhv)
+let d2 = (vecmin(time + (1 - below2)) - t2 - 0.5n) * 1e9
+let ok = (h1 eq 1) * (h2 eq 1)
+echo "hits_10fc_10 = $&h1"
+echo "hits_125fc_10 = $&h2"
+echo "delay_10fc_10_ns = $&d1"
+echo "delay_125fc_10_ns = $&d2"
+if ok eq 1
+  let npairs = $npairs + 1
+  set npairs = "$&npairs"
+  let walk = d2 - d1
+  let shift = d2 - $d_alone
+  echo "walk_10_ns = $&walk"
+  echo "shift_10_ns = $&shift"
+end
+echo "correct = $npairs"
+.endc
+.end
