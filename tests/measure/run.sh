@@ -34,5 +34,23 @@ out=$(run charge.sp)
 # a known charge within 1 %; 10 % more capacitance reads 10 % more, outside that band
 check charge "$out" q_100f_fc 1.98 2.02
 check charge "$out" q_110f_fc 2.17 2.23
+out=$(run settle.sp)
+# VT ln 8 / R at 300.15 K and 5380 Ohm; a factor 2 or a wrong constant falls outside
+check ptat "$out" ptat_ua 9.990 10.004
+# 1 % and 0.1 % of a 100 ns exponential: 460.5 and 690.8 ns (a swapped band or a factor 2 falls out)
+check settle "$out" w1_settle_us 0.455 0.466
+check settle "$out" w1_ratio 0.999 1.001
+check settle "$out" w1_ok 1 1
+check settle "$out" w1_settle01_us 0.685 0.697
+# an overshoot: the last entry into the band (0.601 us), not the first (0.41 us)
+check settle "$out" w2_settle_us 0.595 0.607
+# settled at 0.97 x: the ratio is printed, the settling time is not
+check settle "$out" w3_ratio 0.969 0.971
+check settle "$out" w3_ok 0 0
+ok=1; [ -z "$(value w3_settle_us "$out")" ] && ok=0
+tally $ok "settle: no settling time outside the band" "settle: a settling time for a waveform outside the band"
+out=$(run settle_missing.sp)
+ok=1; printf '%s\n' "$out" | grep -q '^Error' && [ -z "$(value settle_us "$out")" ] && ok=0
+tally $ok "settle_missing: an error and no figure" "settle_missing: a figure, or no error, from a missing input"
 echo "measure: $pass passed, $fail failed"
 [ "$fail" -eq 0 ]
