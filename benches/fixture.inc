@@ -34,4 +34,4 @@ xbb bias_en_l ben vddd 0 sg13g2_buf_1
 xbr rst_l rs vddd 0 sg13g2_buf_1
 xbf blr_fast_l bf vddd 0 sg13g2_buf_1
 xbm mask_l mk vddd 0 sg13g2_buf_1
-xch in cal vthp vthn out bias_en_l rst_l blr_fast_l mask_l vddd vdda 0 channel
+xch in cal vthp vthn out bias_en_l rst_l blr_fast_l mask_l bias_ok vddd vdda 0 channel

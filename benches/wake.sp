@@ -29,14 +29,14 @@ vclk clk_s 0 pulse(0 {vddd} 10n 1n 1n 11.5n 25n)
 rclk clk_s clk 100
 vrst rst_n 0 pwl(0 0 30n 0 31n {vddd})
 ven en 0 pwl(0 0 {ten} 0 {ten+1n} {vddd})
-xseq clk rst_n en vddd 0 ben rs bf mk ready seqdrv cnt=60
+xseq clk rst_n en bias_ok vddd 0 ben rs bf mk ready seqdrv cnt=60
 
 * calibration steps on xch: 2 fC nominal at t1 and another 2 fC at t2, 1 ns edges
 vcal calsrc 0 pwl(0 0 {t1} 0 {t1+1n} 20m {t2} 20m {t2+1n} 40m)
 
 * ---- gain reference: xrep, awake from the operating point, with the fixture's detector and
 * calibration input
-xrep inr calr vthpr vthnr outr hi_r lo_r lo_r hi_r vddd vdda 0 channel
+xrep inr calr vthpr vthnr outr hi_r lo_r lo_r hi_r okr vddd vdda 0 channel
 vhir hi_r 0 {vddd}
 vlor lo_r 0 0
 cdetr inr 0 14p

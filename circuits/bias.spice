@@ -19,7 +19,7 @@
 * Budget at tt: core 1 2 x 10 uA, vcasc 10 uA, core 2 2 x 2.5 uA, nb outputs 3 x 5 uA = 50 uA, plus
 *   the start-up detectors' weak pull-downs (about 0.2 uA each); no static current in the logic.
 *   Power-down: leakage only (0.1 nA at tt, 2 nA at ff_hot, 70 C), the VDDD sense included.
-.subckt bias bias_en_l rst_l blr_fast_l mask_l vddd vdda vss vbp vcasc nb nb_blr nb_out rst rstb blr_fast blr_fastb gate
+.subckt bias bias_en_l rst_l blr_fast_l mask_l vddd vdda vss vbp vcasc nb nb_blr nb_out rst rstb blr_fast blr_fastb gate bias_ok
 
 *** VDDD sense: sn high while VDDD is absent. The pull-up is gated by VDDD itself, so with VDDD present
 *** it is nearly off (Vsg = VDDA - VDDD); two L = 50 um units keep it under 0.1 uA at full Vsg.
@@ -192,6 +192,25 @@ XOO2 nb_out vbp2 vdda vdda sg13_hv_pmos w=5u l=2u ng=1
 XOON nb_out nb_out vss vss sg13_hv_nmos w=2u l=2u ng=1
 XOOD nb_out pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 
+*** Bias good: bias_ok (0 / VDDD) high once both cores carry their current, that is once both start-up
+*** detectors are high (d1b and d2b low, each core above about 5 % of its current); the sequencer
+*** counts its settling from there. d1 and d2 are held low in power-down (XS1R, XS2R), so bias_ok is
+*** low there; with VDDD absent its drivers have no supply. No static current in any state.
+* NOR of the two kick enables in the VDDA domain: ok high (VDDA) only with both kicks off.
+* Minimum hv sizes: it switches once a wake-up and drives one gate.
+XOKP1 okp d1b vdda vdda sg13_hv_pmos w=0.9u l=0.45u ng=1
+XOKP2 ok d2b okp vdda sg13_hv_pmos w=0.9u l=0.45u ng=1
+XOKN1 ok d1b vss vss sg13_hv_nmos w=0.45u l=0.45u ng=1
+XOKN2 ok d2b vss vss sg13_hv_nmos w=0.45u l=0.45u ng=1
+* Down-shift VDDA -> VDDD: an hv inverter on VDDD. ok at VDDA (above VDDD) turns the PMOS fully off,
+* so it draws no current; ok at 0 gives okb = VDDD. With VDDA absent ok is 0, so okb is high and
+* bias_ok low: the flag is never high without the analog supply. hv devices: the gates see VDDA.
+XOKSP okb ok vddd vddd sg13_hv_pmos w=0.9u l=0.45u ng=1
+XOKSN okb ok vss vss sg13_hv_nmos w=0.45u l=0.45u ng=1
+* VDDD inverter (lv, gate at okb: 0 / VDDD only) drives the sequencer's input with a logic edge.
+XOKIP bias_ok okb vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
+XOKIN bias_ok okb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
 * estimated wire loads (the kit's cparasitic, which follows the corner): outputs running to the
 * other blocks, and the switch-control nets
 XCw_vbp vbp vss cparasitic c=10f
@@ -201,4 +220,5 @@ XCw_nb_blr nb_blr vss cparasitic c=10f
 XCw_nb_out nb_out vss cparasitic c=10f
 XCw_en en vss cparasitic c=5f
 XCw_pd pd vss cparasitic c=5f
+XCw_bias_ok bias_ok vss cparasitic c=10f
 .ends bias

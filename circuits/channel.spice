@@ -4,13 +4,14 @@
 *   vthp/vthn  threshold (the comparator fires when sp - sn > vthp - vthn)
 *   out     open-drain current output (100 uA on)
 *   bias_en_l rst_l blr_fast_l mask_l  sequencer controls, VDDD logic
+*   bias_ok  bias-good flag to the sequencer, VDDD logic (high once both bias cores run)
 .include circuits/csa.spice
 .include circuits/shaper.spice
 .include circuits/comparator.spice
 .include circuits/bias.spice
-.subckt channel in cal vthp vthn out bias_en_l rst_l blr_fast_l mask_l vddd vdda vss
+.subckt channel in cal vthp vthn out bias_en_l rst_l blr_fast_l mask_l bias_ok vddd vdda vss
 xcsa in cal x rst rstb vbp vcasc vdda vss csa
 xsh x sp sn nb nb_blr blr_fast blr_fastb vdda vss shaper
 xcmp sp sn vthp vthn gate out nb nb_out vdda vss comparator
-xbias bias_en_l rst_l blr_fast_l mask_l vddd vdda vss vbp vcasc nb nb_blr nb_out rst rstb blr_fast blr_fastb gate bias
+xbias bias_en_l rst_l blr_fast_l mask_l vddd vdda vss vbp vcasc nb nb_blr nb_out rst rstb blr_fast blr_fastb gate bias_ok bias
 .ends channel
