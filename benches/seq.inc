@@ -2,9 +2,9 @@
 * The RTL runs in Icarus through XSPICE d_cosim; its outputs leave through dac_bridges with set
 * edges and the kit's transistor-level sg13g2_buf_1 cells, so the analog blocks see real VDDD drivers.
 *
-*   xseq clk rst_n en vddd vss bias_en rst blr_fast mask ready seqdrv [cnt=60]
+*   xseq clk rst_n en bias_ok vddd vss bias_en rst blr_fast mask ready seqdrv [cnt=60]
 *
-* clk, rst_n, en: 0/VDDD analog inputs. cnt (0..63, default 60) is a parameter: its six bits are
+* clk, rst_n, en, bias_ok (the bias block's flag): 0/VDDD analog inputs. cnt (0..63, default 60) is a parameter: its six bits are
 * VDDD or 0 sources inside, fed to the RTL's cnt[5:0] pins through the same input bridge.
 * Needs: `make` (build/rtl/sequencer.vvp); .param vddd (every corner sets it); the kit's lv MOS models.
 * $ROOT is the project's root: signoff writes it in and links the .vvp into each run folder
@@ -18,7 +18,7 @@
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.subckt seqdrv clk rst_n en vddd vss bias_en_l rst_l blr_fast_l mask_l ready params: cnt=60
+.subckt seqdrv clk rst_n en bias_ok vddd vss bias_en_l rst_l blr_fast_l mask_l ready params: cnt=60
 
 * cnt[5:0] as constant levels, MSB first (d_cosim gives a vector port's first bit to its MSB)
 vc5 c5 vss {vddd*(floor(cnt/32)-2*floor(cnt/64))}
@@ -30,9 +30,10 @@ vc0 c0 vss {vddd*(cnt-2*floor(cnt/2))}
 * start pulse for the reset edge (see above)
 vkick kick vss pwl(0 {vddd} 50p {vddd} 60p 0)
 
-ain [clk rst_n en kick c5 c4 c3 c2 c1 c0] [clk_d rstn_x en_d kick_d c5_d c4_d c3_d c2_d c1_d c0_d] seq_in
+ain [clk rst_n en bias_ok kick c5 c4 c3 c2 c1 c0] [clk_d rstn_x en_d ok_d kick_d c5_d c4_d c3_d c2_d c1_d c0_d] seq_in
 aor [rstn_x kick_d] rstn_d seq_or
-acore [clk_d rstn_d en_d c5_d c4_d c3_d c2_d c1_d c0_d] [bias_en_d rst_d blr_fast_d mask_d ready_d] seq_rtl
+* the RTL's inputs in the module's order: clk, rst_n, en, bias_ok, cnt[5:0]
+acore [clk_d rstn_d en_d ok_d c5_d c4_d c3_d c2_d c1_d c0_d] [bias_en_d rst_d blr_fast_d mask_d ready_d] seq_rtl
 ahi [rst_d blr_fast_d mask_d] [rst_a blr_fast_a mask_a] seq_out_hi
 alo [bias_en_d ready_d] [bias_en_a ready_a] seq_out_lo
 

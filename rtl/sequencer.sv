@@ -1,21 +1,36 @@
 `timescale 1ns/1ps
 // Power sequencer of one goosefe channel (VDDD domain, sg13g2_stdcell).
 //
-// Enable (en, asynchronous) passes a 2-flop synchroniser. With N = cnt, counted in clk cycles
-// from the edge at which bias_en rises:
-//   0      bias_en 1; rst, blr_fast, mask held 1; ready 0
-//   N/2    rst 0          (integrator reset and bias filter bypass released)
-//   7N/8   blr_fast 0     (baseline holder back to its slow time constant)
-//   N      mask 0, ready 1
+// Enable (en, asynchronous) and the bias-good flag (bias_ok, asynchronous, from the bias block)
+// each pass a 2-flop synchroniser. With N = cnt, in clk cycles:
+//   enable      bias_en 1; rst, blr_fast, mask held 1; ready 0
+//   release     rst 0 (integrator reset and the CSA's load-bias filter bypass end) at the first
+//               cycle at which both hold:
+//                 - bias_ok has been high (synchronised) for OK_SETTLE cycles in a row, and
+//                 - at least max(RST_MIN, N/2) cycles have passed since bias_en rose.
+//   +NB cycles  blr_fast 0 (baseline holder back to its slow time constant), NB = max(1, N/4)
+//   +NM more    mask 0, ready 1, NM = max(1, N/16)
+// OK_SETTLE = 46 cycles (1.15 us at 40 MHz): the start-up bench puts both bias cores and the CSA's
+// load bias within 0.1 % of their final values 1.04 us after bias_ok at ss_cold, the slowest
+// corner (0.59 us at tt, 0.46 us at ff_hot); 46 cycles leave 10 % on it, and the synchroniser
+// adds 2 to 3 cycles more. RST_MIN = 16 cycles (0.4 us) is a floor on the reset whatever the
+// flag does, so that every cnt, 0 to 63, gives a reset.
+// At 40 MHz with N = 60 (reset floor 30, NB = 15, NM = 3): en to bias_en 2 to 3 cycles, bias_ok
+// 0.09 to 0.16 us after bias_en, release 2 to 3 + 46 cycles after that, ready 18 cycles after
+// release: en to ready about 1.6 us (ff_hot) to 1.9 us (ss_cold).
+// If bias_ok never rises (or never stays high for OK_SETTLE cycles), reset is never released and
+// ready never rises. A drop of bias_ok before release restarts its count; after release the flag
+// is not watched: the channel stays awake until en falls.
 // Disable: rst, blr_fast, mask 1 and ready 0 at once; bias_en 0 two cycles later, so the
 // integrator is in reset before its bias goes.
 // rst_n (asynchronous, active low) puts every output at its safe level.
-// One 6-bit counter, cleared whenever the synchronised enable changes, saturating at 63;
-// every output is a flop, so the analog switches see no decode glitches.
+// Counters of 6 bits, saturating at 63; every output is a flop, so the analog switches see no
+// decode glitches.
 module sequencer (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       en,
+    input  logic       bias_ok,
     input  logic [5:0] cnt,
     output logic       bias_en,
     output logic       rst,
@@ -23,21 +38,37 @@ module sequencer (
     output logic       mask,
     output logic       ready
 );
-    logic       en_s1, en_s2;  // synchroniser
-    logic       en_d;          // en_s2 one cycle late: a change clears the counter
-    logic [5:0] c, c_nxt;
-    logic [5:0] n_rst, n_blr;
+    localparam logic [5:0] RST_MIN   = 6'd16;  // reset floor, cycles from bias_en
+    localparam logic [5:0] OK_SETTLE = 6'd46;  // cycles of bias_ok high before release
 
-    assign n_rst = cnt >> 1;             // N/2
-    assign n_blr = cnt - (cnt >> 3);     // 7N/8
-    assign c_nxt = (en_s2 != en_d) ? 6'd0 : (&c) ? c : c + 6'd1;
+    logic       en_s1, en_s2;  // enable synchroniser
+    logic       en_d;          // en_s2 one cycle late: a change clears the counters
+    logic       ok_s1, ok_s2;  // bias_ok synchroniser
+    logic [5:0] c, c_nxt;      // cycles since the enable changed
+    logic [5:0] k, k_nxt;      // cycles of bias_ok high in a row while enabled
+    logic [5:0] p, p_nxt;      // cycles since release
+    logic [5:0] n_rst, n_blr, n_rdy;
+    logic       rst_nxt;
+
+    assign n_rst = ((cnt >> 1) > RST_MIN) ? (cnt >> 1) : RST_MIN;      // max(RST_MIN, N/2)
+    assign n_blr = ((cnt >> 2) > 6'd1) ? (cnt >> 2) : 6'd1;            // max(1, N/4)
+    assign n_rdy = n_blr + (((cnt >> 4) > 6'd1) ? (cnt >> 4) : 6'd1);  // + max(1, N/16)
+
+    assign c_nxt   = (en_s2 != en_d) ? 6'd0 : (&c) ? c : c + 6'd1;
+    assign k_nxt   = !(en_s2 && en_d && ok_s2) ? 6'd0 : (&k) ? k : k + 6'd1;
+    assign rst_nxt = rst && !((c_nxt >= n_rst) && (k_nxt >= OK_SETTLE));
+    assign p_nxt   = rst ? 6'd0 : (&p) ? p : p + 6'd1;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             en_s1    <= 1'b0;
             en_s2    <= 1'b0;
             en_d     <= 1'b0;
+            ok_s1    <= 1'b0;
+            ok_s2    <= 1'b0;
             c        <= 6'd0;
+            k        <= 6'd0;
+            p        <= 6'd0;
             bias_en  <= 1'b0;
             rst      <= 1'b1;
             blr_fast <= 1'b1;
@@ -47,14 +78,20 @@ module sequencer (
             en_s1 <= en;
             en_s2 <= en_s1;
             en_d  <= en_s2;
+            ok_s1 <= bias_ok;
+            ok_s2 <= ok_s1;
             c     <= c_nxt;
             if (en_s2) begin
+                k        <= k_nxt;
+                p        <= p_nxt;
                 bias_en  <= 1'b1;
-                rst      <= c_nxt < n_rst;
-                blr_fast <= c_nxt < n_blr;
-                mask     <= c_nxt < cnt;
-                ready    <= c_nxt >= cnt;
+                rst      <= rst_nxt;
+                blr_fast <= rst_nxt || (p_nxt < n_blr);
+                mask     <= rst_nxt || (p_nxt < n_rdy);
+                ready    <= !rst_nxt && (p_nxt >= n_rdy);
             end else begin
+                k        <= 6'd0;
+                p        <= 6'd0;
                 bias_en  <= bias_en & (c_nxt < 6'd2);
                 rst      <= 1'b1;
                 blr_fast <= 1'b1;
