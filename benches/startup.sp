@@ -16,15 +16,21 @@
 * same run at the corner on a separate copy driven by a known test current near the core's own.
 * The core current is read on a copy of the core's reference PMOS (same W/L, gate on the core's
 * gate, drain held at it through an ideal follower: the current every mirror of that core copies).
-* ratio = final current / (VT ln(8) / R). The npn departs from the ideal by its emission
-* coefficient (about 1.00-1.02), the 1x diode's two base currents (2 / beta of its collector
-* current, under 1 % for beta above 200) and the Early effect of the unequal Vce of the two sides
-* (a few tenths of a percent): together a few percent, so a core outside 0.9-1.1 is not the
-* designed circuit (a dead, stalled or mis-wired core) and gives no settle figure.
-* settle_us: from bias_en to the later of the two cores' last entry within 1 % of VT ln(8) / R.
+* ratio = final current / (VT ln(8) / R). The kit's npn departs from the ideal: its emission
+* coefficient nf is 1.018 at 27 C (VBIC, tnf 1.5e-4 / K: 1.011 at -20 C, 1.025 at 70 C), the 1x
+* diode also carries both base currents (2 / beta, -0.3 % on ratio for beta near 300), the two PMOS
+* of a core sit at Vds differing by about 0.15 V (about +0.7 %) and the reverse Early voltage (VER
+* 5.3 V) acts on the 54 mV Vbe difference (about +0.5 %): ratio 1.01 to 1.04 for a correct core (as
+* run: 1.013 to 1.041). A band of 0.9-1.1 holds that with margin and catches a wrong resistor unit
+* count or mirror ratio (25 % and more); a core outside it in either case, or the parked state
+* wrong, gives no settle figure.
+* settle_us: from bias_en to the later of the two cores' last entry within 1 % of its final current
+* (the row's definition; a 1 % band around VT ln(8) / R itself is out of a correct core's reach,
+* the npn's nf alone puts it 1 to 2.5 % above).
 * ok_us: from bias_en to bias_ok (VDDD / 2); ok_settle_us: from bias_ok to the latest of the two
 * cores and the CSA load bias (a copy of the load's PMOS unit on its filtered gate) within 0.1 %
-* of their final values, which sets the sequencer's settling count.
+* of their final values, which sets the sequencer's settling count. For the ramp: ok_ramp_us from
+* the start of the ramp, settle_ramp_us (1 %, from the start of the ramp) and ok_settle_ramp_us.
 .include benches/fixture.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -154,15 +160,6 @@ if ok2 gt 0.5
   print set2_us
 end
 print i1_ua i2_ua ratio1 ratio2
-* the judged figure: both cores within the band and settled within 1 % of VT ln(8) / R, and the
-* parked state right
-if (opok * ok1 * ok2) gt 0.5
-  let settle_us = set1_us
-  if set2_us gt settle_us
-    let settle_us = set2_us
-  end
-  print settle_us
-end
 * from bias_ok to 0.1 % of the final values: core 1, core 2 and the CSA load bias
 let mtol = 0.001
 let mt0 = t_ok
@@ -215,6 +212,22 @@ if ok2r gt 0.5
   let set2r = msettle
 end
 print ratio1_ramp ratio2_ramp
+* from bias_ok to both cores within 0.1 % of their final values, for the record (here the flag
+* comes while VDDA is still ramping)
+let mtol = 0.001
+let mt0 = t_okb
+let mwave = i(vi1b)
+let mref = mwave[last]
+.include benches/meas/settle.ctl
+let s01r = msettle
+let mwave = i(vi2b)
+let mref = mwave[last]
+.include benches/meas/settle.ctl
+if msettle gt s01r
+  let s01r = msettle
+end
+let ok_settle_ramp_us = s01r * 1e6
+print ok_settle_ramp_us
 if (ok1r * ok2r) gt 0.5
   let settle_ramp_us = set1r
   if set2r gt settle_ramp_us
@@ -222,6 +235,15 @@ if (ok1r * ok2r) gt 0.5
   end
   let settle_ramp_us = settle_ramp_us * 1e6
   print settle_ramp_us
+end
+* the judged figure: the parked state right, and both cores within the band in both cases (a core
+* that does not start with the supply ramp is a start-up failure too)
+if (opok * ok1 * ok2 * ok1r * ok2r) gt 0.5
+  let settle_us = set1_us
+  if set2_us gt settle_us
+    let settle_us = set2_us
+  end
+  print settle_us
 end
 * the input npn's highest Vce in both channels (emitter on VSS), for the record
 meas tran vce_a max v(xch.xcsa.n1)
