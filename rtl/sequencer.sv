@@ -17,7 +17,9 @@
 // flag does, so that every cnt, 0 to 63, gives a reset.
 // At 40 MHz with N = 60 (reset floor 30, NB = 15, NM = 3): en to bias_en 2 to 3 cycles, bias_ok
 // 0.09 to 0.16 us after bias_en, release 2 to 3 + 46 cycles after that, ready 18 cycles after
-// release: en to ready about 1.6 us (ff_hot) to 1.9 us (ss_cold).
+// release. Wake bench: release 1.34 / 1.39 / 1.41 us and ready 1.79 / 1.84 / 1.86 us after en
+// (ff_hot / tt / ss_cold). N = 0 (reset floor 16, NB = NM = 1) and N = 63 (floor 31, 15, 3) give
+// the same release, ready 2 and 18 cycles after it.
 // If bias_ok never rises (or never stays high for OK_SETTLE cycles), reset is never released and
 // ready never rises. A drop of bias_ok before release restarts its count; after release the flag
 // is not watched: the channel stays awake until en falls.
