@@ -8,18 +8,21 @@
 //               cycle at which both hold:
 //                 - bias_ok has been high (synchronised) for OK_SETTLE cycles in a row, and
 //                 - at least max(RST_MIN, N/2) cycles have passed since bias_en rose.
-//   +NB cycles  blr_fast 0 (baseline holder back to its slow time constant), NB = max(1, N/4)
-//   +NM more    mask 0, ready 1, NM = max(1, N/16)
+//   +NB cycles  blr_fast 0 (baseline holder back to its slow time constant), NB = 15
+//   +NM more    mask 0, ready 1, NM = 3
 // OK_SETTLE = 46 cycles (1.15 us at 40 MHz): the start-up bench puts both bias cores and the CSA's
 // load bias within 0.1 % of their final values 1.04 us after bias_ok at ss_cold, the slowest
 // corner (0.59 us at tt, 0.46 us at ff_hot); 46 cycles leave 10 % on it, and the synchroniser
 // adds 2 to 3 cycles more. RST_MIN = 16 cycles (0.4 us) is a floor on the reset whatever the
 // flag does, so that every cnt, 0 to 63, gives a reset.
-// At 40 MHz with N = 60 (reset floor 30, NB = 15, NM = 3): en to bias_en 2 to 3 cycles, bias_ok
-// 0.09 to 0.16 us after bias_en, release 2 to 3 + 46 cycles after that, ready 18 cycles after
-// release. Wake bench: release 1.34 / 1.39 / 1.41 us and ready 1.79 / 1.84 / 1.86 us after en
-// (ff_hot / tt / ss_cold). N = 0 (reset floor 16, NB = NM = 1) and N = 63 (floor 31, 15, 3) give
-// the same release, ready 2 and 18 cycles after it.
+// NB and NM are fixed: the release at OK_SETTLE leaves 18 cycles for them within the 2 us from en
+// to ready at ss_cold, and shorter ones left the baseline unsettled at ready (wake bench, N = 0
+// with NB = NM = 1, and with NB = 8 or 12, NM = 3: one false hit at ss_cold). The count on the pins
+// sets the reset floor, max(RST_MIN, N/2) = 16 to 31 cycles; with this bias the flag's count
+// (OK_SETTLE + 2 to 3 cycles after bias_ok, 51 to 57 cycles after bias_en) releases the reset.
+// At 40 MHz: en to bias_en 2 to 3 cycles, bias_ok 0.09 to 0.16 us after bias_en. Wake bench
+// (N = 60): release 1.34 / 1.39 / 1.41 us and ready 1.79 / 1.84 / 1.86 us after en (ff_hot / tt /
+// ss_cold); N = 0 and N = 63 give the same times.
 // If bias_ok never rises (or never stays high for OK_SETTLE cycles), reset is never released and
 // ready never rises. A drop of bias_ok before release restarts its count; after release the flag
 // is not watched: the channel stays awake until en falls.
@@ -42,6 +45,8 @@ module sequencer (
 );
     localparam logic [5:0] RST_MIN   = 6'd16;  // reset floor, cycles from bias_en
     localparam logic [5:0] OK_SETTLE = 6'd46;  // cycles of bias_ok high before release
+    localparam logic [5:0] NB        = 6'd15;  // release to blr_fast low
+    localparam logic [5:0] NM        = 6'd3;   // blr_fast low to mask low and ready high
 
     logic       en_s1, en_s2;  // enable synchroniser
     logic       en_d;          // en_s2 one cycle late: a change clears the counters
@@ -49,12 +54,10 @@ module sequencer (
     logic [5:0] c, c_nxt;      // cycles since the enable changed
     logic [5:0] k, k_nxt;      // cycles of bias_ok high in a row while enabled
     logic [5:0] p, p_nxt;      // cycles since release
-    logic [5:0] n_rst, n_blr, n_rdy;
+    logic [5:0] n_rst;
     logic       rst_nxt;
 
-    assign n_rst = ((cnt >> 1) > RST_MIN) ? (cnt >> 1) : RST_MIN;      // max(RST_MIN, N/2)
-    assign n_blr = ((cnt >> 2) > 6'd1) ? (cnt >> 2) : 6'd1;            // max(1, N/4)
-    assign n_rdy = n_blr + (((cnt >> 4) > 6'd1) ? (cnt >> 4) : 6'd1);  // + max(1, N/16)
+    assign n_rst = ((cnt >> 1) > RST_MIN) ? (cnt >> 1) : RST_MIN;  // max(RST_MIN, N/2)
 
     assign c_nxt   = (en_s2 != en_d) ? 6'd0 : (&c) ? c : c + 6'd1;
     assign k_nxt   = !(en_s2 && en_d && ok_s2) ? 6'd0 : (&k) ? k : k + 6'd1;
@@ -88,9 +91,9 @@ module sequencer (
                 p        <= p_nxt;
                 bias_en  <= 1'b1;
                 rst      <= rst_nxt;
-                blr_fast <= rst_nxt || (p_nxt < n_blr);
-                mask     <= rst_nxt || (p_nxt < n_rdy);
-                ready    <= !rst_nxt && (p_nxt >= n_rdy);
+                blr_fast <= rst_nxt || (p_nxt < NB);
+                mask     <= rst_nxt || (p_nxt < NB + NM);
+                ready    <= !rst_nxt && (p_nxt >= NB + NM);
             end else begin
                 k        <= 6'd0;
                 p        <= 6'd0;
