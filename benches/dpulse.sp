@@ -61,7 +61,9 @@ let d_alone = (tfirst - 0.2005u) * 1e9
 set h_alone = "$&mfalls"
 set d_alone = "$&d_alone"
 echo "hits_alone = $h_alone"
-echo "delay_125_alone_ns = $d_alone"
+if $h_alone eq 1
+  echo "delay_125_alone_ns = $d_alone"
+end
 set npairs = 0
 * 3. the pairs: 10 fC at 0.2 us, then 1.25 fC after the gap; two windows split at the second step
 * pair: 10 fC, then 1.25 fC 0.3 us later
@@ -90,9 +92,9 @@ let d2 = (vecmin(time + (1 - below2)) - t2 - 0.5n) * 1e9
 let ok = (h1 eq 1) * (h2 eq 1)
 echo "hits_10fc_03 = $&h1"
 echo "hits_125fc_03 = $&h2"
-echo "delay_10fc_03_ns = $&d1"
-echo "delay_125fc_03_ns = $&d2"
 if ok eq 1
+  echo "delay_10fc_03_ns = $&d1"
+  echo "delay_125fc_03_ns = $&d2"
   let npairs = $npairs + 1
   set npairs = "$&npairs"
   let walk = d2 - d1
@@ -126,9 +128,9 @@ let d2 = (vecmin(time + (1 - below2)) - t2 - 0.5n) * 1e9
 let ok = (h1 eq 1) * (h2 eq 1)
 echo "hits_10fc_05 = $&h1"
 echo "hits_125fc_05 = $&h2"
-echo "delay_10fc_05_ns = $&d1"
-echo "delay_125fc_05_ns = $&d2"
 if ok eq 1
+  echo "delay_10fc_05_ns = $&d1"
+  echo "delay_125fc_05_ns = $&d2"
   let npairs = $npairs + 1
   set npairs = "$&npairs"
   let walk = d2 - d1
@@ -162,9 +164,9 @@ let d2 = (vecmin(time + (1 - below2)) - t2 - 0.5n) * 1e9
 let ok = (h1 eq 1) * (h2 eq 1)
 echo "hits_10fc_10 = $&h1"
 echo "hits_125fc_10 = $&h2"
-echo "delay_10fc_10_ns = $&d1"
-echo "delay_125fc_10_ns = $&d2"
 if ok eq 1
+  echo "delay_10fc_10_ns = $&d1"
+  echo "delay_125fc_10_ns = $&d2"
   let npairs = $npairs + 1
   set npairs = "$&npairs"
   let walk = d2 - d1

@@ -5,10 +5,11 @@
 * (base_ready_mv, base_ready_fc).
 *
 * xch (the fixture's channel) starts parked: rst_n low, en low, so the operating point is the
-* power-down state. en rises at 0.2 us; the sequencer (N = 60, 40 MHz) raises ready about 1.56 us
-* later. The calibration source steps up by 20 mV (2 fC nominal) at 2.1 us, about 0.35 us after
-* ready, and again at 12.5 us, over 10 us after ready, with the servo (tau about 0.6-1 us) long
-* settled. The steps only go up, so no return edge injects a negative charge.
+* power-down state. en rises at 0.2 us; the sequencer (40 MHz) releases reset once bias_ok has held
+* for its settling count, and raises ready about 1.8 us after en. The calibration source steps up by
+* 20 mV (2 fC nominal) at 2.4 us, 0.34 to 0.42 us after ready, and again at 12.5 us, over 10 us after
+* ready, with the awake servo (tau about 2 to 5 us) close to settled. The steps only go up, so no
+* return edge injects a negative charge.
 * Both peaks of sp - sn are taken from the settled baseline (the average just before the late
 * step) and divided by their own measured charge.
 *
@@ -24,14 +25,16 @@
 * every node to ground gives the operating point one (1 pA per volt)
 .option rshunt=1e12
 
-.param ten=0.2u t1=2.1u t2=12.5u tstop=13.2u
+.param ten=0.2u t1=2.4u t2=12.5u tstop=13.2u
+* the count on the sequencer's pins (it sets the reset floor; a row repeats the bench at 0 and 63)
+.param cnt=60
 
 * sequencer: 40 MHz, 1 ns edges through the resistance of a clock line; reset low at t = 0
 vclk clk_s 0 pulse(0 {vddd} 10n 1n 1n 11.5n 25n)
 rclk clk_s clk 100
 vrst rst_n 0 pwl(0 0 30n 0 31n {vddd})
 ven en 0 pwl(0 0 {ten} 0 {ten+1n} {vddd})
-xseq clk rst_n en bias_ok vddd 0 ben rs bf mk ready seqdrv cnt=60
+xseq clk rst_n en bias_ok vddd 0 ben rs bf mk ready seqdrv cnt={cnt}
 
 * calibration steps on xch: 2 fC nominal at t1 and another 2 fC at t2, 1 ns edges
 vcal calsrc 0 pwl(0 0 {t1} 0 {t1+1n} 20m {t2} 20m {t2+1n} 40m)
@@ -71,13 +74,13 @@ save en ready vddd out in thsrc vthp vthn pkr bsr qr i(vq) i(vqr) xch.sp xch.sn 
 save xch.xsh.vint xch.xsh.c1 xch.rst xch.blr_fast xch.gate xch.vcasc
 * every npn13G2 of the channel: collector and emitter (the diodes' Vce is their Vbe)
 save xch.xsh.si xch.xsh.d2a xch.xsh.e2a xch.xsh.d2b xch.xsh.e2b xch.xsh.e3a xch.xsh.e3b
-save xch.xsh.qb xch.xsh.qbr1 xch.xsh.qbr2 xch.xsh.qbr3 xch.xsh.qbr4
+save xch.xsh.qb
 save xch.xbias.c1 xch.xbias.e1 xch.xbias.c2 xch.xbias.e2 xch.xbias.vb1 xch.xbias.vb2
 tran 0.5n 13.2u 0 1n
 let vh = v(vddd)[0]/2
 let vd = v(xch.sp) - v(xch.sn)
 let ten = 0.2u
-let t1 = 2.1u
+let t1 = 2.4u
 let t2 = 12.5u
 * ready: en and ready through VDDD/2
 meas tran t_en when v(en)=$&vh rise=1
@@ -96,15 +99,11 @@ let vq_q2b = vecmax(v(xch.xsh.d2b)-v(xch.xsh.e2b))
 let vq_q3a = vecmax(v(xch.sn)-v(xch.xsh.e3a))
 let vq_q3b = vecmax(v(xch.sp)-v(xch.xsh.e3b))
 let vq_qb = vecmax(v(xch.xsh.qb))
-let vq_qbr1 = vecmax(v(xch.xsh.qbr1))
-let vq_qbr2 = vecmax(v(xch.xsh.qbr2))
-let vq_qbr3 = vecmax(v(xch.xsh.qbr3))
-let vq_qbr4 = vecmax(v(xch.xsh.qbr4))
 let vq_b1 = vecmax(v(xch.xbias.c1)-v(xch.xbias.e1))
 let vq_b1d = vecmax(v(xch.xbias.vb1))
 let vq_b2 = vecmax(v(xch.xbias.c2)-v(xch.xbias.e2))
 let vq_b2d = vecmax(v(xch.xbias.vb2))
-let vq = vector(15)
+let vq = vector(11)
 let vq[0] = vq_q1
 let vq[1] = vq_cb
 let vq[2] = vq_q2a
@@ -112,28 +111,25 @@ let vq[3] = vq_q2b
 let vq[4] = vq_q3a
 let vq[5] = vq_q3b
 let vq[6] = vq_qb
-let vq[7] = vq_qbr1
-let vq[8] = vq_qbr2
-let vq[9] = vq_qbr3
-let vq[10] = vq_qbr4
-let vq[11] = vq_b1
-let vq[12] = vq_b1d
-let vq[13] = vq_b2
-let vq[14] = vq_b2d
+let vq[7] = vq_b1
+let vq[8] = vq_b1d
+let vq[9] = vq_b2
+let vq[10] = vq_b2d
 let npn_vce_max_v = vecmax(vq)
 echo "npn_vce_max_v = $&npn_vce_max_v"
+echo "npn_vce_each_v: q1 $&vq_q1 cb $&vq_cb q2a $&vq_q2a q2b $&vq_q2b q3a $&vq_q3a q3b $&vq_q3b qb $&vq_qb core1 $&vq_b1 core2 $&vq_b2"
 * charges and peaks
 * charge: the integral of i(vq) less the current flowing before the edge (Ccal x the input's drift,
 * zero once the CSA has settled)
-meas tran i1 avg i(vq) from=1.9u to=2.09u
+meas tran i1 avg i(vq) from=2.2u to=2.39u
 meas tran i2 avg i(vq) from=12.3u to=12.49u
-meas tran q1i integ i(vq) from=2.09u to=2.5u
+meas tran q1i integ i(vq) from=2.39u to=2.8u
 meas tran q2i integ i(vq) from=12.49u to=12.9u
 let q1 = q1i - i1*0.41u
 let q2 = q2i - i2*0.41u
 meas tran base2 avg vd from=11.5u to=12.49u
-meas tran base1 avg vd from=1.9u to=2.09u
-meas tran pk1 max vd from=2.1u to=2.4u
+meas tran base1 avg vd from=2.2u to=2.39u
+meas tran pk1 max vd from=2.4u to=2.7u
 meas tran pk2 max vd from=12.5u to=12.8u
 let q1_fc = abs(q1)*1e15
 let q2_fc = abs(q2)*1e15
@@ -174,11 +170,11 @@ let base_ready_mv = (base_rdy - base2)*1e3
 let base_ready_fc = base_ready_mv/g2
 echo "base_ready_mv = $&base_ready_mv"
 echo "base_ready_fc = $&base_ready_fc"
-meas tran vint_t1 find v(xch.xsh.vint) at=2.1u
+meas tran vint_t1 find v(xch.xsh.vint) at=2.4u
 meas tran vint_end find v(xch.xsh.vint) at=12.49u
-meas tran vin_t1 find v(in) at=2.1u
+meas tran vin_t1 find v(in) at=2.4u
 meas tran vin_end find v(in) at=12.49u
-meas tran x_t1 find v(xch.x) at=2.1u
+meas tran x_t1 find v(xch.x) at=2.4u
 meas tran x_end find v(xch.x) at=12.49u
 echo "gain_early_mv_fc = $&g1"
 echo "gain_late_mv_fc = $&g2"

@@ -58,49 +58,42 @@ XRE si vss vss rppd w=0.5u l=913u
 XRD rdt c1 vss rppd w=0.5u l=540u
 XCD1 vdda c1 cap_cmim w=3.2u l=3.2u
 *
-* --- CB base bias: vb1 = Vbe + 5 uA x 110 kOhm (PTAT x rppd, so 0.55 V above a Vbe at every
-* corner); fed by a PMOS mirror of one nb unit, filtered by 2 pF so its noise does not reach si.
+* --- CB base bias: vb1 = Vbe + 50 uA x 11 kOhm (PTAT x rppd, so 0.55 V above a Vbe at every
+* corner); fed by a PMOS mirror of one nb unit (1:10), filtered by 10 pF so its noise does not
+* reach si. Why 50 uA into 11 kOhm and not 5 uA into 110 kOhm: every mV still to come on vb1 after
+* the servo's hand-over moves si by a mV, 3 nA through Re and Rpz, 14 mV at sp - sn, which the
+* slow awake servo takes microseconds to follow. At 115 kOhm and 2 pF (0.23 us) vb1 was still
+* settling at the hand-over (it slews from power-down and the reset-release step knocks it through
+* the CB's base current): 110 mV of baseline at the first pulse (wake, tt). At 11.5 kOhm the knock
+* is a tenth and 10 pF settles in 115 ns, with its corner at 1.4 MHz (noise, tt: ENC 856 e against
+* 864 e before; with 5 pF 951 e, and a 0.25 pF filter at 115 kOhm gave 1245 e). Copies of the branch switched in while the servo
+* was fast held vb1 nominally, but their mirror mismatch (about 1 % of 0.55 V) would be left on vb1
+* as a baseline step at the hand-over.
 XMB1 pb nb vss vss sg13_hv_nmos w=2u l=2u
 XMB2 pb pb vdda vdda sg13_hv_pmos w=4u l=2u
-XMB3 vb1 pb vdda vdda sg13_hv_pmos w=4u l=2u
-XRB vb1 qb vss rppd w=0.5u l=216u
-XQB qb qb vss vss npn13G2 Nx=1 selft=0
-XCB1 vb1 vss cap_cmim w=36.3u l=36.3u
-* Wake-up: the 2 pF filter gives vb1 a 0.23 us time constant (115 kOhm); from power-down it first
-* slews at 5 uA, and the reset-release step, through the CB's base current, knocked it by 4 mV (tt).
-* Every mV still to come on vb1 at the servo's hand-over moves si by a mV, 3 nA through Re and Rpz,
-* which the slow awake servo takes microseconds to follow (14 mV at sp - sn per mV). So while
-* blr_fast is high, four copies of the whole vb1 branch (nb unit, PMOS diode and mirror, resistor,
-* npn: the same voltage at the same current density) hold vb1 through a transmission gate
-* (23 kOhm with the branch itself, 46 ns). blr_fast opens the gate at once; the copies' current
-* stops only after bfg falls (250 ns later), so their collapse never reaches vb1. What their
-* mismatch leaves on vb1 (about 1 mV sigma) is a baseline step that the awake servo takes up;
-* nominally it is nil. Awake, the copies draw nothing. A copy fed through a series supply switch
-* sat 4 mV low (the switch's drop cut the mirrors' Vsd), so each copy has its own diode and the
-* switch sits in the diodes' NMOS leg, where its drop sets nothing.
-XMBRN1 nr nb vss vss sg13_hv_nmos w=2u l=2u
-XMBRN2 nr nb vss vss sg13_hv_nmos w=2u l=2u
-XMBRN3 nr nb vss vss sg13_hv_nmos w=2u l=2u
-XMBRN4 nr nb vss vss sg13_hv_nmos w=2u l=2u
-XMBRS pbr bfg nr vss sg13_hv_nmos w=4u l=0.45u
-XMBRD1 pbr pbr vdda vdda sg13_hv_pmos w=4u l=2u
-XMBRD2 pbr pbr vdda vdda sg13_hv_pmos w=4u l=2u
-XMBRD3 pbr pbr vdda vdda sg13_hv_pmos w=4u l=2u
-XMBRD4 pbr pbr vdda vdda sg13_hv_pmos w=4u l=2u
-XMBRC1 vbr pbr vdda vdda sg13_hv_pmos w=4u l=2u
-XMBRC2 vbr pbr vdda vdda sg13_hv_pmos w=4u l=2u
-XMBRC3 vbr pbr vdda vdda sg13_hv_pmos w=4u l=2u
-XMBRC4 vbr pbr vdda vdda sg13_hv_pmos w=4u l=2u
-XRBR1 vbr qbr1 vss rppd w=0.5u l=216u
-XRBR2 vbr qbr2 vss rppd w=0.5u l=216u
-XRBR3 vbr qbr3 vss rppd w=0.5u l=216u
-XRBR4 vbr qbr4 vss rppd w=0.5u l=216u
-XQBR1 qbr1 qbr1 vss vss npn13G2 Nx=1 selft=0
-XQBR2 qbr2 qbr2 vss vss npn13G2 Nx=1 selft=0
-XQBR3 qbr3 qbr3 vss vss npn13G2 Nx=1 selft=0
-XQBR4 qbr4 qbr4 vss vss npn13G2 Nx=1 selft=0
-XMBTN vb1 blr_fast vbr vss sg13_hv_nmos w=1u l=0.45u
-XMBTP vb1 blr_fastb vbr vdda sg13_hv_pmos w=1u l=0.45u
+XMB31 vb1 pb vdda vdda sg13_hv_pmos w=4u l=2u
+XMB32 vb1 pb vdda vdda sg13_hv_pmos w=4u l=2u
+XMB33 vb1 pb vdda vdda sg13_hv_pmos w=4u l=2u
+XMB34 vb1 pb vdda vdda sg13_hv_pmos w=4u l=2u
+XMB35 vb1 pb vdda vdda sg13_hv_pmos w=4u l=2u
+XMB36 vb1 pb vdda vdda sg13_hv_pmos w=4u l=2u
+XMB37 vb1 pb vdda vdda sg13_hv_pmos w=4u l=2u
+XMB38 vb1 pb vdda vdda sg13_hv_pmos w=4u l=2u
+XMB39 vb1 pb vdda vdda sg13_hv_pmos w=4u l=2u
+XMB310 vb1 pb vdda vdda sg13_hv_pmos w=4u l=2u
+* 11 kOhm: w=1u for a 1 % match (the drop sets si); ten npn in parallel, the density of one at 5 uA
+XRB vb1 qb vss rppd w=1u l=42u
+XQB1 qb qb vss vss npn13G2 Nx=1 selft=0
+XQB2 qb qb vss vss npn13G2 Nx=1 selft=0
+XQB3 qb qb vss vss npn13G2 Nx=1 selft=0
+XQB4 qb qb vss vss npn13G2 Nx=1 selft=0
+XQB5 qb qb vss vss npn13G2 Nx=1 selft=0
+XQB6 qb qb vss vss npn13G2 Nx=1 selft=0
+XQB7 qb qb vss vss npn13G2 Nx=1 selft=0
+XQB8 qb qb vss vss npn13G2 Nx=1 selft=0
+XQB9 qb qb vss vss npn13G2 Nx=1 selft=0
+XQB10 qb qb vss vss npn13G2 Nx=1 selft=0
+XCB1 vb1 vss cap_cmim w=81u l=81u
 *
 * --- replica level for stage 2: c1ref = VDDA - 5 uA x 86 kOhm (0.43 V), where the servo puts c1
 * (Ic(CB) = 0.43 V / 275 kOhm = 1.6 uA); 1 pF to VDDA filters the unit's noise.
@@ -218,8 +211,8 @@ XRA sa vss vss rppd w=0.5u l=785u
 *
 * --- power-down: pdx is high while nb is parked at VSS (the bias is off). Then Rd's top is
 * switched off and the common-base npn's collector is tied to its emitter (Vce = 0, no current:
-* with Rd to VDDA and Re to VSS it saw Vce = VDDA), and vint is parked at VSS instead of floating
-* between off devices; the fast OTA brings it up on wake-up.
+* with Rd to VDDA and Re to VSS it saw Vce = VDDA), and vint is parked at VDDA instead of floating
+* between off devices; the fast OTA brings it down on wake-up.
 * Detector: an nb unit (5 uA when biased) against a weak, long PMOS (about 0.1 uA), so pdx sits
 * near VSS awake; parked, no current flows.
 XPD1 pdx nb vss vss sg13_hv_nmos w=2u l=2u
@@ -227,7 +220,13 @@ XPD2 pdx vss vdda vdda sg13_hv_pmos w=0.45u l=50u
 * Rd's high-side switch: w=10u keeps its on-resistance (about 2 kOhm) under 1 % of Rd.
 XPRD rdt pdx vdda vdda sg13_hv_pmos w=10u l=0.45u
 XPCE c1 pdx si vss sg13_hv_nmos w=1u l=0.45u
-XPVI vint pdx vss vss sg13_hv_nmos w=1u l=0.45u
+* vint is parked at VDDA, not VSS: the OTAs' pair gates sit at VDDA (stage 2's loads) in
+* power-down, so with vint at VSS each pair, turned round, carried its mirror's current into vint
+* (80 uA at tt through the parking switch). At VDDA no path reaches VSS: the tails are off and the
+* actuator's source has no supply. pdxb (an inverter of pdx, no static current) drives the switch.
+XPI1 pdxb pdx vss vss sg13_hv_nmos w=0.45u l=0.45u
+XPI2 pdxb pdx vdda vdda sg13_hv_pmos w=0.45u l=0.45u
+XPVI vint pdxb vdda vdda sg13_hv_pmos w=1u l=0.45u
 *
 * Estimated wire loads (the kit's cparasitic, which follows the corner).
 XCw_si si vss cparasitic c=20f

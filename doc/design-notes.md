@@ -45,7 +45,7 @@ Each entry names the bench and corner that showed it. Figures are from the schem
    and the servo's own) are referred to the input through the gain ahead of d2. Fix: stage 2's
    gain from 6 to 8 (Rdeg2 7.3 kOhm). The spread is now 0.135 fC and the gain 152 mV/fC at tt.
 
-10. **Open: the common-base npn sees Vce = VDDA in power-down** (power bench at ff_hot, read from
+10. **The common-base npn saw Vce = VDDA in power-down** (fixed: entry 31) (power bench at ff_hot, read from
     its parked window: 1.98 V; stage 2 and 3 npn under 0.25 V). Cause: with the bias off, Rd pulls
     c1 to VDDA and Re pulls si to VSS, and no current flows to lift si or drop c1. A clamp between
     c1 and si would draw several uA in power-down against the 2 uA row. Not fixed yet; listed in
@@ -103,6 +103,53 @@ Each entry names the bench and corner that showed it. Figures are from the schem
     step on vbpf). What is left is the change in the servo OTA's offset between its fast and
     awake currents (about 2 mV at d2, x 5.4) and the slow settling of the load-bias filter. Both
     are open: wake_gain and wake_false stay in signoff/pending.
+
+## Baseline holder, second design (wake bench, blr bench; its own attempts)
+The design of entries 20 to 22 changed one OTA's tail between a fast and an awake current; as the
+fast current faded, the mirror's diode node moved by 0.35 V and its gate charge landed on vint.
+The second design has two OTAs on vint: an awake OTA at about 50 nA (weak inversion, crossover
+30 to 50 kHz, output current limited to its tail, so a hit leaves little on Cint), always on, and
+a fast OTA (15 uA) that drives vint through a transmission gate only while blr_fast. The gate opens
+at once when blr_fast falls and the fast tail fades 250 ns later, so nothing of the fast OTA's
+collapse reaches vint; the two OTAs share no device.
+27. **Attempt 1: the two OTAs' nulls 3.4 mV apart at d2** (blr bench, tt: d2_fast_mv -3.27 against
+    d2_awake_mv 0.13; 18 mV at sp - sn, 6 % of a 2 fC peak, which the 2 us awake loop takes up only
+    after the first pulse). Cause: the fast OTA's systematic offset: its mirror's diode sits at VDDA
+    - Vsg while vint sits at about 1.1 V. Longer devices (pair w=8u l=4u, mirror w=16u l=8u) made it
+    worse (-4.5 mV tt, -7.1 mV ss_cold): the mirror's Vsg rose to 1.18 V and the diode-side pair
+    went near triode (Vds 0.29 V). Fix: a narrow, long pair (w=4u l=4u) and a wide mirror (w=40u
+    l=2u), and a wider actuator (w=8u, vint lower): -0.47 / -1.80 / +1.41 mV at tt / ss_cold / ff_hot.
+    What stays (nominal, and the pairs' random offsets) is a baseline step at the hand-over that the
+    awake servo removes over its 2 to 5 us.
+28. **Operating point failed at ff_hot and ss_cold** (blr bench, NaN in the npn's self-heating
+    network). Fix: selft=0 on every npn of the shaper (under 10 uW each).
+29. **Attempt 2: baseline 110 mV off at the first pulse** (wake, tt) with vint within 9 mV.
+    Cause: the common-base npn's base vb1 (2 pF filter, 115 kOhm, 0.23 us) was still settling at
+    the hand-over: it slews at 5 uA from power-down, and the reset-release step knocks it through
+    the CB's base current; each mV on vb1 is 3 nA at si and 14 mV at sp - sn. Shrinking the filter
+    to 0.25 pF: ENC 864 -> 1245 e (noise, tt); 4 pF: 901 e; both rejected. Fix: four copies of the
+    vb1 branch hold vb1 through a gate while blr_fast. First with one supply switch in series with
+    the copies: they sat 4 mV low (its drop cut their Vsd; 28 % at tt). Fix: each copy with its own
+    diode, the switch in the diodes' NMOS leg, the copies' current stopped by the delayed bfg after
+    the gate has opened: 0.76 % at tt (old sequencer).
+30. **A 5 pF filter on the cascode gate** (the noise shares showed vcasc's noise, through n1's
+    capacitance, as the largest part of the bias group: ENC 858 -> 818 e at tt). Through the bias
+    replica's impedance vcasc then settled over microseconds (n1 0.37 -> 0.515 V from 1.2 to 3 us)
+    and the wake gain deviation at tt went to 30 %. Reverted; left to the noise redesign.
+31. **The common-base npn in power-down** (entry 10). Fix: a power-down detector in the shaper (nb
+    unit against a 0.1 uA pull-up) switches Rd's top off, ties the CB's collector to its emitter
+    and parks vint at VSS (it floated between off devices). Every npn's highest Vce is now printed
+    by the wake bench (npn_vce_max_v): the CB's stays above 1.5 V during wake-up at ss_cold (1.57 V),
+    and stage 3's sp side reaches 1.54 to 1.65 V; open (signoff/pending).
+32. **Attempt 3, with the bias-good sequencer: a false hit at ss_cold, 5.2 % at ff_hot** (wake). The
+    reset now ends later (after bias_ok and its settling count) and the fast window is 15 cycles.
+    At ss_cold x overshoots to 1.48 V at the reset release; through the load's gate-drain
+    capacitance this left about 5 mV on the load-bias filter (vbpf), which recovers over the
+    filter's 3 us, and every mV there is about 1 mV on x (through Ib x Rf) and 12 mV at sp - sn. A
+    10 pF filter cap (gain 155 -> 164 mV/fC and ENC 858 -> 811 e at tt, as the signal no longer
+    reaches vbpf) loaded core 1's reference through the bypass: ready at 2.1 to 2.3 us and no
+    start at ss_cold; rejected. Fix: the bypass is held through the fast window (blr_fast), so the
+    release step is gone before it lets go.
 
 ## Sequencer and benches
 23. **A reset held low from t = 0 was never seen** by the RTL's asynchronous reset in d_cosim,
