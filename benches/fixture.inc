@@ -13,7 +13,8 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 * detector: 14 pF strip and 10 nA of leakage (into the input, as from a p-strip)
 cdet in 0 14p
-idet 0 in 10n
+.param ileak=10n
+idet 0 in {ileak}
 * calibration input: 50 ohm generator and the charge meter
 rcal calsrc calm 50
 vq calm cal 0
