@@ -27,5 +27,11 @@ test-measure:
 test: rtl test-measure
 	signoff run $(CONFIG)
 
+# the crossing runs, outside CI: each block's shortest bench at the corners beyond the locked three,
+# the supply order, no leakage and 80 fC then 2 fC; writes doc/crossings.md (CROSS_JOBS runs at once)
+.PHONY: crossings
+crossings: rtl
+	python3 doc/crossings.py --jobs $(or $(CROSS_JOBS),2)
+
 clean:
 	rm -rf build
