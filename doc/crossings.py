@@ -45,7 +45,8 @@ CASES = [
     ("5", "VDDA up before VDDD (benches/supply.sp), bias_en low throughout",
      STANDARD + CROSSINGS, "supply", []),
     ("6", "0 nA detector leakage (channel bench, --at ileak=0)", STANDARD, "channel", ["ileak=0"]),
-    ("7", "80 fC followed by 2 fC (dpulse bench, --at qbig=80 --at qsmall=2)", STANDARD, "dpulse",
+    ("7", "80 fC followed by 2 fC (dpulse bench, --at qbig=80 --at qsmall=2; its figure names "
+          "keep 10fc for the first pulse and 125fc for the second)", STANDARD, "dpulse",
      ["qbig=80", "qsmall=2"]),
 ]
 
@@ -78,6 +79,10 @@ def run_one(job):
         job["rc"] = -1
         job["output"] = f"could not start signoff: {e}"
     job["seconds"] = time.monotonic() - t0
+    # what signoff printed, kept beside the run's folder
+    os.makedirs(job["out"], exist_ok=True)
+    with open(f"{job['out']}/signoff.txt", "w") as f:
+        f.write(f"$ {shlex.join(job['cmd'])}\n{job['output']}exit {job['rc']}\n")
     read_result(job)
     print(f"[{job['seconds']:6.0f} s] {job['bench']} {job['corner']} {' '.join(job['at'])}: "
           f"{('figures' + (' and an error' if job['error'] else '')) if job['figures'] else 'ERROR'}",
@@ -86,6 +91,8 @@ def run_one(job):
 
 
 FIG = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*=\S+$")
+MORE = re.compile(r" and (\d+) more$")
+PRINTED = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
 
 
 def read_result(job):
@@ -97,16 +104,36 @@ def read_result(job):
     job["rows"] = [ln[4:] for ln in lines if ln.startswith("row ")]
     # one summary line a run: "BENCH CORNER[ AT]: name=value, ..." or "BENCH CORNER[ AT]: error"
     errors = []
+    elided = 0
     for ln in lines:
         if not (ln.startswith(head + " ") or ln.startswith(head + ":")) or ": " not in ln:
             continue
         rest = ln.split(": ", 1)[1]
+        more = MORE.search(rest)
+        if more:
+            rest = rest[:more.start()]
         parts = rest.split(", ")
         if all(FIG.match(x) for x in parts):
             job["figures"] += [tuple(x.split("=", 1)) for x in parts]
+            if more:
+                elided += int(more.group(1))
         else:
-            errors.append(rest)
+            errors.append(ln.split(": ", 1)[1])
     job["error"] = " / ".join(errors)
+    if elided:
+        # signoff's line names the first figures only: the rest as the deck printed them
+        have = {k for k, _ in job["figures"]}
+        extra = {}
+        for log in sorted(glob.glob(f"{job['out']}/spec/{job['bench']}/*/run.log")):
+            with open(log, errors="replace") as f:
+                for line in f:
+                    m = PRINTED.match(line)
+                    if m and m.group(1) not in have:
+                        extra[m.group(1)] = f"{float(m.group(2)):.5g}"
+        job["figures"] += list(extra.items())
+        if len(extra) != elided:
+            job["error"] = (job["error"] + " / " if job["error"] else "") + (
+                f"signoff elided {elided} figures, run.log holds {len(extra)} more")
     if errors or not job["figures"]:
         if not job["error"]:
             tail = [ln for ln in lines if ln.strip()][-6:]
@@ -169,8 +196,10 @@ def write_doc(runs, wall, jobs, started, doc):
                "copy the locked limits of the figures printed). Each run is one `signoff sim`; "
                "its command is beside it, its decks and logs are in its --out folder. Figures "
                "are as signoff printed them (a range a..b where a bench prints a name twice); "
-               "met and missed are signoff's row lines, at the run's corner. A run that gave "
-               "no figure shows its error.")
+               "met and missed are signoff's row lines, at the run's corner. Where signoff's "
+               "line names only the first figures (\"and N more\"), the rest are read from the "
+               "run's run.log as the deck printed them. A run that gave no figure shows its "
+               "error.")
     L.append("")
     L.append("Corners:")
     L.append("")
@@ -196,7 +225,7 @@ def write_doc(runs, wall, jobs, started, doc):
             elif r["error"]:
                 figs += "<br>**error**: " + r["error"]
             rows = "<br>".join(r["rows"]) if r["rows"] else "no row for these figures"
-            corner = f"{r['corner']}<br>({r['where']})"
+            corner = f"{r['corner']}<br>({r['where']}" + "".join(", " + a for a in r["at"]) + ")"
             cmd = f"`{shlex.join(r['cmd'])}` ({r['seconds']:.0f} s)"
             L.append(f"| {r['bench']} | {esc(corner)} | {esc(figs)} | {esc(rows)} | {esc(cmd)} |")
         L.append("")
