@@ -31,7 +31,7 @@ test: rtl test-measure
 # the supply order, no leakage and 80 fC then 2 fC; writes doc/crossings.md (CROSS_JOBS runs at once)
 .PHONY: crossings
 crossings: rtl
-	python3 doc/crossings.py --jobs $(or $(CROSS_JOBS),2)
+	python3 signoff/crossings/crossings.py --jobs $(or $(CROSS_JOBS),2)
 
 clean:
 	rm -rf build
