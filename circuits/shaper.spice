@@ -185,6 +185,10 @@ XMF1 df1 d2b tf vss sg13_hv_nmos w=4u l=4u
 XMF2 vf d2a tf vss sg13_hv_nmos w=4u l=4u
 XMF3 df1 df1 vdda vdda sg13_hv_pmos w=40u l=2u
 XMF4 vf df1 vdda vdda sg13_hv_pmos w=40u l=2u
+* With its tail off, the wide mirror's gate would float a threshold below VDDA and its leakage would
+* reach vint through the open gate: vint drifted by 1 mV in the 0.4 us after the hand-over (wake, tt,
+* without the benches' 1 TOhm shunts). The delayed bfg pulls the gate to VDDA once the gate is open.
+XMFU df1 bfg vdda vdda sg13_hv_pmos w=1u l=0.45u
 XMTF1 tfs nb_blr vss vss sg13_hv_nmos w=2u l=2u
 XMTF2 tfs nb_blr vss vss sg13_hv_nmos w=2u l=2u
 XMTF3 tfs nb_blr vss vss sg13_hv_nmos w=2u l=2u
