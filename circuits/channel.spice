@@ -4,13 +4,15 @@
 *   vthp/vthn  threshold (the comparator fires when sp - sn > vthp - vthn)
 *   out     open-drain current output (100 uA on)
 *   bias_en_l rst_l blr_fast_l mask_l  sequencer controls, VDDD logic
+*   vss     the channel's ground (the input transistor's emitter among others)
+*   vsso    the output sink's own return: the 100 uA of each hit flows here, not in vss
 .include circuits/csa.spice
 .include circuits/shaper.spice
 .include circuits/comparator.spice
 .include circuits/bias.spice
-.subckt channel in cal vthp vthn out bias_en_l rst_l blr_fast_l mask_l vddd vdda vss
+.subckt channel in cal vthp vthn out bias_en_l rst_l blr_fast_l mask_l vddd vdda vss vsso
 xcsa in cal x rst rstb vbp vcasc vdda vss csa
 xsh x sp sn nb nb_blr blr_fast blr_fastb vdda vss shaper
-xcmp sp sn vthp vthn gate out nb nb_out vdda vss comparator
+xcmp sp sn vthp vthn gate out nb nb_out vdda vss vsso comparator
 xbias bias_en_l rst_l blr_fast_l mask_l vddd vdda vss vbp vcasc nb nb_blr nb_out rst rstb blr_fast blr_fastb gate bias
 .ends channel

@@ -1,29 +1,41 @@
 * comparator: four-input threshold comparator with hysteresis, gate and open-drain current sink
 * Fires when (sp - sn) > (vthp - vthn). Signal pair and threshold pair share one load (d1, d2):
 *   d1 collects sp and vthn, d2 collects sn and vthp, so I(d1) - I(d2) ~ gm [(sp-sn) - (vthp-vthn)].
+*   The two pairs are equal devices on equal tails, so the trip equals the threshold as long as both
+*   tails deliver the same current: the input common-mode range is where each tail stays saturated.
+*   Range (comp bench, trip within 2 % of its value at the shaper's output common mode, 100 mV
+*   threshold): see the bench's thcm_lo_v / thcm_hi_v at each corner.
 * The PMOS diode load keeps d1/d2 swings small; copies of the two load currents are compared at
-* one high-impedance node h (high = fired). Hysteresis without a latch: the decision steers a small
-* current onto the winning side of the load (positive feedback, about 8 mV input-referred).
+* one high-impedance node h (high = fired). Hysteresis without a latch: once fired, the decision
+* draws a small current from d1 (the fired side), so the release sits about 8 mV below the trip and
+* the trip itself carries none of it.
 * Inverters, a NAND with gate, and a series switch enable a 20-unit mirror of nb_out (100 uA) on out.
 * Speed: the threshold pair holds d1/d2 and h out of balance at rest, so each firing first undoes
 * that swing; short loads (l=1u) and a 20 uA side current keep d1/d2 and m fast, and the delay spread
 * between small and large overdrive comes mostly from how slowly h crosses the first inverter.
 * nb, nb_out: gates of a diode-connected w=2u l=2u sg13_hv_nmos unit at 5 uA (PTAT). In power-down
 * both sit at VSS: every branch stops, the detector (pdx) pulls h low, the sink is off.
-.subckt comparator sp sn vthp vthn gate out nb nb_out vdda vss
+* Grounds: vss for everything but the output sink; vsso is the sink's own return (switch and
+* mirror sources and bodies), so the 100 uA switched on every hit never flows in the ground of the
+* channel's input transistor. The mirror's gate (nb_out) is referred to vss: vss and vsso meet
+* off the block, and a difference of 1 mV between them moves the sink current by about 1 %.
+.subckt comparator sp sn vthp vthn gate out nb nb_out vdda vss vsso
 
-* --- tail reference: the input sources sit at about 0.13 V (CM 0.85 V, ss_cold, Vgs 0.72 V), too
-* --- low for w=2u l=2u units (Vdsat 0.27 V); re-mirror 5 uA into wide, long tail devices.
+* --- tail reference: 5 uA from nb re-mirrored (PMOS) into a tail diode of the tails' own
+* --- geometry, so that the tails can be wide and long: low Vdsat and high output resistance
 XR1  pr  nb  vss  vss  sg13_hv_nmos w=2u l=2u ng=1    ; unit: 5 uA from nb
 XR2  pr  pr  vdda vdda sg13_hv_pmos w=4u l=4u ng=1    ; PMOS diode, long for a quiet copy
 XR3  nt  pr  vdda vdda sg13_hv_pmos w=2u l=4u ng=1    ; 2.5 uA into the tail diode
-XT0  nt  nt  vss  vss  sg13_hv_nmos w=5u l=8u ng=1    ; tail diode, 1/4 of a tail unit: Vdsat about 0.12 V
-* tails: 2 units each = 20 uA (more gm and side current for speed); 320 um2 per tail keeps the tail-to-tail error near 1 %, which
-* the threshold (60 mV) turns into about 0.6-1 mV of input offset
-XTA1 ta  nt  vss  vss  sg13_hv_nmos w=20u l=8u ng=2   ; signal-pair tail, unit 1
-XTA2 ta  nt  vss  vss  sg13_hv_nmos w=20u l=8u ng=2   ; signal-pair tail, unit 2
-XTB1 tb  nt  vss  vss  sg13_hv_nmos w=20u l=8u ng=2   ; threshold-pair tail, unit 1
-XTB2 tb  nt  vss  vss  sg13_hv_nmos w=20u l=8u ng=2   ; threshold-pair tail, unit 2
+XT0  nt  nt  vss  vss  sg13_hv_nmos w=40u l=8u ng=4   ; tail diode, 1/4 of a tail unit (same W/L density)
+* tails: 2 units each = 20 uA (gm and side current for speed). W/L 40 a tail (was 5): the tail
+* saturates at about 0.15 V instead of 0.27 V (ss_cold), which is what sets the low end of the input
+* common-mode range (pair Vgs 0.77 V at ss_cold + tail Vdsat); l=8u keeps the output resistance, so
+* the trip moves by under 1 % over the range (l=2u: 5 % over 0.25 V, l=4u: 2.5 %). 1280 um2 a tail
+* keeps the tail-to-tail error well under 1 % (under 1 mV at a 100 mV threshold).
+XTA1 ta  nt  vss  vss  sg13_hv_nmos w=160u l=8u ng=16 ; signal-pair tail, unit 1
+XTA2 ta  nt  vss  vss  sg13_hv_nmos w=160u l=8u ng=16 ; signal-pair tail, unit 2
+XTB1 tb  nt  vss  vss  sg13_hv_nmos w=160u l=8u ng=16 ; threshold-pair tail, unit 1
+XTB2 tb  nt  vss  vss  sg13_hv_nmos w=160u l=8u ng=16 ; threshold-pair tail, unit 2
 
 * --- input pairs: 40 um2 each (1.1 mV sigma per pair at 7 mV.um), W/L 40 for gm at 10 uA;
 * --- l=1u quarters the gate and drain load of the old l=2u pair (w=20u: 0.3 ns more spread, w=10u: 0.4)
@@ -66,11 +78,13 @@ XM6d m   d2  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=1
 XM7  m   m   vss  vss  sg13_hv_nmos w=4u l=0.6u ng=1  ; NMOS diode
 XM8  h   m   vss  vss  sg13_hv_nmos w=4u l=0.6u ng=1  ; subtracts side 2 at h
 
-* --- hysteresis: a small current steered by the decision onto the winning side of the load
-* --- (draws from d1 when fired, from d2 when not); input-referred +-ih/gm, about 8 mV in all
-XHT  th  nt  vss  vss  sg13_hv_nmos w=1.2u l=8u ng=1  ; ih = 2.5 uA x 1.2/5 = 0.6 uA (gm doubled)
-XH1  d1  f   th  vss  sg13_hv_nmos w=1u l=0.45u ng=1  ; on when fired
-XH2  d2  hb  th  vss  sg13_hv_nmos w=1u l=0.45u ng=1  ; on when not fired
+* --- hysteresis: once fired, a small current drawn from d1 (the fired side) holds the decision;
+* --- before firing it is dumped to vdda, so it does not raise the trip (when it was steered onto d2
+* --- at rest, the trip sat half a hysteresis above the threshold: +4 % at 0.7 fC).
+* --- Input-referred ih/gm, about 8 mV at a 60 mV threshold.
+XHT  th  nt  vss  vss  sg13_hv_nmos w=19.2u l=8u ng=2 ; ih = 2.5 uA x 19.2/40 = 1.2 uA (one side)
+XH1  d1  f   th  vss  sg13_hv_nmos w=1u l=0.45u ng=1  ; on when fired: draws ih from d1
+XH2  vdda hb th  vss  sg13_hv_nmos w=1u l=0.45u ng=1  ; on when not fired: ih to vdda
 
 * --- power-down detector: pdx high when nb is parked at VSS
 XP1  pdx nb   vss  vss  sg13_hv_nmos w=2u l=2u ng=1   ; 5 uA when biased: wins over XP2
@@ -90,26 +104,28 @@ XI3p en  nd    vdda vdda sg13_hv_pmos w=4u l=0.45u ng=1 ; drives the switch gate
 XI3n en  nd    vss  vss  sg13_hv_nmos w=2u l=0.45u ng=1
 XCw_en en vss cparasitic c=5f                        ; estimated wire load
 
-* --- output: series switch over a 20-unit mirror of nb_out (20 x 5 uA = 100 uA)
-XSW  out en   s    vss  sg13_hv_nmos w=10u l=0.45u ng=2 ; about 1 kohm on: 0.1 V at 100 uA
-XO1  s  nb_out vss vss sg13_hv_nmos w=2u l=2u ng=1
-XO2  s  nb_out vss vss sg13_hv_nmos w=2u l=2u ng=1
-XO3  s  nb_out vss vss sg13_hv_nmos w=2u l=2u ng=1
-XO4  s  nb_out vss vss sg13_hv_nmos w=2u l=2u ng=1
-XO5  s  nb_out vss vss sg13_hv_nmos w=2u l=2u ng=1
-XO6  s  nb_out vss vss sg13_hv_nmos w=2u l=2u ng=1
-XO7  s  nb_out vss vss sg13_hv_nmos w=2u l=2u ng=1
-XO8  s  nb_out vss vss sg13_hv_nmos w=2u l=2u ng=1
-XO9  s  nb_out vss vss sg13_hv_nmos w=2u l=2u ng=1
-XO10 s  nb_out vss vss sg13_hv_nmos w=2u l=2u ng=1
-XO11 s  nb_out vss vss sg13_hv_nmos w=2u l=2u ng=1
-XO12 s  nb_out vss vss sg13_hv_nmos w=2u l=2u ng=1
-XO13 s  nb_out vss vss sg13_hv_nmos w=2u l=2u ng=1
-XO14 s  nb_out vss vss sg13_hv_nmos w=2u l=2u ng=1
-XO15 s  nb_out vss vss sg13_hv_nmos w=2u l=2u ng=1
-XO16 s  nb_out vss vss sg13_hv_nmos w=2u l=2u ng=1
-XO17 s  nb_out vss vss sg13_hv_nmos w=2u l=2u ng=1
-XO18 s  nb_out vss vss sg13_hv_nmos w=2u l=2u ng=1
-XO19 s  nb_out vss vss sg13_hv_nmos w=2u l=2u ng=1
-XO20 s  nb_out vss vss sg13_hv_nmos w=2u l=2u ng=1
+* --- output: series switch over a 20-unit mirror of nb_out (20 x 5 uA = 100 uA), sources and
+* --- bodies on vsso. Compliance (comp bench, within 10 % of the current at out = 1 V): down to
+* --- about 0.25 V; set by the mirror units' Vdsat (a 4x wider switch gained under 2 % at 0.3 V).
+XSW  out en   s    vsso sg13_hv_nmos w=10u l=0.45u ng=2 ; about 1 kohm on: 0.1 V at 100 uA
+XO1  s  nb_out vsso vsso sg13_hv_nmos w=2u l=2u ng=1
+XO2  s  nb_out vsso vsso sg13_hv_nmos w=2u l=2u ng=1
+XO3  s  nb_out vsso vsso sg13_hv_nmos w=2u l=2u ng=1
+XO4  s  nb_out vsso vsso sg13_hv_nmos w=2u l=2u ng=1
+XO5  s  nb_out vsso vsso sg13_hv_nmos w=2u l=2u ng=1
+XO6  s  nb_out vsso vsso sg13_hv_nmos w=2u l=2u ng=1
+XO7  s  nb_out vsso vsso sg13_hv_nmos w=2u l=2u ng=1
+XO8  s  nb_out vsso vsso sg13_hv_nmos w=2u l=2u ng=1
+XO9  s  nb_out vsso vsso sg13_hv_nmos w=2u l=2u ng=1
+XO10 s  nb_out vsso vsso sg13_hv_nmos w=2u l=2u ng=1
+XO11 s  nb_out vsso vsso sg13_hv_nmos w=2u l=2u ng=1
+XO12 s  nb_out vsso vsso sg13_hv_nmos w=2u l=2u ng=1
+XO13 s  nb_out vsso vsso sg13_hv_nmos w=2u l=2u ng=1
+XO14 s  nb_out vsso vsso sg13_hv_nmos w=2u l=2u ng=1
+XO15 s  nb_out vsso vsso sg13_hv_nmos w=2u l=2u ng=1
+XO16 s  nb_out vsso vsso sg13_hv_nmos w=2u l=2u ng=1
+XO17 s  nb_out vsso vsso sg13_hv_nmos w=2u l=2u ng=1
+XO18 s  nb_out vsso vsso sg13_hv_nmos w=2u l=2u ng=1
+XO19 s  nb_out vsso vsso sg13_hv_nmos w=2u l=2u ng=1
+XO20 s  nb_out vsso vsso sg13_hv_nmos w=2u l=2u ng=1
 .ends comparator
