@@ -17,21 +17,38 @@ idet 0 in 10n
 * calibration input: 50 ohm generator and the charge meter
 rcal calsrc calm 50
 vq calm cal 0
-* threshold: the generator's common mode is set where the shaper's outputs sit (VDDA - 0.8 V at
-* tt); each side through 10 kohm with 1 pF of cable and pad to ground
-.param thcm = {vdd - 0.8}
+* threshold: a fixed common mode of 1.0 V, as from a reference-based DAC. The comparator's trip
+* stays within 2 % of its value at the shaper's output common mode (VDDA - 0.8 V x T/300 K: 0.95 V
+* at ss_cold, 1.0 V at tt, 1.07 V at ff_hot) over a threshold common mode of THCM_RANGE (comp
+* bench); 1.0 V sits at least 0.12 V inside that range at every corner and within 0.07 V of the
+* shaper's output common mode, so both input pairs' tails work at nearly the same Vds. (VDDA - 0.8 V,
+* used before, is 0.82 V at ss_cold: below the range there; the channel fired at 0.56 fC.)
+* Each side through 10 kohm with 1 pF of cable and pad to ground.
+.param thcm = 1.0
 rthp thp vthp 10k
 cthp vthp 0 1p
 rthn thn vthn 10k
 cthn vthn 0 1p
 ethp thp 0 value={thcm + 0.5*v(thsrc)}
 ethn thn 0 value={thcm - 0.5*v(thsrc)}
-* output receiver: pull-up to VDDD, 10 kohm, 1 pF
-rout vddd out 10k
+* output receiver: pull-up to VDDD, rpu, 1 pF. The sink's current is PTAT (about 83, 100 and
+* 115 uA at ss_cold, tt, ff_hot); rpu puts out at about 0.4 V while on at every corner: above the
+* sink's compliance (about 0.25 V) and at least 0.1 V below VDDD/2, where hits are counted. (10 kohm,
+* used before, pulled out to 0.17 V at ff_hot, where the sink was in triode and short of its current.)
+.param rpu = 8k
+rout vddd out {rpu}
 cout out 0 1p
 * control inputs: kit buffers on VDDD, as the sequencer drives them
 xbb bias_en_l ben vddd 0 sg13g2_buf_1
 xbr rst_l rs vddd 0 sg13g2_buf_1
 xbf blr_fast_l bf vddd 0 sg13g2_buf_1
 xbm mask_l mk vddd 0 sg13g2_buf_1
-xch in cal vthp vthn out bias_en_l rst_l blr_fast_l mask_l vddd vdda 0 channel
+* grounds: the channel's vss (gch) and the output sink's vsso (gcho) reach the bench's ground 0 each
+* through a return of its own, rret and lret (negligible by default; a row sets 1 ohm and 1 nH). The
+* detector, the calibration source, the threshold generator and the receiver stay on 0.
+.param rret = 1m lret = 1f
+rret gch gl {rret}
+lret gl 0 {lret}
+rreto gcho glo {rret}
+lreto glo 0 {lret}
+xch in cal vthp vthn out bias_en_l rst_l blr_fast_l mask_l vddd vdda gch gcho channel
