@@ -37,12 +37,21 @@ XTA2 ta  nt  vss  vss  sg13_hv_nmos w=160u l=8u ng=16 ; signal-pair tail, unit 2
 XTB1 tb  nt  vss  vss  sg13_hv_nmos w=160u l=8u ng=16 ; threshold-pair tail, unit 1
 XTB2 tb  nt  vss  vss  sg13_hv_nmos w=160u l=8u ng=16 ; threshold-pair tail, unit 2
 
-* --- input pairs: 40 um2 each (1.1 mV sigma per pair at 7 mV.um), W/L 40 for gm at 10 uA;
-* --- l=1u quarters the gate and drain load of the old l=2u pair (w=20u: 0.3 ns more spread, w=10u: 0.4)
-XA1  d1  sp   ta  vss  sg13_hv_nmos w=40u l=1u ng=4   ; signal +
-XA2  d2  sn   ta  vss  sg13_hv_nmos w=40u l=1u ng=4   ; signal -
-XB1  d2  vthp tb  vss  sg13_hv_nmos w=40u l=1u ng=4   ; threshold + (opposes sp)
-XB2  d1  vthn tb  vss  sg13_hv_nmos w=40u l=1u ng=4   ; threshold - (adds to sp)
+* --- input pairs: 10 um2 each (2.2 mV sigma a device at 7 mV.um), W/L 40 for gm at 10 uA (so the
+* --- same Vgs, and the same common-mode range, as the former w=40u l=1u).
+* --- The signal pair's gate capacitance is bootstrapped by its own tail: seen from sp it fell from
+* --- 91 fF at balance to 67 fF at 100 mV with w=40u l=1u, so the shaper's peak per fC was 5 % lower
+* --- at 0.7 fC than at the 2 fC where the gain is measured, and the channel fired 5 % high (and
+* --- the walk at ss_cold grew past 15 ns). A quarter of the area leaves a quarter of that.
+XA1  d1  sp   ta  vss  sg13_hv_nmos w=20u l=0.5u ng=2 ; signal +
+XA2  d2  sn   ta  vss  sg13_hv_nmos w=20u l=0.5u ng=2 ; signal -
+XB1  d2  vthp tb  vss  sg13_hv_nmos w=20u l=0.5u ng=2 ; threshold + (opposes sp)
+XB2  d1  vthn tb  vss  sg13_hv_nmos w=20u l=0.5u ng=2 ; threshold - (adds to sp)
+* input load: the shaper's tau_i counts the comparator's input; 60 fF of linear cmim a side (to vdda,
+* like the shaper's CL3) stands in for the pair's capacitance that went, so the peaking time and gain
+* stay where they were (ff_hot: 29.6 ns without it fell to 27.5 ns, under the 28 ns row)
+XCin_p vdda sp cap_cmim w=6.3u l=6.3u                 ; 60 fF
+XCin_n vdda sn cap_cmim w=6.3u l=6.3u                 ; 60 fF
 
 * --- shared load: plain PMOS diodes, 4 units a side (W/L 2.5 each, 5 uA a unit); l=1u keeps the
 * --- gate load on d1/d2 a quarter of l=2u's, so the load's pole sits near 0.3 ns.
@@ -62,21 +71,22 @@ XCw_d2 d2 vss cparasitic c=5f                         ; estimated wire load
 * --- second stage: each side's load current copied 1:1 (4 units, about 20 uA); side 2 is
 * --- turned by an NMOS mirror and subtracted at h, a high-impedance node of about 30 fF;
 * --- each 1 % of side current error there reads about 1.3 mV at the input (1:1.5 copies: slower, the
-* --- extra drain and gate load outweighs the current)
-XM5a h   d1  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=1  ; copy of side 1 (sp wins: h high)
-XM5b h   d1  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=1
-XM5c h   d1  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=1
-XM5d h   d1  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=1
-XM6a m   d2  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=1  ; copy of side 2
-XM6b m   d2  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=1
-XM6c m   d2  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=1
-XM6d m   d2  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=1
+* --- extra drain and gate load outweighs the current). Two fingers a device share one drain (less
+* --- junction on h and m): walk at ss_cold 14.7 -> 14.4 ns.
+XM5a h   d1  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=2  ; copy of side 1 (sp wins: h high)
+XM5b h   d1  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=2
+XM5c h   d1  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=2
+XM5d h   d1  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=2
+XM6a m   d2  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=2  ; copy of side 2
+XM6b m   d2  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=2
+XM6c m   d2  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=2
+XM6d m   d2  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=2
 * XM7/XM8: the gate load on m delays the side-2 path, so they are short (2.4 um2, about 4 mV sigma
 * at 7 mV.um, 2-3 mV at the input): l=2u gave 5.0 ns spread, l=1u 3.7, l=0.6u 3.2 (w=10u tails);
 * their low output resistance also sets h's finite gain, which leaves about -3 mV of systematic offset.
 * A cascode on XM8 raised that gain but moved the trip by -15 mV and slowed the side-2 path.
-XM7  m   m   vss  vss  sg13_hv_nmos w=4u l=0.6u ng=1  ; NMOS diode
-XM8  h   m   vss  vss  sg13_hv_nmos w=4u l=0.6u ng=1  ; subtracts side 2 at h
+XM7  m   m   vss  vss  sg13_hv_nmos w=4u l=0.6u ng=2  ; NMOS diode
+XM8  h   m   vss  vss  sg13_hv_nmos w=4u l=0.6u ng=2  ; subtracts side 2 at h
 
 * --- hysteresis: once fired, a small current drawn from d1 (the fired side) holds the decision;
 * --- before firing it is dumped to vdda, so it does not raise the trip (when it was steered onto d2
