@@ -1,4 +1,5 @@
-* comp: comparator block bench (trip point, hysteresis, delay against overdrive, currents)
+* comp: comparator block bench (trip point, hysteresis, delay against overdrive, currents), with
+* the trip against the threshold's and the signal's common mode, and the output sink's compliance
 .include circuits/comparator.spice
 
 * bench parameters: common mode, threshold, CR-RC peaking time, overdrives above the measured trip
@@ -37,32 +38,177 @@ Csn sn  0  1p
 * gate: high, low from 23 to 24 us (fired but masked)
 Vg gate 0 PWL(0 {vdd} 23u {vdd} 23.01u 0 24u 0 24.01u {vdd})
 
-* output pad: pull-up 10 kohm to VDDD, 1 pF; Vmo reads the sink current
-Rpu vddd outn 10k
+* output pad: pull-up 8 kohm to VDDD, 1 pF (the fixture's receiver); Vmo reads the sink current
+Rpu vddd outn 8k
 Cpu outn 0 1p
 Vmo outn out 0
 
-XDUT sp sn vthp vthn gate out nb nbo vdda 0 comparator
+XDUT sp sn vthp vthn gate out nb nbo vdda 0 0 comparator
 
-* second copy, statically fired, out held at 0.6 V: the mirror's own on-current
+* second copy, statically fired, out held at 0.6 V (swept for the compliance): the sink's on-current
 VA2  vdda2 0 {vdd}
 Vfp  fp 0 {cm+0.2}
 Vfn  fn 0 {cm-0.2}
 Vo2  o2 0 0.6
-XM2  fp fn vthp vthn vdda2 o2 nb nbo vdda2 0 comparator
+XM2  fp fn vthp vthn vdda2 o2 nb nbo vdda2 0 0 comparator
 
 * third copy in power-down: nb and nb_out at VSS, inputs fired, gate high
 VA3  vdda3 0 {vdd}
 Rpu3 vddd out3n 10k
 Vmo3 out3n out3 0
-XPD  fp fn vthp vthn vdda3 out3 0 0 vdda3 0 comparator
+XPD  fp fn vthp vthn vdda3 out3 0 0 vdda3 0 0 comparator
+
+* fourth copy for the common-mode sweeps: a 100 mV threshold (0.7 fC at about 145 mV/fC) at common
+* mode tc, the signal at common mode sc, differential vs (a ramp from 50 to 150 mV in 10 us, 10 mV/us:
+* the comparator's delay of about 15 ns is 0.15 mV there); gate high, out to VDDD. cmref is the
+* shaper's output common mode at this corner: VDDA - 80 kohm x 10 uA (both rppd x PTAT), so
+* VDDA - 0.8 V x T/300.15 K
+Bcmr cmref 0 V={vdd}-0.8*(temper+273.15)/300.15
+Vtc tc 0 1.0
+Vsc sc 0 1.0
+Vvs vs 0 PWL(0 0.05 0.5u 0.05 10.5u 0.15)
+Bctp ctp 0 V=v(tc)+0.05
+Bctn ctn 0 V=v(tc)-0.05
+Bcsp csp 0 V=v(sc)+v(vs)/2
+Bcsn csn 0 V=v(sc)-v(vs)/2
+VA4  vdda4 0 {vdd}
+Rcpu vddd cout 8k
+XCM  csp csn ctp ctn vdda4 cout nb nbo vdda4 0 0 comparator
 
 * differential input and threshold, for the measures
 Bvd vd 0 V=v(sp)-v(sn)
 Bvt vt 0 V=v(vthp)-v(vthn)
 
 .control
-save v(out) v(vd) v(vt) v(vddd) i(VA) i(Vmo) i(Vo2) i(VA3) i(Vmo3)
+save v(out) v(vd) v(vt) v(vddd) i(VA) i(Vmo) i(Vo2) i(VA3) i(Vmo3) v(vs) v(xcm.f) v(vdda) v(cmref) v(o2)
+* pass 0: DC. (a) the sink's compliance: out swept with the copy fired; the lowest out from which
+* the current stays within 10 % of its value at out = 1 V
+dc Vo2 0 1.4 0.01
+let isk = -i(Vo2)*1e6
+let vo = v(o2)
+let nt = length(vo)
+let idx = vector(nt)
+let k1 = vecmax((vo le 1.0) * idx)
+let i1v = isk[k1]
+let bad = (abs(isk - i1v) gt 0.1*i1v) * (vo lt 1.0)
+let kb = vecmax(bad * idx)
+let sink_1v_ua = i1v
+let compliance_v = vo[kb+1]
+let k3 = vecmax((vo le 0.3) * idx)
+let sink_0v3_ua = isk[k3]
+let scv = v(cmref)[0]
+let oldcm = v(vdda)[0] - 0.8
+set scs = "$&scv"
+set olds = "$&oldcm"
+print sink_1v_ua sink_0v3_ua compliance_v
+destroy
+* (b) the rising trip of the fourth copy (100 mV threshold) against its threshold's common mode
+* (signal at the shaper's), then against its signal's common mode (threshold at the fixture's 1.0 V):
+* one ramp of vs each (a transient: a DC sweep can jump to the fired branch where the operating
+* point needs gmin stepping); the trip is vs where f first rises through VDDA/2, interpolated
+let ncm = 25
+let cmg = 0.55 + 0.05*vector(ncm)
+let trt = vector(ncm)
+let trs = vector(ncm)
+let trips = vector(4)
+* trips: at tc = sc = shaper's; at tc = 1.0; at tc = VDDA - 0.8 V (the fixture's old setting)
+set k = 0
+foreach tcv $scs 1.0 $olds
+  alter Vsc dc = $scs
+  alter Vtc dc = $tcv
+  tran 20n 10.5u 0 20n
+  let fv = v(xcm.f)
+  let fh = 0.5*v(vdda)[0]
+  let n2 = length(fv)
+  let ix = vector(n2)
+  let big = n2 + 1
+  let kf = big - vecmax((time gt 0.5u) * (fv gt fh) * (big - ix))
+  let kf = kf - (kf gt n2 - 1) * (kf - n2 + 1)
+  let vsv = v(vs)
+  let den = fv[kf] - fv[kf-1]
+  let den = den + (den eq 0)
+  let tripx = vsv[kf-1] + (fh - fv[kf-1])/den*(vsv[kf] - vsv[kf-1])
+  set tv = "$&tripx"
+  destroy
+  let trips[$k] = $tv * 1000
+  let kk = $k + 1
+  set k = "$&kk"
+end
+set k = 0
+repeat 25
+  let tcv = cmg[$k]
+  alter Vsc dc = $scs
+  alter Vtc dc = $&tcv
+  tran 20n 10.5u 0 20n
+  let fv = v(xcm.f)
+  let fh = 0.5*v(vdda)[0]
+  let n2 = length(fv)
+  let ix = vector(n2)
+  let big = n2 + 1
+  let kf = big - vecmax((time gt 0.5u) * (fv gt fh) * (big - ix))
+  let kf = kf - (kf gt n2 - 1) * (kf - n2 + 1)
+  let vsv = v(vs)
+  let den = fv[kf] - fv[kf-1]
+  let den = den + (den eq 0)
+  let tripx = vsv[kf-1] + (fh - fv[kf-1])/den*(vsv[kf] - vsv[kf-1])
+  set tv = "$&tripx"
+  destroy
+  let trt[$k] = $tv * 1000
+  alter Vtc dc = 1.0
+  alter Vsc dc = $&tcv
+  tran 20n 10.5u 0 20n
+  let fv = v(xcm.f)
+  let fh = 0.5*v(vdda)[0]
+  let n2 = length(fv)
+  let ix = vector(n2)
+  let big = n2 + 1
+  let kf = big - vecmax((time gt 0.5u) * (fv gt fh) * (big - ix))
+  let kf = kf - (kf gt n2 - 1) * (kf - n2 + 1)
+  let vsv = v(vs)
+  let den = fv[kf] - fv[kf-1]
+  let den = den + (den eq 0)
+  let tripx = vsv[kf-1] + (fh - fv[kf-1])/den*(vsv[kf] - vsv[kf-1])
+  set tv = "$&tripx"
+  destroy
+  let trs[$k] = $tv * 1000
+  let kk = $k + 1
+  set k = "$&kk"
+end
+* ranges: on either side of the shaper's common mode, up to where the trip leaves 2 % of its
+* reference (trips[0] for the threshold's range, trips[1] for the signal's), interpolated between
+* the last grid point inside and the first outside; a range that reaches the grid's end stops there
+let gi = vector(ncm)
+let gbig = ncm + 1
+let scg = $scs
+let dev = abs(trt - trips[0])/trips[0]
+let devs = abs(trs - trips[1])/trips[1]
+let dev2 = dev
+let rng = vector(4)
+set k = 0
+repeat 2
+  let kh = gbig - vecmax((cmg gt scg) * (dev2 gt 0.02) * (gbig - gi))
+  let inh = kh lt ncm
+  let kh = kh - (1 - inh) * (kh - ncm + 1)
+  let kho = kh - inh
+  let rng[$k+1] = cmg[kho] + inh * (0.02 - dev2[kho])/(dev2[kh] - dev2[kho] + (1 - inh)) * 0.05
+  let kl = vecmax((cmg lt scg) * (dev2 gt 0.02) * (gi + 1)) - 1
+  let inl = kl ge 0
+  let kl = kl + (1 - inl)
+  let klo = kl + inl
+  let rng[$k] = cmg[klo] - inl * (0.02 - dev2[klo])/(dev2[kl] - dev2[klo] + (1 - inl)) * 0.05
+  let dev2 = devs
+  set k = 2
+end
+let thcm_lo_v = rng[0]
+let thcm_hi_v = rng[1]
+let sigcm_lo_v = rng[2]
+let sigcm_hi_v = rng[3]
+let shaper_cm_v = scg
+let trip100_mv = trips[0]
+let trip100_fix_mv = trips[1]
+let trip100_oldcm_mv = trips[2]
+print shaper_cm_v trip100_mv trip100_fix_mv trip100_oldcm_mv thcm_lo_v thcm_hi_v sigcm_lo_v sigcm_hi_v
+print cmg trt trs > comp_cm.txt
 * every meas line prints as name = value, so crossings and averages are found with vector
 * operations (first index where a condition holds) and only the figures below are printed
 * pass 1: ramps (trip, hysteresis, currents)
