@@ -81,6 +81,11 @@ Bvt vt 0 V=v(vthp)-v(vthn)
 
 .control
 save v(out) v(vd) v(vt) v(vddd) i(VA) i(Vmo) i(Vo2) i(VA3) i(Vmo3) v(vs) v(xcm.f) v(vdda) v(cmref) v(o2)
+* the first copy's pulses are off until pass 2 (its ramp is at 0 until 2 us)
+alterparam trip=0
+alterparam od1=0
+alterparam od2=0
+reset
 * pass 0: DC. (a) the sink's compliance: out swept with the copy fired; the lowest out from which
 * the current stays within 10 % of its value at out = 1 V
 dc Vo2 0 1.4 0.01

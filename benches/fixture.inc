@@ -19,10 +19,11 @@ rcal calsrc calm 50
 vq calm cal 0
 * threshold: a fixed common mode of 1.0 V, as from a reference-based DAC. The comparator's trip
 * stays within 2 % of its value at the shaper's output common mode (VDDA - 0.8 V x T/300 K: 0.95 V
-* at ss_cold, 1.0 V at tt, 1.07 V at ff_hot) over a threshold common mode of THCM_RANGE (comp
-* bench); 1.0 V sits at least 0.12 V inside that range at every corner and within 0.07 V of the
-* shaper's output common mode, so both input pairs' tails work at nearly the same Vds. (VDDA - 0.8 V,
-* used before, is 0.82 V at ss_cold: below the range there; the channel fired at 0.56 fC.)
+* at ss_cold, 1.0 V at tt, 1.07 V at ff_hot) for a threshold common mode of 0.89 to 1.33 V at
+* ss_cold, 0.85 to 1.50 V at tt and 0.83 to 1.67 V at ff_hot (comp bench, 100 mV threshold).
+* 1.0 V sits at least 0.11 V inside that range at every corner and within 0.07 V of the shaper's
+* output common mode, so both input pairs' tails work at nearly the same Vds. (VDDA - 0.8 V, used
+* before, is 0.82 V at ss_cold, below the range: the trip there is 14 % low.)
 * Each side through 10 kohm with 1 pF of cable and pad to ground.
 .param thcm = 1.0
 rthp thp vthp 10k

@@ -3,8 +3,10 @@
 *   d1 collects sp and vthn, d2 collects sn and vthp, so I(d1) - I(d2) ~ gm [(sp-sn) - (vthp-vthn)].
 *   The two pairs are equal devices on equal tails, so the trip equals the threshold as long as both
 *   tails deliver the same current: the input common-mode range is where each tail stays saturated.
-*   Range (comp bench, trip within 2 % of its value at the shaper's output common mode, 100 mV
-*   threshold): see the bench's thcm_lo_v / thcm_hi_v at each corner.
+*   Range (comp bench: trip within 2 % of its value at the shaper's output common mode, 100 mV
+*   threshold), threshold common mode: 0.89-1.33 V at ss_cold, 0.85-1.50 V at tt, 0.83-1.67 V at
+*   ff_hot; the signal's common mode has the same range. Low end: pair Vgs plus tail Vdsat; high
+*   end: the pairs' drains (d1, d2 at VDDA less a PMOS Vsg) leave them in triode.
 * The PMOS diode load keeps d1/d2 swings small; copies of the two load currents are compared at
 * one high-impedance node h (high = fired). Hysteresis without a latch: once fired, the decision
 * draws a small current from d1 (the fired side), so the release sits about 8 mV below the trip and
@@ -30,7 +32,7 @@ XT0  nt  nt  vss  vss  sg13_hv_nmos w=40u l=8u ng=4   ; tail diode, 1/4 of a tai
 * tails: 2 units each = 20 uA (gm and side current for speed). W/L 40 a tail (was 5): the tail
 * saturates at about 0.15 V instead of 0.27 V (ss_cold), which is what sets the low end of the input
 * common-mode range (pair Vgs 0.77 V at ss_cold + tail Vdsat); l=8u keeps the output resistance, so
-* the trip moves by under 1 % over the range (l=2u: 5 % over 0.25 V, l=4u: 2.5 %). 1280 um2 a tail
+* the trip moves by under 1 % over the range (l=2u: 5 % over 0.25 V, l=4u: 2.5 %). 2560 um2 a tail
 * keeps the tail-to-tail error well under 1 % (under 1 mV at a 100 mV threshold).
 XTA1 ta  nt  vss  vss  sg13_hv_nmos w=160u l=8u ng=16 ; signal-pair tail, unit 1
 XTA2 ta  nt  vss  vss  sg13_hv_nmos w=160u l=8u ng=16 ; signal-pair tail, unit 2
@@ -42,7 +44,8 @@ XTB2 tb  nt  vss  vss  sg13_hv_nmos w=160u l=8u ng=16 ; threshold-pair tail, uni
 * --- The signal pair's gate capacitance is bootstrapped by its own tail: seen from sp it fell from
 * --- 91 fF at balance to 67 fF at 100 mV with w=40u l=1u, so the shaper's peak per fC was 5 % lower
 * --- at 0.7 fC than at the 2 fC where the gain is measured, and the channel fired 5 % high (and
-* --- the walk at ss_cold grew past 15 ns). A quarter of the area leaves a quarter of that.
+* --- the walk at ss_cold grew past 15 ns). A quarter of the area: the channel's nominal threshold
+* --- went from 0.735 to 0.704 fC at tt and from 0.743 to 0.720 fC at ss_cold (thresh bench).
 XA1  d1  sp   ta  vss  sg13_hv_nmos w=20u l=0.5u ng=2 ; signal +
 XA2  d2  sn   ta  vss  sg13_hv_nmos w=20u l=0.5u ng=2 ; signal -
 XB1  d2  vthp tb  vss  sg13_hv_nmos w=20u l=0.5u ng=2 ; threshold + (opposes sp)
@@ -116,7 +119,8 @@ XCw_en en vss cparasitic c=5f                        ; estimated wire load
 
 * --- output: series switch over a 20-unit mirror of nb_out (20 x 5 uA = 100 uA), sources and
 * --- bodies on vsso. Compliance (comp bench, within 10 % of the current at out = 1 V): down to
-* --- about 0.25 V; set by the mirror units' Vdsat (a 4x wider switch gained under 2 % at 0.3 V).
+* --- 0.21 V (ss_cold), 0.25 V (tt), 0.28 V (ff_hot); set by the mirror units' Vdsat (a 4x wider
+* --- switch gained under 2 % at 0.3 V, so the switch stays as it was).
 XSW  out en   s    vsso sg13_hv_nmos w=10u l=0.45u ng=2 ; about 1 kohm on: 0.1 V at 100 uA
 XO1  s  nb_out vsso vsso sg13_hv_nmos w=2u l=2u ng=1
 XO2  s  nb_out vsso vsso sg13_hv_nmos w=2u l=2u ng=1
