@@ -53,7 +53,7 @@ xbrs rs_lb hib vddd 0 sg13g2_buf_1
 xbbf bf_lb hib vddd 0 sg13g2_buf_1
 xbmk mk_lb hib vddd 0 sg13g2_buf_1
 vhib hib 0 {vddd}
-xb inb calb vthpb vthnb outb ben_lb rs_lb bf_lb mk_lb okb vddd vdda_b 0 channel
+xb inb calb vthpb vthnb outb ben_lb rs_lb bf_lb mk_lb okb vddd vdda_b 0 0 channel
 cdetb inb 0 14p
 idetb 0 inb 10n
 rcalb calb 0 50

@@ -53,7 +53,7 @@ xbb bias_en_l 0 vddd 0 sg13g2_buf_1
 xbr rst_l vddd vddd 0 sg13g2_buf_1
 xbf blr_fast_l vddd vddd 0 sg13g2_buf_1
 xbm mask_l vddd vddd 0 sg13g2_buf_1
-xch in cal vthp vthn out bias_en_l rst_l blr_fast_l mask_l bias_ok vddd vdda 0 channel
+xch in cal vthp vthn out bias_en_l rst_l blr_fast_l mask_l bias_ok vddd vdda 0 0 channel
 
 .control
 set noaskquit

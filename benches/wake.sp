@@ -41,7 +41,7 @@ vcal calsrc 0 pwl(0 0 {t1} 0 {t1+1n} 20m {t2} 20m {t2+1n} 40m)
 
 * ---- gain reference: xrep, awake from the operating point, with the fixture's detector and
 * calibration input
-xrep inr calr vthpr vthnr outr hi_r lo_r lo_r hi_r okr vddd vdda 0 channel
+xrep inr calr vthpr vthnr outr hi_r lo_r lo_r hi_r okr vddd vdda 0 0 channel
 vhir hi_r 0 {vddd}
 vlor lo_r 0 0
 cdetr inr 0 14p

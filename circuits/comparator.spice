@@ -1,36 +1,60 @@
 * comparator: four-input threshold comparator with hysteresis, gate and open-drain current sink
 * Fires when (sp - sn) > (vthp - vthn). Signal pair and threshold pair share one load (d1, d2):
 *   d1 collects sp and vthn, d2 collects sn and vthp, so I(d1) - I(d2) ~ gm [(sp-sn) - (vthp-vthn)].
+*   The two pairs are equal devices on equal tails, so the trip equals the threshold as long as both
+*   tails deliver the same current: the input common-mode range is where each tail stays saturated.
+*   Range (comp bench: trip within 2 % of its value at the shaper's output common mode, 100 mV
+*   threshold), threshold common mode: 0.89-1.33 V at ss_cold, 0.85-1.50 V at tt, 0.83-1.67 V at
+*   ff_hot; the signal's common mode has the same range. Low end: pair Vgs plus tail Vdsat; high
+*   end: the pairs' drains (d1, d2 at VDDA less a PMOS Vsg) leave them in triode.
 * The PMOS diode load keeps d1/d2 swings small; copies of the two load currents are compared at
-* one high-impedance node h (high = fired). Hysteresis without a latch: the decision steers a small
-* current onto the winning side of the load (positive feedback, about 8 mV input-referred).
+* one high-impedance node h (high = fired). Hysteresis without a latch: once fired, the decision
+* draws a small current from d1 (the fired side), so the release sits about 8 mV below the trip and
+* the trip itself carries none of it.
 * Inverters, a NAND with gate, and a series switch enable a 20-unit mirror of nb_out (100 uA) on out.
 * Speed: the threshold pair holds d1/d2 and h out of balance at rest, so each firing first undoes
 * that swing; short loads (l=1u) and a 20 uA side current keep d1/d2 and m fast, and the delay spread
 * between small and large overdrive comes mostly from how slowly h crosses the first inverter.
 * nb, nb_out: gates of a diode-connected w=2u l=2u sg13_hv_nmos unit at 5 uA (PTAT). In power-down
 * both sit at VSS: every branch stops, the detector (pdx) pulls h low, the sink is off.
-.subckt comparator sp sn vthp vthn gate out nb nb_out vdda vss
+* Grounds: vss for everything but the output sink; vsso is the sink's own return (switch and
+* mirror sources and bodies), so the 100 uA switched on every hit never flows in the ground of the
+* channel's input transistor. The mirror's gate (nb_out) is referred to vss: vss and vsso meet
+* off the block, and a difference of 1 mV between them moves the sink current by about 1 %.
+.subckt comparator sp sn vthp vthn gate out nb nb_out vdda vss vsso
 
-* --- tail reference: the input sources sit at about 0.13 V (CM 0.85 V, ss_cold, Vgs 0.72 V), too
-* --- low for w=2u l=2u units (Vdsat 0.27 V); re-mirror 5 uA into wide, long tail devices.
+* --- tail reference: 5 uA from nb re-mirrored (PMOS) into a tail diode of the tails' own
+* --- geometry, so that the tails can be wide and long: low Vdsat and high output resistance
 XR1  pr  nb  vss  vss  sg13_hv_nmos w=2u l=2u ng=1    ; unit: 5 uA from nb
 XR2  pr  pr  vdda vdda sg13_hv_pmos w=4u l=4u ng=1    ; PMOS diode, long for a quiet copy
 XR3  nt  pr  vdda vdda sg13_hv_pmos w=2u l=4u ng=1    ; 2.5 uA into the tail diode
-XT0  nt  nt  vss  vss  sg13_hv_nmos w=5u l=8u ng=1    ; tail diode, 1/4 of a tail unit: Vdsat about 0.12 V
-* tails: 2 units each = 20 uA (more gm and side current for speed); 320 um2 per tail keeps the tail-to-tail error near 1 %, which
-* the threshold (60 mV) turns into about 0.6-1 mV of input offset
-XTA1 ta  nt  vss  vss  sg13_hv_nmos w=20u l=8u ng=2   ; signal-pair tail, unit 1
-XTA2 ta  nt  vss  vss  sg13_hv_nmos w=20u l=8u ng=2   ; signal-pair tail, unit 2
-XTB1 tb  nt  vss  vss  sg13_hv_nmos w=20u l=8u ng=2   ; threshold-pair tail, unit 1
-XTB2 tb  nt  vss  vss  sg13_hv_nmos w=20u l=8u ng=2   ; threshold-pair tail, unit 2
+XT0  nt  nt  vss  vss  sg13_hv_nmos w=40u l=8u ng=4   ; tail diode, 1/4 of a tail unit (same W/L density)
+* tails: 2 units each = 20 uA (gm and side current for speed). W/L 40 a tail (was 5): the tail
+* saturates at about 0.15 V instead of 0.27 V (ss_cold), which is what sets the low end of the input
+* common-mode range (pair Vgs 0.77 V at ss_cold + tail Vdsat); l=8u keeps the output resistance, so
+* the trip moves by under 1 % over the range (l=2u: 5 % over 0.25 V, l=4u: 2.5 %). 2560 um2 a tail
+* keeps the tail-to-tail error well under 1 % (under 1 mV at a 100 mV threshold).
+XTA1 ta  nt  vss  vss  sg13_hv_nmos w=160u l=8u ng=16 ; signal-pair tail, unit 1
+XTA2 ta  nt  vss  vss  sg13_hv_nmos w=160u l=8u ng=16 ; signal-pair tail, unit 2
+XTB1 tb  nt  vss  vss  sg13_hv_nmos w=160u l=8u ng=16 ; threshold-pair tail, unit 1
+XTB2 tb  nt  vss  vss  sg13_hv_nmos w=160u l=8u ng=16 ; threshold-pair tail, unit 2
 
-* --- input pairs: 40 um2 each (1.1 mV sigma per pair at 7 mV.um), W/L 40 for gm at 10 uA;
-* --- l=1u quarters the gate and drain load of the old l=2u pair (w=20u: 0.3 ns more spread, w=10u: 0.4)
-XA1  d1  sp   ta  vss  sg13_hv_nmos w=40u l=1u ng=4   ; signal +
-XA2  d2  sn   ta  vss  sg13_hv_nmos w=40u l=1u ng=4   ; signal -
-XB1  d2  vthp tb  vss  sg13_hv_nmos w=40u l=1u ng=4   ; threshold + (opposes sp)
-XB2  d1  vthn tb  vss  sg13_hv_nmos w=40u l=1u ng=4   ; threshold - (adds to sp)
+* --- input pairs: 10 um2 each (2.2 mV sigma a device at 7 mV.um), W/L 40 for gm at 10 uA (so the
+* --- same Vgs, and the same common-mode range, as the former w=40u l=1u).
+* --- The signal pair's gate capacitance is bootstrapped by its own tail: seen from sp it fell from
+* --- 91 fF at balance to 67 fF at 100 mV with w=40u l=1u, so the shaper's peak per fC was 5 % lower
+* --- at 0.7 fC than at the 2 fC where the gain is measured, and the channel fired 5 % high (and
+* --- the walk at ss_cold grew past 15 ns). A quarter of the area: the channel's nominal threshold
+* --- went from 0.735 to 0.704 fC at tt and from 0.743 to 0.720 fC at ss_cold (thresh bench).
+XA1  d1  sp   ta  vss  sg13_hv_nmos w=20u l=0.5u ng=2 ; signal +
+XA2  d2  sn   ta  vss  sg13_hv_nmos w=20u l=0.5u ng=2 ; signal -
+XB1  d2  vthp tb  vss  sg13_hv_nmos w=20u l=0.5u ng=2 ; threshold + (opposes sp)
+XB2  d1  vthn tb  vss  sg13_hv_nmos w=20u l=0.5u ng=2 ; threshold - (adds to sp)
+* input load: the shaper's tau_i counts the comparator's input; 60 fF of linear cmim a side (to vdda,
+* like the shaper's CL3) stands in for the pair's capacitance that went, so the peaking time and gain
+* stay where they were (ff_hot: 29.6 ns without it fell to 27.5 ns, under the 28 ns row)
+XCin_p vdda sp cap_cmim w=6.3u l=6.3u                 ; 60 fF
+XCin_n vdda sn cap_cmim w=6.3u l=6.3u                 ; 60 fF
 
 * --- shared load: plain PMOS diodes, 4 units a side (W/L 2.5 each, 5 uA a unit); l=1u keeps the
 * --- gate load on d1/d2 a quarter of l=2u's, so the load's pole sits near 0.3 ns.
@@ -50,27 +74,30 @@ XCw_d2 d2 vss cparasitic c=5f                         ; estimated wire load
 * --- second stage: each side's load current copied 1:1 (4 units, about 20 uA); side 2 is
 * --- turned by an NMOS mirror and subtracted at h, a high-impedance node of about 30 fF;
 * --- each 1 % of side current error there reads about 1.3 mV at the input (1:1.5 copies: slower, the
-* --- extra drain and gate load outweighs the current)
-XM5a h   d1  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=1  ; copy of side 1 (sp wins: h high)
-XM5b h   d1  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=1
-XM5c h   d1  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=1
-XM5d h   d1  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=1
-XM6a m   d2  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=1  ; copy of side 2
-XM6b m   d2  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=1
-XM6c m   d2  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=1
-XM6d m   d2  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=1
+* --- extra drain and gate load outweighs the current). Two fingers a device share one drain (less
+* --- junction on h and m): walk at ss_cold 14.7 -> 14.4 ns.
+XM5a h   d1  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=2  ; copy of side 1 (sp wins: h high)
+XM5b h   d1  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=2
+XM5c h   d1  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=2
+XM5d h   d1  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=2
+XM6a m   d2  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=2  ; copy of side 2
+XM6b m   d2  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=2
+XM6c m   d2  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=2
+XM6d m   d2  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=2
 * XM7/XM8: the gate load on m delays the side-2 path, so they are short (2.4 um2, about 4 mV sigma
 * at 7 mV.um, 2-3 mV at the input): l=2u gave 5.0 ns spread, l=1u 3.7, l=0.6u 3.2 (w=10u tails);
 * their low output resistance also sets h's finite gain, which leaves about -3 mV of systematic offset.
 * A cascode on XM8 raised that gain but moved the trip by -15 mV and slowed the side-2 path.
-XM7  m   m   vss  vss  sg13_hv_nmos w=4u l=0.6u ng=1  ; NMOS diode
-XM8  h   m   vss  vss  sg13_hv_nmos w=4u l=0.6u ng=1  ; subtracts side 2 at h
+XM7  m   m   vss  vss  sg13_hv_nmos w=4u l=0.6u ng=2  ; NMOS diode
+XM8  h   m   vss  vss  sg13_hv_nmos w=4u l=0.6u ng=2  ; subtracts side 2 at h
 
-* --- hysteresis: a small current steered by the decision onto the winning side of the load
-* --- (draws from d1 when fired, from d2 when not); input-referred +-ih/gm, about 8 mV in all
-XHT  th  nt  vss  vss  sg13_hv_nmos w=1.2u l=8u ng=1  ; ih = 2.5 uA x 1.2/5 = 0.6 uA (gm doubled)
-XH1  d1  f   th  vss  sg13_hv_nmos w=1u l=0.45u ng=1  ; on when fired
-XH2  d2  hb  th  vss  sg13_hv_nmos w=1u l=0.45u ng=1  ; on when not fired
+* --- hysteresis: once fired, a small current drawn from d1 (the fired side) holds the decision;
+* --- before firing it is dumped to vdda, so it does not raise the trip (when it was steered onto d2
+* --- at rest, the trip sat half a hysteresis above the threshold: +4 % at 0.7 fC).
+* --- Input-referred ih/gm, about 8 mV at a 60 mV threshold.
+XHT  th  nt  vss  vss  sg13_hv_nmos w=19.2u l=8u ng=2 ; ih = 2.5 uA x 19.2/40 = 1.2 uA (one side)
+XH1  d1  f   th  vss  sg13_hv_nmos w=1u l=0.45u ng=1  ; on when fired: draws ih from d1
+XH2  vdda hb th  vss  sg13_hv_nmos w=1u l=0.45u ng=1  ; on when not fired: ih to vdda
 
 * --- power-down detector: pdx high when nb is parked at VSS
 XP1  pdx nb   vss  vss  sg13_hv_nmos w=2u l=2u ng=1   ; 5 uA when biased: wins over XP2
@@ -90,26 +117,29 @@ XI3p en  nd    vdda vdda sg13_hv_pmos w=4u l=0.45u ng=1 ; drives the switch gate
 XI3n en  nd    vss  vss  sg13_hv_nmos w=2u l=0.45u ng=1
 XCw_en en vss cparasitic c=5f                        ; estimated wire load
 
-* --- output: series switch over a 20-unit mirror of nb_out (20 x 5 uA = 100 uA)
-XSW  out en   s    vss  sg13_hv_nmos w=10u l=0.45u ng=2 ; about 1 kohm on: 0.1 V at 100 uA
-XO1  s  nb_out vss vss sg13_hv_nmos w=2u l=2u ng=1
-XO2  s  nb_out vss vss sg13_hv_nmos w=2u l=2u ng=1
-XO3  s  nb_out vss vss sg13_hv_nmos w=2u l=2u ng=1
-XO4  s  nb_out vss vss sg13_hv_nmos w=2u l=2u ng=1
-XO5  s  nb_out vss vss sg13_hv_nmos w=2u l=2u ng=1
-XO6  s  nb_out vss vss sg13_hv_nmos w=2u l=2u ng=1
-XO7  s  nb_out vss vss sg13_hv_nmos w=2u l=2u ng=1
-XO8  s  nb_out vss vss sg13_hv_nmos w=2u l=2u ng=1
-XO9  s  nb_out vss vss sg13_hv_nmos w=2u l=2u ng=1
-XO10 s  nb_out vss vss sg13_hv_nmos w=2u l=2u ng=1
-XO11 s  nb_out vss vss sg13_hv_nmos w=2u l=2u ng=1
-XO12 s  nb_out vss vss sg13_hv_nmos w=2u l=2u ng=1
-XO13 s  nb_out vss vss sg13_hv_nmos w=2u l=2u ng=1
-XO14 s  nb_out vss vss sg13_hv_nmos w=2u l=2u ng=1
-XO15 s  nb_out vss vss sg13_hv_nmos w=2u l=2u ng=1
-XO16 s  nb_out vss vss sg13_hv_nmos w=2u l=2u ng=1
-XO17 s  nb_out vss vss sg13_hv_nmos w=2u l=2u ng=1
-XO18 s  nb_out vss vss sg13_hv_nmos w=2u l=2u ng=1
-XO19 s  nb_out vss vss sg13_hv_nmos w=2u l=2u ng=1
-XO20 s  nb_out vss vss sg13_hv_nmos w=2u l=2u ng=1
+* --- output: series switch over a 20-unit mirror of nb_out (20 x 5 uA = 100 uA), sources and
+* --- bodies on vsso. Compliance (comp bench, within 10 % of the current at out = 1 V): down to
+* --- 0.21 V (ss_cold), 0.25 V (tt), 0.28 V (ff_hot); set by the mirror units' Vdsat (a 4x wider
+* --- switch gained under 2 % at 0.3 V, so the switch stays as it was).
+XSW  out en   s    vsso sg13_hv_nmos w=10u l=0.45u ng=2 ; about 1 kohm on: 0.1 V at 100 uA
+XO1  s  nb_out vsso vsso sg13_hv_nmos w=2u l=2u ng=1
+XO2  s  nb_out vsso vsso sg13_hv_nmos w=2u l=2u ng=1
+XO3  s  nb_out vsso vsso sg13_hv_nmos w=2u l=2u ng=1
+XO4  s  nb_out vsso vsso sg13_hv_nmos w=2u l=2u ng=1
+XO5  s  nb_out vsso vsso sg13_hv_nmos w=2u l=2u ng=1
+XO6  s  nb_out vsso vsso sg13_hv_nmos w=2u l=2u ng=1
+XO7  s  nb_out vsso vsso sg13_hv_nmos w=2u l=2u ng=1
+XO8  s  nb_out vsso vsso sg13_hv_nmos w=2u l=2u ng=1
+XO9  s  nb_out vsso vsso sg13_hv_nmos w=2u l=2u ng=1
+XO10 s  nb_out vsso vsso sg13_hv_nmos w=2u l=2u ng=1
+XO11 s  nb_out vsso vsso sg13_hv_nmos w=2u l=2u ng=1
+XO12 s  nb_out vsso vsso sg13_hv_nmos w=2u l=2u ng=1
+XO13 s  nb_out vsso vsso sg13_hv_nmos w=2u l=2u ng=1
+XO14 s  nb_out vsso vsso sg13_hv_nmos w=2u l=2u ng=1
+XO15 s  nb_out vsso vsso sg13_hv_nmos w=2u l=2u ng=1
+XO16 s  nb_out vsso vsso sg13_hv_nmos w=2u l=2u ng=1
+XO17 s  nb_out vsso vsso sg13_hv_nmos w=2u l=2u ng=1
+XO18 s  nb_out vsso vsso sg13_hv_nmos w=2u l=2u ng=1
+XO19 s  nb_out vsso vsso sg13_hv_nmos w=2u l=2u ng=1
+XO20 s  nb_out vsso vsso sg13_hv_nmos w=2u l=2u ng=1
 .ends comparator
