@@ -1,5 +1,5 @@
-* goosefe baseline-holder bench: phase margin of the shaper's servo loop, awake (the locked row) and
-* while blr_fast (the wake-up setting).
+* goosefe baseline-holder bench: phase margin of the shaper's servo loop, awake (the locked row).
+* The fast mode (blr_fast, the wake-up setting) has its own deck, benches/blrfast.sp.
 *
 * The loop: OTA (d2a, d2b) -> vint on Cint -> actuator sink at si -> common-base stage -> c1 -> stage 2
 * -> d2a, d2b. Method, in a linear AC analysis with nothing inserted: an AC current into the channel's
@@ -52,28 +52,5 @@ let peak_db = 20 * log10(clpk)
 echo "pm_deg = $&pm_deg"
 echo "fc_khz = $&fc_khz"
 echo "peak_db = $&peak_db"
-* fast: blr_fast high (bf at VDDD), the same two passes (ac3 with Cint at 1 F, ac4 as built)
-alter vbf dc = $vdddv
-op
-let d2_fast_mv = 1e3 * (v(xch.xsh.d2a) - v(xch.xsh.d2b))
-echo "d2_fast_mv = $&d2_fast_mv"
-ac dec 40 10 1g
-let g = v(xch.xsh.d2a) - v(xch.xsh.d2b)
-alter c.xch.xsh.xcint.c1 capacitance = $cint0
-ac dec 40 10 1g
-let h = v(xch.xsh.d2a) - v(xch.xsh.d2b)
-let t = ac3.g / h - 1
-let tmag = mag(t)
-let tph = 180 / pi * cph(t)
-meas ac fcf when tmag=1 cross=last
-meas ac phf find tph at=fcf
-let pm_fast_deg = 180 + phf
-let fc_fast_khz = fcf / 1e3
-let clr = mag(t / (1 + t))
-meas ac clpkf max clr from=10 to=1e9
-let peak_fast_db = 20 * log10(clpkf)
-echo "pm_fast_deg = $&pm_fast_deg"
-echo "fc_fast_khz = $&fc_fast_khz"
-echo "peak_fast_db = $&peak_fast_db"
 .endc
 .end

@@ -27,7 +27,10 @@
 .subckt csa in cal x rst rstb vbp vcasc vdda vss
 * Input transistor: Nx = 8 brings rbb + re to about 20 Ohm (Nx = 1: about 135 Ohm, 4kT x 135 would
 * double the series noise); Cbe adds well under 1 % to the 14 pF strip.
-XQ1 n1 in vss vss npn13G2 Nx=8
+* selft=0: Q1 sits at zero current in power-down, where the model's self-heating network stalls the
+* operating point (NaN at ff_hot); awake it dissipates under 0.3 mW, and the kit's rth for Nx = 8
+* (3260 K/W x (4/8)^0.9 = 1750 K/W) makes that under 0.5 K, about 1 mV of Vbe.
+XQ1 n1 in vss vss npn13G2 Nx=8 selft=0
 * Current splitting: the bleed supplies 200 uA of Q1's 250 uA straight into the cascode's source,
 * so the load and cascode carry 50 uA. The load's output resistance (Early voltage about 7 V at
 * L = 1 um) then rises five-fold and the open-loop gain at x reaches about 1000 with gm(Q1) kept.

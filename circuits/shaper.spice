@@ -166,10 +166,12 @@ XCL3B vdda sp cap_cmim w=8.2u l=8.2u
 * so it is not larger.
 XMS1 ds1 d2b ts vss sg13_hv_nmos w=10u l=5u
 XMS2 vint d2a ts vss sg13_hv_nmos w=10u l=5u
-* Mirror w=8u l=2u: 4.5 mV.um / 4 um = 1.1 mV of offset (times the pair's gm over the mirror's:
-* about 1 in weak inversion).
-XMS3 ds1 ds1 vdda vdda sg13_hv_pmos w=8u l=2u
-XMS4 vint ds1 vdda vdda sg13_hv_pmos w=8u l=2u
+* Mirror w=16u l=8u: 4.5 mV.um / sqrt(128 um2) = 0.4 mV of offset, which counts in full at d2 (in
+* weak inversion the pair's and the mirror's gm per current are equal); at w=8u l=2u (1.1 mV) the
+* threshold spread was 0.163 fC (thresh, 30 samples, tt). Its gate capacitance is on ds1 only, out
+* of the signal path, and its current never changes.
+XMS3 ds1 ds1 vdda vdda sg13_hv_pmos w=16u l=8u
+XMS4 vint ds1 vdda vdda sg13_hv_pmos w=16u l=8u
 * Tail: the nb_blr unit (w=2u l=2u, 5 uA) at 1/100 of its W/L: about 50 nA.
 XMTS ts nb_blr vss vss sg13_hv_nmos w=1u l=100u
 *
@@ -189,6 +191,9 @@ XMF4 vf df1 vdda vdda sg13_hv_pmos w=40u l=2u
 * reach vint through the open gate: vint drifted by 1 mV in the 0.4 us after the hand-over (wake, tt,
 * without the benches' 1 TOhm shunts). The delayed bfg pulls the gate to VDDA once the gate is open.
 XMFU df1 bfg vdda vdda sg13_hv_pmos w=1u l=0.45u
+* and its output vf, else floating between off devices behind the open gate (the operating point then
+* failed at ff_hot): at VDDA the open gate's leakage into vint is picoamperes, microvolts at d2.
+XMFV vf bfg vdda vdda sg13_hv_pmos w=1u l=0.45u
 XMTF1 tfs nb_blr vss vss sg13_hv_nmos w=2u l=2u
 XMTF2 tfs nb_blr vss vss sg13_hv_nmos w=2u l=2u
 XMTF3 tfs nb_blr vss vss sg13_hv_nmos w=2u l=2u

@@ -1,28 +1,131 @@
-Design review cases
+Design review table
 ===================
 
-Cases from a second reading of the plan that held for it. Each names the change and the run that
-shows it; the project's review table (docs/review.md) carries them as W1 and W2.
+Every finding of the design reviews, with what was done and the test or run that shows it handled,
+or "open" with the reason. R1 to R12 are the plan's review, W1 and W2 the second reading of the
+plan, D1 to D9 the review of the first landing. Runs are ``signoff sim signoff/goosefe.toml BENCH
+--corner C`` or the whole ``make test`` (``signoff run signoff/goosefe.toml``), on the schematic;
+the figures are those of the clean-clone run in the README unless a run is named. Crossings are
+``make crossings`` (doc/crossings.md). Design failures met on the way are in doc/design-notes.md.
 
-W1. The fast baseline servo and the reset-release step
-------------------------------------------------------
-When reset is released, x rises by Ib*Rf (0.46 V at ss_cold in the plan). Through the matched
-Cd || Rpz this is a current step into the shaper input, worth some 35 fC over a shaping time. In the
-plan the servo loop held both 33 ns shaping poles. With a 50 ns integrator its phase margin was
-near 30 degrees, so it rang for about 250 ns and left several fC when blr_fast dropped, with ready
-0.2 us later.
+.. list-table::
+   :header-rows: 1
+   :widths: 12 40 30 18
 
-Change: the servo senses stage 2's output, ahead of tau_i, so only tau_d is inside its loop. Its
-fast mode adds a 15 uA tail to the OTA, set for margin rather than the plan's 50 ns. Run: the blr
-bench prints the phase margin in both modes at every corner (pm_deg, pm_fast_deg); the wake bench
-shows whether the step has settled by ready.
-
-W2. Wake-up rows that pass while a pulse after ready is missed
---------------------------------------------------------------
-The plan did not say where the 2 fC peak after ready is measured from. If the baseline is still
-low at ready, a gain taken from the baseline just before the pulse agrees with the long run's, and
-nothing crosses the threshold. wake.gain_dev_pct and wake.false_hits would then both pass, while
-the pulse reaches only part of the 0.7 fC threshold and gives no hit.
-
-Change: the wake bench measures both peaks from the long run's settled baseline. It prints no
-gain figure unless the pulse after ready gives exactly one hit.
+   * - finding
+     - what was done
+     - shown by
+     - status
+   * - R1 DC through Rpz into a DC-coupled shaper
+     - a gm-C baseline holder senses stage 2's output and sets a degenerated sink at the shaper input
+     - channel (10 nA, 5 of 5 windows at every corner); channel with 0 nA (crossing run); blr
+     - handled
+   * - R2 threshold spread from npn mismatch
+     - the servo removes every offset ahead of stage 3; stage 3 has eight npn a side; the
+       comparator's pairs are hv MOS on wide, long tails
+     - thresh, 30 samples at tt (row thr_sigma); at ss_cold and ff_hot by ``--corner`` (README)
+     - handled
+   * - R3 peaking time outside the window
+     - pole-zero in current mode into a common-base input; tau_d and tau_i both rppd x cmim
+     - pulse at the three corners and the four crossings
+     - handled
+   * - R4 the CSA gain node drove the shaper
+     - Cd = Cf = 100 fF; bleed current splitting (open-loop gain about 1000); the loop bench loads
+       the CSA with the real shaper input
+     - loop (csa_pm), pulse (gain)
+     - handled
+   * - R5 CSA DC headroom at ss_cold
+     - Q1's current is dVBE/R with R in rhigh, like Rf
+     - pulse prints x_dc, Vce(Q1) and the load's Vsd (README DC table)
+     - handled
+   * - R6 charge named by the nominal Ccal
+     - every charge bench integrates the current in the 0 V meter; one measurement,
+       benches/meas/gain.ctl
+     - tests/measure (gain, charge cases)
+     - handled
+   * - R7 gain compression
+     - degenerated stages, linear to about +-40 mV at stage 2's input
+     - pulse (gain at 2 fC); channel (10 fC window)
+     - handled at 2 fC; a linearity sweep belongs to the model's records (not built)
+   * - R8 a start-up bench that passes a dead bias
+     - settling judged against VT ln(8)/R of each core (see D9); a dead core gives no figure
+     - startup at every corner; faults bias_no_startup and bias2_no_startup
+     - handled
+   * - R9 no room for the cascode at ff_hot
+     - vcasc = replica Vgs + PTAT drop
+     - pulse prints the cascode's Vds at the 10 fC peak
+     - handled
+   * - R10 level shifters undefined while VDDD is absent
+     - the VDDD sense in the VDDA domain forces power-down, reset and mask
+     - supply bench (rows supply_order_parked, supply_order_current) at every corner; crossings
+     - handled
+   * - R11 noise lines mis-stated
+     - the noise bench prints every group's share (see D4)
+     - noise at every corner
+     - handled
+   * - R12 wake-up window sized for the typical Rf*Cf
+     - the servo stays fast for 15 cycles after the reset release; ready 3 cycles later
+     - wake at every corner and at the counts 0 and 63
+     - open at ss_cold (see D1)
+   * - W1 the fast servo must settle the reset-release step before ready
+     - a fast OTA of its own (15 uA) during blr_fast, margin 70 deg
+     - blr prints pm_fast_deg at every corner; wake
+     - handled at tt and ff_hot; open at ss_cold (D1)
+   * - W2 wake rows could pass while a pulse after ready is missed
+     - both 2 fC peaks are taken from the long run's settled baseline; no gain figure unless the
+       early pulse gives exactly one hit
+     - wake (gain_dev_pct, base_ready_mv)
+     - handled
+   * - D1 the baseline holder's hand-over moved charge onto vint
+     - a second design: an awake OTA at 50 nA always on and a fast OTA that drives vint through a
+       gate only while blr_fast, so the hand-over moves no charge; the CB base bias at 50 uA into
+       11 kOhm (settles in 115 ns); the load bias settled before reset ends (D8); the wake bench
+       prints the baseline at ready
+     - wake at every corner and counts 0 and 63 (rows wake_gain, wake_false, wake_gain_counts,
+       wake_false_counts); blr in both modes (pm_deg, pm_fast_deg)
+     - met at tt and ff_hot; open at ss_cold (x's reset-release overshoot leaves about 3 mV on the
+       load-bias filter; doc/design-notes.md 27-33; signoff/pending)
+   * - D2 the channel fired at 0.55 fC at ss_cold when set to 0.7 fC
+     - the comparator's tails made wide and long (W/L 40, l 8 um), so the trip does not depend on
+       the threshold's common mode over 0.89 to 1.33 V (ss_cold), 0.85 to 1.50 V (tt), 0.83 to
+       1.67 V (ff_hot); the fixture's threshold common mode is 1.0 V
+     - row thr_nominal (0.7 +- 0.05 fC at every corner); comp (trip against both common modes);
+       thresh with 30 samples at the three corners (README); walk read again at a true 0.7 fC
+     - handled
+   * - D3 the common-base npn saw Vce = VDDA in power-down
+     - a power-down detector in the shaper switches Rd's top off, ties the CB's collector to its
+       emitter and parks vint (at VDDA, where the OTAs draw nothing)
+     - wake prints every npn's highest Vce (row npn_vce); power (pd_current)
+     - power-down handled; open: npn_vce is 1.57 to 1.73 V during wake-up and large hits (the CB
+       and stage 3), and the benches still use the 1 TOhm shunt (signoff/pending)
+   * - D4 the noise budget had a large unexplained share
+     - the noise bench prints every group's share, the squares adding up to the total; the shares
+       showed the CB base bias and the load-bias filter's coupling; the CB base bias was rebuilt
+       (D1) at no cost in ENC
+     - noise at every corner (share_* figures, README)
+     - handled; a vcasc filter (ENC 858 -> 818 e) broke the wake-up and waits for the noise
+       redesign (doc/design-notes.md 30)
+   * - D5 documents in two folders, one measurement in five decks
+     - one folder, doc/; the 2 fC gain in benches/meas/gain.ctl, used by every charge bench
+     - tests/measure/run.sh: gain cases (known answer, both orders, wrong sign, a bump before the
+       step, missing input)
+     - handled
+   * - D6 the output sink switched 100 uA in the input transistor's ground
+     - the sink returns on a pin of its own, vsso; the receiver is sized so that the sink stays
+       in its compliance (out about 0.4 V on; compliance about 0.25 V)
+     - row func_return (1 ohm and 1 nH in each return, every corner); comp (compliance)
+     - handled
+   * - D7 every hit left an undershoot that outlived the pulse
+     - the awake servo is slow (crossover 30 to 50 kHz) and slew-limited at its 50 nA tail
+     - dpulse (rows double_pulse, double_pulse_walk*, double_pulse_80fc) at every corner
+     - see the README; 80 fC then 2 fC at 0.3 us at ss_cold was missed in the crossing record
+   * - D8 reset released on a count alone
+     - the bias block gives bias_ok (both cores running); the sequencer releases reset once
+       bias_ok has held for 46 cycles and not before a floor of max(16, cnt/2) cycles
+     - wake at the counts 0, 60, 63 (rows *_counts); seqtest; startup prints bias_ok
+     - handled in the logic; the wake rows at ss_cold stay open (D1)
+   * - D9 the start-up bench judged the core against itself
+     - each core's current judged against VT(T) ln 8 / R at the run's temperature, R measured on a
+       copy with a test current; core 2 too; the whole channel as load; the kit through $PDK_ROOT
+     - startup at every corner; faults bias_no_startup and bias2_no_startup (core 2)
+     - handled

@@ -30,7 +30,8 @@ STANDARD = ["tt", "ss_cold", "ff_hot"]
 BLOCK_BENCHES = [
     ("loop", "charge amplifier: loop phase margin"),
     ("pulse", "shaper: peaking time and gain"),
-    ("blr", "shaper: baseline holder phase margins"),
+    ("blr", "shaper: baseline holder phase margin, awake"),
+    ("blrfast", "shaper: baseline holder phase margin, fast mode"),
     ("comp", "comparator"),
     ("startup", "bias: start-up"),
     ("channel", "whole channel: main function"),

@@ -1,0 +1,56 @@
+* goosefe baseline-holder bench, fast mode: phase margin of the shaper's servo loop while blr_fast (the
+* wake-up setting), from its own operating point (the awake loop is benches/blr.sp).
+*
+* The loop: OTA (d2a, d2b) -> vint on Cint -> actuator sink at si -> common-base stage -> c1 -> stage 2
+* -> d2a, d2b. Method, in a linear AC analysis with nothing inserted: an AC current into the channel's
+* input reaches d2 through the CSA and the pole-zero network. Its transfer to v(d2a) - v(d2b) is taken
+* twice: H with the servo as built, and G with the integrating capacitor's inner element altered to
+* 1 F (AC only: a capacitor changes no operating point), which holds vint at AC ground and so opens
+* the loop at the OTA's output. With d2 = G u + K vint and vint = -Z gm d2, H = G / (1 + K Z gm), so
+*   T = K Z gm = G / H - 1,   PM = 180 + phase(T) at |T| = 1.
+* The assumption: the signal reaches vint only through the OTA (the actuator's gate-drain capacitance
+* of about 2 fF against Cint's 9 pF is the one other path, far below the crossover's level).
+* Cross-check printed beside it: the closed-loop peaking |T/(1+T)| in dB. A check that cannot run
+* prints no figure: had the alter not taken, G = H, T = 0 and no crossing is found.
+.include benches/fixture.inc
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+* channel with the bias on, reset off, the baseline holder fast (blr_fast high), output enabled
+vbe ben 0 {vddd}
+vrs rs 0 0
+vbf bf 0 {vddd}
+vmk mk 0 0
+vth thsrc 0 0.5
+vcal calsrc 0 0
+* test current into the input; 0 at DC
+iti 0 in dc 0 ac 1
+.control
+set noaskquit
+op
+let cint0 = @c.xch.xsh.xcint.c1[capacitance]
+let vdddv = v(vddd)
+set cint0 = "$&cint0"
+set vdddv = "$&vdddv"
+* the servo's residual at d2 (its fast OTA's systematic offset)
+let d2_fast_mv = 1e3 * (v(xch.xsh.d2a) - v(xch.xsh.d2b))
+echo "d2_fast_mv = $&d2_fast_mv"
+* fast: H (ac1), then G with Cint's inner capacitor at 1 F (ac2)
+ac dec 40 10 1g
+let h = v(xch.xsh.d2a) - v(xch.xsh.d2b)
+alter c.xch.xsh.xcint.c1 capacitance = 1
+ac dec 40 10 1g
+let g = v(xch.xsh.d2a) - v(xch.xsh.d2b)
+let t = g / ac1.h - 1
+let tmag = mag(t)
+let tph = 180 / pi * cph(t)
+meas ac fc when tmag=1 cross=last
+meas ac phc find tph at=fc
+let pm_fast_deg = 180 + phc
+let fc_fast_khz = fc / 1e3
+let clr = mag(t / (1 + t))
+meas ac clpk max clr from=10 to=1e9
+let peak_fast_db = 20 * log10(clpk)
+echo "pm_fast_deg = $&pm_fast_deg"
+echo "fc_fast_khz = $&fc_fast_khz"
+echo "peak_fast_db = $&peak_fast_db"
+.endc
+.end
