@@ -151,6 +151,28 @@ collapse reaches vint; the two OTAs share no device.
     start at ss_cold; rejected. Fix: the bypass is held through the fast window (blr_fast), so the
     release step is gone before it lets go.
 
+33. **Attempt 4: the CB base bias rebuilt** (wake, all corners). The copies of entry 29 held vb1
+    nominally, but their mirror mismatch (about 1 % of the 0.55 V drop) would be left on vb1 at the
+    hand-over, and stopping their current kicked nb and vb1 by 1.6 mV (ff_hot). Fix: one branch at
+    50 uA into 11 kOhm with 10 pF (115 ns; ENC 856 e at tt against 864 e; 951 e with 5 pF). With
+    the bias-good sequencer: 0.9 % at tt and 3.3 % at ff_hot (met); at ss_cold x's reset-release
+    overshoot (1.48 V) leaves about 3 mV on the load-bias filter, recovering over 3 us: one false
+    hit; open. Holding the filter's bypass through the fast window instead (1 um and 10 um
+    switches, and a 250 ns delayed release) left the baseline 67 to 320 mV off at ready or the CSA
+    at its rail at ss_cold; reverted.
+34. **Power-down current 56 to 107 uA** (crossing runs, supply bench, every corner). Cause: vint was
+    parked at VSS while the servo OTAs' pair gates sit at VDDA in power-down: each pair, turned
+    round, carried its mirror's current into vint. Fix: vint parked at VDDA (pd_current 3.6 nA at
+    ff_hot).
+35. **Operating point failed at ff_hot** (pulse, noise, loop, blr in the clean-clone run). Causes:
+    Q1's self-heating network (NaN), and the fast OTA's output vf floating behind the open gate in
+    the awake state. Fix: selft=0 on Q1 (under 0.5 K at 0.3 mW with the kit's rth), vf and the fast
+    mirror's gate pulled to VDDA after the hand-over. Wider iteration and stepping options
+    (itl1, gminsteps, srcsteps) made it worse; not kept.
+36. **Threshold spread 0.162 fC** (thresh, 30 samples, tt) after the comparator's input pairs were
+    cut to a quarter of their area (entry 40) and with the awake servo in weak inversion. A larger
+    awake mirror (w=16u l=8u) left it at 0.162 fC. Open (signoff/pending).
+
 ## Sequencer and benches
 23. **A reset held low from t = 0 was never seen** by the RTL's asynchronous reset in d_cosim,
     because its inputs start at 0 and only changes are passed on. Fix: a 50 ps start pulse, ORed
@@ -165,3 +187,47 @@ collapse reaches vint; the two OTAs share no device.
 26. **ngspice control traps.** `<` and `>` inside `let` are file redirections, so the benches use
     lt/gt. A vector made with `let` lives in the plot that was current, and every `tran` opens a
     new one: searches keep their state in shell variables (thresh). A failed `.meas` voids the run.
+
+## Bias and sequencer (bias-good release, start-up bench)
+37. **A 1 % band around VT ln(8)/R was never reached** (startup, all corners: ratio 1.013 to 1.041).
+    Cause: the npn's emission coefficient (nf 1.018 and its temperature term), the mirrors' Vds and
+    the Early effect. Fix: settle to 1 % of the final current, with the final current held to 0.9 to
+    1.1 of VT ln(8)/R in both cases, or no figure.
+38. **The channel's operating point failed at VDDA = 0** (startup, ramp case, tt: every npn at zero
+    current). Fix: the ramp starts at 0.1 V and drops to 0 within 10 ns.
+39. **The load bias reached 0.1 % only 1.04 us after bias_ok at ss_cold** (startup). Cause: the
+    filter's bypass conducts about 2 uA at vbp = 0.7 V. Fix: a 46-cycle settling count after
+    bias_ok; the phases after the release fixed at 15 + 3 cycles, so ready stays under 2 us. With
+    1 + 1 cycles (count 0) there was a false hit at ss_cold and ff_hot; with 8 + 3 or 12 + 3 still one
+    at ss_cold.
+40. **blr_fast fell in the same cycle as rst at count 0** (Icarus). Cause: the phase counter started
+    from the next-state reset value. Fix: count from the registered rst.
+41. **A core 2 start-up fault is caught only at tt and ss_cold**: at ff_hot leakage starts core 2
+    within 0.28 us (fault bias2_no_startup).
+
+## Comparator (threshold common mode, output return)
+42. **The channel fired at 0.55 fC at ss_cold when set to 0.7 fC** (thresh, 30 samples; wake). Cause:
+    the threshold's common mode (VDDA - 0.8 V, 0.82 V at ss_cold) put the threshold pair's tail
+    (W/L 5) near Vdsat: its current, and so the threshold's weight, fell. Fix: tails of W/L 40 at
+    l = 8 um (saturated from about 0.15 V), and a fixed threshold common mode of 1.0 V inside the
+    measured range at every corner (row thr_nominal).
+43. **The channel fired 5 % high at 0.7 fC** against the 2 fC gain. Cause: the larger signal pair's
+    gate capacitance is bootstrapped by its tail (91 fF at balance, 67 fF at 100 mV), so the
+    shaper's peak per fC fell with charge; at ss_cold the walk, read at a true 0.7 fC, passed 15 ns.
+    Fix: input pairs at a quarter of the area with 60 fF of linear cmim a side in their place; the
+    threshold spread paid for it (entry 36).
+44. **The sink sat in triode with the 10 kohm receiver** (out 0.17 V at ff_hot). Fix: an 8 kohm
+    receiver (out about 0.4 V on at every corner, above the sink's 0.25 V compliance).
+
+## Noise bench (shares)
+45. **490 e of the 858 e at tt were unaccounted for.** The shares show them: bias through vcasc and
+    nb, the shaper's local references (the CB base and c1ref filters have corners in the shaping
+    band), the stages, Rpz and the servo. The CB base bias was rebuilt (entry 33); vcasc's filter
+    waits for the noise redesign (entry 30).
+46. **ngspice's per-device integrals in the integrated noise plot are wrong** (one stage-3 resistor
+    read 9858 e there against 9.5 e from its own density). Fix: the bench integrates the spectra
+    itself (benches/meas/specint.ctl).
+47. **The shares' parsing took 17 s at first**: every ngspice command slows with the vectors held.
+    Fix: the transient and integrated plots are dropped first (the bench runs in about 21 s).
+48. **abs(q) read a wrong-sign charge as the same gain** (gain measurement). Fix: the charge keeps its
+    sign; a test covers it.
