@@ -14,90 +14,121 @@ A clocked power sequencer in SystemVerilog drives it. Its headline is noise: at 
  strip 14pF+10nA    cal --[0 V meter]--||-- Ccal 100 fF
         |                                   |
   in ---+------------------------------------+--[ CSA ]--x--(Cd || Rpz)--> [ shaper: CB input (tau_d),
-   npn13G2 Nx=8 CE, hv cascode, bleed + PMOS load,  ^ rst  ^ vcasc, vbp     gain 6, gain 5.4 (tau_i) ] --sp/sn--+
-   Rf 1 MOhm rhigh || Cf 100 fF, reset switches     |      |          baseline holder (gm-C servo) <------------+
+   npn13G2 Nx=8 CE, hv cascode, bleed + PMOS load,  ^ rst  ^ vcasc, vbp     gain 8, gain 5.4 (tau_i) ] --sp/sn--+
+   Rf 1 MOhm rhigh || Cf 100 fF, reset switches     |      |   baseline holder: awake OTA (50 nA) + fast OTA <---+
                                                     |      |                                                     |
-  vthp/vthn (bench) -------------------------------------------------> [ comparator, hysteresis ] --gate--> out (100 uA)
-                   [ bias: PTAT cores (rhigh, rppd) + start-up + power-down + VDDD sense + level shifters ]
-                                ^ bias_en_l  rst_l  blr_fast_l  mask_l   (1.2 V)
-  clk, rst_n, en, cnt --> [ sequencer (rtl/sequencer.sv; Icarus through d_cosim in ngspice) ] --> ready
+  vthp/vthn (bench, common mode 1.0 V) -------------------------------> [ comparator, hysteresis ] --gate--> out (100 uA, return vsso)
+                   [ bias: PTAT cores (rhigh, rppd) + start-up + power-down + VDDD sense + level shifters ] --> bias_ok
+                                ^ bias_en_l  rst_l  blr_fast_l  mask_l   (1.2 V)                                |
+  clk, rst_n, en, cnt --> [ sequencer (rtl/sequencer.sv; Icarus through d_cosim in ngspice) ] <-- bias_ok <-----+ --> ready
 ```
 
 ## Results
 
-Every figure below comes from the transistor-level schematic (kit devices, estimated wire loads),
-from one run of `make test` (`signoff run signoff/goosefe.toml`) on a clean clone. The noise figures are
-.noise estimates at the awake operating point (ngspice's devices are silent in transient). "bench" is the deck in benches/. No block is drawn
-yet, so the rows that the specification sets on extracted layout (ENC, gain) are shown on the
-schematic. Corners: tt (1.8 V, 27 C), ss_cold (ss, passives and npn wcs, 1.62 V, -20 C), ff_hot (ff,
-bcs, 1.98 V, 70 C).
+Every figure below is from the transistor-level schematic (kit devices, estimated wire loads), from
+one run of `make test` (`signoff run signoff/goosefe.toml`, the whole sign-off) on a clean clone,
+read from its spec/values.csv; the threshold spreads at ss_cold and ff_hot are from separate runs
+named beside them. The noise figures are .noise estimates at the awake operating point (ngspice's
+devices are silent in transient). No block is drawn yet, so the rows that the specification sets on
+extracted layout (ENC, gain) are shown on the schematic. The sign-off's kind "models" does not
+itself check that the corners are there or that the blocks are transistors: every bench here
+instantiates circuits/channel.spice (transistors only, kit devices) and runs at all three corners.
+Corners: tt (1.8 V, 27 C), ss_cold (ss, passives and npn wcs, 1.62 V, -20 C), ff_hot (ff, bcs,
+1.98 V, 70 C). Unmet rows are listed in signoff/pending with their reasons.
 
-| row | limit | tt | ss_cold | ff_hot | bench | status |
+| row (locked) | limit | tt | ss_cold | ff_hot | bench | status |
 |---|---|---|---|---|---|---|
 | main function (windows right, of 5) | 5 | 5 | 5 | 5 | channel | met |
-| ENC at 14 pF (e rms) | <= 1100 (stretch 900) | 858 | 837 | 871 | noise | met, stretch met |
-| of which Rf (e rms) | | 115 | 96 | 142 | noise | kit resistor noise = 4kT/R (ratio 1.00) |
-| peaking time, 2 fC (ns) | 28 to 45 | 34.8 | 40.4 | 29.6 | pulse | met |
-| gain at the comparator input (mV/fC) | >= 60 | 152 | 142 | 159 | pulse | met |
-| time walk 1.25 to 10 fC (ns) | <= 15 | 13.2 | 12.3 | 11.0 | walk | met |
-| threshold spread (fC, sigma of 30 mismatch samples) | <= 0.15 | 0.135 | | | thresh | met |
-| enable to ready (us) | <= 2 | 1.56 | 1.56 | 1.56 | wake | met |
-| 2 fC after ready vs a long run (%) | <= 5 | 21 | no figure (no single hit) | 16 | wake | **unmet** (pending) |
-| false hits, enable through the first pulse | 0 | 0 | 1 | 0 | wake | **unmet at ss_cold** (pending) |
-| Vce of the input npn, all states (V) | <= 1.2 | 0.75 | 0.95 | 0.71 | wake | met |
-| analog active power (mW) | <= 1.4 | 0.83 | | (1.39) | power | met (the row is at tt) |
-| analog power-down current (uA) | <= 2 | | | 0.003 | power | met |
-| CSA loop phase margin (deg) | >= 45 | 99.5 | 99.4 | 99.4 | loop | met |
-| servo phase margin, awake (deg) | >= 45 | 86.3 | 86.8 | 85.8 | blr | met |
-| servo phase margin, fast (deg) | | 67.8 | 69.9 | 66.1 | blr | no row |
-| bias start-up to 1 % of dVBE/R (us) | <= 1 | 0.47 | 0.89 | 0.31 | startup | met |
+| ENC at 14 pF (e rms) | <= 1100 (stretch 900) | 901 | 876 | 918 | noise | met; stretch missed at tt and ff_hot |
+| peaking time, 2 fC (ns) | 28 to 45 | 34.9 | 41.1 | 29.1 | pulse | met |
+| gain at the comparator input (mV/fC) | >= 60 | 153 | 141 | 163 | pulse | met |
+| time walk 1.25 to 10 fC at a true 0.7 fC (ns) | <= 15 | 11.4 | 13.5 | 9.43 | walk | met |
+| threshold spread (fC, sigma of 30 mismatch samples) | <= 0.15 | 0.162 | | | thresh | **unmet** (pending) |
+| enable to ready (us) | <= 2 | 1.84 | 1.86 | 1.79 | wake | met |
+| 2 fC 0.34 us after ready vs a long run (%) | <= 5 | 2.67 | **31.1** | 3.64 | wake | **unmet at ss_cold** (pending) |
+| false hits, enable through the first pulse | 0 | 0 | 0 | 0 | wake | met |
+| Vce of the input npn, all states (V) | <= 1.2 | 0.75 | 0.947 | 0.713 | wake | met |
+| analog active power (mW) | <= 1.4 | 0.912 | | | power | met (row at tt) |
+| analog power-down current (uA) | <= 2 | | | 0.004 | power | met |
+| CSA loop phase margin (deg) | >= 45 | 99.6 | 99.4 | 99.5 | loop | met |
+| servo phase margin, awake (deg) | >= 45 | 83.3 | 84.3 | 82.2 | blr | met |
+| bias start-up to 1 % of the final current, held to 0.9-1.1 of VT ln8/R (us) | <= 1 | 0.476 | 0.938 | 0.31 | startup | met |
+| model, logic, flow rows | | | | | | not built (pending) |
 
-The DC table (pulse bench, schematic):
+| row (the project's own) | limit | tt | ss_cold | ff_hot | bench | status |
+|---|---|---|---|---|---|---|
+| nominal threshold set to 0.7 fC (fC) | 0.65 to 0.75 | 0.696 | 0.696 | 0.688 | thresh | met |
+| main function with 1 ohm and 1 nH in each ground return | 5 | 5 | 5 | 5 | channel | met |
+| wake gain at counts 0 and 63 (%) | <= 5 | 2.67 | **31.1** | 3.64 | wake | unmet at ss_cold |
+| wake false hits at counts 0 and 63 | 0 | 0 | 0 | 0 | wake | met |
+| highest Vce of every npn13G2 (V) | <= 1.5 | **1.63** | **1.57** | **1.73** | wake | **unmet** (pending) |
+| 10 fC then 1.25 fC at 0.3, 0.5, 1 us (pairs right, of 3) | 3 | 3 | 3 | 3 | dpulse | met |
+| walk of the 1.25 fC hit 0.3 / 0.5 / 1 us after 10 fC (ns) | <= 15 | 11.5 / 12.3 / 12.4 | 12.6 / 13.9 / 14.5 | 9.89 / 10.2 / 10.3 | dpulse | met |
+| 80 fC then 2 fC (pairs right, of 3) | 3 | 3 | **2** | 3 | dpulse | unmet at ss_cold |
+| VDDA before VDDD: parked (flag) / current (uA) | 1 / <= 2 | 1 / 0.009 | 1 / 0.009 | 1 / 0.011 | supply | met |
+| servo phase margin, fast mode (deg) | >= 45 | no figure | | | blrfast | open (operating point) |
+
+Threshold mean and spread (30 mismatch samples, nominal threshold 0.7 fC): 0.162 fC sigma at tt
+(the clean-clone run above). At ss_cold and ff_hot the spread on the final circuits was not run; on
+the same comparator with the shaper before this landing's baseline-holder change it was mean 0.715 /
+0.732 / 0.678 fC and sigma 0.143 / 0.158 / 0.126 fC at tt / ss_cold / ff_hot (`signoff sim
+signoff/goosefe.toml thresh --corner C`).
+
+The DC table (pulse bench, schematic, the same clean-clone run):
 
 | corner | x_dc (V) | Vce(Q1) (V) | load Vsd (V) | cascode Vds at the 10 fC peak (V) |
 |---|---|---|---|---|
 | tt | 1.076 | 0.515 | 0.724 | 0.504 |
-| ss_cold | 1.124 | 0.430 | 0.496 | 0.636 |
+| ss_cold | 1.123 | 0.430 | 0.497 | 0.636 |
 | ff_hot | 0.970 | 0.592 | 1.010 | 0.323 |
 
-Not built yet, and listed in signoff/pending: the core layout and its extracted rows, the
-behavioural model and its agreement row, the sequencer's logic bench, reset test and flow, the
-datasheet, three of the four planted faults, and the crossing runs. The wake-up gain and false-hit
-rows are unmet: the baseline has not settled when the first pulse after ready arrives (see
-docs/design-notes.md, entries 18 to 22).
+The noise bench prints every group's share of the ENC (share_* figures: Q1's series and base noise,
+Rf, Rpz, the shaper's input resistors, the bleed and load, the bias, the servo, the shaper's
+references and stages, the comparator, the detector leakage and the rest, squares adding up to
+the total). Crossing runs: doc/crossings.md (`make crossings`, recorded on the circuits before the
+last changes of this landing).
 
-One design rule is broken: in power-down the shaper's common-base npn has Vce = VDDA (1.98 V at ff_hot,
-read from the power bench's parked window), over the 1.5 V allowed to every npn13G2. No row measures
-it; it is listed in signoff/pending (docs/design-notes.md, entry 10).
-
-The sign-off's kind "models" does not itself check that the corners are present or that the blocks are
-transistors: every bench here instantiates circuits/channel.spice (transistors only, kit devices) and
-runs at all three corners.
+## Operating conditions stated by the design
+- **Threshold common mode** (the mean of vthp and vthn): the comparator's trip stays within 2 % of
+  its value at the shaper's output common mode for 0.89 to 1.33 V at ss_cold, 0.85 to 1.50 V at tt
+  and 0.83 to 1.67 V at ff_hot (comp bench, 100 mV threshold, schematic). The benches use 1.0 V.
+  The shaper's outputs sit at VDDA - 0.8 V x T/300 K (0.95 V at ss_cold, 1.0 V at tt, 1.07 V at
+  ff_hot).
+- **Output**: an open-drain sink of about 100 uA (PTAT: about 83, 100 and 115 uA at ss_cold, tt and
+  ff_hot), returned on its own pin vsso, not on the channel's vss. Compliance: the sink holds its
+  current for out down to about 0.25 V (comp bench); the benches' receiver is 8 kOhm to VDDD with
+  1 pF, which puts out at about 0.4 V while on at every corner.
+- **Sequencer**: reset is released once bias_ok has held for 46 cycles of the 40 MHz clock and not
+  before max(16, cnt/2) cycles; the baseline holder turns slow 15 cycles later and ready rises 3
+  cycles after that (about 1.8 us from enable); if bias_ok never comes, ready never rises.
 
 ## Commands
 
     make            # builds the sequencer for d_cosim, then prints the main figures at tt
     make test       # what CI runs: measurement-code tests, then the whole sign-off
+    make crossings  # the crossing runs, outside CI: writes doc/crossings.md (about 30 minutes)
 
 `make test` needs **signoff**, the project's sign-off tool (installed on the build machines, not
 part of this repository). It runs every bench at every corner and the mismatch samples, and holds
-each figure to the locked specification rows in signoff/goosefe.limits.toml. Its last line is the
-verdict. Only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that fails is
-listed, with its reason, in signoff/pending. While designing, `signoff sim signoff/goosefe.toml
-BENCH --corner tt` runs one bench at one corner.
+each figure to the locked specification rows in signoff/goosefe.limits.toml and to the project's
+own rows in signoff/goosefe.toml. Its last line is the verdict. Only **SIGNOFF PASS** is signed
+off; SIGNOFF OPEN means that everything that fails is listed, with its reason, in signoff/pending.
+While designing, `signoff sim signoff/goosefe.toml BENCH --corner tt` runs one bench at one corner.
 
-Also needed: ngspice 45 with XSPICE and d_cosim (ivlng), Icarus Verilog, and the IHP SG13G2 kit under
-PDK_ROOT.
+Also needed: ngspice 45 with XSPICE and d_cosim (ivlng), Icarus Verilog, python3 (for `make
+crossings`), and the IHP SG13G2 kit under PDK_ROOT.
 
 ## Layout of the repository
 - circuits/: one block a file (csa, shaper, comparator, bias), hand-written SPICE with the reason
   for each size beside the device. channel.spice only wires the blocks.
 - rtl/sequencer.sv: the power sequencer.
 - benches/: plain ngspice decks, one per bench. fixture.inc holds the common detector,
-  calibration, threshold, output and supply set-up. seq.inc holds the sequencer through d_cosim,
-  bridges and kit buffers. meas/ holds measurement code shared by the decks.
+  calibration, threshold, output, ground returns and supplies. seq.inc holds the sequencer through
+  d_cosim, bridges and kit buffers. meas/ holds measurement code shared by the decks.
 - tests/measure/: tests of the measurement code on signals with known answers.
 - tests/faults/: planted faults (a patch applied to a copy by the sign-off).
-- signoff/: the configuration, the locked limits (a copy, never edited) and the pending list.
-- docs/design-notes.md: each design failure met, with its cause and fix.
-- docs/review.md: each design-review finding, with the run that shows it handled.
+- signoff/: the configuration, the locked limits (a copy, never edited), the pending list, and
+  crossings/ (the crossing runs' configuration and runner).
+- doc/: design-notes.md (each design failure met, with cause and fix), design_review.rst (every
+  design-review finding with the run that shows it handled, or open), crossings.md (generated by
+  `make crossings`).
