@@ -13,9 +13,10 @@
 *   peaking losses.
 *
 * Baseline holder: a gm-C integrator senses stage 2's output (d2a - d2b) and sets the current of a
-*   degenerated sink at si. Sensing before tau_i keeps one shaping pole out of the loop. Awake: loop
-*   crossover about 0.3 MHz (tau 0.5 us); while blr_fast a 15 uA tail raises the OTA's gm about
-*   ninefold (crossover about 2.6 MHz, tau 60 ns, 68 deg of margin at tt, blr bench).
+*   degenerated sink at si. Sensing before tau_i keeps one shaping pole out of the loop. Awake: an
+*   OTA at about 50 nA, crossover 30 to 50 kHz, slew-limited by its tail (blr bench: 82 to 84 deg);
+*   while blr_fast a separate 15 uA OTA drives vint through a gate (crossover about 2 MHz, 70 deg at
+*   tt, blrfast bench), so the hand-over moves no charge onto vint.
 *   Every offset before d2 (Rpz's DC current, Rd/Re spread, stage 2 offset) is removed; stage 3's
 *   offset (1.3 mV x 5.4) is not, nor the servo's own (1.4 mV x 5.4); both are in the threshold spread.
 *
