@@ -47,8 +47,10 @@ xbf blr_fast_l bf vddd 0 sg13g2_buf_1
 xbm mask_l mk vddd 0 sg13g2_buf_1
 * grounds: the channel's vss (gch) and the output sink's vsso (gcho) reach the bench's ground 0 each
 * through a return of its own, rret and lret (negligible by default; a row sets 1 ohm and 1 nH). The
-* detector, the calibration source, the threshold generator and the receiver stay on 0.
-.param rret = 1m lret = 1f
+* detector, the calibration source, the threshold generator and the receiver stay on 0. Default
+* 10 mohm: with 1 mohm the operating point failed in some mismatch samples at ss_cold (thresh);
+* 10 mohm is 5 uV of the channel's 0.5 mA and 1 uV of the sink's 100 uA (14 aC at the input).
+.param rret = 10m lret = 1f
 rret gch gl {rret}
 lret gl 0 {lret}
 rreto gcho glo {rret}
