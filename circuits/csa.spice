@@ -23,8 +23,9 @@
 *
 * Ports: in (detector), cal (calibration input), x (output to the pole-zero network of the shaper),
 *        rst/rstb (VDDA logic, reset while rst high), vbp (load bias from the bias block),
-*        vcasc (cascode gate), vdda, vss.
-.subckt csa in cal x rst rstb vbp vcasc vdda vss
+*        vcasc (cascode gate), blr_fast/blr_fastb (VDDA logic, the servo's fast window: the
+*        load-bias filter stays bypassed through it), vdda, vss.
+.subckt csa in cal x rst rstb vbp vcasc blr_fast blr_fastb vdda vss
 * Input transistor: Nx = 8 brings rbb + re to about 20 Ohm (Nx = 1: about 135 Ohm, 4kT x 135 would
 * double the series noise); Cbe adds well under 1 % to the 14 pF strip.
 * selft=0: Q1 sits at zero current in power-down, where the model's self-heating network stalls the
@@ -78,6 +79,15 @@ XCF vdda vbpf cap_cmim w=36.3u l=36.3u
 * the load current drifted through the first pulse after ready).
 XMBYP vbpf rstb vbp vdda sg13_hv_pmos w=10u l=0.45u
 XMBYN vbpf rst vbp vss sg13_hv_nmos w=10u l=0.45u
+* A second, small bypass holds vbpf on vbp through the baseline holder's fast window as well (it
+* ends with blr_fast, 30 cycles after the reset). At the reset release n1 falls from Vbe to its
+* awake level (0.2 to 0.3 V) and x moves; through the bleed's and the load's gate-drain
+* capacitance that left 2.5 to 5 mV on vbpf, which the 1 MOhm filter gave back over 3 to 4 us,
+* after the fast window: x drifted by 3 mV and the baseline by 100 mV through those microseconds
+* (wake, tt). Held, vbpf returns to vbp within tens of ns. Minimum devices of equal size: their
+* channel charges, released onto vbpf as blr_fast falls, cancel to first order (under 0.2 mV).
+XMSBN vbpf blr_fast vbp vss sg13_hv_nmos w=1u l=0.45u
+XMSBP vbpf blr_fastb vbp vdda sg13_hv_pmos w=1u l=0.45u
 * Feedback resistor: 8 series rhigh units of 125 kOhm (w = 0.5 um keeps their capacitance on x small;
 * the shaper's pole-zero resistor uses the same unit, and the layout interleaves them).
 XR1 x r1 vss rhigh w=0.5u l=38.5u
@@ -95,8 +105,18 @@ XCF1 x in cap_cmim w=8.12u l=8.12u
 * its off leakage is far below the 10 nA detector current.
 * A PMOS beside it (gate rstb, well at VDDA, so no well capacitance on x) carries the load at
 * ss_cold, where the NMOS has 0.82 V of gate drive and left x at the rail.
-XMR x rst in vss sg13_hv_nmos w=10u l=0.45u
-XMRP in rstb x vdda sg13_hv_pmos w=10u l=0.45u
+* Release order: the feedback switch opens about 100 ns after the collector switch, through an RC
+* on its gates (one Rf unit, 125 kOhm, and 1 pF: its gate ramps over a few hundred ns). While it
+* still conducts, the charge that the collector switch and n1's fall (through Q1's Ccb) put on the
+* input flows back into x instead of landing on Cf, and x follows its final level as the switch
+* opens. Released together, the two switches left x 0.3 V high at ss_cold (1.48 V), decaying with
+* Rf x Cf through the servo's fast window: 96 mV of baseline at the first pulse after ready (wake).
+XDR1 rst rstf vss rhigh w=0.5u l=38.5u
+XDC1 rstf vss cap_cmim w=25.6u l=25.6u
+XDR2 rstb rstbf vss rhigh w=0.5u l=38.5u
+XDC2 rstbf vss cap_cmim w=25.6u l=25.6u
+XMR x rstf in vss sg13_hv_nmos w=10u l=0.45u
+XMRP in rstbf x vdda sg13_hv_pmos w=10u l=0.45u
 * Calibration capacitor, the same 100 fF unit: the benches measure the charge it injects.
 XCC cal in cap_cmim w=8.12u l=8.12u
 * Estimated wire loads (the kit's cparasitic, which follows the corner): the input net runs from the pad to Q1's base and the feedback network.

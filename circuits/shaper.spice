@@ -26,9 +26,9 @@
 * Bias: nb and nb_blr are gates of the bias block's w=2u l=2u NMOS unit at 5 uA (PTAT, rppd), so
 *   currents x rppd resistors give ratio-set, PTAT voltages.
 *
-* Ports: x (CSA output), sp sn (to the comparator), nb, nb_blr, blr_fast/blr_fastb (VDDA logic,
-*        servo fast while blr_fast high), vdda, vss.
-.subckt shaper x sp sn nb nb_blr blr_fast blr_fastb vdda vss
+* Ports: x (CSA output), sp sn (to the comparator), nb, nb_blr, rst (VDDA logic, reset while high),
+*        blr_fast/blr_fastb (VDDA logic, servo fast while blr_fast high), vdda, vss.
+.subckt shaper x sp sn nb nb_blr rst blr_fast blr_fastb vdda vss
 *
 * --- pole-zero: the same units as the CSA's Rf (8 x 125 kOhm rhigh) and Cf (100 fF cmim)
 XPZ1 x p1 vss rhigh w=0.5u l=38.5u
@@ -171,8 +171,17 @@ XMS2 vint d2a ts vss sg13_hv_nmos w=10u l=5u
 * weak inversion the pair's and the mirror's gm per current are equal); at w=8u l=2u (1.1 mV) the
 * threshold spread was 0.163 fC (thresh, 30 samples, tt). Its gate capacitance is on ds1 only, out
 * of the signal path, and its current never changes.
-XMS3 ds1 ds1 vdda vdda sg13_hv_pmos w=16u l=8u
-XMS4 vint ds1 vdda vdda sg13_hv_pmos w=16u l=8u
+XMS3 ds1 ds1 vdda vdda sg13_hv_pmos w=8u l=2u
+XMS4 vint ds1 vdda vdda sg13_hv_pmos w=8u l=2u
+* Mirror pre-bias: the mirror's diode node ds1 sits at VDDA in power-down, and at 25 nA it has no
+* current to come down with (0.5 V x its gate capacitance / 25 nA: tens of us); meanwhile the mirror
+* gives vint less than the pair takes, and the baseline drifted by 100 mV over the 10 us after
+* ready (wake, tt). While rst is high a 0.5 uA sink (an nb_blr unit at 1/10 of its W/L) holds ds1
+* near its operating level; after the release it has the 30-cycle fast window and more to settle
+* the last 0.1 V, with the mirror's time constant (gate capacitance / gm, about 0.25 us at w=8u
+* l=2u; 1 to 2 us at w=16u l=8u, which is why the mirror is not larger).
+XMPB1 ds1 rst pbs vss sg13_hv_nmos w=1u l=0.45u
+XMPB2 pbs nb_blr vss vss sg13_hv_nmos w=2u l=20u
 * Tail: the nb_blr unit (w=2u l=2u, 5 uA) at 1/100 of its W/L: about 50 nA.
 XMTS ts nb_blr vss vss sg13_hv_nmos w=1u l=100u
 *
