@@ -39,7 +39,7 @@ let rst_release_us = (t_rst - t_en)*1e6
 let blr_fast_drop_us = (t_blr - t_en)*1e6
 let bias_en_us = (t_bias - t_en)*1e6
 let bias_off_after_rst_ns = (t_bias_off - t_rst_on)*1e9
-* reset released OK_SETTLE (31) + 2 to 3 synchroniser cycles after bias_ok
+* reset released OK_SETTLE (21) + 2 to 3 synchroniser cycles after bias_ok
 let ok_to_rst_us = (t_rst - t_ok)*1e6
 print ready_us rst_release_us blr_fast_drop_us bias_en_us bias_off_after_rst_ns ok_to_rst_us
 .endc

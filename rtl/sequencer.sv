@@ -8,26 +8,29 @@
 //               cycle at which both hold:
 //                 - bias_ok has been high (synchronised) for OK_SETTLE cycles in a row, and
 //                 - at least max(RST_MIN, N/2) cycles have passed since bias_en rose.
-//   +NB cycles  blr_fast 0 (baseline holder back to its slow time constant), NB = 30
+//   +NB cycles  blr_fast 0 (baseline holder back to its slow time constant), NB = 36
 //   +NM more    mask 0, ready 1, NM = 3
-// OK_SETTLE = 31 cycles (0.78 us at 40 MHz): the start-up bench puts both bias cores and the CSA's
+// OK_SETTLE = 21 cycles (0.53 us at 40 MHz): the start-up bench puts both bias cores and the CSA's
 // load bias within 0.1 % of their final values 1.04 us after bias_ok at ss_cold, the slowest
 // corner (0.59 us at tt, 0.46 us at ff_hot); what is left at the release settles within the fast
 // window, where the baseline holder follows it, and the load-bias filter stays bypassed through
 // that window. RST_MIN = 16 cycles (0.4 us) is a floor on the reset whatever the flag does, so that
 // every cnt, 0 to 63, gives a reset.
-// NB = 30 (0.75 us): after the release x climbs by Ib x Rf (0.25 to 0.32 V) with Rf x Cf (100 to
+// NB = 36 (0.9 us, six times Rf x Cf at ss_cold): after the release x climbs by Ib x Rf (0.25 to 0.32 V) with Rf x Cf (100 to
 // 170 ns); what of it is left at the hand-over reaches the baseline through Rpz, about 12 mV at
 // sp - sn per mV of x, which the slow awake servo takes microseconds to remove. With NB = 15 (and
-// OK_SETTLE = 46) x was still 3 to 50 mV from its level at the hand-over at ss_cold (wake bench).
-// NB and NM are fixed: the release at OK_SETTLE leaves 33 cycles for them within the 2 us from en
+// OK_SETTLE = 46) x was still 3 to 50 mV from its level at the hand-over at ss_cold, and with
+// NB = 30 (OK_SETTLE = 31) 2.6 mV: 4.1 % on the first pulse's gain, against 0.5 % with NB = 36
+// (wake bench).
+// NB and NM are fixed: the release at OK_SETTLE leaves 39 cycles for them within the 2 us from en
 // to ready at ss_cold; shorter ones left the baseline unsettled at ready (wake bench, N = 0
 // with NB = NM = 1, and with NB = 8 or 12, NM = 3: one false hit at ss_cold). The count on the pins
 // sets the reset floor, max(RST_MIN, N/2) = 16 to 31 cycles; with this bias the flag's count
-// (OK_SETTLE + 2 to 3 cycles after bias_ok, 36 to 42 cycles after bias_en) releases the reset.
+// (OK_SETTLE + 2 to 3 cycles after bias_ok, 26 to 32 cycles after bias_en) or the floor
+// releases the reset, whichever is later.
 // At 40 MHz: en to bias_en 2 to 3 cycles, bias_ok 0.09 to 0.16 us after bias_en. Wake bench
-// (N = 60): ready 1.79 / 1.84 / 1.86 us after en (ff_hot / tt / ss_cold); N = 0 and N = 63 give
-// the same times.
+// (N = 60): ready 1.79 us after en at ff_hot and ss_cold; N = 0: 1.69 / 1.76 us, N = 63: 1.81 us
+// (ff_hot / ss_cold).
 // If bias_ok never rises (or never stays high for OK_SETTLE cycles), reset is never released and
 // ready never rises. A drop of bias_ok before release restarts its count; after release the flag
 // is not watched: the channel stays awake until en falls.
@@ -49,8 +52,8 @@ module sequencer (
     output logic       ready
 );
     localparam logic [5:0] RST_MIN   = 6'd16;  // reset floor, cycles from bias_en
-    localparam logic [5:0] OK_SETTLE = 6'd31;  // cycles of bias_ok high before release
-    localparam logic [5:0] NB        = 6'd30;  // release to blr_fast low
+    localparam logic [5:0] OK_SETTLE = 6'd21;  // cycles of bias_ok high before release
+    localparam logic [5:0] NB        = 6'd36;  // release to blr_fast low
     localparam logic [5:0] NM        = 6'd3;   // blr_fast low to mask low and ready high
 
     logic       en_s1, en_s2;  // enable synchroniser

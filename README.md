@@ -98,8 +98,8 @@ last changes of this landing).
   ff_hot), returned on its own pin vsso, not on the channel's vss. Compliance: the sink holds its
   current for out down to about 0.25 V (comp bench); the benches' receiver is 8 kOhm to VDDD with
   1 pF, which puts out at about 0.4 V while on at every corner.
-- **Sequencer**: reset is released once bias_ok has held for 31 cycles of the 40 MHz clock and not
-  before max(16, cnt/2) cycles; the baseline holder turns slow 30 cycles later and ready rises 3
+- **Sequencer**: reset is released once bias_ok has held for 21 cycles of the 40 MHz clock and not
+  before max(16, cnt/2) cycles; the baseline holder turns slow 36 cycles later and ready rises 3
   cycles after that (about 1.8 us from enable); if bias_ok never comes, ready never rises.
 
 ## Commands
