@@ -231,3 +231,35 @@ collapse reaches vint; the two OTAs share no device.
     Fix: the transient and integrated plots are dropped first (the bench runs in about 21 s).
 48. **abs(q) read a wrong-sign charge as the same gain** (gain measurement). Fix: the charge keeps its
     sign; a test covers it.
+
+## Wake-up: the reset release and the awake servo's start (wake bench)
+The second baseline holder (entries 27 to 36) met wake_gain at tt and ff_hot and missed it at
+ss_cold (31 %). Waveforms of the wake bench (x, n1, vbpf, d2, vint and the awake mirror's ds1,
+dumped from signoff's run folder) showed four causes; each fix below was run on its own first.
+49. **x 0.3 V high after the release at ss_cold** (1.48 V, decaying with Rf x Cf, 52 mV left as
+    the fast window ended). Cause: the collector switch's channel charge and n1's fall (Vbe to
+    0.43 V, through Q1's Ccb) land on the input node and, with both switches opening together, on
+    Cf. Fix: the feedback switch's gates through one Rf unit and 1 pF, so it opens 100 to 200 ns
+    after the collector switch and the charge flows back into x: ss_cold 31 -> 4.1 %, but tt
+    2.67 -> 7.4 % (below). A 50 ns RC left 16 mV of baseline at the first pulse at ss_cold, 200 ns
+    +6 mV (ideal RC in a scratch copy of the run).
+50. **A 100 mV baseline excursion over the 10 us after ready at tt** (sp - sn from 0 at the
+    hand-over to -120 mV at 6 us and back to -27 mV at 12 us; the first pulse only caught its
+    start). Cause: the awake OTA's mirror node ds1 was at VDDA in power-down and at 25 nA came down
+    at about 60 mV/us (1.52 V at 1.5 us, 1.25 V at 6 us); meanwhile the mirror gave vint less than
+    the pair took, and vint fell against the servo's own sense. Fix: a 0.5 uA sink holds ds1 near
+    its level while rst is high, and a smaller mirror (its pole gate capacitance over gm): the
+    excursion became +24 mV (w=8u l=2u); with the w=16u l=8u mirror and the same sink, +87 mV.
+51. **2.5 to 5 mV left on the load-bias filter at the release** (vbpf, every corner), given back
+    over 3 to 4 us. Cause: n1's fall and x's move through the bleed's and the load's gate-drain
+    capacitance, after the bypass had opened. Driving the bypass from the slow RC node did not help
+    (at vbp, mid-rail, the gate turns off early in the ramp: still -2.4 mV); a sharpened, delayed
+    bypass (RC and two inverters) failed the operating point at tt. Fix: a second, minimum-size
+    bypass held through the fast window (blr_fast): -0.2 mV.
+52. **x still 2.6 mV from its level at the hand-over at ss_cold** with a 15- and then a 30-cycle fast
+    window (4.1 % on the first pulse). Cause: after the release x climbs by Ib x Rf (0.25 to
+    0.32 V) with Rf x Cf (up to 170 ns at ss_cold), and every mV of x left at the hand-over is about
+    12 mV at sp - sn through Rpz. Fix: the release 21 cycles after bias_ok (was 46; the bias
+    settles inside the fast window, where the servo follows it and the filter stays bypassed) and a
+    36-cycle fast window (six Rf x Cf at ss_cold): wake_gain 0.53 % (ss_cold), 1.88 % (ff_hot),
+    ready 1.79 us at both.
