@@ -84,12 +84,21 @@ XM6a m   d2  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=2  ; copy of side 2
 XM6b m   d2  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=2
 XM6c m   d2  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=2
 XM6d m   d2  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=2
-* XM7/XM8: the gate load on m delays the side-2 path, so they are short (2.4 um2, about 4 mV sigma
-* at 7 mV.um, 2-3 mV at the input): l=2u gave 5.0 ns spread, l=1u 3.7, l=0.6u 3.2 (w=10u tails);
-* their low output resistance also sets h's finite gain, which leaves about -3 mV of systematic offset.
-* A cascode on XM8 raised that gain but moved the trip by -15 mV and slowed the side-2 path.
-XM7  m   m   vss  vss  sg13_hv_nmos w=4u l=0.6u ng=2  ; NMOS diode
-XM8  h   m   vss  vss  sg13_hv_nmos w=4u l=0.6u ng=2  ; subtracts side 2 at h
+* XM7/XM8: the gate load on m delays the side-2 path, so they are short (2.4 um2, about 4.5 mV
+* sigma at 7 mV.um): l=2u gave 5.0 ns spread, l=1u 3.7, l=0.6u 3.2 (w=10u tails). At the trip both
+* input pairs sit a threshold (about 100 mV) out of balance, where a pair's gm is 0.4 of its gm at
+* balance, so every current error at h reads 2.5 times larger at the input. Undegenerated, this
+* mirror's error was 14.5 mV sigma of the comparator's 15 mV (DC trip at a 107 mV threshold, 30
+* mismatch samples, tt). XR7/XR8 put 10 kOhm under each (0.2 V at 20 uA): the error current is
+* dVt / (1/gm + R), a third of dVt x gm, and the mirror now reads 3.1 mV (comparator 6.9 mV); the
+* walk did not grow (walk: 10.9 ns at tt, 13.2 ns at ss_cold). 20 kOhm gave 6.1 mV with the
+* systematic offset at -9 mV and a slower m. The mirror's finite output resistance sets h's finite
+* gain, which leaves about -6 mV of systematic offset (-3 mV undegenerated). A cascode on XM8 raised
+* that gain but moved the trip by -15 mV and slowed the side-2 path.
+XM7  m   m   s7   vss  sg13_hv_nmos w=4u l=0.6u ng=2  ; NMOS diode
+XM8  h   m   s8   vss  sg13_hv_nmos w=4u l=0.6u ng=2  ; subtracts side 2 at h
+XR7  s7  vss vss  rppd w=1u l=38.6u                   ; 10 kOhm degeneration: sets the mirror ratio
+XR8  s8  vss vss  rppd w=1u l=38.6u                   ; 10 kOhm (38 um2: 0.24 %, 0.3 mV at the input)
 
 * --- hysteresis: once fired, a small current drawn from d1 (the fired side) holds the decision;
 * --- before firing it is dumped to vdda, so it does not raise the trip (when it was steered onto d2

@@ -118,10 +118,13 @@ XMT2B2 e2b nb vss vss sg13_hv_nmos w=2u l=2u
 XRL2A vdda d2a vss rppd w=0.5u l=98u
 XRL2B vdda d2b vss rppd w=0.5u l=98u
 *
-* --- stage 3: eight repeated npn per side (offset 2.6 mV/sqrt(8) x sqrt(2) = 1.3 mV: the servo
-* does not see this stage), one common 20 uA tail (4 nb units), so the tail's mismatch is
-* common mode; each emitter through Rdeg3 = 12.2 kOhm (0.12 V drop, tail node about 0.2 V at
-* ss_cold); gain = RL3 / (re + Rdeg3) = 80k / (2.6k + 12.2k) = 5.4.
+* --- stage 3: eight repeated npn per side (offset 2.6 mV/sqrt(8) x sqrt(2) = 1.3 mV, 8.7 mV sigma at
+* sp - sn: the awake servo senses sp - sn and takes it up), one common 20 uA tail (4 nb units), so
+* the tail's mismatch is common mode; each emitter through Rdeg3 = 10.9 kOhm (0.11 V drop, tail
+* node about 0.2 V at ss_cold); gain = RL3 / (re + Rdeg3) = 80k / (2.6k + 10.9k) = 5.9. Rdeg3 was
+* 12.2 kOhm (gain 5.4): with the awake OTA's pair moved from d2 onto sp/sn and CL3 raised to hold
+* the peaking time, the gain at the comparator fell from 153 to 139 mV/fC (pulse, tt); 10.9 kOhm
+* brings it back to 152 mV/fC.
 XQ3A1 sn d2a e3a vss npn13G2 Nx=1 selft=0
 XQ3A2 sn d2a e3a vss npn13G2 Nx=1 selft=0
 XQ3A3 sn d2a e3a vss npn13G2 Nx=1 selft=0
@@ -138,43 +141,53 @@ XQ3B5 sp d2b e3b vss npn13G2 Nx=1 selft=0
 XQ3B6 sp d2b e3b vss npn13G2 Nx=1 selft=0
 XQ3B7 sp d2b e3b vss npn13G2 Nx=1 selft=0
 XQ3B8 sp d2b e3b vss npn13G2 Nx=1 selft=0
-XRDG3A e3a t3 vss rppd w=1u l=47u
-XRDG3B e3b t3 vss rppd w=1u l=47u
+XRDG3A e3a t3 vss rppd w=1u l=41.9u
+XRDG3B e3b t3 vss rppd w=1u l=41.9u
 XMT31 t3 nb vss vss sg13_hv_nmos w=2u l=2u
 XMT32 t3 nb vss vss sg13_hv_nmos w=2u l=2u
 XMT33 t3 nb vss vss sg13_hv_nmos w=2u l=2u
 XMT34 t3 nb vss vss sg13_hv_nmos w=2u l=2u
-* RL3 || CL3: w = 1 um for matching (0.5 % of 0.8 V is 4 mV of offset); 80 kOhm x 10 uA = 0.8 V (PTAT: common mode 0.95 V at ss_cold, 1.07 V at ff_hot);
-* tau_i = 80 kOhm x about 0.4 pF: 100 fF cmim, the eight collectors, RL3's own capacitance, the
-* comparator's input and wiring; the cmim sets the peaking time at 35 ns at tt (30 to 41 ns).
+* RL3 || CL3: w = 1 um for matching (0.5 % of 0.8 V is 4 mV at sp - sn, which the awake servo now
+* takes up); 80 kOhm x 10 uA = 0.8 V (PTAT: common mode 0.95 V at ss_cold, 1.07 V at ff_hot);
+* tau_i = 80 kOhm x about 0.45 pF: 130 fF cmim, the eight collectors, RL3's own capacitance, the
+* comparator's input, the awake OTA's pair (about 50 fF) and wiring; the cmim sets the peaking time
+* at 35 ns at tt (29 to 41 ns). 100 fF, with the awake pair's 50 fF moved from d2 (50 kOhm) to sp/sn,
+* gave 28.3 ns at ff_hot (pulse), too near the 28 ns row; 130 fF gives 29.1 ns.
 XRL3A vdda sn vss rppd w=1u l=310u
 XRL3B vdda sp vss rppd w=1u l=310u
-XCL3A vdda sn cap_cmim w=8.2u l=8.2u
-XCL3B vdda sp cap_cmim w=8.2u l=8.2u
+XCL3A vdda sn cap_cmim w=9.35u l=9.35u
+XCL3B vdda sp cap_cmim w=9.35u l=9.35u
 *
 * --- baseline holder (servo): two OTAs on one integrating node vint (Cint), which sets an NMOS sink
 * that pulls current out of si. d2a rising (c1 low, too much collector current) turns vint down and
 * the sink off: d2b is each OTA's diode side.
 *
-* Awake OTA (always on): a 5-transistor OTA at about 50 nA, in weak inversion: gm about 0.8 uS,
-* so the loop's crossover is near 80 kHz (tau about 2 us), and its output current is limited to the
-* tail's 50 nA. A hit drives d2 by 0.16 V (2 fC) to 0.5 V (10 fC), past the pair's linear range
-* (about +-70 mV), so the charge a hit puts on Cint is the tail current times the time d2 stays
-* out (tens of ns): about 5 fC, 0.5 mV at vint, about 0.1 fC at sp - sn, spread over the loop's
-* 2 us. A faster awake servo (0.5 uA tail, 0.3 MHz) left an undershoot of 8 % of a 2 fC peak.
-* Pair w=10u l=5u: its offset (7 mV.um / sqrt(50 um2) x sqrt(2) = 1.4 mV at d2) is the servo's
-* offset, times 5.4 at sp - sn; its gate capacitance on d2 (50 kOhm) is a pole of the signal path,
-* so it is not larger.
-XMS1 ds1 d2b ts vss sg13_hv_nmos w=10u l=5u
-XMS2 vint d2a ts vss sg13_hv_nmos w=10u l=5u
-* Mirror w=16u l=8u: 4.5 mV.um / sqrt(128 um2) = 0.4 mV of offset, which counts in full at d2 (in
-* weak inversion the pair's and the mirror's gm per current are equal); at w=8u l=2u (1.1 mV) the
-* threshold spread was 0.163 fC (thresh, 30 samples, tt). Its gate capacitance is on ds1 only, out
-* of the signal path, and its current never changes.
-XMS3 ds1 ds1 vdda vdda sg13_hv_pmos w=16u l=8u
-XMS4 vint ds1 vdda vdda sg13_hv_pmos w=16u l=8u
-* Tail: the nb_blr unit (w=2u l=2u, 5 uA) at 1/100 of its W/L: about 50 nA.
-XMTS ts nb_blr vss vss sg13_hv_nmos w=1u l=100u
+* Awake OTA (always on): a 5-transistor OTA at about 10 nA, in weak inversion, that senses the
+* shaper's output sp - sn (sn on its diode side; sp - sn follows d2a - d2b through stage 3, so the
+* sign is the fast OTA's). Sensing after stage 3 takes up stage 3's offset with all the others: what
+* stays at sp - sn is this OTA's own. On d2 it left stage 3's npn (8.7 mV sigma at sp - sn), stage
+* 3's resistors (2.7 mV) and its own pair and mirror times 5.4 (7.0 and 2.3 mV): 13 mV of baseline
+* sigma, now 1.6 mV (operating point, 30 mismatch samples, tt). tau_i's pole (about 5 MHz) is inside
+* this loop, far above its crossover; the fast OTA still senses d2, where its 2.6 MHz loop needs it
+* outside. gm about 0.15 uS at 10 nA: with stage 3's 5.9 in the loop the crossover stays where the
+* 50 nA OTA on d2 had it (blr, tt: 45 kHz, 86 deg; 40 kHz, 83 deg before), and the output current
+* is limited to the tail's 10 nA. A hit drives sp - sn by 0.3 V (2 fC) to 1.5 V (10 fC), past the
+* pair's linear range (about +-70 mV), so the charge a hit puts on Cint is the tail current times
+* the time it stays out. A faster awake servo (0.5 uA tail on d2, 0.3 MHz) left an undershoot of
+* 8 % of a 2 fC peak.
+* Pair w=10u l=5u: its offset (7 mV.um / sqrt(50 um2) x sqrt(2) = 1.4 mV) is the baseline's at
+* sp - sn; its gate capacitance (about 50 fF in weak inversion, mostly to the bulk, so it hardly
+* moves with the signal) is part of tau_i.
+XMS1 ds1 sn ts vss sg13_hv_nmos w=10u l=5u
+XMS2 vint sp ts vss sg13_hv_nmos w=10u l=5u
+* Mirror w=4u l=2u: 4.5 mV.um / sqrt(8 um2) = 1.6 mV of offset, which counts in full at sp - sn (in
+* weak inversion the pair's and the mirror's gm per current are equal): 0.01 fC. Small, so that
+* its pole (gm at 5 nA over its gate capacitance) stays well above the crossover: w=16u l=8u at
+* 10 nA cost 12 deg (blr, tt: 71 deg). Its gate capacitance is on ds1 only, out of the signal path.
+XMS3 ds1 ds1 vdda vdda sg13_hv_pmos w=4u l=2u
+XMS4 vint ds1 vdda vdda sg13_hv_pmos w=4u l=2u
+* Tail: the nb_blr unit (w=2u l=2u, 5 uA) at 1/500 of its W/L: about 10 nA (9.3 nA at tt).
+XMTS ts nb_blr vss vss sg13_hv_nmos w=1u l=500u
 *
 * Fast OTA (while blr_fast): 15 uA (three nb_blr units), gm about 60 uS: crossover about 2.6 MHz,
 * so the reset-release step (x rises by Ib x Rf) settles within the fast window. It drives vint
