@@ -167,7 +167,7 @@ XCL3B vdda sp cap_cmim w=9.35u l=9.35u
 * sign is the fast OTA's). Sensing after stage 3 takes up stage 3's offset with all the others: what
 * stays at sp - sn is this OTA's own. On d2 it left stage 3's npn (8.7 mV sigma at sp - sn), stage
 * 3's resistors (2.7 mV) and its own pair and mirror times 5.4 (7.0 and 2.3 mV): 13 mV of baseline
-* sigma, now 1.6 mV (operating point, 30 mismatch samples, tt). tau_i's pole (about 5 MHz) is inside
+* sigma, now 1.6 mV (operating point, 30 mismatch samples, tt). tau_i's pole (about 4 MHz) is inside
 * this loop, far above its crossover; the fast OTA still senses d2, where its 2.6 MHz loop needs it
 * outside. gm about 0.15 uS at 10 nA: with stage 3's 5.9 in the loop the crossover stays where the
 * 50 nA OTA on d2 had it (blr, tt: 45 kHz, 86 deg; 40 kHz, 83 deg before), and the output current
@@ -180,8 +180,8 @@ XCL3B vdda sp cap_cmim w=9.35u l=9.35u
 * moves with the signal) is part of tau_i.
 XMS1 ds1 sn ts vss sg13_hv_nmos w=10u l=5u
 XMS2 vint sp ts vss sg13_hv_nmos w=10u l=5u
-* Mirror w=4u l=2u: 4.5 mV.um / sqrt(8 um2) = 1.6 mV of offset, which counts in full at sp - sn (in
-* weak inversion the pair's and the mirror's gm per current are equal): 0.01 fC. Small, so that
+* Mirror w=4u l=2u: 4.5 mV.um / sqrt(8 um2) x sqrt(2) = 2.2 mV of offset, which counts in full at
+* sp - sn (in weak inversion the pair's and the mirror's gm per current are equal): 0.015 fC. Small, so that
 * its pole (gm at 5 nA over its gate capacitance) stays well above the crossover: w=16u l=8u at
 * 10 nA cost 12 deg (blr, tt: 71 deg). Its gate capacitance is on ds1 only, out of the signal path.
 XMS3 ds1 ds1 vdda vdda sg13_hv_pmos w=4u l=2u
