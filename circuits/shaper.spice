@@ -171,7 +171,7 @@ XCL3B vdda sp cap_cmim w=9.35u l=9.35u
 * this loop, far above its crossover; the fast OTA still senses d2, where its 2.6 MHz loop needs it
 * outside. gm about 0.15 uS at 10 nA: with stage 3's 5.9 in the loop the crossover stays where the
 * 50 nA OTA on d2 had it (blr, tt: 45 kHz, 86 deg; 40 kHz, 83 deg before), and the output current
-* is limited to the tail's 10 nA. A hit drives sp - sn by 0.3 V (2 fC) to 1.5 V (10 fC), past the
+* is limited to the tail's 8 nA. A hit drives sp - sn by 0.3 V (2 fC) to 1.5 V (10 fC), past the
 * pair's linear range (about +-70 mV), so the charge a hit puts on Cint is the tail current times
 * the time it stays out. A faster awake servo (0.5 uA tail on d2, 0.3 MHz) left an undershoot of
 * 8 % of a 2 fC peak.
@@ -186,8 +186,10 @@ XMS2 vint sp ts vss sg13_hv_nmos w=10u l=5u
 * 10 nA cost 12 deg (blr, tt: 71 deg). Its gate capacitance is on ds1 only, out of the signal path.
 XMS3 ds1 ds1 vdda vdda sg13_hv_pmos w=4u l=2u
 XMS4 vint ds1 vdda vdda sg13_hv_pmos w=4u l=2u
-* Tail: the nb_blr unit (w=2u l=2u, 5 uA) at 1/500 of its W/L: about 10 nA (9.3 nA at tt).
-XMTS ts nb_blr vss vss sg13_hv_nmos w=1u l=500u
+* Tail: the nb_blr unit (w=2u l=2u, 5 uA) at 1/500 of its W/L: about 10 nA (8.3 nA at tt). As
+* w=1u l=500u the operating point failed in some mismatch samples (thresh, ss_cold and ff_hot), and
+* the transient fallback left the servo and the comparator unsettled; w=0.5u l=250u solved them.
+XMTS ts nb_blr vss vss sg13_hv_nmos w=0.5u l=250u
 *
 * Fast OTA (while blr_fast): 15 uA (three nb_blr units), gm about 60 uS: crossover about 2.6 MHz,
 * so the reset-release step (x rises by Ib x Rf) settles within the fast window. It drives vint
