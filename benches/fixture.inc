@@ -6,8 +6,14 @@
 * The charge injected through Ccal is measured as the integral of i(vq), the 0 V meter in series
 * with the calibration input: benches scale by it, never by the nominal 100 fF.
 .include circuits/channel.spice
-* 1 TOhm from every node to ground (1 pA per volt): parked or mismatched, some nodes (the servo's
-* vint on 9 pF between off devices) have no other DC path, and the operating point failed without it
+* 1 TOhm from every node to ground (1 pA per volt), still needed. The start-up bench's second channel
+* starts unpowered (VDDA 0.1 V), where no node has a DC path (singular matrix at its CSA's filter node
+* xb.xcsa.nf2, ss_cold). Without it the awake channel's operating point converged only through the
+* transient fallback at ss_cold (dpulse) and through source stepping at ff_hot (noise), on the
+* final circuits (operating points alone, every fixture bench, three corners). The parked shaper's
+* and bias's floating nodes (pb, vb1, df1, tf, ks1, ks2, okp) are held by kit devices; parked nodes
+* held by leakage alone remain in the comparator (nx, pr, d1, d2, m, ta, tb, th, nt, s), the awake
+* OTA (ds1, ts) and stage 3 (t3, e3a, e3b).
 .option rshunt=1e12
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}

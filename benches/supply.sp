@@ -22,8 +22,9 @@
 *                      absent, below VDDD/2 after), else 0
 .include circuits/channel.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-* 1 TOhm from every node to ground, as in the fixture: parked, some nodes have no other DC path
-.option rshunt=1e12
+* No 1 TOhm shunts (the fixture's rshunt): the parked channel's floating nodes are held by kit
+* devices, and from VDDA = 0 the operating point converges without them at every corner; they drew
+* 1 to 1.5 nA of the power-down current that this bench measures.
 
 .param tdd=5u tr=0.2u
 * supplies: VDDA from 0 at t = 0, VDDD absent (0 V) until tdd

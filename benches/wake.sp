@@ -21,8 +21,9 @@
 * 0.7 fC x (peak - baseline) / charge from about 0.1 us on, before en rises.
 .include benches/fixture.inc
 .include benches/seq.inc
-* parked, some nodes have no DC path (the servo's vint on 9 pF, between off devices): 1 TOhm from
-* every node to ground gives the operating point one (1 pA per volt)
+* 1 TOhm from every node to ground, as in the fixture, still needed here: without any shunt the
+* operating point of this deck (xch parked, xrep awake) failed at ff_hot, gmin and source stepping
+* and then the transient operating point, at the parked input npn (xch.xcsa.xq1).
 .option rshunt=1e12
 
 .param ten=0.2u t1=2.4u t2=12.5u tstop=13.2u
