@@ -123,13 +123,6 @@ XS1IP1 d1b d1 vdda vdda sg13_hv_pmos w=0.9u l=0.45u ng=1
 XS1K vbp d1b ks1 vss sg13_hv_nmos w=1u l=4u ng=1
 XS1E ks1 en vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 
-* Parking of the start-up kicks' middle nodes: in power-down d1b is high, so XS1K/XS2K conduct as
-* source followers from vbp/vbp2 (at VDDA) into ks1/ks2, whose only other device (XS1E/XS2E, gate
-* en) is off: the node sat a threshold below VDDA on leakage alone (0.96 to 1.46 V, operating
-* point of the parked channel). A PMOS gated by en holds it at VDDA (no current: vbp is at VDDA).
-XPK1 ks1 en vdda vdda sg13_hv_pmos w=0.45u l=0.45u ng=1
-XPK2 ks2 en vdda vdda sg13_hv_pmos w=0.45u l=0.45u ng=1
-
 *** vcasc: replica of the CSA cascode at I1 on a PTAT drop I1 x Rd (Rd = 19 units = 9.5 x R1).
 XPC vcasc vbp vdda vdda sg13_hv_pmos w=10u l=1u ng=1
 XNC vcasc vcasc sr vss sg13_hv_nmos w=4u l=0.45u ng=1
@@ -209,9 +202,6 @@ XOKP1 okp d1b vdda vdda sg13_hv_pmos w=0.9u l=0.45u ng=1
 XOKP2 ok d2b okp vdda sg13_hv_pmos w=0.9u l=0.45u ng=1
 XOKN1 ok d1b vss vss sg13_hv_nmos w=0.45u l=0.45u ng=1
 XOKN2 ok d2b vss vss sg13_hv_nmos w=0.45u l=0.45u ng=1
-* okp, between the two NOR PMOS, floats in power-down (d1b and d2b both high): held at VDDA by a
-* PMOS gated by en (0.06 to 1.95 V on leakage alone, operating point of the parked channel).
-XPKO okp en vdda vdda sg13_hv_pmos w=0.45u l=0.45u ng=1
 * Down-shift VDDA -> VDDD: an hv inverter on VDDD. ok at VDDA (above VDDD) turns the PMOS fully off,
 * so it draws no current; ok at 0 gives okb = VDDD. With VDDA absent ok is 0, so okb is high and
 * bias_ok low: the flag is never high without the analog supply. hv devices: the gates see VDDA.

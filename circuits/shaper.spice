@@ -220,8 +220,8 @@ XMA si vint sa vss sg13_hv_nmos w=8u l=2u
 XRA sa vss vss rppd w=0.5u l=785u
 *
 * --- power-down: pdx is high while nb is parked at VSS (the bias is off). Then, and until about
-* 0.3 us after the bias is up (pdd), Rd's top is switched off, stage 2's outputs are tied together
-* and the common-base npn's collector is tied to its emitter (Vce = 0, no current:
+* 0.3 us after the bias is up (pdd), Rd's top is switched off and the common-base npn's collector
+* is tied to its emitter (Vce = 0, no current:
 * with Rd to VDDA and Re to VSS it saw Vce = VDDA), and vint is parked at VDDA instead of floating
 * between off devices; the fast OTA brings it down on wake-up.
 * Detector: an nb unit (5 uA when biased) against a weak, long PMOS (about 0.1 uA), so pdx sits
@@ -245,24 +245,6 @@ XPI6 pdd pdyb vdda vdda sg13_hv_pmos w=0.45u l=0.45u
 * Rd's high-side switch: w=10u keeps its on-resistance (about 2 kOhm) under 1 % of Rd.
 XPRD rdt pdd vdda vdda sg13_hv_pmos w=10u l=0.45u
 XPCE c1 pdd si vss sg13_hv_nmos w=1u l=0.45u
-* and stage 2's outputs held together while c1 is tied (c1 at si, far below c1ref, steers stage 2
-* fully): stage 3 then stays balanced through the bias's start-up overshoot (nb about 7 % high for
-* 50 ns, stage 3's tail 30 % high), which with stage 3 steered fully pulled t3 to 0.35 V and put
-* 1.61 V on its off side (wake, ff_hot). PMOS only: d2 sits within 0.6 V of VDDA. Off awake.
-XPS2 d2a pdyb d2b vdda sg13_hv_pmos w=2u l=0.45u
-* Parked nodes that otherwise sit on leakage alone (operating point of the parked channel without
-* the benches' 1 TOhm shunts: each moved by 0.1 to 0.4 V between runs and corners): the CB bias
-* mirror's gate pb (XMB1 off) and the fast OTA's mirror gate df1 and tail tf (its pull-up XMFU and
-* its tail are off while blr_fast is high) go to VDDA, so every PMOS of those mirrors and the fast
-* pair have Vgs = 0; vb1 goes to VSS (the mirror off, only the diodes' leakage held it). All are off
-* awake (gates pdxb at VDDA, pdx at VSS) and sit on bias and tail nodes, not on the signal path.
-XPPB pb pdxb vdda vdda sg13_hv_pmos w=0.45u l=0.45u
-XPVB vb1 pdx vss vss sg13_hv_nmos w=0.45u l=0.45u
-XPDF df1 pdxb vdda vdda sg13_hv_pmos w=0.45u l=0.45u
-XPTF tf pdxb vdda vdda sg13_hv_pmos w=0.45u l=0.45u
-* tf also floats awake once the fast OTA is off (bfg low: its tail switch off, the pair's gates at
-* d2): the same PMOS size, gated by bfg, holds it at VDDA then (on after the output gate is open).
-XPTG tf bfg vdda vdda sg13_hv_pmos w=0.45u l=0.45u
 * vint is parked at VDDA, not VSS: the OTAs' pair gates sit at VDDA (stage 2's loads) in
 * power-down, so with vint at VSS each pair, turned round, carried its mirror's current into vint
 * (80 uA at tt through the parking switch). At VDDA no path reaches VSS: the tails are off and the
