@@ -7,18 +7,20 @@
 *       200 fF on si: 3 ns). Its collector c1 carries Rd || Cd1: tau_d = rppd x cmim (the CR).
 *   stage 2 : npn pair, c1 against the replica level c1ref, degenerated, gain 8 (linear to about
 *       +-40 mV in, so 2 fC is not compressed), wide band.
-*   stage 3 : eight repeated npn per side (offset 1.3 mV), degenerated, gain 5.4, loads RL3 || CL3:
+*   stage 3 : eight repeated npn per side (offset 1.3 mV), degenerated, gain 5.9, loads RL3 || CL3:
 *       tau_i = rppd x cmim (the RC), differential output sp/sn at a common mode of VDDA - 0.8 V.
-*   Peak gain about 10 mV/fC x 8 x 5.4 x 1/e = 160 mV/fC before the CSA's loop factor and the
+*   Peak gain about 10 mV/fC x 8 x 5.9 x 1/e = 170 mV/fC before the CSA's loop factor and the
 *   peaking losses.
 *
-* Baseline holder: a gm-C integrator senses stage 2's output (d2a - d2b) and sets the current of a
-*   degenerated sink at si. Sensing before tau_i keeps one shaping pole out of the loop. Awake: an
-*   OTA at about 50 nA, crossover 30 to 50 kHz, slew-limited by its tail (blr bench: 82 to 84 deg);
-*   while blr_fast a separate 15 uA OTA drives vint through a gate (crossover about 2 MHz, 70 deg at
-*   tt, blrfast bench), so the hand-over moves no charge onto vint.
-*   Every offset before d2 (Rpz's DC current, Rd/Re spread, stage 2 offset) is removed; stage 3's
-*   offset (1.3 mV x 5.4) is not, nor the servo's own (1.4 mV x 5.4); both are in the threshold spread.
+* Baseline holder: a gm-C integrator sets the current of a degenerated sink at si. Awake: an OTA
+*   at about 10 nA senses the output sp - sn, crossover 30 to 60 kHz, slew-limited by its tail (blr
+*   bench: 85 to 87 deg); while blr_fast a separate 15 uA OTA senses stage 2's output (d2a - d2b),
+*   which keeps tau_i out of its 2.6 MHz loop, and drives vint through a gate (70 deg at tt,
+*   blrfast bench), so the hand-over moves no charge onto vint.
+*   Awake, every offset up to sp - sn is removed (Rpz's DC current, Rd/Re spread, stages 2 and 3);
+*   the servo's own (1.4 mV at sp - sn) stays in the threshold spread. The fast OTA nulls d2, so at
+*   the hand-over the baseline steps by stage 3's offset (1.3 mV x 5.9 at sp - sn, a random figure
+*   in each channel), which the awake loop takes up over its 3 to 5 us.
 *
 * Noise at si (a current there is a charge at the CSA input, Cd = Cf): 4kT/Re + 4kT/Ra + 4kT/Rd
 *   = (0.19^2 + 0.20^2 + 0.25^2)^0.5 = 0.37 pA/rtHz, plus Rpz (0.13 pA/rtHz).
@@ -103,10 +105,9 @@ XMREF c1ref nb vss vss sg13_hv_nmos w=2u l=2u
 XCREF vdda c1ref cap_cmim w=25.6u l=25.6u
 *
 * --- stage 2: npn pair, one 10 uA tail per side (2 nb units each), emitters joined by Rdeg2, so
-* no DC drop; gain = RL2 / (re + Rdeg2/2) = 50k / (2.6k + 3.65k) = 8. The offsets that the servo
-* does not remove (stage 3's pair and the servo's own) sit at d2, so this gain divides them when
-* referred to the input: at a gain of 6 the threshold spread was 0.151 fC. Linear to about
-* +-40 mV in (2 fC is 20 mV at c1).
+* no DC drop; gain = RL2 / (re + Rdeg2/2) = 50k / (2.6k + 3.65k) = 8. Its gain divides the fast
+* servo's offset and stage 3's when referred to the input (while the servo senses d2). Linear to
+* about +-40 mV in (2 fC is 20 mV at c1).
 XQ2A d2a c1 e2a vss npn13G2 Nx=1 selft=0
 XQ2B d2b c1ref e2b vss npn13G2 Nx=1 selft=0
 XRDG2 e2a e2b vss rppd w=0.5u l=14.3u
@@ -160,7 +161,7 @@ XCL3B vdda sp cap_cmim w=9.35u l=9.35u
 *
 * --- baseline holder (servo): two OTAs on one integrating node vint (Cint), which sets an NMOS sink
 * that pulls current out of si. d2a rising (c1 low, too much collector current) turns vint down and
-* the sink off: d2b is each OTA's diode side.
+* the sink off: d2b is the fast OTA's diode side, sn the awake OTA's.
 *
 * Awake OTA (always on): a 5-transistor OTA at about 10 nA, in weak inversion, that senses the
 * shaper's output sp - sn (sn on its diode side; sp - sn follows d2a - d2b through stage 3, so the
@@ -205,8 +206,9 @@ XMTS ts nb_blr vss vss sg13_hv_nmos w=0.5u l=250u
 * through a transmission gate that blr_fast opens at once as the fast mode ends; its tail fades
 * only afterwards (through 250 ns), so the OTA's own collapse never reaches vint. Nothing of its
 * mirror is shared with the awake OTA, so the hand-over moves no charge onto vint: only the gate's
-* channel charge (about 0.3 fC, 30 uV at vint). What stays is the two pairs' offset difference,
-* which the awake loop takes up over its 2 us.
+* channel charge (about 0.3 fC, 30 uV at vint). What stays is the two OTAs' offset difference and
+* stage 3's offset (the fast OTA nulls d2, the awake OTA sp - sn), which the awake loop takes up
+* over its 3 to 5 us.
 * Pair w=8u l=2u: gate capacitance on d2 about a quarter of the awake pair's; offset about 2.5 mV.
 XMF1 df1 d2b tf vss sg13_hv_nmos w=4u l=4u
 XMF2 vf d2a tf vss sg13_hv_nmos w=4u l=4u
