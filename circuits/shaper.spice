@@ -209,7 +209,7 @@ XMTS ts nb_blr vss vss sg13_hv_nmos w=0.5u l=250u
 * channel charge (about 0.3 fC, 30 uV at vint). What stays is the two OTAs' offset difference and
 * stage 3's offset (the fast OTA nulls d2, the awake OTA sp - sn), which the awake loop takes up
 * over its 3 to 5 us.
-* Pair w=8u l=2u: gate capacitance on d2 about a quarter of the awake pair's; offset about 2.5 mV.
+* Pair w=4u l=4u: gate capacitance on d2 about a third of the awake pair's; offset about 2.5 mV.
 XMF1 df1 d2b tf vss sg13_hv_nmos w=4u l=4u
 XMF2 vf d2a tf vss sg13_hv_nmos w=4u l=4u
 XMF3 df1 df1 vdda vdda sg13_hv_pmos w=40u l=2u
