@@ -13,6 +13,7 @@
 * Cross-check printed beside it: the closed-loop peaking |T/(1+T)| in dB. A check that cannot run
 * prints no figure: had the alter not taken, G = H, T = 0 and no crossing is found.
 .include benches/fixture.inc
+.include benches/awake.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 * channel awake: bias on, reset and fast baseline off, output enabled; the fast pass raises vbf
 vbe ben 0 {vddd}

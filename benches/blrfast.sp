@@ -13,6 +13,7 @@
 * Cross-check printed beside it: the closed-loop peaking |T/(1+T)| in dB. A check that cannot run
 * prints no figure: had the alter not taken, G = H, T = 0 and no crossing is found.
 .include benches/fixture.inc
+.include benches/awake.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 * channel with the bias on, reset off, the baseline holder fast (blr_fast high), output enabled
 vbe ben 0 {vddd}

@@ -3,6 +3,7 @@
 * when a charge of 1.25 fC or more gives exactly one hit and a charge below 0.7 fC gives none.
 * Hits are falling crossings of the open-drain output (pulled up to VDDD) through VDDD/2.
 .include benches/fixture.inc
+.include benches/awake.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 vbe ben 0 {vddd}
 vrs rs 0 0

@@ -10,6 +10,7 @@
 * large one's tail), and its shift against a 1.25 fC pulse on its own (shift_03_ns ...).
 * Delay: from the middle of the injection edge to the output's fall through VDDD/2.
 .include benches/fixture.inc
+.include benches/awake.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 vbe ben 0 {vddd}
 vrs rs 0 0

@@ -61,10 +61,4 @@ rret gch gl {rret}
 lret gl 0 {lret}
 rreto gcho glo {rret}
 lreto glo 0 {lret}
-* Newton's start for the baseline holder's integrating node (the operating point solves the servo's
-* loop of very high DC gain together with the CSA's): with no hint the awake operating point of the
-* channel bench failed at tt after unrelated changes elsewhere in the channel, and passed with any
-* one of them undone. A hint only: the solved value (1.04 to 1.13 V awake, VDDA parked) is the
-* circuit's own.
-.nodeset v(xch.xsh.vint)=1.1
 xch in cal vthp vthn out bias_en_l rst_l blr_fast_l mask_l bias_ok vddd vdda gch gcho channel

@@ -19,6 +19,7 @@
 * closed-loop transimpedance in -> x and H_inf = -1/yf the ideal one (it ignores F's direct
 * feed-through, under 1 % near the crossover), and the closed-loop peaking |T/(1+T)| in dB.
 .include benches/fixture.inc
+.include benches/awake.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 * channel awake: bias on, reset and fast baseline off, output enabled
 vbe ben 0 {vddd}

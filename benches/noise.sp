@@ -32,6 +32,7 @@
 * A group that matches no device, or whose share is not a positive number, prints no figure. The
 * largest device of the rest is printed (as text) beside it.
 .include benches/fixture.inc
+.include benches/awake.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 vbe ben 0 {vddd}
 vrs rs 0 0

@@ -1,5 +1,6 @@
 * goosefe pulse bench: peaking time and gain for 2 fC, and the CSA DC table (10 fC peak)
 .include benches/fixture.inc
+.include benches/awake.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 * channel awake: bias on, reset and fast baseline off, output enabled
 vbe ben 0 {vddd}

@@ -2,6 +2,7 @@
 * threshold is set to 0.7 fC from this sample's own measured gain, as in use; then the charge that
 * just fires the output is found by bisection (7 steps between 0.2 and 1.2 fC: 8 aC resolution).
 .include benches/fixture.inc
+.include benches/awake.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 vbe ben 0 {vddd}
 vrs rs 0 0

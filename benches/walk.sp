@@ -2,6 +2,7 @@
 * measured earlier in the same run). Delay: middle of the injection edge to the output's fall
 * through VDDD/2; walk = the largest delay less the smallest over 1.25, 2, 4 and 10 fC.
 .include benches/fixture.inc
+.include benches/awake.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 vbe ben 0 {vddd}
 vrs rs 0 0
