@@ -6,14 +6,13 @@
 * The charge injected through Ccal is measured as the integral of i(vq), the 0 V meter in series
 * with the calibration input: benches scale by it, never by the nominal 100 fF.
 .include circuits/channel.spice
-* 1 TOhm from every node to ground (1 pA per volt), still needed. The start-up bench's second channel
-* starts unpowered (VDDA 0.1 V), where no node has a DC path (singular matrix at its CSA's filter node
-* xb.xcsa.nf2, ss_cold). Without it the awake channel's operating point converged only through the
-* transient fallback at ss_cold (dpulse) and through source stepping at ff_hot (noise), on the
-* final circuits (operating points alone, every fixture bench, three corners). The parked shaper's
-* and bias's floating nodes (pb, vb1, df1, tf, ks1, ks2, okp) are held by kit devices; parked nodes
-* held by leakage alone remain in the comparator (nx, pr, d1, d2, m, ta, tb, th, nt, s), the awake
-* OTA (ds1, ts) and stage 3 (t3, e3a, e3b).
+* 1 TOhm from every node to ground (1 pA per volt), still needed. Without it (operating points alone,
+* every fixture bench, three corners) the start-up bench's unpowered second channel (VDDA 0.1 V) has
+* no DC path at all, the loop bench's operating point failed at ff_hot, and startup and power
+* needed the transient or stepping fallbacks. In power-down these nodes sit on leakage alone: bias
+* okp, ks1, ks2; shaper pb, vb1, df1, tf, ts, ds1, t3; comparator nx, pr, d1, d2, m, ta, tb, th, s.
+* Kit switches on the shaper's and bias's ones made the awake operating point fail elsewhere
+* (loop ff_hot, dpulse ss_cold), so they are not fitted yet.
 .option rshunt=1e12
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}

@@ -22,10 +22,9 @@
 *                      absent, below VDDD/2 after), else 0
 .include circuits/channel.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-* No 1 TOhm shunts (the fixture's rshunt): the parked channel's floating nodes are held by kit
-* devices, and from VDDA = 0 the operating point converges without them at every corner; they drew
-* 1 to 1.5 nA of the power-down current that this bench measures.
-
+* No 1 TOhm shunts (the fixture's option): from VDDA = 0 the operating point converges without them
+* at every corner (parked flags and currents as with them); they drew 1 to 1.5 nA of the
+* power-down current that this bench measures.
 .param tdd=5u tr=0.2u
 * supplies: VDDA from 0 at t = 0, VDDD absent (0 V) until tdd
 vdda vdda 0 pwl(0 0 {tr} {vdd})

@@ -22,8 +22,8 @@
 .include benches/fixture.inc
 .include benches/seq.inc
 * 1 TOhm from every node to ground, as in the fixture, still needed here: without any shunt the
-* operating point of this deck (xch parked, xrep awake) failed at ff_hot, gmin and source stepping
-* and then the transient operating point, at the parked input npn (xch.xcsa.xq1).
+* operating point of this deck (xch parked, xrep awake) failed at ss_cold and ff_hot (gmin and
+* source stepping, then the transient operating point at the parked input npn xch.xcsa.xq1).
 .option rshunt=1e12
 
 .param ten=0.2u t1=2.4u t2=12.5u tstop=13.2u
