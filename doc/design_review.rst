@@ -66,11 +66,11 @@ the figures are those of the clean-clone run in the README unless a run is named
    * - R12 wake-up window sized for the typical Rf*Cf
      - the servo stays fast for 15 cycles after the reset release; ready 3 cycles later
      - wake at every corner and at the counts 0 and 63
-     - open at ss_cold (see D1)
+     - handled: the fast window is 36 cycles (six Rf x Cf at ss_cold)
    * - W1 the fast servo must settle the reset-release step before ready
      - a fast OTA of its own (15 uA) during blr_fast, margin 70 deg
      - blr prints pm_fast_deg at every corner; wake
-     - handled at tt and ff_hot; open at ss_cold (D1)
+     - handled (blrfast 70.1 deg at tt)
    * - W2 wake rows could pass while a pulse after ready is missed
      - both 2 fC peaks are taken from the long run's settled baseline; no gain figure unless the
        early pulse gives exactly one hit
@@ -83,8 +83,9 @@ the figures are those of the clean-clone run in the README unless a run is named
        prints the baseline at ready
      - wake at every corner and counts 0 and 63 (rows wake_gain, wake_false, wake_gain_counts,
        wake_false_counts); blr in both modes (pm_deg, pm_fast_deg)
-     - met at tt and ff_hot; open at ss_cold (x's reset-release overshoot leaves about 3 mV on the
-       load-bias filter; doc/design-notes.md 27-33; signoff/pending)
+     - met (0.05 / 1.02 / 3.27 %, schematic, wake); the feedback switch opens after the collector
+       switch, the filter bypass is held through the fast window, the awake mirror is pre-biased
+       in reset (doc/design-notes.md 49-52)
    * - D2 the channel fired at 0.55 fC at ss_cold when set to 0.7 fC
      - the comparator's tails made wide and long (W/L 40, l 8 um), so the trip does not depend on
        the threshold's common mode over 0.89 to 1.33 V (ss_cold), 0.85 to 1.50 V (tt), 0.83 to
@@ -96,8 +97,8 @@ the figures are those of the clean-clone run in the README unless a run is named
      - a power-down detector in the shaper switches Rd's top off, ties the CB's collector to its
        emitter and parks vint (at VDDA, where the OTAs draw nothing)
      - wake prints every npn's highest Vce (row npn_vce); power (pd_current)
-     - power-down handled; open: npn_vce is 1.57 to 1.73 V during wake-up and large hits (the CB
-       and stage 3), and the benches still use the 1 TOhm shunt (signoff/pending)
+     - power-down and the CB's wake-up handled (0.94 to 1.00 V); open: stage 3 at 1.72 V at ff_hot
+       (npn_vce), and the fixture and wake bench keep the 1 TOhm shunt (signoff/pending; notes 57-58)
    * - D4 the noise budget had a large unexplained share
      - the noise bench prints every group's share, the squares adding up to the total; the shares
        showed the CB base bias and the load-bias filter's coupling; the CB base bias was rebuilt
@@ -121,9 +122,9 @@ the figures are those of the clean-clone run in the README unless a run is named
      - see the README; 80 fC then 2 fC at 0.3 us at ss_cold was missed in the crossing record
    * - D8 reset released on a count alone
      - the bias block gives bias_ok (both cores running); the sequencer releases reset once
-       bias_ok has held for 46 cycles and not before a floor of max(16, cnt/2) cycles
+       bias_ok has held for 21 cycles and not before a floor of max(16, cnt/2) cycles
      - wake at the counts 0, 60, 63 (rows *_counts); seqtest; startup prints bias_ok
-     - handled in the logic; the wake rows at ss_cold stay open (D1)
+     - handled; wake rows met at every corner and count
    * - D9 the start-up bench judged the core against itself
      - each core's current judged against VT(T) ln 8 / R at the run's temperature, R measured on a
        copy with a test current; core 2 too; the whole channel as load; the kit through $PDK_ROOT

@@ -263,3 +263,29 @@ dumped from signoff's run folder) showed four causes; each fix below was run on 
     settles inside the fast window, where the servo follows it and the filter stays bypassed) and a
     36-cycle fast window (six Rf x Cf at ss_cold): wake_gain 0.53 % (ss_cold), 1.88 % (ff_hot),
     ready 1.79 us at both.
+53. **Threshold spread 0.162 fC** (thresh, 30 samples, tt; entry 36). The groups' shares (scratch
+    runs with mismatch in one group at a time): the comparator's NMOS mirror XM7/XM8 10.5 mV at
+    sp - sn (its error counts 2.5 times at the trip, where both pairs sit 100 mV off balance),
+    stage 3's npn 8.7 mV, the awake OTA's pair 7.0 mV; 24 mV in all. Fix: 10 kOhm of rppd under
+    XM7/XM8 (comparator 15.1 -> 6.9 mV), and the awake OTA senses sp - sn, so stage 3's offset is
+    taken up too (baseline 13 -> 1.6 mV): 0.056 / 0.067 (29 samples) / 0.050 fC.
+54. **Awake loop margin 71 deg** (blr, tt) at 10 nA with the w=16u l=8u mirror (its pole near the
+    crossover). Fix: w=4u l=2u (86 deg).
+55. **Peaking time 28.3 ns at ff_hot** (pulse) once the awake pair's 50 fF moved onto sp/sn. Fix:
+    CL3 130 fF (29.1 ns), then Rdeg3 10.9 kOhm for the gain (139 -> 152 mV/fC). ENC rose from 901
+    to 929 e at tt (tau_i longer, the d2 pole shorter): open.
+56. **Operating point failed in mismatch samples** (thresh, ss_cold and ff_hot) with the awake tail
+    at w=1u l=500u. Fix: w=0.5u l=250u, the same ratio.
+57. **The common-base npn at 1.57 to 1.66 V during wake-up.** Cause: Rd's switch and the collector
+    tie let go with the bias while vb1 was still a Vbe short. Fix: released through a 0.28 us delay
+    of nb current into cmim (pdd): 0.94 to 1.00 V.
+58. **Stage 3's off side at 1.52 to 1.72 V at ff_hot** (wake) while the fast servo brings vint down
+    from VDDA: the on side saturates, draws base current from d2, and the tail node follows.
+    Tried: stage 2's outputs tied through the delay and stage 2 at 2 to 4 times its current (both
+    moved operating-point convergence or gave a false hit at ss_cold); a diode clamp on sp/sn
+    (1.40 V, but wake_gain 4.9 % at ff_hot and the gain 1.7 % lower at tt). None kept; open.
+59. **Operating points failed after unrelated changes** (make test: channel, walk, thresh, dpulse,
+    wake at ss_cold or ff_hot; x left at 1.61 V by the transient fallback). A start on vint made the
+    parked and fast-mode points fail. Fix: Newton starts on x and the input for the benches that
+    start awake (benches/awake.inc); the first version named xch.in, which does not exist, and
+    failed at ff_hot; corrected to in.
