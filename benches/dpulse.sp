@@ -8,7 +8,8 @@
 * Prints: correct (pairs, of 3), and per pair the delay of the 1.25 fC hit less the 10 fC hit's delay
 * (walk_03_ns, walk_05_ns, walk_10_ns: the time walk from 1.25 to 10 fC with the pulse on the
 * large one's tail), and its shift against a 1.25 fC pulse on its own (shift_03_ns ...).
-* Delay: from the middle of the injection edge to the output's fall through VDDD/2.
+* Delay: from the middle of the injection edge to the output's first fall through VDDD/2 in the
+* window (an output still low from the large pulse at the second step counts from its next fall).
 .include benches/fixture.inc
 .include benches/awake.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -16,7 +17,11 @@ vbe ben 0 {vddd}
 vrs rs 0 0
 vbf bf 0 0
 vmk mk 0 0
-vth thsrc 0 0.07
+* the threshold before the gain is known: 0.2 V (about 1.3 fC). At 0.07 V, as the walk bench
+* starts, this deck's operating point failed at ff_hot and reached only the transient fallback, in a
+* wrong state (sp - sn at -1 V), at ss_cold; at 0.1 to 0.5 V it converges at both. The gain step reads
+* sp - sn, not the output, so the start value does not enter any figure.
+vth thsrc 0 0.2
 vcal calsrc 0 0
 * the two charges, in fC (a crossing run uses 80 then 2)
 .param qbig=10 qsmall=1.25
@@ -56,9 +61,7 @@ let mlevel = $vhv
 let mfrom = 0.2u
 let mto = 1u
 .include benches/meas/falls.ctl
-let below = (time ge 0.2u) * (v(out) le $vhv)
-let tfirst = vecmin(time + (1 - below))
-let d_alone = (tfirst - 0.2005u) * 1e9
+let d_alone = (mtfall - 0.2005u) * 1e9
 set h_alone = "$&mfalls"
 set d_alone = "$&d_alone"
 echo "hits_alone = $h_alone"
@@ -81,15 +84,13 @@ let mfrom = 0.2u
 let mto = t2
 .include benches/meas/falls.ctl
 let h1 = mfalls
+let d1 = (mtfall - 0.2005u) * 1e9
 let mwave = v(out)
 let mfrom = t2
 let mto = t2 + 0.8u
 .include benches/meas/falls.ctl
 let h2 = mfalls
-let below1 = (time ge 0.2u) * (v(out) le $vhv)
-let d1 = (vecmin(time + (1 - below1)) - 0.2005u) * 1e9
-let below2 = (time ge t2) * (v(out) le $vhv)
-let d2 = (vecmin(time + (1 - below2)) - t2 - 0.5n) * 1e9
+let d2 = (mtfall - t2 - 0.5n) * 1e9
 let ok = (h1 eq 1) * (h2 eq 1)
 echo "hits_10fc_03 = $&h1"
 echo "hits_125fc_03 = $&h2"
@@ -117,15 +118,13 @@ let mfrom = 0.2u
 let mto = t2
 .include benches/meas/falls.ctl
 let h1 = mfalls
+let d1 = (mtfall - 0.2005u) * 1e9
 let mwave = v(out)
 let mfrom = t2
 let mto = t2 + 0.8u
 .include benches/meas/falls.ctl
 let h2 = mfalls
-let below1 = (time ge 0.2u) * (v(out) le $vhv)
-let d1 = (vecmin(time + (1 - below1)) - 0.2005u) * 1e9
-let below2 = (time ge t2) * (v(out) le $vhv)
-let d2 = (vecmin(time + (1 - below2)) - t2 - 0.5n) * 1e9
+let d2 = (mtfall - t2 - 0.5n) * 1e9
 let ok = (h1 eq 1) * (h2 eq 1)
 echo "hits_10fc_05 = $&h1"
 echo "hits_125fc_05 = $&h2"
@@ -153,15 +152,13 @@ let mfrom = 0.2u
 let mto = t2
 .include benches/meas/falls.ctl
 let h1 = mfalls
+let d1 = (mtfall - 0.2005u) * 1e9
 let mwave = v(out)
 let mfrom = t2
 let mto = t2 + 0.8u
 .include benches/meas/falls.ctl
 let h2 = mfalls
-let below1 = (time ge 0.2u) * (v(out) le $vhv)
-let d1 = (vecmin(time + (1 - below1)) - 0.2005u) * 1e9
-let below2 = (time ge t2) * (v(out) le $vhv)
-let d2 = (vecmin(time + (1 - below2)) - t2 - 0.5n) * 1e9
+let d2 = (mtfall - t2 - 0.5n) * 1e9
 let ok = (h1 eq 1) * (h2 eq 1)
 echo "hits_10fc_10 = $&h1"
 echo "hits_125fc_10 = $&h2"

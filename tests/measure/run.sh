@@ -24,6 +24,11 @@ check falls "$out" falls_b 2 2
 check falls "$out" falls_c 0 0
 check falls "$out" falls_d 3 3
 check falls "$out" falls_inverted_c 1 1
+# the first fall's time: within 20 ns of its edge; none reads 1000 s
+check falls "$out" tfall_a_us 1.0 1.02
+check falls "$out" tfall_b_us 3.0 3.02
+check falls "$out" tfall_c_s 1000 1001
+check falls "$out" tfall_inverted_c_us 1.5 1.52
 # refused CASE OUTPUT NAME...: an ngspice error, and none of the figures NAME printed
 refused() {
   local c="$1" o="$2" ok=1 n; shift 2

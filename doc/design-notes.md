@@ -289,3 +289,11 @@ dumped from signoff's run folder) showed four causes; each fix below was run on 
     parked and fast-mode points fail. Fix: Newton starts on x and the input for the benches that
     start awake (benches/awake.inc); the first version named xch.in, which does not exist, and
     failed at ff_hot; corrected to in.
+60. **dpulse gave no figure at ff_hot and a wrong state at ss_cold** (make test, clean clone): at
+    the starting threshold of 0.07 V the operating point failed at ff_hot and reached only the
+    transient fallback at ss_cold, with sp - sn at -1 V (the gain step read -0.57 fC). At 0.1 to
+    0.5 V the same deck converges at both by gmin stepping. Fix: dpulse starts at 0.2 V; the gain
+    step reads sp - sn, so no figure depends on it. Then the 80 fC pair at tt printed a walk of
+    -12.6 ns: the delay was taken from the first point below VDDD/2, and the output was still low
+    from the 80 fC pulse at the second step. Fix: the delay from the first fall in the window
+    (benches/meas/falls.ctl, mtfall, with its own test cases); 3.3 ns.
