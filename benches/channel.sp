@@ -33,6 +33,7 @@ let mbto = 0.199u
 let mpfrom = 0.2u
 let mpto = 0.5u
 .include benches/meas/gain.ctl
+.include benches/meas/settled.ctl
 let gain_v_fc = mgain
 let vthr = 0.7 * gain_v_fc
 * the calibration capacitor as measured (it moves +-10 % with the corner): every step below is

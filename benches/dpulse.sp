@@ -43,6 +43,7 @@ let mbto = 0.199u
 let mpfrom = 0.2u
 let mpto = 0.5u
 .include benches/meas/gain.ctl
+.include benches/meas/settled.ctl
 let vthr = 0.7 * mgain
 let ccal = mqfc * 1e-15 / 20m
 let s10 = v(nqbig)[0] * 1e-15 / ccal

@@ -84,6 +84,7 @@ let mbto = 0.199u
 let mpfrom = 0.2u
 let mpto = 0.5u
 .include benches/meas/gain.ctl
+.include benches/meas/settled.ctl
 let v_per_e = (mpeak - mbase) / (mqfc * 1e-15 / qe)
 * total output noise at sp - sn, each device's density at every point (noise1: spectra, noise2:
 * integrals)

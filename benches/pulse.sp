@@ -32,6 +32,7 @@ let mbto = 0.199u
 let mpfrom = 0.2u
 let mpto = 0.5u
 .include benches/meas/gain.ctl
+.include benches/meas/settled.ctl
 * from the middle of the injection edge
 let tpeak_ns = (mtpeak - 0.2005u) * 1e9
 let gain_mv_fc = mgain * 1e3

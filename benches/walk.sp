@@ -26,6 +26,7 @@ let mbto = 0.199u
 let mpfrom = 0.2u
 let mpto = 0.5u
 .include benches/meas/gain.ctl
+.include benches/meas/settled.ctl
 let vthr = 0.7 * mgain
 * steps sized by the measured calibration capacitor (it moves +-10 % with the corner)
 let ccal = mqfc * 1e-15 / 20m

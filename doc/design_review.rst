@@ -64,9 +64,9 @@ the figures are those of the clean-clone run in the README unless a run is named
      - noise at every corner
      - handled
    * - R12 wake-up window sized for the typical Rf*Cf
-     - the servo stays fast for 15 cycles after the reset release; ready 3 cycles later
+     - the servo stays fast for 36 cycles after the reset release; ready 3 cycles later
      - wake at every corner and at the counts 0 and 63
-     - handled: the fast window is 36 cycles (six Rf x Cf at ss_cold)
+     - handled: 36 cycles are six Rf x Cf at ss_cold
    * - W1 the fast servo must settle the reset-release step before ready
      - a fast OTA of its own (15 uA) during blr_fast, margin 70 deg
      - blr prints pm_fast_deg at every corner; wake
@@ -83,7 +83,8 @@ the figures are those of the clean-clone run in the README unless a run is named
        prints the baseline at ready
      - wake at every corner and counts 0 and 63 (rows wake_gain, wake_false, wake_gain_counts,
        wake_false_counts); blr in both modes (pm_deg, pm_fast_deg)
-     - met (0.05 / 1.02 / 3.27 %, schematic, wake); the feedback switch opens after the collector
+     - met (0.008 / 0.89 / 3.20 % at tt / ss_cold / ff_hot, schematic, wake; at most 4.50 % at
+       the crossings); the feedback switch opens after the collector
        switch, the filter bypass is held through the fast window, the awake mirror is pre-biased
        in reset (doc/design-notes.md 49-52)
    * - D2 the channel fired at 0.55 fC at ss_cold when set to 0.7 fC
@@ -92,13 +93,14 @@ the figures are those of the clean-clone run in the README unless a run is named
        1.67 V (ff_hot); the fixture's threshold common mode is 1.0 V
      - row thr_nominal (0.7 +- 0.05 fC at every corner); comp (trip against both common modes);
        thresh with 30 samples at the three corners (README); walk read again at a true 0.7 fC
-     - handled
+     - handled: nominal 0.688 / 0.688 / 0.680 fC at tt / ss_cold / ff_hot; 30 samples: mean
+       0.698 / 0.701 / 0.685 fC, sigma 0.061 / 0.075 / 0.055 fC (thresh, schematic)
    * - D3 the common-base npn saw Vce = VDDA in power-down
      - a power-down detector in the shaper switches Rd's top off, ties the CB's collector to its
        emitter and parks vint (at VDDA, where the OTAs draw nothing)
      - wake prints every npn's highest Vce (row npn_vce); power (pd_current)
-     - power-down and the CB's wake-up handled (0.94 to 1.00 V); open: stage 3 at 1.72 V at ff_hot
-       (npn_vce), and the fixture and wake bench keep the 1 TOhm shunt (signoff/pending; notes 57-58)
+     - power-down and the CB's wake-up handled (0.94 to 1.00 V); open: stage 3 at 1.52 V at tt and
+       1.72 V at ff_hot (npn_vce), and the fixture and wake bench keep the 1 TOhm shunt (signoff/pending; notes 57-58)
    * - D4 the noise budget had a large unexplained share
      - the noise bench prints every group's share, the squares adding up to the total; the shares
        showed the CB base bias and the load-bias filter's coupling; the CB base bias was rebuilt
@@ -119,7 +121,9 @@ the figures are those of the clean-clone run in the README unless a run is named
    * - D7 every hit left an undershoot that outlived the pulse
      - the awake servo is slow (crossover 30 to 50 kHz) and slew-limited at its 50 nA tail
      - dpulse (rows double_pulse, double_pulse_walk*, double_pulse_80fc) at every corner
-     - see the README; 80 fC then 2 fC at 0.3 us at ss_cold was missed in the crossing record
+     - 10 fC then 1.25 fC: 3 of 3 pairs at every corner, walk at most 14.2 ns (ss_cold, 1 us);
+       open: 80 fC then 2 fC misses the 0.3 us pair at ss_cold (the output is still low from the
+       80 fC pulse; signoff/pending)
    * - D8 reset released on a count alone
      - the bias block gives bias_ok (both cores running); the sequencer releases reset once
        bias_ok has held for 21 cycles and not before a floor of max(16, cnt/2) cycles

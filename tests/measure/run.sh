@@ -39,6 +39,15 @@ refused() {
 }
 out=$(run falls_missing.sp)
 refused falls_missing "$out" falls
+out=$(run settled.sp)
+check settled "$out" settled_sound 1 1
+check settled "$out" settled_sound_low 1 1
+out=$(run settled_rail.sp)
+refused settled_rail "$out" settled_rail
+out=$(run settled_base.sp)
+refused settled_base "$out" settled_base
+out=$(run settled_missing.sp)
+refused settled_missing "$out" settled_missing
 out=$(run spread.sp)
 check spread "$out" spread_up 15 15
 check spread "$out" spread_down 15 15

@@ -26,55 +26,62 @@ A clocked power sequencer in SystemVerilog drives it. Its headline is noise: at 
 ## Results
 
 Every figure below is from the transistor-level schematic (kit devices, estimated wire loads), from
-one run of `make test` (`signoff run signoff/goosefe.toml`, the whole sign-off) on a clean clone,
-read from its spec/values.csv; the threshold spreads at ss_cold and ff_hot are from separate runs
-named beside them. The noise figures are .noise estimates at the awake operating point (ngspice's
-devices are silent in transient). No block is drawn yet, so the rows that the specification sets on
-extracted layout (ENC, gain) are shown on the schematic. The sign-off's kind "models" does not
-itself check that the corners are there or that the blocks are transistors: every bench here
-instantiates circuits/channel.spice (transistors only, kit devices) and runs at all three corners.
-Corners: tt (1.8 V, 27 C), ss_cold (ss, passives and npn wcs, 1.62 V, -20 C), ff_hot (ff, bcs,
-1.98 V, 70 C). Unmet rows are listed in signoff/pending with their reasons.
+one run of `make test` (`signoff run signoff/goosefe.toml`, the whole sign-off) on a clean clone of
+commit e3ede3d, read from its spec/values.csv; the threshold spreads at ss_cold and ff_hot are from
+the separate runs named below the tables. The noise figures are .noise estimates at the awake
+operating point (ngspice's devices are silent in transient). No block is drawn yet, so the rows
+that the specification sets on extracted layout (ENC, gain) are shown on the schematic. The
+sign-off's kind "models" does not itself check that the corners are there or that the blocks are
+transistors: every bench here instantiates circuits/channel.spice (transistors only, kit devices)
+and runs at all three corners. Corners: tt (1.8 V, 27 C), ss_cold (ss, passives and npn wcs,
+1.62 V, -20 C), ff_hot (ff, bcs, 1.98 V, 70 C). Unmet rows are listed in signoff/pending with their
+reasons.
 
 | row (locked) | limit | tt | ss_cold | ff_hot | bench | status |
 |---|---|---|---|---|---|---|
 | main function (windows right, of 5) | 5 | 5 | 5 | 5 | channel | met |
-| ENC at 14 pF (e rms) | <= 1100 (stretch 900) | 901 | 876 | 918 | noise | met; stretch missed at tt and ff_hot |
-| peaking time, 2 fC (ns) | 28 to 45 | 34.9 | 41.1 | 29.1 | pulse | met |
-| gain at the comparator input (mV/fC) | >= 60 | 153 | 141 | 163 | pulse | met |
-| time walk 1.25 to 10 fC at a true 0.7 fC (ns) | <= 15 | 11.4 | 13.5 | 9.43 | walk | met |
-| threshold spread (fC, sigma of 30 mismatch samples) | <= 0.15 | 0.162 | | | thresh | **unmet** (pending) |
-| enable to ready (us) | <= 2 | 1.84 | 1.86 | 1.79 | wake | met |
-| 2 fC 0.34 us after ready vs a long run (%) | <= 5 | 2.67 | **31.1** | 3.64 | wake | **unmet at ss_cold** (pending) |
+| ENC at 14 pF (e rms) | <= 1100 (stretch 900) | 929 | 899 | 949 | noise | met; stretch met only at ss_cold |
+| peaking time, 2 fC (ns) | 28 to 45 | 35.0 | 41.3 | 29.1 | pulse | met |
+| gain at the comparator input (mV/fC) | >= 60 | 152 | 140 | 161 | pulse | met |
+| time walk 1.25 to 10 fC at 0.7 fC (ns) | <= 15 | 10.9 | 13.2 | 8.93 | walk | met |
+| threshold spread (fC, sigma of 30 mismatch samples) | <= 0.15 | 0.061 | | | thresh | met (row at tt; other corners below) |
+| enable to ready (us) | <= 2 | 1.79 | 1.79 | 1.79 | wake | met |
+| 2 fC 0.34 us after ready vs a long run (%) | <= 5 | 0.008 | 0.89 | 3.20 | wake | met |
 | false hits, enable through the first pulse | 0 | 0 | 0 | 0 | wake | met |
-| Vce of the input npn, all states (V) | <= 1.2 | 0.75 | 0.947 | 0.713 | wake | met |
-| analog active power (mW) | <= 1.4 | 0.912 | | | power | met (row at tt) |
-| analog power-down current (uA) | <= 2 | | | 0.004 | power | met |
-| CSA loop phase margin (deg) | >= 45 | 99.6 | 99.4 | 99.5 | loop | met |
-| servo phase margin, awake (deg) | >= 45 | 83.3 | 84.3 | 82.2 | blr | met |
-| bias start-up to 1 % of the final current, held to 0.9-1.1 of VT ln8/R (us) | <= 1 | 0.476 | 0.938 | 0.31 | startup | met |
+| Vce of the input npn, all states (V) | <= 1.2 | 0.753 | 0.949 | 0.715 | wake | met |
+| analog active power (mW) | <= 1.4 | 0.909 | | | power | met (row at tt) |
+| analog power-down current (uA) | <= 2 | | | 0.004 | power | met (row at ff_hot) |
+| CSA loop phase margin (deg) | >= 45 | 99.5 | 99.4 | 99.4 | loop | met |
+| servo phase margin, awake (deg) | >= 45 | 85.9 | 86.5 | 85.2 | blr | met |
+| bias start-up to 1 % of the final current, held to 0.9-1.1 of VT ln8/R (us) | <= 1 | 0.466 | 0.912 | 0.307 | startup | met |
 | model, logic, flow rows | | | | | | not built (pending) |
 
 | row (the project's own) | limit | tt | ss_cold | ff_hot | bench | status |
 |---|---|---|---|---|---|---|
-| nominal threshold set to 0.7 fC (fC) | 0.65 to 0.75 | 0.696 | 0.696 | 0.688 | thresh | met |
+| nominal threshold set to 0.7 fC (fC) | 0.65 to 0.75 | 0.688 | 0.688 | 0.680 | thresh | met |
 | main function with 1 ohm and 1 nH in each ground return | 5 | 5 | 5 | 5 | channel | met |
-| wake gain at counts 0 and 63 (%) | <= 5 | 2.67 | **31.1** | 3.64 | wake | unmet at ss_cold |
-| wake false hits at counts 0 and 63 | 0 | 0 | 0 | 0 | wake | met |
-| highest Vce of every npn13G2 (V) | <= 1.5 | **1.63** | **1.57** | **1.73** | wake | **unmet** (pending) |
+| wake gain at counts 0 / 63 (%) | <= 5 | 0.074 / 0.025 | 2.04 / 0.001 | 3.14 / 3.22 | wake | met |
+| wake false hits at counts 0 / 63 | 0 | 0 / 0 | 0 / 0 | 0 / 0 | wake | met |
+| highest Vce of every npn13G2, all states (V) | <= 1.5 | **1.52** | 1.28 | **1.72** | wake | **unmet at tt and ff_hot** (pending) |
 | 10 fC then 1.25 fC at 0.3, 0.5, 1 us (pairs right, of 3) | 3 | 3 | 3 | 3 | dpulse | met |
-| walk of the 1.25 fC hit 0.3 / 0.5 / 1 us after 10 fC (ns) | <= 15 | 11.5 / 12.3 / 12.4 | 12.6 / 13.9 / 14.5 | 9.89 / 10.2 / 10.3 | dpulse | met |
-| 80 fC then 2 fC (pairs right, of 3) | 3 | 3 | **2** | 3 | dpulse | unmet at ss_cold |
-| VDDA before VDDD: parked (flag) / current (uA) | 1 / <= 2 | 1 / 0.009 | 1 / 0.009 | 1 / 0.011 | supply | met |
-| servo phase margin, fast mode (deg) | >= 45 | no figure | | | blrfast | open (operating point) |
+| walk of the 1.25 fC hit 0.3 / 0.5 / 1 us after 10 fC (ns) | <= 15 | 10.8 / 11.6 / 12.0 | 12.0 / 13.6 / 14.2 | 9.10 / 9.53 / 9.58 | dpulse | met |
+| 80 fC then 2 fC at 0.3, 0.5, 1 us (pairs right, of 3) | 3 | 3 | **2** | 3 | dpulse | **unmet at ss_cold** (pending) |
+| VDDA before VDDD: parked (flag) / current (uA) | 1 / <= 2 | 1 / 0.007 | 1 / 0.007 | 1 / 0.009 | supply | met |
+| servo phase margin, fast mode (deg) | >= 45 | 72.1 | 74.0 | 71.8 | blrfast | met |
 
-Threshold mean and spread (30 mismatch samples, nominal threshold 0.7 fC): 0.162 fC sigma at tt
-(the clean-clone run above). At ss_cold and ff_hot the spread on the final circuits was not run; on
-the same comparator with the shaper before this landing's baseline-holder change it was mean 0.715 /
-0.732 / 0.678 fC and sigma 0.143 / 0.158 / 0.126 fC at tt / ss_cold / ff_hot (`signoff sim
-signoff/goosefe.toml thresh --corner C`).
+Baseline at ready (wake bench, sp - sn less its settled value, the same run): -46, -41 and -12 mV
+at tt, ss_cold and ff_hot (a step left by the load-bias filter's bypass letting go at reset's end;
+it decays by the first pulse, 0.34 us after ready, to within the wake-gain figures above).
 
-The DC table (pulse bench, schematic, the same clean-clone run):
+Threshold mean and spread (thresh bench, 30 mismatch samples each, nominal threshold 0.7 fC):
+
+| corner | mean (fC) | sigma (fC) | run |
+|---|---|---|---|
+| tt | 0.698 | 0.061 | the make test run above (mean read from its 30 samples' run.log) |
+| ss_cold | 0.701 | 0.075 | `signoff sim signoff/goosefe.toml thresh --corner ss_cold --samples 30` |
+| ff_hot | 0.685 | 0.055 | `signoff sim signoff/goosefe.toml thresh --corner ff_hot --samples 30` |
+
+The DC table (pulse bench, schematic, the same make test run):
 
 | corner | x_dc (V) | Vce(Q1) (V) | load Vsd (V) | cascode Vds at the 10 fC peak (V) |
 |---|---|---|---|---|
@@ -82,11 +89,22 @@ The DC table (pulse bench, schematic, the same clean-clone run):
 | ss_cold | 1.123 | 0.430 | 0.497 | 0.636 |
 | ff_hot | 0.970 | 0.592 | 1.010 | 0.323 |
 
-The noise bench prints every group's share of the ENC (share_* figures: Q1's series and base noise,
-Rf, Rpz, the shaper's input resistors, the bleed and load, the bias, the servo, the shaper's
-references and stages, the comparator, the detector leakage and the rest, squares adding up to
-the total). Crossing runs: doc/crossings.md (`make crossings`, recorded on the circuits before the
-last changes of this landing).
+Noise shares (noise bench, the same run; e rms, their squares adding up to the ENC within 0.5 %):
+
+| corner | ENC | Q1 series | Q1 base | Rf | Rpz | shaper inputs | bleed and load | bias | shaper references | shaper stages | servo | leakage |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 929 | 492 | 325 | 126 | 136 | 387 | 266 | 355 | 335 | 142 | 72 | 55 |
+| ss_cold | 899 | 485 | 298 | 106 | 115 | 369 | 276 | 363 | 307 | 139 | 67 | 59 |
+| ff_hot | 949 | 493 | 327 | 154 | 163 | 403 | 247 | 346 | 367 | 141 | 79 | 52 |
+
+Crossing runs (doc/crossings.md, `make crossings` on commit e3ede3d, the circuits of this table):
+every row that the crossing configuration holds is met at every crossing (ss at -20 C and 1.98 V;
+ff at 70 C and 1.62 V; wcs passives with ff MOS; bcs passives with ss MOS; VDDA before VDDD;
+0 nA leakage). Wake gain comes nearest its limit at ss with bcs passives (4.50 %) and ss at 1.98 V
+(4.47 %). The highest npn Vce is over 1.5 V there too (1.58 V at ss, 1.98 V, -20 C and at wcs
+passives with ff MOS), in npn_vce's pending entry. The comparator bench gave no figure at ss,
+1.98 V, -20 C (its transient stopped at the trip; signoff/pending); the channel and wake benches
+there work. 80 fC then 2 fC misses the 0.3 us pair at ss_cold (the row above).
 
 ## Operating conditions stated by the design
 - **Threshold common mode** (the mean of vthp and vthn): the comparator's trip stays within 2 % of

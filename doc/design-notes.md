@@ -297,3 +297,19 @@ dumped from signoff's run folder) showed four causes; each fix below was run on 
     -12.6 ns: the delay was taken from the first point below VDDD/2, and the output was still low
     from the 80 fC pulse at the second step. Fix: the delay from the first fall in the window
     (benches/meas/falls.ctl, mtfall, with its own test cases); 3.3 ns.
+61. **Threshold spread 0.117 fC at ss_cold and 0.108 fC at ff_hot** (thresh, 30 samples) against
+    0.061 fC at tt: one sample each read 0.20 fC (ss_cold 29) and 1.20 fC (ff_hot 30), the ends of
+    the search. Cause: their operating points went to ngspice's transient fallback and started the
+    shaper at a rail (sp - sn -1 V; the gain step read -0.30 fC); tran's operating point starts
+    Newton from the end of the previous analysis, and `op` from scratch converged in both. The deck
+    printed a figure all the same. Fixes: each trial re-reads the deck (alterparam, reset); the
+    gain step and every trial refuse a channel that is not settled (an error, no figure); a start
+    on sp, sn and vint in thresh (6 of 90 samples needed it). From the fallback's state the awake
+    servo (slew about 1 mV/us) had not brought the baseline back 60 us later: only a wake-up
+    through the fast mode restores a baseline that has been driven off. With those fixes one
+    ff_hot sample still stopped: the op of every trial (threshold at its trial value, about 0.1 V,
+    from t = 0) failed in the fallback while the gain step's op at 0.2 V converged. Fix: `op`
+    before every tran, and each trial starts at the gain step's operating point (threshold 0.2 V
+    at t = 0, moved to the trial value from 20 to 70 ns; hits read after 0.15 us). After: 30 of 30
+    samples at each corner, sigma 0.075 fC at ss_cold and 0.055 fC at ff_hot (mean 0.701 and
+    0.685 fC; thresh, schematic, 30 samples).
