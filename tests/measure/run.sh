@@ -48,6 +48,10 @@ out=$(run settled_base.sp)
 refused settled_base "$out" settled_base
 out=$(run settled_missing.sp)
 refused settled_missing "$out" settled_missing
+out=$(run settled_double.sp)
+refused settled_double "$out" settled_double
+out=$(run settled_sign.sp)
+refused settled_sign "$out" settled_sign
 out=$(run spread.sp)
 check spread "$out" spread_up 15 15
 check spread "$out" spread_down 15 15
