@@ -8,24 +8,13 @@ vbe ben 0 {vddd}
 vrs rs 0 0
 vbf bf 0 0
 vmk mk 0 0
-* threshold and calibration step as parameters: each trial re-reads the deck (alterparam, reset), so
-* that its operating point starts from scratch. Started from the state at the end of the previous
-* trial, Newton's iteration diverged (NaN) in some mismatch samples and ngspice's transient fallback
-* left the shaper at the rail (sp - sn at -1 V), which read as a threshold of 0.2 or 1.2 fC. Step 1
-* runs at a threshold of 0.2 V (about 1.3 fC), as in dpulse; it reads sp - sn only.
-* Newton's start on the shaper's outputs and the servo's node as well (thresh only: a start on vint
-* made the fast-mode and parked points of other benches fail): without it, the points of 6 of 90
-* samples (tt, ss_cold, ff_hot) went to ngspice's transient fallback and stopped with sp - sn near
-* -1 V and vint off its level (0.45 to 1.26 V); the slow awake servo does not bring that back within
-* a run (sp - sn still at a rail 60 us later in one sample). With the start all 6 converged by gmin
-* stepping. The levels are the circuit's own (sp, sn 0.89 to 1.05 V; vint 0.92 to 1.13 V).
-* Each tran follows an op: tran's own operating point (ngspice's transient mode) failed in samples
-* where op converged, and tran then starts from op's solution.
-* Every run starts from one operating point: the threshold holds 0.2 V at t = 0 and moves to its
-* trial value from 20 to 70 ns, and the calibration step is 0 until 0.2 us, so that each trial's op is
-* the gain step's op. With the threshold at its trial value (about 0.1 V) from t = 0, the op of one
-* ff_hot sample failed in every trial (transient fallback, "timestep too small") while the gain
-* step's op at 0.2 V converged. A hit is read after 0.15 us only.
+* Operating point (doc/design-notes.md 61): every run, the gain step and each trial, starts from
+* one op: the threshold holds 0.2 V at t = 0 and moves to the trial's value from 20 to 70 ns, and
+* the calibration step waits until 0.2 us; each trial re-reads the deck (alterparam, reset) and runs
+* `op` before its tran. The nodeset starts Newton at the circuit's own levels (sp, sn 0.89 to
+* 1.05 V; vint 0.92 to 1.13 V). Started otherwise, some mismatch samples reached only ngspice's
+* transient fallback, with the shaper at a rail, and read a threshold at an end of the search.
+* A trial that does not start settled is an error; a hit is read after 0.15 us.
 .nodeset v(xch.sp)=1.0 v(xch.sn)=1.0 v(xch.xsh.vint)=1.1
 .param vthr = 0.2 vstep = 20m
 vth thsrc 0 pwl(0 0.2 20n 0.2 70n {vthr})

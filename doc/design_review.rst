@@ -94,7 +94,9 @@ the figures are those of the clean-clone run in the README unless a run is named
      - row thr_nominal (0.7 +- 0.05 fC at every corner); comp (trip against both common modes);
        thresh with 30 samples at the three corners (README); walk read again at a true 0.7 fC
      - handled: nominal 0.688 / 0.688 / 0.680 fC at tt / ss_cold / ff_hot; 30 samples: mean
-       0.698 / 0.701 / 0.685 fC, sigma 0.061 / 0.075 / 0.055 fC (thresh, schematic)
+       0.698 / 0.701 / 0.685 fC, sigma 0.061 / 0.075 / 0.055 fC (thresh, schematic); open at the
+       crossing ff, 1.62 V, 70 C, where the shaper's common mode falls under the comparator's
+       range (signoff/pending crossing_thcm; doc/design-notes.md 62)
    * - D3 the common-base npn saw Vce = VDDA in power-down
      - a power-down detector in the shaper switches Rd's top off, ties the CB's collector to its
        emitter and parks vint (at VDDA, where the OTAs draw nothing)

@@ -110,11 +110,12 @@ there work. 80 fC then 2 fC misses the 0.3 us pair at ss_cold (the row above).
 - **Threshold common mode** (the mean of vthp and vthn): the comparator's trip stays within 2 % of
   its value at the shaper's output common mode for 0.89 to 1.33 V at ss_cold, 0.85 to 1.50 V at tt
   and 0.83 to 1.67 V at ff_hot (comp bench, 100 mV threshold, schematic). The benches use 1.0 V.
-  At the crossing ff, 1.62 V, 70 C the range shrinks to 0.70 to 0.72 V, around the shaper's
-  0.705 V there: at 1.0 V the trip is 102.3 mV against 94.5 mV at the shaper's common mode (+8 %;
-  comp, doc/crossings.md). A threshold DAC for low VDDA at high temperature should follow the
-  shaper's common mode. The channel's own threshold was not searched at that crossing (thresh is
-  not among the crossing runs).
+  At the crossing ff, 1.62 V, 70 C the shaper's outputs sit at 0.705 V, under the comparator's
+  input range: the signal pair's tail node is at 0.12 V, under its saturation voltage (an
+  operating-point run of the comparator at that corner). The trip then depends on the threshold's
+  common mode: for 100 mV set it is 102.3 mV at the benches' 1.0 V (+2.3 %) and 94.5 mV at 0.705 V
+  (comp, doc/crossings.md). The channel's own threshold was not searched at that crossing (thresh
+  is not among the crossing runs); signoff/pending, crossing_thcm.
   The shaper's outputs sit at VDDA - 0.8 V x T/300 K (0.95 V at ss_cold, 1.0 V at tt, 1.07 V at
   ff_hot).
 - **Output**: an open-drain sink of about 100 uA (PTAT: about 83, 100 and 115 uA at ss_cold, tt and

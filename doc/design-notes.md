@@ -304,7 +304,8 @@ dumped from signoff's run folder) showed four causes; each fix below was run on 
     Newton from the end of the previous analysis, and `op` from scratch converged in both. The deck
     printed a figure all the same. Fixes: each trial re-reads the deck (alterparam, reset); the
     gain step and every trial refuse a channel that is not settled (an error, no figure); a start
-    on sp, sn and vint in thresh (6 of 90 samples needed it). From the fallback's state the awake
+    on sp, sn and vint in thresh only (6 of 90 samples needed it; in the fixture, the start on vint
+    made the fast-mode and parked points of other benches fail). From the fallback's state the awake
     servo (slew about 1 mV/us) had not brought the baseline back 60 us later: only a wake-up
     through the fast mode restores a baseline that has been driven off. With those fixes one
     ff_hot sample still stopped: the op of every trial (threshold at its trial value, about 0.1 V,
@@ -313,3 +314,17 @@ dumped from signoff's run folder) showed four causes; each fix below was run on 
     at t = 0, moved to the trial value from 20 to 70 ns; hits read after 0.15 us). After: 30 of 30
     samples at each corner, sigma 0.075 fC at ss_cold and 0.055 fC at ff_hot (mean 0.701 and
     0.685 fC; thresh, schematic, 30 samples).
+62. **The threshold's common-mode range collapsed to 0.70-0.72 V at the crossing ff, 1.62 V,
+    70 C** (comp, make crossings). Cause: the shaper's outputs sit at VDDA - 0.8 V x T/300 K,
+    0.705 V there, under the comparator's input range (0.83 V at ff_hot): the signal pair's tail
+    node is at 0.12 V, under its saturation voltage, so its current falls against the threshold
+    pair's, which moves with the threshold's common mode (operating point of the comparator at
+    that corner with a 100 mV threshold: trip 94.3 mV at a threshold common mode of 0.705 V,
+    100.7 mV at 0.82 V, 102.1 mV at 1.0 V; the same 0.705 V signal common mode at 1.98 V gives
+    96.3 mV). The channel at the benches' 1.0 V trips 2.3 % high there. Not fixed yet
+    (signoff/pending, crossing_thcm): the shaper's output common mode should not fall with VDDA
+    and temperature, or the comparator's range should reach lower.
+63. **The comparator bench gave no figure at the crossing ss, 1.98 V, -20 C** (comp, make
+    crossings): its transient stopped with "timestep too small" at the common-mode copy's tail node
+    (xcm.ta) at 4.86 us, as that copy neared its trip on the first input ramp. The channel and wake
+    benches at that crossing work. Cause not found yet; not fixed (signoff/pending, crossing_comp).
