@@ -27,7 +27,7 @@ A clocked power sequencer in SystemVerilog drives it. Its headline is noise: at 
 
 Every figure below is from the transistor-level schematic (kit devices, estimated wire loads), from
 one run of `make test` (`signoff run signoff/goosefe.toml`, the whole sign-off) on a clean clone of
-commit decec3e (make test 1041 s), read from its spec/values.csv; the threshold spreads at ss_cold and ff_hot are from
+commit 82bdcbf (make test 1012 s), read from its spec/values.csv; the threshold spreads at ss_cold and ff_hot are from
 the separate runs named below the tables. The noise figures are .noise estimates at the awake
 operating point (ngspice's devices are silent in transient). No block is drawn yet, so the rows
 that the specification sets on extracted layout (ENC, gain) are shown on the schematic. The
