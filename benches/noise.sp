@@ -21,12 +21,12 @@
 *                  stage 3 (xq3*, xrdg3*, xmt3*, xrl3*, xcl3*)
 *   shaper_ref     the shaper's local references: vb1 (xmb1-3, xrb, xqb, xcb1) and c1ref (xmref,
 *                  xrref, xcref)
-*   rpz            the pole-zero network: xch.xsh.xpz* and xcd
+*   rpz            the pole-zero network: xch.xcsa.xpz* and xcd
 *   shaper_in      the shaper's input resistors at si: xch.xsh.xre, xrd, and xra (the servo's sink
 *                  degeneration, whose noise enters si as theirs does)
 *   rf             xch.xcsa.xr1-8 (xch.xcsa.xr*, but for the filter's xrf*)
 *   bleed_load     xch.xcsa.xmb, xmp
-*   q1_series      xch.xcsa.xq1 (the input npn and its wrapper's resistors), less q1_base
+*   q1_series      xch.xcsa.xq1a-h (the input npn's eight units and its wrapper's resistors), less q1_base
 *   q1_base        Q1's base current noise: its sources _ib, _ibep (shot) and _1overfbe* (flicker)
 *   rest           all else: the CSA's cascode, switches and clamp, the kit buffers, the bench
 * A group that matches no device, or whose share is not a positive number, prints no figure. The
@@ -183,11 +183,6 @@ while 1
         if ($k1 ge 0) or ($k2 ge 0) or ($k3 ge 0) or ($k4 ge 0) or ($k5 ge 0) or ($k6 ge 0) or ($k7 ge 0)
           set grp = shaper_ref
         end
-        strstr k1 "$nm" ".xch.xsh.xpz"
-        strstr k2 "$nm" ".xch.xsh.xcd."
-        if ($k1 ge 0) or ($k2 ge 0)
-          set grp = rpz
-        end
         strstr k1 "$nm" ".xch.xsh.xre."
         strstr k2 "$nm" ".xch.xsh.xrd."
         strstr k3 "$nm" ".xch.xsh.xra."
@@ -210,10 +205,15 @@ while 1
         if ($k1 ge 0) or ($k2 ge 0)
           set grp = bleed_load
         end
-        strstr k1 "$nm" ".xch.xcsa.xq1."
+        strstr k1 "$nm" ".xch.xcsa.xq1"
         if $k1 ge 0
           set grp = q1
           set isq1 = 1
+        end
+        strstr k1 "$nm" ".xch.xcsa.xpz"
+        strstr k2 "$nm" ".xch.xcsa.xcd."
+        if ($k1 ge 0) or ($k2 ge 0)
+          set grp = rpz
         end
       end
       * the spectrum's own total is no device

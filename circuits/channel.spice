@@ -12,8 +12,8 @@
 .include circuits/comparator.spice
 .include circuits/bias.spice
 .subckt channel in cal vthp vthn out bias_en_l rst_l blr_fast_l mask_l bias_ok vddd vdda vss vsso
-xcsa in cal x rst rstb vbp vcasc blr_fast blr_fastb vdda vss csa
-xsh x sp sn nb nb_blr rst blr_fast blr_fastb vdda vss shaper
+xcsa in cal x si rst rstb vbp vcasc blr_fast blr_fastb vdda vss csa
+xsh si sp sn nb nb_blr rst blr_fast blr_fastb vdda vss shaper
 xcmp sp sn vthp vthn gate out nb nb_out vdda vss vsso comparator
 xbias bias_en_l rst_l blr_fast_l mask_l vddd vdda vss vbp vcasc nb nb_blr nb_out rst rstb blr_fast blr_fastb gate bias_ok bias
 .ends channel

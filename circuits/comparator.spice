@@ -17,10 +17,12 @@
 * between small and large overdrive comes mostly from how slowly h crosses the first inverter.
 * nb, nb_out: gates of a diode-connected w=2u l=2u sg13_hv_nmos unit at 5 uA (PTAT). In power-down
 * both sit at VSS: every branch stops, the detector (pdx) pulls h low, the sink is off.
-* Grounds: vss for everything but the output sink; vsso is the sink's own return (switch and
-* mirror sources and bodies), so the 100 uA switched on every hit never flows in the ground of the
+* Grounds: vss for everything but the output sink; vsso is the sink's own return (the mirror's
+* sources), so the 100 uA switched on every hit never flows in the ground of the
 * channel's input transistor. The mirror's gate (nb_out) is referred to vss: vss and vsso meet
 * off the block, and a difference of 1 mV between them moves the sink current by about 1 %.
+* Bodies: every NMOS body is the p-substrate, which only vss taps (vsso carries no tap, so that the
+* sink's current stays off the substrate); the sink's bodies are therefore on vss, as drawn.
 .subckt comparator sp sn vthp vthn gate out nb nb_out vdda vss vsso
 
 * --- tail reference: 5 uA from nb re-mirrored (PMOS) into a tail diode of the tails' own
@@ -68,8 +70,6 @@ XL2a d2  d2  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=1  ; load side 2, unit a
 XL2b d2  d2  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=1  ; load side 2, unit b
 XL2c d2  d2  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=1  ; load side 2, unit c
 XL2d d2  d2  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=1  ; load side 2, unit d
-XCw_d1 d1 vss cparasitic c=5f                         ; estimated wire load
-XCw_d2 d2 vss cparasitic c=5f                         ; estimated wire load
 
 * --- second stage: each side's load current copied 1:1 (4 units, about 20 uA); side 2 is
 * --- turned by an NMOS mirror and subtracted at h, a high-impedance node of about 30 fF;
@@ -124,31 +124,30 @@ XN1n nd  f     nx   vss  sg13_hv_nmos w=2u l=0.45u ng=1
 XN2n nx  gate  vss  vss  sg13_hv_nmos w=2u l=0.45u ng=1
 XI3p en  nd    vdda vdda sg13_hv_pmos w=4u l=0.45u ng=1 ; drives the switch gate
 XI3n en  nd    vss  vss  sg13_hv_nmos w=2u l=0.45u ng=1
-XCw_en en vss cparasitic c=5f                        ; estimated wire load
 
-* --- output: series switch over a 20-unit mirror of nb_out (20 x 5 uA = 100 uA), sources and
-* --- bodies on vsso. Compliance (comp bench, within 10 % of the current at out = 1 V): down to
+* --- output: series switch over a 20-unit mirror of nb_out (20 x 5 uA = 100 uA), sources on vsso,
+* --- bodies on the substrate (vss). Compliance (comp bench, within 10 % of the current at out = 1 V): down to
 * --- 0.21 V (ss_cold), 0.25 V (tt), 0.28 V (ff_hot); set by the mirror units' Vdsat (a 4x wider
 * --- switch gained under 2 % at 0.3 V, so the switch stays as it was).
-XSW  out en   s    vsso sg13_hv_nmos w=10u l=0.45u ng=2 ; about 1 kohm on: 0.1 V at 100 uA
-XO1  s  nb_out vsso vsso sg13_hv_nmos w=2u l=2u ng=1
-XO2  s  nb_out vsso vsso sg13_hv_nmos w=2u l=2u ng=1
-XO3  s  nb_out vsso vsso sg13_hv_nmos w=2u l=2u ng=1
-XO4  s  nb_out vsso vsso sg13_hv_nmos w=2u l=2u ng=1
-XO5  s  nb_out vsso vsso sg13_hv_nmos w=2u l=2u ng=1
-XO6  s  nb_out vsso vsso sg13_hv_nmos w=2u l=2u ng=1
-XO7  s  nb_out vsso vsso sg13_hv_nmos w=2u l=2u ng=1
-XO8  s  nb_out vsso vsso sg13_hv_nmos w=2u l=2u ng=1
-XO9  s  nb_out vsso vsso sg13_hv_nmos w=2u l=2u ng=1
-XO10 s  nb_out vsso vsso sg13_hv_nmos w=2u l=2u ng=1
-XO11 s  nb_out vsso vsso sg13_hv_nmos w=2u l=2u ng=1
-XO12 s  nb_out vsso vsso sg13_hv_nmos w=2u l=2u ng=1
-XO13 s  nb_out vsso vsso sg13_hv_nmos w=2u l=2u ng=1
-XO14 s  nb_out vsso vsso sg13_hv_nmos w=2u l=2u ng=1
-XO15 s  nb_out vsso vsso sg13_hv_nmos w=2u l=2u ng=1
-XO16 s  nb_out vsso vsso sg13_hv_nmos w=2u l=2u ng=1
-XO17 s  nb_out vsso vsso sg13_hv_nmos w=2u l=2u ng=1
-XO18 s  nb_out vsso vsso sg13_hv_nmos w=2u l=2u ng=1
-XO19 s  nb_out vsso vsso sg13_hv_nmos w=2u l=2u ng=1
-XO20 s  nb_out vsso vsso sg13_hv_nmos w=2u l=2u ng=1
+XSW  out en   s    vss  sg13_hv_nmos w=10u l=0.45u ng=2 ; about 1 kohm on: 0.1 V at 100 uA
+XO1  s  nb_out vsso vss  sg13_hv_nmos w=2u l=2u ng=1
+XO2  s  nb_out vsso vss  sg13_hv_nmos w=2u l=2u ng=1
+XO3  s  nb_out vsso vss  sg13_hv_nmos w=2u l=2u ng=1
+XO4  s  nb_out vsso vss  sg13_hv_nmos w=2u l=2u ng=1
+XO5  s  nb_out vsso vss  sg13_hv_nmos w=2u l=2u ng=1
+XO6  s  nb_out vsso vss  sg13_hv_nmos w=2u l=2u ng=1
+XO7  s  nb_out vsso vss  sg13_hv_nmos w=2u l=2u ng=1
+XO8  s  nb_out vsso vss  sg13_hv_nmos w=2u l=2u ng=1
+XO9  s  nb_out vsso vss  sg13_hv_nmos w=2u l=2u ng=1
+XO10 s  nb_out vsso vss  sg13_hv_nmos w=2u l=2u ng=1
+XO11 s  nb_out vsso vss  sg13_hv_nmos w=2u l=2u ng=1
+XO12 s  nb_out vsso vss  sg13_hv_nmos w=2u l=2u ng=1
+XO13 s  nb_out vsso vss  sg13_hv_nmos w=2u l=2u ng=1
+XO14 s  nb_out vsso vss  sg13_hv_nmos w=2u l=2u ng=1
+XO15 s  nb_out vsso vss  sg13_hv_nmos w=2u l=2u ng=1
+XO16 s  nb_out vsso vss  sg13_hv_nmos w=2u l=2u ng=1
+XO17 s  nb_out vsso vss  sg13_hv_nmos w=2u l=2u ng=1
+XO18 s  nb_out vsso vss  sg13_hv_nmos w=2u l=2u ng=1
+XO19 s  nb_out vsso vss  sg13_hv_nmos w=2u l=2u ng=1
+XO20 s  nb_out vsso vss  sg13_hv_nmos w=2u l=2u ng=1
 .ends comparator

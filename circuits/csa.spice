@@ -21,17 +21,26 @@
 * holds Vce(Q1) near 0.5 V at every corner; in power-down and reset Q1's collector is switched to
 * its base (Vce = Vbe), so the npn never sees more than its Vce limit.
 *
-* Ports: in (detector), cal (calibration input), x (output to the pole-zero network of the shaper),
+* Ports: in (detector), cal (calibration input), x (the CSA's output), si (the shaper's input, through
+*        the pole-zero network),
 *        rst/rstb (VDDA logic, reset while rst high), vbp (load bias from the bias block),
 *        vcasc (cascode gate), blr_fast/blr_fastb (VDDA logic, the servo's fast window: the
 *        load-bias filter stays bypassed through it), vdda, vss.
-.subckt csa in cal x rst rstb vbp vcasc blr_fast blr_fastb vdda vss
-* Input transistor: Nx = 8 brings rbb + re to about 20 Ohm (Nx = 1: about 135 Ohm, 4kT x 135 would
-* double the series noise); Cbe adds well under 1 % to the 14 pF strip.
+.subckt csa in cal x si rst rstb vbp vcasc blr_fast blr_fastb vdda vss
+* Input transistor: eight Nx = 1 units in parallel (the kit's fixed npn13G2 cell, drawn side by side)
+* bring rbb + re to about 20 Ohm (one unit: about 135 Ohm, 4kT x 135 would double the series noise);
+* Cbe adds well under 1 % to the 14 pF strip.
 * selft=0: Q1 sits at zero current in power-down, where the model's self-heating network stalls the
 * operating point (NaN at ff_hot); awake it dissipates under 0.3 mW, and the kit's rth for Nx = 8
-* (3260 K/W x (4/8)^0.9 = 1750 K/W) makes that under 0.5 K, about 1 mV of Vbe.
-XQ1 n1 in vss vss npn13G2 Nx=8 selft=0
+* (3260 K/W for one Nx = 1 unit at an eighth of the power) makes that under 0.5 K, about 1 mV of Vbe.
+XQ1A n1 in vss vss npn13G2 Nx=1 selft=0
+XQ1B n1 in vss vss npn13G2 Nx=1 selft=0
+XQ1C n1 in vss vss npn13G2 Nx=1 selft=0
+XQ1D n1 in vss vss npn13G2 Nx=1 selft=0
+XQ1E n1 in vss vss npn13G2 Nx=1 selft=0
+XQ1F n1 in vss vss npn13G2 Nx=1 selft=0
+XQ1G n1 in vss vss npn13G2 Nx=1 selft=0
+XQ1H n1 in vss vss npn13G2 Nx=1 selft=0
 * Current splitting: the bleed supplies 200 uA of Q1's 250 uA straight into the cascode's source,
 * so the load and cascode carry 50 uA. The load's output resistance (Early voltage about 7 V at
 * L = 1 um) then rises five-fold and the open-loop gain at x reaches about 1000 with gm(Q1) kept.
@@ -117,10 +126,18 @@ XDR2 rstb rstbf vss rhigh w=0.5u l=38.5u
 XDC2 rstbf vss cap_cmim w=25.6u l=25.6u
 XMR x rstf in vss sg13_hv_nmos w=10u l=0.45u
 XMRP in rstbf x vdda sg13_hv_pmos w=10u l=0.45u
+* Pole-zero network (x --(Cd || Rpz)--> si, the shaper's current-mode input): it sits in this cell, not
+* the shaper's, so that Rpz and Cd are drawn as one array with Rf and Cf: Rpz*Cd = Rf*Cf holds only
+* as far as the units match, and units side by side, interleaved, match best.
+XPZ1 x p1 vss rhigh w=0.5u l=38.5u
+XPZ2 p1 p2 vss rhigh w=0.5u l=38.5u
+XPZ3 p2 p3 vss rhigh w=0.5u l=38.5u
+XPZ4 p3 p4 vss rhigh w=0.5u l=38.5u
+XPZ5 p4 p5 vss rhigh w=0.5u l=38.5u
+XPZ6 p5 p6 vss rhigh w=0.5u l=38.5u
+XPZ7 p6 p7 vss rhigh w=0.5u l=38.5u
+XPZ8 p7 si vss rhigh w=0.5u l=38.5u
+XCD x si cap_cmim w=8.12u l=8.12u
 * Calibration capacitor, the same 100 fF unit: the benches measure the charge it injects.
 XCC cal in cap_cmim w=8.12u l=8.12u
-* Estimated wire loads (the kit's cparasitic, which follows the corner): the input net runs from the pad to Q1's base and the feedback network.
-XCw_in in vss cparasitic c=30f
-XCw_x x vss cparasitic c=15f
-XCw_n1 n1 vss cparasitic c=10f
 .ends csa

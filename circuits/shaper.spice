@@ -1,7 +1,7 @@
 * goosefe CR-RC shaper with baseline holder.
 *
 * Signal path (positive input charge -> sp - sn positive):
-*   x --(Cd || Rpz)--> si : pole-zero in current mode. Cd = Cf and Rpz = Rf (the CSA's units), so the
+*   x --(Cd || Rpz)--> si : pole-zero in current mode (drawn in the CSA cell with Rf and Cf). Cd = Cf and Rpz = Rf (the CSA's units), so the
 *       CSA's Rf*Cf decay is cancelled and a charge Q at the detector arrives at si as a charge Q.
 *   si : emitter of a common-base npn (low-impedance input, re about 16 kOhm at 1.6 uA against about
 *       200 fF on si: 3 ns). Its collector c1 carries Rd || Cd1: tau_d = rppd x cmim (the CR).
@@ -28,20 +28,10 @@
 * Bias: nb and nb_blr are gates of the bias block's w=2u l=2u NMOS unit at 5 uA (PTAT, rppd), so
 *   currents x rppd resistors give ratio-set, PTAT voltages.
 *
-* Ports: x (CSA output), sp sn (to the comparator), nb, nb_blr, rst (VDDA logic, reset while high),
+* Ports: si (input, from the CSA's pole-zero network, which sits in the CSA cell), sp sn (to the
+*        comparator), nb, nb_blr, rst (VDDA logic, reset while high),
 *        blr_fast/blr_fastb (VDDA logic, servo fast while blr_fast high), vdda, vss.
-.subckt shaper x sp sn nb nb_blr rst blr_fast blr_fastb vdda vss
-*
-* --- pole-zero: the same units as the CSA's Rf (8 x 125 kOhm rhigh) and Cf (100 fF cmim)
-XPZ1 x p1 vss rhigh w=0.5u l=38.5u
-XPZ2 p1 p2 vss rhigh w=0.5u l=38.5u
-XPZ3 p2 p3 vss rhigh w=0.5u l=38.5u
-XPZ4 p3 p4 vss rhigh w=0.5u l=38.5u
-XPZ5 p4 p5 vss rhigh w=0.5u l=38.5u
-XPZ6 p5 p6 vss rhigh w=0.5u l=38.5u
-XPZ7 p6 p7 vss rhigh w=0.5u l=38.5u
-XPZ8 p7 si vss rhigh w=0.5u l=38.5u
-XCD x si cap_cmim w=8.12u l=8.12u
+.subckt shaper si sp sn nb nb_blr rst blr_fast blr_fastb vdda vss
 *
 * --- common-base input
 * selft=0 on every npn of the shaper: they run at 1.6 to 10 uA with Vce under 1 V (under 10 uW, so the
@@ -279,11 +269,4 @@ XPI1 pdxb pdx vss vss sg13_hv_nmos w=0.45u l=0.45u
 XPI2 pdxb pdx vdda vdda sg13_hv_pmos w=0.45u l=0.45u
 XPVI vint pdxb vdda vdda sg13_hv_pmos w=1u l=0.45u
 *
-* Estimated wire loads (the kit's cparasitic, which follows the corner).
-XCw_si si vss cparasitic c=20f
-XCw_c1 c1 vss cparasitic c=10f
-XCw_d2a d2a vss cparasitic c=10f
-XCw_d2b d2b vss cparasitic c=10f
-XCw_sp sp vss cparasitic c=20f
-XCw_sn sn vss cparasitic c=20f
 .ends shaper
