@@ -1,13 +1,14 @@
 # goosefe: build the sequencer for the benches, characterise the channel, run the sign-off.
-#   make        build, then the typical-corner figures of the channel (schematic)
-#   make test   what CI runs: build, the measurement-code tests, then the whole sign-off
+#   make        build (the sequencer, the core's layout), then the typical-corner figures of the channel
+#   make layout the drawn core: build/gds/{csa,shaper,comparator}.gds from layout/core.tcl
+#   make test   what CI runs: build, the measurement-code tests, then every configuration in signoff/
 SHELL := /bin/bash
 CONFIG := signoff/goosefe.toml
 BENCHES_TT := pulse noise walk power channel
 
-.PHONY: all rtl typ test test-measure clean
+.PHONY: all rtl layout typ test test-measure clean
 
-all: rtl typ
+all: rtl layout typ
 
 rtl: build/rtl/sequencer.vvp
 
@@ -15,6 +16,20 @@ rtl: build/rtl/sequencer.vvp
 build/rtl/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# the core's layout: one Magic run a cell, each in its own folder (relative paths, so that a fault's
+# copy of the project builds its own); gdsfix adds the resistor markers that Magic leaves out
+LAYOUT_CELLS := csa shaper comparator
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_KLAYOUT := $(or $(PYTHON_EXE),/opt/eda/bin/python)
+
+layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/core.tcl layout/gdsfix.py
+	rm -rf build/layout/$* && mkdir -p build/layout/$* build/gds
+	cd build/layout/$* && CELLS=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/core.tcl > magic.log 2>&1 \
+		|| { tail -n 20 build/layout/$*/magic.log 2>/dev/null; tail -n 20 magic.log; exit 1; }
+	$(PYTHON_KLAYOUT) layout/gdsfix.py build/layout/$*/$*.gds $@
 
 # the main figures at the typical corner, one bench at a time
 typ: rtl
@@ -24,8 +39,16 @@ typ: rtl
 test-measure:
 	bash tests/measure/run.sh
 
-test: rtl test-measure
-	signoff run $(CONFIG)
+# every configuration in signoff/ (the channel's, then each drawn block's); a failing one fails the
+# target after all have run, so that the log holds every verdict
+CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
+
+test: rtl layout test-measure
+	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
+
+# the drawn core as a picture for the datasheet (generated from the built GDS by layout/render.py)
+doc/core.png: $(LAYOUT_CELLS:%=build/gds/%.gds) layout/render.py
+	$(PYTHON_KLAYOUT) layout/render.py $@ $(LAYOUT_CELLS:%=build/gds/%.gds)
 
 # the crossing runs, outside CI: each block's shortest bench at the corners beyond the locked three,
 # the supply order, no leakage and 80 fC then 2 fC; writes doc/crossings.md (CROSS_JOBS runs at once)

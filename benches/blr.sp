@@ -4,9 +4,10 @@
 * The loop: OTA (d2a, d2b) -> vint on Cint -> actuator sink at si -> common-base stage -> c1 -> stage 2
 * -> d2a, d2b. Method, in a linear AC analysis with nothing inserted: an AC current into the channel's
 * input reaches d2 through the CSA and the pole-zero network. Its transfer to v(d2a) - v(d2b) is taken
-* twice: H with the servo as built, and G with the integrating capacitor's inner element altered to
-* 1 F (AC only: a capacitor changes no operating point), which holds vint at AC ground and so opens
-* the loop at the OTA's output. With d2 = G u + K vint and vint = -Z gm d2, H = G / (1 + K Z gm), so
+* twice: H with the servo as built, and G with a bench capacitor on vint (cfrz, 1 aF, then altered
+* to 1 F; AC only: a capacitor changes no operating point), which holds vint at AC ground and so
+* opens the loop at the OTA's output. The capacitor is the bench's, on the net by name, so the
+* method works on the extracted netlist too, where the devices are renumbered. With d2 = G u + K vint and vint = -Z gm d2, H = G / (1 + K Z gm), so
 *   T = K Z gm = G / H - 1,   PM = 180 + phase(T) at |T| = 1.
 * The assumption: the signal reaches vint only through the OTA (the actuator's gate-drain capacitance
 * of about 2 fF against Cint's 9 pF is the one other path, far below the crossover's level).
@@ -24,12 +25,12 @@ vth thsrc 0 0.5
 vcal calsrc 0 0
 * test current into the input; 0 at DC
 iti 0 in dc 0 ac 1
+* the loop opener on vint (see above)
+cfrz xch.xsh.vint 0 1e-18
 .control
 set noaskquit
 op
-let cint0 = @c.xch.xsh.xcint.c1[capacitance]
 let vdddv = v(vddd)
-set cint0 = "$&cint0"
 set vdddv = "$&vdddv"
 * the servo's residual at d2 (its OTA's systematic offset), awake here and fast below
 let d2_awake_mv = 1e3 * (v(xch.xsh.d2a) - v(xch.xsh.d2b))
@@ -37,7 +38,7 @@ echo "d2_awake_mv = $&d2_awake_mv"
 * awake: H (ac1), then G with Cint's inner capacitor at 1 F (ac2)
 ac dec 40 10 1g
 let h = v(xch.xsh.d2a) - v(xch.xsh.d2b)
-alter c.xch.xsh.xcint.c1 capacitance = 1
+alter cfrz capacitance = 1
 ac dec 40 10 1g
 let g = v(xch.xsh.d2a) - v(xch.xsh.d2b)
 let t = g / ac1.h - 1

@@ -52,11 +52,9 @@ XA1  d1  sp   ta  vss  sg13_hv_nmos w=20u l=0.5u ng=2 ; signal +
 XA2  d2  sn   ta  vss  sg13_hv_nmos w=20u l=0.5u ng=2 ; signal -
 XB1  d2  vthp tb  vss  sg13_hv_nmos w=20u l=0.5u ng=2 ; threshold + (opposes sp)
 XB2  d1  vthn tb  vss  sg13_hv_nmos w=20u l=0.5u ng=2 ; threshold - (adds to sp)
-* input load: the shaper's tau_i counts the comparator's input; 60 fF of linear cmim a side (to vdda,
-* like the shaper's CL3) stands in for the pair's capacitance that went, so the peaking time and gain
-* stay where they were (ff_hot: 29.6 ns without it fell to 27.5 ns, under the 28 ns row)
-XCin_p vdda sp cap_cmim w=6.3u l=6.3u                 ; 60 fF
-XCin_n vdda sn cap_cmim w=6.3u l=6.3u                 ; 60 fF
+* input load: the shaper's tau_i counts the comparator's input. The 60 fF cmim a side that stood in
+* for it on the schematic is gone: drawn, sp and sn carry about 100 fF of wiring each (extracted), and
+* the shaper's CL3 sets the peaking time with that.
 
 * --- shared load: plain PMOS diodes, 4 units a side (W/L 2.5 each, 5 uA a unit); l=1u keeps the
 * --- gate load on d1/d2 a quarter of l=2u's, so the load's pole sits near 0.3 ns.

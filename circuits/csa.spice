@@ -79,7 +79,12 @@ XRF5 nf4 nf5 vdda rhigh w=0.5u l=38.5u
 XRF6 nf5 nf6 vdda rhigh w=0.5u l=38.5u
 XRF7 nf6 nf7 vdda rhigh w=0.5u l=38.5u
 XRF8 nf7 vbpf vdda rhigh w=0.5u l=38.5u
-XCF vdda vbpf cap_cmim w=36.3u l=36.3u
+* XCF drawn as four 18.15 um units, the area of one 36.3 um square: the kit's generator draws at
+* most 30 um a side. The kit's model counts the area only, so the value is unchanged.
+XCFA vdda vbpf cap_cmim w=18.15u l=18.15u
+XCFB vdda vbpf cap_cmim w=18.15u l=18.15u
+XCFC vdda vbpf cap_cmim w=18.15u l=18.15u
+XCFD vdda vbpf cap_cmim w=18.15u l=18.15u
 * Bypass of the filter while in reset, so the load current settles within the reset time
 * (2 us time constant otherwise): a transmission gate, since at ss_cold vbp sits at 0.7 V, below
 * what a PMOS alone (gate at 0 V) passes; the NMOS half carries it there. Equal widths: the two

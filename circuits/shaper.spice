@@ -46,10 +46,12 @@ XQCB c1 vb1 si vss npn13G2 Nx=1 selft=0
 * until the servo's vint sits mid-range at every corner (1.04 V at ff_hot, 1.20 V at ss_cold);
 * its noise 4kT/Re counts as input noise.
 XRE si vss vss rppd w=0.5u l=913u
-* Rd || Cd1: tau_d = 275 kOhm x about 100 fF: 16 fF cmim, plus Rd's own distributed capacitance
-* (270 um2 of rppd, about 50 fF), Ccb, Ccs and stage 2's input. 330 kOhm gave 47 ns.
+* Rd || Cd1: tau_d = 275 kOhm x about 100 fF: the cmim, plus Rd's own distributed capacitance
+* (270 um2 of rppd, about 50 fF), Ccb, Ccs, stage 2's input and the drawn wiring (about 31 fF on c1,
+* extracted). 330 kOhm gave 47 ns. The cmim is the kit's smallest (2 um, 6 fF): with the drawn
+* wiring, the 3.2 um one used before put the peaking time at 50 ns at ss_cold (pulse, extracted).
 XRD rdt c1 vss rppd w=0.5u l=540u
-XCD1 vdda c1 cap_cmim w=3.2u l=3.2u
+XCD1 vdda c1 cap_cmim w=2u l=2u
 *
 * --- CB base bias: vb1 = Vbe + 50 uA x 11 kOhm (PTAT x rppd, so 0.55 V above a Vbe at every
 * corner); fed by a PMOS mirror of one nb unit (1:10), filtered by 10 pF so its noise does not
@@ -141,13 +143,16 @@ XMT34 t3 nb vss vss sg13_hv_nmos w=2u l=2u
 * RL3 || CL3: w = 1 um for matching (0.5 % of 0.8 V is 4 mV at sp - sn, which the awake servo now
 * takes up); 80 kOhm x 10 uA = 0.8 V (PTAT: common mode 0.95 V at ss_cold, 1.07 V at ff_hot);
 * tau_i = 80 kOhm x about 0.45 pF: 130 fF cmim, the eight collectors, RL3's own capacitance, the
-* comparator's input, the awake OTA's pair (about 50 fF) and wiring; the cmim sets the peaking time
-* at 35 ns at tt (29 to 41 ns). 100 fF, with the awake pair's 50 fF moved from d2 (50 kOhm) to sp/sn,
-* gave 28.3 ns at ff_hot (pulse), too near the 28 ns row; 130 fF gives 29.1 ns.
+* comparator's input, the awake OTA's pair (about 50 fF) and wiring; the cmim sets the peaking time.
+* Drawn, sp and sn carry about 100 fF of wiring each (extracted), and d2a/d2b 90 fF (a pole of about
+* 4.6 ns with RL2): with the 130 fF cmim (9.35 um) and the comparator's 60 fF stand-in loads the
+* peaking time was 36.9 / 43.1 / 49.9 ns at ff_hot / tt / ss_cold (pulse, extracted csa and shaper).
+* The stand-ins are gone and the cmim is 5.5 um (45 fF): 6.3 um gave 31.9 / 37.2 / 42.8 ns, 2.2 ns
+* from the 45 ns row at ss_cold, before the comparator's own wiring was extracted.
 XRL3A vdda sn vss rppd w=1u l=310u
 XRL3B vdda sp vss rppd w=1u l=310u
-XCL3A vdda sn cap_cmim w=9.35u l=9.35u
-XCL3B vdda sp cap_cmim w=9.35u l=9.35u
+XCL3A vdda sn cap_cmim w=5.5u l=5.5u
+XCL3B vdda sp cap_cmim w=5.5u l=5.5u
 *
 * --- baseline holder (servo): two OTAs on one integrating node vint (Cint), which sets an NMOS sink
 * that pulls current out of si. d2a rising (c1 low, too much collector current) turns vint down and
