@@ -83,18 +83,41 @@ let mfrom = 8.1u
 let mto = 10u
 .include benches/meas/falls.ctl
 let h4 = mfalls
-* a window is correct: exactly one hit at 1.25 fC or more, none below 0.7 fC (the threshold);
-let c0 = ((abs(q0) * 1e15 ge 1.25) * (h0 gt 0.5) * (h0 lt 1.5)) + ((abs(q0) * 1e15 lt 0.7) * (h0 lt 0.5))
-let c1 = ((abs(q1) * 1e15 ge 1.25) * (h1 gt 0.5) * (h1 lt 1.5)) + ((abs(q1) * 1e15 lt 0.7) * (h1 lt 0.5))
-let c2 = ((abs(q2) * 1e15 ge 1.25) * (h2 gt 0.5) * (h2 lt 1.5)) + ((abs(q2) * 1e15 lt 0.7) * (h2 lt 0.5))
-let c3 = ((abs(q3) * 1e15 ge 1.25) * (h3 gt 0.5) * (h3 lt 1.5)) + ((abs(q3) * 1e15 lt 0.7) * (h3 lt 0.5))
-let c4 = ((abs(q4) * 1e15 ge 1.25) * (h4 gt 0.5) * (h4 lt 1.5)) + ((abs(q4) * 1e15 lt 0.7) * (h4 lt 0.5))
-let correct = c0 + c1 + c2 + c3 + c4
+* a window is correct: exactly one hit at 1.25 fC or more, none below 0.7 fC (the threshold). Each
+* window is judged by the charge it was set to carry (0, 0.35, 1.25, 2, 10 fC through the measured
+* ccal); the meter's reading of it must agree within 2 %, or the run prints no verdict. (Judged by
+* the meter's reading alone, the 1.25 fC window read 1.24976 fC at ss_cold and counted as wrong.)
+let qset = vector(5)
+let qset[0] = 0
+let qset[1] = 0.35
+let qset[2] = 1.25
+let qset[3] = 2
+let qset[4] = 10
+let qm = vector(5)
+let qm[0] = abs(q0) * 1e15
+let qm[1] = abs(q1) * 1e15
+let qm[2] = abs(q2) * 1e15
+let qm[3] = abs(q3) * 1e15
+let qm[4] = abs(q4) * 1e15
+let qdev = vecmax(abs(qm - qset) / (qset + 0.01))
+echo "charge_dev_max = $&qdev"
+let hv = vector(5)
+let hv[0] = h0
+let hv[1] = h1
+let hv[2] = h2
+let hv[3] = h3
+let hv[4] = h4
+let cw = ((qset ge 1.25) * (hv gt 0.5) * (hv lt 1.5)) + ((qset lt 0.7) * (hv lt 0.5))
+let correct = mean(cw) * length(cw)
 echo "hits_0fc = $&h0"
 echo "hits_035fc = $&h1"
 echo "hits_125fc = $&h2"
 echo "hits_2fc = $&h3"
 echo "hits_10fc = $&h4"
-echo "correct = $&correct"
+if qdev le 0.02
+  echo "correct = $&correct"
+else
+  echo "channel: a window's metered charge is more than 2 % off its setting; no verdict"
+end
 .endc
 .end

@@ -328,3 +328,26 @@ dumped from signoff's run folder) showed four causes; each fix below was run on 
     crossings): its transient stopped with "timestep too small" at the common-mode copy's tail node
     (xcm.ta) at 4.86 us, as that copy neared its trip on the first input ramp. The channel and wake
     benches at that crossing work. Cause not found yet; not fixed (signoff/pending, crossing_comp).
+64. **The peaking time moved by 10 ns once the shaper was drawn** (pulse, extracted csa and shaper,
+    schematic comparator): 36.9 / 43.1 / 49.9 ns at ff_hot / tt / ss_cold, over the 45 ns row at
+    ss_cold, and the gain fell from 164 to 120 mV/fC at tt. Cause: the drawn wiring (extracted) puts
+    about 100 fF on each of sp and sn, 90 fF on d2a/d2b (a 4.6 ns pole with RL2) and 31 fF on c1,
+    against the 20 and 10 fF estimated before. Removing the estimated loads alone had put it at
+    26.0 ns at ff_hot on the schematic (under the 28 ns row), so the circuit had been tuned on
+    them. Fix: the shaper's CL3 from 9.35 to 5.5 um (130 to 45 fF), Cd1 from 3.2 to the kit's
+    smallest 2 um, and the comparator's 60 fF stand-in input loads removed (tried on copies: CL3
+    6.3 um with the stand-ins 34.1 / 46.0 ns; without them 31.9 / 42.8 ns). After, with all three
+    blocks drawn: 31.6 / 36.7 / 42.2 ns at ff_hot / tt / ss_cold (pulse, extracted).
+65. **The calibration meter read 8 % more charge on the first drawn CSA** (pulse, extracted csa:
+    2.17 fC for 2.00 fC at tt). Cause: the meter sits at the cal pin and the pin's track ran
+    across the cell: 4.8 fF to vss, 1.5 fF to vcasc, charged by the step but never reaching the
+    input. Fix: the cal pin sits on Ccal's own top-plate strap (cal to vss 1.5 fF, to in 0.9 fF,
+    extracted): the meter reads 1.5 % high at most.
+66. **Magic drew nothing at the first try** (layout/core.tcl): after `gds read` of the kit's cells
+    the box stayed in a read-only cell, and gencell placed the device there ("the box is in cell
+    cap_cmim_..., not in the edit cell"). Fix: `box values 0 0 0 0` after loading each top cell.
+    Also: `load CELL` reads a stale CELL.mag from the working folder, so each Magic run starts in
+    an empty folder and saves no .mag; the kit's generator draws a cap_cmim of at most 30 um a side
+    (XCF is four 18.15 um units); and LVS does not see a shorted Rf unit (a shorted unit is
+    dropped, series units are merged, resistor bodies are not compared), so the layout fault is
+    caught by the CSA's charge ratio on the extracted netlist (blk_csa), not by LVS.
