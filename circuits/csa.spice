@@ -13,7 +13,7 @@
 *   (at Ic_opt/1.5 it rises by 4 %), and 250 uA keeps the CSA inside its power share, so Ic = 250 uA
 *   at tt. Ic = 25 x dVBE/R_rhigh from the bias, so it is PTAT: about 150 uA at ss_cold (beta 460:
 *   Ic_opt = 250 uA, ENC within 5 %) and about 420 uA at ff_hot (beta 2000: Ic_opt = 600 uA).
-*   At 250 uA: collector shot 2(kT)^2/(q Ic) = 4kT x 52 Ohm; rbb + re of Q1 (Nx = 8) about 20 Ohm,
+*   At 250 uA: collector shot 2(kT)^2/(q Ic) = 4kT x 52 Ohm; rbb + re of Q1 (eight units) about 20 Ohm,
 *   so the series noise is 4kT x 72 Ohm, and base shot 0.28 pA/rtHz.
 *
 * DC: x = Vbe + (Ib - Ileak) Rf; with Ic = VT ln(8)/R (R in rhigh like Rf) Ib Rf no longer depends
@@ -31,8 +31,8 @@
 * bring rbb + re to about 20 Ohm (one unit: about 135 Ohm, 4kT x 135 would double the series noise);
 * Cbe adds well under 1 % to the 14 pF strip.
 * selft=0: Q1 sits at zero current in power-down, where the model's self-heating network stalls the
-* operating point (NaN at ff_hot); awake it dissipates under 0.3 mW, and the kit's rth for Nx = 8
-* (3260 K/W for one Nx = 1 unit at an eighth of the power) makes that under 0.5 K, about 1 mV of Vbe.
+* operating point (NaN at ff_hot); awake it dissipates under 0.3 mW, and at the
+* kit's rth of one Nx = 1 unit (3260 K/W) each unit's eighth of that is under 0.5 K, about 1 mV of Vbe.
 XQ1A n1 in vss vss npn13G2 Nx=1 selft=0
 XQ1B n1 in vss vss npn13G2 Nx=1 selft=0
 XQ1C n1 in vss vss npn13G2 Nx=1 selft=0

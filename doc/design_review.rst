@@ -4,8 +4,11 @@ Design review table
 Every finding of the design reviews, with what was done and the test or run that shows it handled,
 or "open" with the reason. R1 to R12 are the plan's review, W1 and W2 the second reading of the
 plan, D1 to D9 the review of the first landing. Runs are ``signoff sim signoff/goosefe.toml BENCH
---corner C`` or the whole ``make test`` (``signoff run signoff/goosefe.toml``), on the schematic;
-the figures are those of the clean-clone run in the README unless a run is named. Crossings are
+--corner C`` or the whole ``make test`` (``signoff run signoff/goosefe.toml``), on the schematic
+before the core was drawn (commit 82bdcbf); the figures are those of that clean-clone run unless a
+run is named. On the drawn core (extracted netlists, README) D1 and D7 are open again: wake-up at
+ff_hot 8.1 % and one false hit, the double-pulse walk 16.2 ns at tt, the walk 16.6 ns at ss_cold
+(signoff/pending: wake_*, double_pulse_walk*, walk). Crossings are
 ``make crossings`` (doc/crossings.md). Design failures met on the way are in doc/design-notes.md.
 
 .. list-table::

@@ -14,7 +14,7 @@ A clocked power sequencer in SystemVerilog drives it. Its headline is noise: at 
  strip 14pF+10nA    cal --[0 V meter]--||-- Ccal 100 fF
         |                                   |
   in ---+------------------------------------+--[ CSA ]--x--(Cd || Rpz)--> [ shaper: CB input (tau_d),
-   npn13G2 Nx=8 CE, hv cascode, bleed + PMOS load,  ^ rst  ^ vcasc, vbp     gain 8, gain 5.4 (tau_i) ] --sp/sn--+
+   8 x npn13G2 CE, hv cascode, bleed + PMOS load,   ^ rst  ^ vcasc, vbp     gain 8, gain 5.4 (tau_i) ] --sp/sn--+
    Rf 1 MOhm rhigh || Cf 100 fF, reset switches     |      |   baseline holder: awake OTA (50 nA) + fast OTA <---+
                                                     |      |                                                     |
   vthp/vthn (bench, common mode 1.0 V) -------------------------------> [ comparator, hysteresis ] --gate--> out (100 uA, return vsso)
@@ -25,86 +25,62 @@ A clocked power sequencer in SystemVerilog drives it. Its headline is noise: at 
 
 ## Results
 
-Every figure below is from the transistor-level schematic (kit devices, estimated wire loads), from
-one run of `make test` (`signoff run signoff/goosefe.toml`, the whole sign-off) on a clean clone of
-commit 82bdcbf (make test 1012 s), read from its spec/values.csv; the threshold spreads at ss_cold and ff_hot are from
-the separate runs named below the tables. The noise figures are .noise estimates at the awake
-operating point (ngspice's devices are silent in transient). No block is drawn yet, so the rows
-that the specification sets on extracted layout (ENC, gain) are shown on the schematic. The
-sign-off's kind "models" does not itself check that the corners are there or that the blocks are
-transistors: every bench here instantiates circuits/channel.spice (transistors only, kit devices)
-and runs at all three corners. Corners: tt (1.8 V, 27 C), ss_cold (ss, passives and npn wcs,
-1.62 V, -20 C), ff_hot (ff, bcs, 1.98 V, 70 C). Unmet rows are listed in signoff/pending with their
-reasons.
+The core (charge amplifier, shaper, comparator) is drawn by one Magic script, layout/core.tcl, and
+every bench simulates its extracted netlists (capacitance only); the bias block is not drawn and is
+simulated from its schematic. Each drawn block passes the kit's DRC with no error and matches its
+schematic in LVS, in its own configuration (signoff/csa.toml, shaper.toml, comparator.toml; run
+of `signoff run signoff/BLOCK.toml` on commit 6e04bf4, the layout of the commits since).
 
-| row (locked) | limit | tt | ss_cold | ff_hot | bench | status |
-|---|---|---|---|---|---|---|
-| main function (windows right, of 5) | 5 | 5 | 5 | 5 | channel | met |
-| ENC at 14 pF (e rms) | <= 1100 (stretch 900) | 929 | 899 | 949 | noise | met; stretch met only at ss_cold |
-| peaking time, 2 fC (ns) | 28 to 45 | 35.0 | 41.3 | 29.1 | pulse | met |
-| gain at the comparator input (mV/fC) | >= 60 | 152 | 140 | 161 | pulse | met |
-| time walk 1.25 to 10 fC at 0.7 fC (ns) | <= 15 | 10.9 | 13.2 | 8.93 | walk | met |
-| threshold spread (fC, sigma of 30 mismatch samples) | <= 0.15 | 0.061 | | | thresh | met (row at tt; other corners below) |
-| enable to ready (us) | <= 2 | 1.79 | 1.79 | 1.79 | wake | met |
-| 2 fC 0.34 us after ready vs a long run (%) | <= 5 | 0.008 | 0.89 | 3.20 | wake | met |
-| false hits, enable through the first pulse | 0 | 0 | 0 | 0 | wake | met |
-| Vce of the input npn, all states (V) | <= 1.2 | 0.753 | 0.949 | 0.715 | wake | met |
-| analog active power (mW) | <= 1.4 | 0.909 | | | power | met (row at tt) |
-| analog power-down current (uA) | <= 2 | | | 0.004 | power | met (row at ff_hot) |
-| CSA loop phase margin (deg) | >= 45 | 99.5 | 99.4 | 99.4 | loop | met |
-| servo phase margin, awake (deg) | >= 45 | 85.9 | 86.5 | 85.2 | blr | met |
-| bias start-up to 1 % of the final current, held to 0.9-1.1 of VT ln8/R (us) | <= 1 | 0.466 | 0.912 | 0.307 | startup | met |
-| model, logic, flow rows | | | | | | not built (pending) |
+![the drawn core: csa, shaper, comparator (doc/core.png, rendered from the built GDS by layout/render.py)](doc/core.png)
 
-| row (the project's own) | limit | tt | ss_cold | ff_hot | bench | status |
-|---|---|---|---|---|---|---|
-| nominal threshold set to 0.7 fC (fC) | 0.65 to 0.75 | 0.688 | 0.688 | 0.680 | thresh | met |
-| main function with 1 ohm and 1 nH in each ground return | 5 | 5 | 5 | 5 | channel | met |
-| wake gain at counts 0 / 63 (%) | <= 5 | 0.074 / 0.025 | 2.04 / 0.001 | 3.14 / 3.22 | wake | met |
-| wake false hits at counts 0 / 63 | 0 | 0 / 0 | 0 / 0 | 0 / 0 | wake | met |
-| highest Vce of every npn13G2, all states (V) | <= 1.5 | **1.52** | 1.28 | **1.72** | wake | **unmet at tt and ff_hot** (pending) |
-| 10 fC then 1.25 fC at 0.3, 0.5, 1 us (pairs right, of 3) | 3 | 3 | 3 | 3 | dpulse | met |
-| walk of the 1.25 fC hit 0.3 / 0.5 / 1 us after 10 fC (ns) | <= 15 | 10.8 / 11.6 / 12.0 | 12.0 / 13.6 / 14.2 | 9.10 / 9.53 / 9.58 | dpulse | met |
-| 80 fC then 2 fC at 0.3, 0.5, 1 us (pairs right, of 3) | 3 | 3 | **2** | 3 | dpulse | **unmet at ss_cold** (pending) |
-| VDDA before VDDD: parked (flag) / current (uA) | 1 / <= 2 | 1 / 0.007 | 1 / 0.007 | 1 / 0.009 | supply | met |
-| servo phase margin, fast mode (deg) | >= 45 | 72.1 | 74.0 | 71.8 | blrfast | met |
+| block | size (um) | area (um2) | DRC | LVS | wiring (fF, extracted) |
+|---|---|---|---|---|---|
+| csa | 209 x 98 | 20468 | 0 errors | match (55 devices, 12 ports) | 629 |
+| shaper | 312 x 368 | 114914 | 0 errors | match | 2504 |
+| comparator | 146 x 165 | 23954 | 0 errors | match (71 devices, 11 ports) | 1478 |
 
-Baseline at ready (wake bench, sp - sn less its settled value, the same run): -46, -41 and -12 mV
-at tt, ss_cold and ff_hot (a step left by the load-bias filter's bypass letting go at reset's end;
-it decays by the first pulse, 0.34 us after ready, to within the wake-gain figures above).
+**State of the sign-off: not signed off.** The clean-clone run of `.ci/run` on commit 16dcc6c is
+named in the closing lines of this section. On the extracted core, several rows that the schematic
+met are missed (below, and in signoff/pending): the drawn comparator is slower (time walk), the
+wake-up hand-over is disturbed by the shaper's drawn wiring, and two benches' second operating
+point failed at tt (walk, channel).
 
-Threshold mean and spread (thresh bench, 30 mismatch samples each, nominal threshold 0.7 fC):
+Schematic against extracted (the same circuits; schematic: `signoff sim signoff/goosefe.toml BENCH
+--corner C --schematic --samples 0` on commit 16dcc6c's circuits; extracted: the `.ci/run` of
+commit 6e04bf4 (stopped before its end) and of 16dcc6c, the same circuits). The shaper's CL3 and
+Cd1 are sized for the drawn wiring (doc/design-notes.md 64), so the schematic alone peaks early.
 
-| corner | mean (fC) | sigma (fC) | run |
-|---|---|---|---|
-| tt | 0.698 | 0.061 | the make test run above (mean read from its 30 samples' run.log) |
-| ss_cold | 0.701 | 0.075 | `signoff sim signoff/goosefe.toml thresh --corner ss_cold --samples 30` |
-| ff_hot | 0.685 | 0.055 | `signoff sim signoff/goosefe.toml thresh --corner ff_hot --samples 30` |
+| figure | netlist | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|---|
+| ENC at 14 pF (e rms; limit 1100, stretch 900) | schematic | 918 | 906 | 962 | noise |
+| | extracted | 925 | 891 | 957 | noise |
+| peaking time, 2 fC (ns; 28 to 45) | schematic | 25.0 | 29.3 | 20.1 | pulse |
+| | extracted | 36.7 | 42.2 | 31.6 | pulse |
+| gain at the comparator input (mV/fC; >= 60) | schematic | 228 | 213 | 227 | pulse |
+| | extracted | 149 | 142 | 153 | pulse |
+| time walk 1.25 to 10 fC (ns; <= 15) | schematic | 8.02 | 9.45 | | walk |
+| | extracted | no figure (operating point) | **16.6** | | walk |
+| nominal threshold set to 0.7 fC (fC; 0.65 to 0.75) | schematic | 0.688 | 0.688 | 0.680 | thresh (commit 82bdcbf, estimated wire loads) |
+| | extracted | 0.712 | 0.727 | 0.696 | thresh |
+| threshold spread, 30 mismatch samples (fC; sigma <= 0.15) | schematic | 0.061 | | | thresh (commit 82bdcbf) |
+| | extracted | 0.049 (29 of 30 samples read while the run went on; mean 0.713) | | | thresh |
 
-The DC table (pulse bench, schematic, the same make test run):
+Other figures on the extracted core (the `.ci/run` of commits 6e04bf4, stopped before its end, and 16dcc6c, the same circuits, read from their run logs):
+CSA loop phase margin 97.6 / 97.7 deg (tt / ss_cold); servo phase margin awake 83.3 / 84.2 / 82.3
+deg; bias start-up 0.472 / 0.919 / 0.313 us; active power 0.908 mW at tt; power-down 0.0044 uA at
+ff_hot; wake-up at tt: 3.1 % and no false hit (2.5 / 4.6 % at counts 63 / 0); at ff_hot **8.1 % and one
+false hit** (7.1 / 8.4 % and one false hit at counts 0 / 63); ss_cold no false hit; servo phase
+margin in the fast mode 70.5 / 73.5 / 72.7 deg; 10 fC then 1.25 fC: 3 of 3 pairs at every corner,
+walk of the 1.25 fC hit **16.2 / 17.2 / 17.2 ns** at tt and **18.7 / 21.1 / 21.3 ns** at ss_cold (0.3 /
+0.5 / 1 us), 13.2 / 13.7 / 13.6 ns at ff_hot; 80 fC then 2 fC 3 / **2** / 3; VDDA before VDDD
+parked at every corner (0.013 / 0.012 / 0.041 uA); highest npn
+Vce 1.38 / 1.30 / **1.56** V; main function 5 of 5 at ss_cold (after the channel bench's change in
+16dcc6c, which judges each window by the charge it was set to carry).
 
-| corner | x_dc (V) | Vce(Q1) (V) | load Vsd (V) | cascode Vds at the 10 fC peak (V) |
-|---|---|---|---|---|
-| tt | 1.076 | 0.515 | 0.724 | 0.504 |
-| ss_cold | 1.123 | 0.430 | 0.497 | 0.636 |
-| ff_hot | 0.970 | 0.592 | 1.010 | 0.323 |
-
-Noise shares (noise bench, the same run; e rms, their squares adding up to the ENC within 0.5 %):
-
-| corner | ENC | Q1 series | Q1 base | Rf | Rpz | shaper inputs | bleed and load | bias | shaper references | shaper stages | servo | leakage |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 929 | 492 | 325 | 126 | 136 | 387 | 266 | 355 | 335 | 142 | 72 | 55 |
-| ss_cold | 899 | 485 | 298 | 106 | 115 | 369 | 276 | 363 | 307 | 139 | 67 | 59 |
-| ff_hot | 949 | 493 | 327 | 154 | 163 | 403 | 247 | 346 | 367 | 141 | 79 | 52 |
-
-Crossing runs (doc/crossings.md, `make crossings` on commit e3ede3d, the circuits of this table):
-every row that the crossing configuration holds is met at every crossing (ss at -20 C and 1.98 V;
-ff at 70 C and 1.62 V; wcs passives with ff MOS; bcs passives with ss MOS; VDDA before VDDD;
-0 nA leakage). Wake gain comes nearest its limit at ss with bcs passives (4.50 %) and ss at 1.98 V
-(4.47 %). The highest npn Vce is over 1.5 V there too (1.58 V at ss, 1.98 V, -20 C and at wcs
-passives with ff MOS), in npn_vce's pending entry. The comparator bench gave no figure at ss,
-1.98 V, -20 C (its transient stopped at the trip; signoff/pending); the channel and wake benches
-there work. 80 fC then 2 fC misses the 0.3 us pair at ss_cold (the row above).
+The tables of the schematic-only sign-off (commit 82bdcbf, with estimated wire loads, before the
+core was drawn) are in git history; they are not repeated here because they are not the netlists
+that the sign-off now simulates. Noise shares by group need device names, which the extracted
+netlists renumber: on the drawn core the noise bench gives the total only (signoff/pending).
 
 ## Operating conditions stated by the design
 - **Threshold common mode** (the mean of vthp and vthn): the comparator's trip stays within 2 % of
@@ -128,8 +104,10 @@ there work. 80 fC then 2 fC misses the 0.3 us pair at ss_cold (the row above).
 
 ## Commands
 
-    make            # builds the sequencer for d_cosim, then prints the main figures at tt
-    make test       # what CI runs: measurement-code tests, then the whole sign-off
+    make            # builds the sequencer for d_cosim and the core's layout, then prints the main figures at tt
+    make layout     # the drawn core: build/gds/{csa,shaper,comparator}.gds from layout/core.tcl (Magic)
+    make doc/core.png  # the picture of the drawn core, from the built GDS (layout/render.py, KLayout)
+    make test       # what CI runs: measurement-code tests, then every configuration in signoff/
     make crossings  # the crossing runs, outside CI: writes doc/crossings.md (about 30 minutes)
 
 `make test` needs **signoff**, the project's sign-off tool (installed on the build machines, not
@@ -139,20 +117,26 @@ own rows in signoff/goosefe.toml. Its last line is the verdict. Only **SIGNOFF P
 off; SIGNOFF OPEN means that everything that fails is listed, with its reason, in signoff/pending.
 While designing, `signoff sim signoff/goosefe.toml BENCH --corner tt` runs one bench at one corner.
 
-Also needed: ngspice 45 with XSPICE and d_cosim (ivlng), Icarus Verilog, python3 (for `make
+Also needed: ngspice 45 with XSPICE and d_cosim (ivlng), Icarus Verilog, Magic, a Python with
+KLayout's module ($PYTHON_EXE, for layout/gdsfix.py and layout/render.py), python3 (for `make
 crossings`), and the IHP SG13G2 kit under PDK_ROOT.
 
 ## Layout of the repository
 - circuits/: one block a file (csa, shaper, comparator, bias), hand-written SPICE with the reason
   for each size beside the device. channel.spice only wires the blocks.
+- layout/core.tcl: one Magic script that places every device of the csa, the shaper and the
+  comparator from the kit's generators (npn13G2 from the kit's fixed cell) and draws every wire;
+  gdsfix.py adds the resistor markers that Magic leaves out; render.py draws doc/core.png.
 - rtl/sequencer.sv: the power sequencer.
 - benches/: plain ngspice decks, one per bench. fixture.inc holds the common detector,
   calibration, threshold, output, ground returns and supplies. seq.inc holds the sequencer through
   d_cosim, bridges and kit buffers. meas/ holds measurement code shared by the decks.
 - tests/measure/: tests of the measurement code on signals with known answers.
 - tests/faults/: planted faults (a patch applied to a copy by the sign-off).
-- signoff/: the configuration, the locked limits (a copy, never edited), the pending list, and
-  crossings/ (the crossing runs' configuration and runner).
+- signoff/: the channel's configuration (goosefe.toml), one configuration per drawn block
+  (csa.toml, shaper.toml, comparator.toml: DRC, LVS, extraction and a row through the block's own
+  bench), the locked limits (a copy, never edited), the pending list, and crossings/ (the crossing
+  runs' configuration and runner).
 - doc/: design-notes.md (each design failure met, with cause and fix), design_review.rst (every
   design-review finding with the run that shows it handled, or open), crossings.md (generated by
   `make crossings`).

@@ -351,3 +351,12 @@ dumped from signoff's run folder) showed four causes; each fix below was run on 
     (XCF is four 18.15 um units); and LVS does not see a shorted Rf unit (a shorted unit is
     dropped, series units are merged, resistor bodies are not compared), so the layout fault is
     caught by the CSA's charge ratio on the extracted netlist (blk_csa), not by LVS.
+67. **On the extracted core, walk and channel gave no verdict at tt** (`.ci/run` of commit 16dcc6c;
+    walk also on 6e04bf4): their second analysis (after `alter vth`) started its operating point
+    from the gain step's end state; dynamic and true gmin stepping and source stepping failed and
+    ngspice fell back to a transient operating point, from which the windows' hits were missing
+    (channel: a metered charge 180 % off its setting, so no verdict). One attempt, in a replay of
+    walk at tt: `reset` after `alter vth` let a plain `op` converge (dynamic gmin stepping), but
+    with `reset` before both alters the transient's operating point still failed (source stepping,
+    then "Transient op failed, timestep too small") and no window gave a hit, so the reset was not
+    kept. Not fixed (signoff/pending).
