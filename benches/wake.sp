@@ -74,7 +74,7 @@ set noaskquit
 save en ready vddd out in thsrc vthp vthn pkr bsr qr i(vq) i(vqr) xch.sp xch.sn xch.xcsa.n1 xch.x
 save xch.xsh.vint xch.xsh.c1 xch.rst xch.blr_fast xch.gate xch.vcasc
 * every npn13G2 of the channel: collector and emitter (the diodes' Vce is their Vbe)
-save xch.xsh.si xch.xsh.d2a xch.xsh.e2a xch.xsh.d2b xch.xsh.e2b xch.xsh.e3a xch.xsh.e3b
+save xch.si xch.xsh.d2a xch.xsh.e2a xch.xsh.d2b xch.xsh.e2b xch.xsh.e3a xch.xsh.e3b
 save xch.xsh.qb
 save xch.xbias.c1 xch.xbias.e1 xch.xbias.c2 xch.xbias.e2 xch.xbias.vb1 xch.xbias.vb2
 tran 0.5n 13.2u 0 1n
@@ -94,7 +94,7 @@ let vce_max_v = vce_pk
 echo "vce_max_v = $&vce_max_v"
 * the highest Vce of every npn13G2 in the channel, the operating point (power-down) included
 let vq_q1 = vecmax(v(xch.xcsa.n1))
-let vq_cb = vecmax(v(xch.xsh.c1)-v(xch.xsh.si))
+let vq_cb = vecmax(v(xch.xsh.c1)-v(xch.si))
 let vq_q2a = vecmax(v(xch.xsh.d2a)-v(xch.xsh.e2a))
 let vq_q2b = vecmax(v(xch.xsh.d2b)-v(xch.xsh.e2b))
 let vq_q3a = vecmax(v(xch.sn)-v(xch.xsh.e3a))

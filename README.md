@@ -39,8 +39,15 @@ of `signoff run signoff/BLOCK.toml` on commit 6e04bf4, the layout of the commits
 | shaper | 312 x 368 | 114914 | 0 errors | match | 2504 |
 | comparator | 146 x 165 | 23954 | 0 errors | match (71 devices, 11 ports) | 1478 |
 
-**State of the sign-off: not signed off.** The clean-clone run of `.ci/run` on commit 16dcc6c is
-named in the closing lines of this section. On the extracted core, several rows that the schematic
+**State of the sign-off: not signed off, and CI is not green.** The clean-clone run of `.ci/run` on
+commit 16dcc6c (empty HOME): exit 2, make test 2976 s; signoff/goosefe.toml SIGNOFF FAIL (spec 13
+of 35 rows passed; lock 2/2, faults 2/2), csa, shaper and comparator each SIGNOFF PASS (the csa's
+layout fault caught). Rows with no figure that were not yet in signoff/pending: the wake bench's
+rows (a probe of xch.xsh.si, which became the port xch.si when the pole-zero moved into the CSA
+cell, voided every wake run; fixed in benches/wake.sp after that run, doc/design-notes.md 68) and
+csa_pm (loop at ff_hot lost its operating point; now pending). signoff labels the rows "on the
+schematic" because the bias block is not drawn; the csa, shaper and comparator are extracted
+(signoff/pending, netlist_label). On the extracted core, several rows that the schematic
 met are missed (below, and in signoff/pending): the drawn comparator is slower (time walk), the
 wake-up hand-over is disturbed by the shaper's drawn wiring, and two benches' second operating
 point failed at tt (walk, channel).

@@ -360,3 +360,9 @@ dumped from signoff's run folder) showed four causes; each fix below was run on 
     with `reset` before both alters the transient's operating point still failed (source stepping,
     then "Transient op failed, timestep too small") and no window gave a hit, so the reset was not
     kept. Not fixed (signoff/pending).
+68. **The wake bench gave no figure at all since the pole-zero moved into the CSA cell** (`.ci/run`
+    of commit 16dcc6c: wake_ready, wake_gain, wake_false, vce_max, npn_vce and the count rows with
+    "RHS vecmax(v(xch.xsh.c1)-v(xch.xsh.si)) invalid"). Cause: si became a port of the shaper, so
+    the net is xch.si, not xch.xsh.si; the missing vector is an ngspice error, which voids the run.
+    Fix: the probe reads xch.si (benches/wake.sp). The figures quoted from the wake runs' logs
+    (ready, gain, false hits, npn Vce) were printed before the error; the rows were not judged.
