@@ -18,14 +18,15 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 	iverilog -g2012 -o $@ $<
 
 # the core's layout: one Magic run a cell, each in its own folder (relative paths, so that a fault's
-# copy of the project builds its own); gdsfix adds the resistor markers that Magic leaves out
+# copy of the project builds its own); core.tcl runs common.tcl and the cell's own layout/CELL.tcl;
+# gdsfix adds the resistor markers that Magic leaves out
 LAYOUT_CELLS := csa shaper comparator
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_KLAYOUT := $(or $(PYTHON_EXE),/opt/eda/bin/python)
 
 layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/core.tcl layout/gdsfix.py
+build/gds/%.gds: layout/core.tcl layout/common.tcl layout/%.tcl layout/gdsfix.py
 	rm -rf build/layout/$* && mkdir -p build/layout/$* build/gds
 	cd build/layout/$* && CELLS=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/core.tcl > magic.log 2>&1 \
 		|| { tail -n 20 build/layout/$*/magic.log 2>/dev/null; tail -n 20 magic.log; exit 1; }

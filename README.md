@@ -131,9 +131,11 @@ crossings`), and the IHP SG13G2 kit under PDK_ROOT.
 ## Layout of the repository
 - circuits/: one block a file (csa, shaper, comparator, bias), hand-written SPICE with the reason
   for each size beside the device. channel.spice only wires the blocks.
-- layout/core.tcl: one Magic script that places every device of the csa, the shaper and the
-  comparator from the kit's generators (npn13G2 from the kit's fixed cell) and draws every wire;
-  gdsfix.py adds the resistor markers that Magic leaves out; render.py draws doc/core.png.
+- layout/: one Magic script a block (csa.tcl, shaper.tcl, comparator.tcl) that places every
+  device of the block from the kit's generators (npn13G2 from the kit's fixed cell) and draws every
+  wire; common.tcl holds the helpers they share, and core.tcl, the script `make layout` runs, draws
+  the cells named in CELLS from them. gdsfix.py adds the resistor markers that Magic leaves out;
+  render.py draws doc/core.png.
 - rtl/sequencer.sv: the power sequencer.
 - benches/: plain ngspice decks, one per bench. fixture.inc holds the common detector,
   calibration, threshold, output, ground returns and supplies. seq.inc holds the sequencer through
