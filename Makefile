@@ -6,9 +6,9 @@ SHELL := /bin/bash
 CONFIG := signoff/goosefe.toml
 BENCHES_TT := pulse noise walk power channel
 
-.PHONY: all rtl layout typ test test-measure clean
+.PHONY: all rtl layout pex typ test test-measure clean
 
-all: rtl layout typ
+all: rtl layout pex typ
 
 rtl: build/rtl/sequencer.vvp
 
@@ -26,6 +26,15 @@ PYTHON_KLAYOUT := $(or $(PYTHON_EXE),/opt/eda/bin/python)
 
 layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
 
+# the netlists that the sign-off simulates: Magic's extraction of each drawn cell (signoff extract,
+# capacitance only), with the schematic's selft=0 put back on every npn13G2 (layout/selft.py)
+pex: $(LAYOUT_CELLS:%=build/pex/%.spice)
+
+build/pex/%.spice: build/gds/%.gds circuits/%.spice layout/selft.py
+	mkdir -p build/pex/magic
+	signoff extract signoff/pex/magic.toml $* --to build/pex/magic
+	python3 layout/selft.py circuits/$*.spice build/pex/magic/$*.spice $@
+
 build/gds/%.gds: layout/core.tcl layout/common.tcl layout/%.tcl layout/gdsfix.py
 	rm -rf build/layout/$* && mkdir -p build/layout/$* build/gds
 	cd build/layout/$* && CELLS=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/core.tcl > magic.log 2>&1 \
@@ -33,7 +42,7 @@ build/gds/%.gds: layout/core.tcl layout/common.tcl layout/%.tcl layout/gdsfix.py
 	$(PYTHON_KLAYOUT) layout/gdsfix.py build/layout/$*/$*.gds $@
 
 # the main figures at the typical corner, one bench at a time
-typ: rtl
+typ: rtl pex
 	@for b in $(BENCHES_TT); do signoff sim $(CONFIG) $$b --corner tt | head -n 1; done
 
 # the benches' own measurement code on signals with known answers
@@ -44,7 +53,7 @@ test-measure:
 # target after all have run, so that the log holds every verdict
 CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 
-test: rtl layout test-measure
+test: rtl layout pex test-measure
 	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
 
 # the drawn core as a picture for the datasheet (generated from the built GDS by layout/render.py)

@@ -15,13 +15,15 @@
 * prints no figure: had the alter not taken, G = H, T = 0 and no crossing is found.
 .include benches/fixture.inc
 .include benches/awake.inc
+.include benches/start.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 * channel with the bias on, reset off, the baseline holder fast (blr_fast high), output enabled
 vbe ben 0 {vddd}
 vrs rs 0 0
 vbf bf 0 {vddd}
 vmk mk 0 0
-vth thsrc 0 0.5
+* the threshold (start.inc); the AC runs are at its value at t = 0
+.param vthr = 0.5
 vcal calsrc 0 0
 * test current into the input; 0 at DC
 iti 0 in dc 0 ac 1

@@ -2,25 +2,31 @@
 * the threshold at 0.7 fC, set from a gain measured earlier in the same run. A window is correct
 * when a charge of 1.25 fC or more gives exactly one hit and a charge below 0.7 fC gives none.
 * Hits are falling crossings of the open-drain output (pulled up to VDDD) through VDDD/2.
+* Start (benches/start.inc): both analyses start from the one awake operating point, with the
+* threshold at 0.2 V and no charge at t = 0; the threshold moves to its value inside the transient,
+* and the windows' analysis re-reads the deck (alterparam, reset) so that its operating point is
+* solved from the same start as the gain step's.
 .include benches/fixture.inc
 .include benches/awake.inc
+.include benches/start.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 vbe ben 0 {vddd}
 vrs rs 0 0
 vbf bf 0 0
 vmk mk 0 0
-* threshold generator (differential, volts); set from the measured gain below
-vth thsrc 0 0.07
-* calibration steps, set in the control section: first a 2 fC nominal pulse for the gain, then a
-* staircase of positive steps (each injects a positive charge; no step ever returns, so no
-* negative charge enters a window): 0 fC at 0.5 us (no step), then 0.35, 1.25, 2, 10 fC at 2.5,
-* 4.5, 6.5, 8.5 us, sized by the measured calibration capacitor
-vcal calsrc 0 0
+* the threshold: out of the way until the gain is known, then 0.7 fC (start.inc)
+.param vthr = 0.2
+* calibration: first a 2 fC nominal pulse for the gain (qg, 20 mV at 0.2 us), then, in the second
+* analysis, a staircase of positive steps (each injects a positive charge; no step ever returns, so
+* no negative charge enters a window): 0 fC at 0.5 us (no step), then 0.35, 1.25, 2, 10 fC at 2.5,
+* 4.5, 6.5, 8.5 us (s1 to s4, the running sums, sized by the measured calibration capacitor)
+.param qg = 20m s1 = 0 s2 = 0 s3 = 0 s4 = 0
+vcal calsrc 0 pwl(0 0 0.2u 0 0.201u {qg} 2.5u {qg} 2.501u {qg+s1} 4.5u {qg+s1} 4.501u {qg+s2}
++ 6.5u {qg+s2} 6.501u {qg+s3} 8.5u {qg+s3} 8.501u {qg+s4})
 .control
 set noaskquit
 let qe = 1.602177e-19
 * 1. gain: a 2 fC pulse on its own (the threshold is irrelevant here)
-alter vcal pwl = [ 0 0 0.2u 0 0.201u 20m ]
 * 0.1 ns steps: at 0.25 ns the charge meter reads 1.3 % low (tests/measure/charge.sp)
 tran 0.1n 0.6u 0 0.1n
 * charge, baseline, peak and gain (benches/meas/gain.ctl)
@@ -45,10 +51,16 @@ let s3 = s2 + 2e-15 / ccal
 let s4 = s3 + 10e-15 / ccal
 let gain_mv = gain_v_fc * 1e3
 echo "gain_set_mv_fc = $&gain_mv"
-* 2. the windows, with the threshold at 0.7 fC
-alter vth dc = $&vthr
-alter vcal pwl = [ 0 0 2.5u 0 2.501u $&s1 4.5u $&s1 4.501u $&s2 6.5u $&s2 6.501u $&s3 8.5u $&s3 8.501u $&s4 ]
+* 2. the windows, with the threshold at 0.7 fC from 70 ns on
+alterparam vthr = $&vthr
+alterparam qg = 0
+alterparam s1 = $&s1
+alterparam s2 = $&s2
+alterparam s3 = $&s3
+alterparam s4 = $&s4
+reset
 tran 0.5n 10.5u 0 0.5n
+.include benches/meas/base.ctl
 let iq = i(vq)
 * window k: from 0.4 us before its step to 1.5 us after it (window 0 has no step)
 meas tran q0 integ iq from=0.1u to=2u

@@ -12,26 +12,27 @@
 * window (an output still low from the large pulse at the second step counts from its next fall).
 .include benches/fixture.inc
 .include benches/awake.inc
+.include benches/start.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 vbe ben 0 {vddd}
 vrs rs 0 0
 vbf bf 0 0
 vmk mk 0 0
-* the threshold before the gain is known: 0.2 V (about 1.3 fC). At 0.07 V, as the walk bench
-* starts, this deck's operating point failed at ff_hot and reached only the transient fallback, in a
-* wrong state (sp - sn at -1 V), at ss_cold; at 0.1 to 0.5 V it converges at both. The gain step reads
-* sp - sn, not the output, so the start value does not enter any figure.
-vth thsrc 0 0.2
-vcal calsrc 0 0
+* the threshold: out of the way until the gain is known (0.2 V, about 1.3 fC), then 0.7 fC. The
+* gain step reads sp - sn, not the output, so its value there does not enter any figure.
+.param vthr = 0.2
 * the two charges, in fC (a crossing run uses 80 then 2)
 .param qbig=10 qsmall=1.25
 * as node voltages, for the control section
 vqbig nqbig 0 {qbig}
 vqsmall nqsmall 0 {qsmall}
+* calibration: a first step of qa volts at 0.2 us (the gain step's 20 mV, the 1.25 fC pulse alone,
+* or a pair's 10 fC), then, for a pair, qb more at tb
+.param qa = 20m qb = 0 tb = 1u
+vcal calsrc 0 pwl(0 0 0.2u 0 0.201u {qa} {tb} {qa} {tb+1n} {qa+qb})
 .control
 set noaskquit
 * 1. gain and calibration capacitor from a 2 fC pulse (benches/meas/gain.ctl)
-alter vcal pwl = [ 0 0 0.2u 0 0.201u 20m ]
 * 0.1 ns steps: at 0.25 ns the charge meter reads 1.3 % low (tests/measure/charge.sp)
 tran 0.1n 0.6u 0 0.1n
 let mwave = v(xch.sp) - v(xch.sn)
@@ -49,14 +50,17 @@ let ccal = mqfc * 1e-15 / 20m
 let s10 = v(nqbig)[0] * 1e-15 / ccal
 let s125 = v(nqsmall)[0] * 1e-15 / ccal
 let vh = 0.5 * v(vddd)[0]
-alter vth dc = $&vthr
 * every tran opens a new plot of vectors: the state lives in shell variables
+set vthrv = "$&vthr"
 set s10v = "$&s10"
 set s125v = "$&s125"
 set vhv = "$&vh"
 * 2. a 1.25 fC pulse on its own at 0.2 us: its delay
-alter vcal pwl = [ 0 0 0.2u 0 0.201u $s125v ]
+alterparam vthr = $vthrv
+alterparam qa = $s125v
+reset
 tran 0.2n 1u 0 0.2n
+.include benches/meas/base.ctl
 let mwave = v(out)
 let mlevel = $vhv
 let mfrom = 0.2u
@@ -70,108 +74,46 @@ if $h_alone eq 1
   echo "delay_125_alone_ns = $d_alone"
 end
 set npairs = 0
-* 3. the pairs: 10 fC at 0.2 us, then 1.25 fC after the gap; two windows split at the second step
-* pair: 10 fC, then 1.25 fC 0.3 us later
-let t2 = 0.2u + 0.3 * 1u
-let t2e = t2 + 1n
-let lv = $s10v + $s125v
-alter vcal pwl = [ 0 0 0.2u 0 0.201u $s10v $&t2 $s10v $&t2e $&lv ]
-let tend = t2 + 0.8u
-tran 0.2n $&tend 0 0.2n
-let t2 = 0.2u + 0.3 * 1u
-let mwave = v(out)
-let mlevel = $vhv
-let mfrom = 0.2u
-let mto = t2
-.include benches/meas/falls.ctl
-let h1 = mfalls
-let d1 = (mtfall - 0.2005u) * 1e9
-let mwave = v(out)
-let mfrom = t2
-let mto = t2 + 0.8u
-.include benches/meas/falls.ctl
-let h2 = mfalls
-let d2 = (mtfall - t2 - 0.5n) * 1e9
-let ok = (h1 eq 1) * (h2 eq 1)
-echo "hits_10fc_03 = $&h1"
-echo "hits_125fc_03 = $&h2"
-if ok eq 1
-  echo "delay_10fc_03_ns = $&d1"
-  echo "delay_125fc_03_ns = $&d2"
-  let npairs = $npairs + 1
-  set npairs = "$&npairs"
-  let walk = d2 - d1
-  let shift = d2 - $d_alone
-  echo "walk_03_ns = $&walk"
-  echo "shift_03_ns = $&shift"
-end
-* pair: 10 fC, then 1.25 fC 0.5 us later
-let t2 = 0.2u + 0.5 * 1u
-let t2e = t2 + 1n
-let lv = $s10v + $s125v
-alter vcal pwl = [ 0 0 0.2u 0 0.201u $s10v $&t2 $s10v $&t2e $&lv ]
-let tend = t2 + 0.8u
-tran 0.2n $&tend 0 0.2n
-let t2 = 0.2u + 0.5 * 1u
-let mwave = v(out)
-let mlevel = $vhv
-let mfrom = 0.2u
-let mto = t2
-.include benches/meas/falls.ctl
-let h1 = mfalls
-let d1 = (mtfall - 0.2005u) * 1e9
-let mwave = v(out)
-let mfrom = t2
-let mto = t2 + 0.8u
-.include benches/meas/falls.ctl
-let h2 = mfalls
-let d2 = (mtfall - t2 - 0.5n) * 1e9
-let ok = (h1 eq 1) * (h2 eq 1)
-echo "hits_10fc_05 = $&h1"
-echo "hits_125fc_05 = $&h2"
-if ok eq 1
-  echo "delay_10fc_05_ns = $&d1"
-  echo "delay_125fc_05_ns = $&d2"
-  let npairs = $npairs + 1
-  set npairs = "$&npairs"
-  let walk = d2 - d1
-  let shift = d2 - $d_alone
-  echo "walk_05_ns = $&walk"
-  echo "shift_05_ns = $&shift"
-end
-* pair: 10 fC, then 1.25 fC 1.0 us later
-let t2 = 0.2u + 1.0 * 1u
-let t2e = t2 + 1n
-let lv = $s10v + $s125v
-alter vcal pwl = [ 0 0 0.2u 0 0.201u $s10v $&t2 $s10v $&t2e $&lv ]
-let tend = t2 + 0.8u
-tran 0.2n $&tend 0 0.2n
-let t2 = 0.2u + 1.0 * 1u
-let mwave = v(out)
-let mlevel = $vhv
-let mfrom = 0.2u
-let mto = t2
-.include benches/meas/falls.ctl
-let h1 = mfalls
-let d1 = (mtfall - 0.2005u) * 1e9
-let mwave = v(out)
-let mfrom = t2
-let mto = t2 + 0.8u
-.include benches/meas/falls.ctl
-let h2 = mfalls
-let d2 = (mtfall - t2 - 0.5n) * 1e9
-let ok = (h1 eq 1) * (h2 eq 1)
-echo "hits_10fc_10 = $&h1"
-echo "hits_125fc_10 = $&h2"
-if ok eq 1
-  echo "delay_10fc_10_ns = $&d1"
-  echo "delay_125fc_10_ns = $&d2"
-  let npairs = $npairs + 1
-  set npairs = "$&npairs"
-  let walk = d2 - d1
-  let shift = d2 - $d_alone
-  echo "walk_10_ns = $&walk"
-  echo "shift_10_ns = $&shift"
+* 3. the pairs: 10 fC at 0.2 us, then 1.25 fC 0.3, 0.5 and 1.0 us later (the suffix is the gap in
+* tenths of a us); two windows split at the second step
+foreach g 03 05 10
+  let t2 = 0.2u + $g * 0.1u
+  set t2v = "$&t2"
+  let tend = t2 + 0.8u
+  alterparam vthr = $vthrv
+  alterparam qa = $s10v
+  alterparam qb = $s125v
+  alterparam tb = $t2v
+  reset
+  tran 0.2n $&tend 0 0.2n
+  .include benches/meas/base.ctl
+  let t2 = $t2v
+  let mwave = v(out)
+  let mlevel = $vhv
+  let mfrom = 0.2u
+  let mto = t2
+  .include benches/meas/falls.ctl
+  let h1 = mfalls
+  let d1 = (mtfall - 0.2005u) * 1e9
+  let mwave = v(out)
+  let mfrom = t2
+  let mto = t2 + 0.8u
+  .include benches/meas/falls.ctl
+  let h2 = mfalls
+  let d2 = (mtfall - t2 - 0.5n) * 1e9
+  let ok = (h1 eq 1) * (h2 eq 1)
+  echo "hits_10fc_{$g} = $&h1"
+  echo "hits_125fc_{$g} = $&h2"
+  if ok eq 1
+    echo "delay_10fc_{$g}_ns = $&d1"
+    echo "delay_125fc_{$g}_ns = $&d2"
+    let npairs = $npairs + 1
+    set npairs = "$&npairs"
+    let walk = d2 - d1
+    let shift = d2 - $d_alone
+    echo "walk_{$g}_ns = $&walk"
+    echo "shift_{$g}_ns = $&shift"
+  end
 end
 echo "correct = $npairs"
 .endc

@@ -20,13 +20,15 @@
 * feed-through, under 1 % near the crossover), and the closed-loop peaking |T/(1+T)| in dB.
 .include benches/fixture.inc
 .include benches/awake.inc
+.include benches/start.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 * channel awake: bias on, reset and fast baseline off, output enabled
 vbe ben 0 {vddd}
 vrs rs 0 0
 vbf bf 0 0
 vmk mk 0 0
-vth thsrc 0 0.5
+* the threshold from 70 ns on (start.inc); the AC runs are at its value at t = 0
+.param vthr = 0.5
 * a 1 fC charge step (10 mV into Ccal, 0.1 ns edge) at 50 ns for the closed-loop step response
 vcal calsrc 0 dc 0 pwl(0 0 50n 0 50.1n 10m)
 * test currents: into the input, and into the CSA output (the channel's net xch.x); 0 at DC

@@ -32,18 +32,24 @@
 * A group that matches no device, or whose share is not a positive number, prints no figure. The
 * largest device of the rest is printed (as text) beside it.
 .include benches/fixture.inc
+* Sparse 1.3, not KLU (the project's solver, signoff/goosefe.toml): ngspice runs no .noise with KLU
+.option sparse
 .include benches/awake.inc
+.include benches/start.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 vbe ben 0 {vddd}
 vrs rs 0 0
 vbf bf 0 0
 vmk mk 0 0
-vth thsrc 0 0.5
+* the threshold, out of the way from 70 ns on (start.inc)
+.param vthr = 0.5
 vcal calsrc 0 dc 0 ac 0 pwl(0 0 0.2u 0 0.201u 20m)
 * a test current into the input for the transfers of Rf and the leakage (0 at DC and in the transient)
 iin 0 in dc 0 ac 0
 * a free copy of Rf (the CSA's 8 rhigh units) to read the kit resistor's noise against 4kT/R
-irf 0 rfa dc 0 ac 0
+* (10 nA through it at every analysis, 10 mV, reads the kit value at this corner; no analysis alters
+* a DC value, so that each operating point is solved for the same circuit, start.inc)
+irf 0 rfa dc 10n ac 0
 xu1 rfa u1 0 rhigh w=0.5u l=38.5u
 xu2 u1 u2 0 rhigh w=0.5u l=38.5u
 xu3 u2 u3 0 rhigh w=0.5u l=38.5u
@@ -54,7 +60,7 @@ xu7 u6 u7 0 rhigh w=0.5u l=38.5u
 xu8 u7 rfb 0 rhigh w=0.5u l=38.5u
 vrfb rfb 0 dc 0
 * a free copy of the shaper's Re (rppd), to read the other kit resistor the same way
-ire 0 rea dc 0 ac 0
+ire 0 rea dc 10n ac 0
 xue rea 0 0 rppd w=0.5u l=913u
 * the run's temperature, in Celsius, as a node voltage
 btemp tnode 0 v = temper
@@ -62,16 +68,12 @@ btemp tnode 0 v = temper
 set noaskquit
 let kb = 1.380649e-23
 let qe = 1.602177e-19
-* kit Rf and Re values at this corner, from 1 uA tests
-alter irf dc = 1u
-alter ire dc = 1u
+* kit Rf and Re values at this corner, from their 10 nA
 op
-let rf = v(rfa) / 1u
-let re = v(rea) / 1u
+let rf = v(rfa) / 10n
+let re = v(rea) / 10n
 let tk = v(tnode) + 273.15
 let ileak = @idet[dc]
-alter irf dc = 0
-alter ire dc = 0
 * gain in volts per electron from a 2 fC transient (benches/meas/gain.ctl)
 * 0.1 ns steps: at 0.25 ns the charge meter reads 1.3 % low (tests/measure/charge.sp)
 tran 0.1n 0.6u 0 0.1n
@@ -88,6 +90,8 @@ let mpto = 0.5u
 let v_per_e = (mpeak - mbase) / (mqfc * 1e-15 / qe)
 * total output noise at sp - sn, each device's density at every point (noise1: spectra, noise2:
 * integrals)
+* (re-read first, so that its operating point is solved from the same start as the first one)
+reset
 noise v(xch.sp, xch.sn) vcal dec 20 1k 1g 1
 setplot noise2
 let enc_e = onoise_total / tran1.v_per_e

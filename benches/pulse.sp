@@ -1,13 +1,15 @@
 * goosefe pulse bench: peaking time and gain for 2 fC, and the CSA DC table (10 fC peak)
 .include benches/fixture.inc
 .include benches/awake.inc
+.include benches/start.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 * channel awake: bias on, reset and fast baseline off, output enabled
 vbe ben 0 {vddd}
 vrs rs 0 0
 vbf bf 0 0
 vmk mk 0 0
-vth thsrc 0 0.5
+* the threshold, out of the way from 70 ns on (start.inc)
+.param vthr = 0.5
 * the operating point is the settled, awake channel: 2 fC nominal (20 mV into 100 fF) at 0.2 us,
 * 10 fC (another 80 mV) at 1.4 us
 vcal calsrc 0 pwl(0 0 0.2u 0 0.201u 20m 1.4u 20m 1.401u 100m)

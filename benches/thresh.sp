@@ -3,27 +3,26 @@
 * just fires the output is found by bisection (7 steps between 0.2 and 1.2 fC: 8 aC resolution).
 .include benches/fixture.inc
 .include benches/awake.inc
+.include benches/start.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 vbe ben 0 {vddd}
 vrs rs 0 0
 vbf bf 0 0
 vmk mk 0 0
-* Operating point (doc/design-notes.md 61): every run, the gain step and each trial, starts from
-* one op: the threshold holds 0.2 V at t = 0 and moves to the trial's value from 20 to 70 ns, and
-* the calibration step waits until 0.2 us; each trial re-reads the deck (alterparam, reset) and runs
-* `op` before its tran. The nodeset starts Newton at the circuit's own levels (sp, sn 0.89 to
-* 1.05 V; vint 0.92 to 1.13 V). Started otherwise, some mismatch samples reached only ngspice's
+* Start (benches/start.inc, doc/design-notes.md 61): every analysis, the gain step and each trial,
+* starts from the one awake operating point: the threshold holds 0.2 V at t = 0 and moves to the
+* trial's value from 20 to 70 ns, and the calibration step waits until 0.2 us; each trial re-reads
+* the deck (alterparam, reset). The nodeset starts Newton at the circuit's own levels (sp, sn 0.89
+* to 1.05 V; vint 0.92 to 1.13 V). Started otherwise, some mismatch samples reached only ngspice's
 * transient fallback, with the shaper at a rail, and read a threshold at an end of the search.
-* A trial that does not start settled is an error; a hit is read after 0.15 us.
+* A trial that does not start settled is an error (base.ctl); a hit is read after 0.15 us.
 .nodeset v(xch.sp)=1.0 v(xch.sn)=1.0 v(xch.xsh.vint)=1.1
 .param vthr = 0.2 vstep = 20m
-vth thsrc 0 pwl(0 0.2 20n 0.2 70n {vthr})
 vcal calsrc 0 pwl(0 0 0.2u 0 0.201u {vstep})
 .control
 set noaskquit
 * 1. this sample's gain and calibration capacitor, from a 2 fC pulse (20 mV step)
 * 0.1 ns steps: at 0.25 ns the charge meter reads 1.3 % low (tests/measure/charge.sp)
-op
 tran 0.1n 0.6u 0 0.1n
 * charge, baseline, peak and gain (benches/meas/gain.ctl)
 let mwave = v(xch.sp) - v(xch.sn)
@@ -54,14 +53,9 @@ repeat 7
   alterparam vthr = $vthrv
   alterparam vstep = $vstepv
   reset
-  op
   tran 0.5n 0.45u 0 0.5n
   * the same check on every trial: sp - sn settled before the step
-  let b = mean((time ge 0.1u) * (time lt 0.199u) * (v(xch.sp) - v(xch.sn))) / mean((time ge 0.1u) * (time lt 0.199u))
-  if abs(b) gt 0.02
-    echo "Error: thresh: a trial did not start from the settled channel (base $&b V)"
-    quit 1
-  end
+  .include benches/meas/base.ctl
   let omin = vecmin((time ge 0.15u) * v(out) + (time lt 0.15u) * v(vddd))
   if omin lt $vhv
     set hi = "$midv"

@@ -1,19 +1,29 @@
 * goosefe walk bench: time walk from 1.25 to 10 fC with the threshold at 0.7 fC (set from a gain
 * measured earlier in the same run). Delay: middle of the injection edge to the output's fall
 * through VDDD/2; walk = the largest delay less the smallest over 1.25, 2, 4 and 10 fC.
+* Start (benches/start.inc): every analysis starts from the one awake operating point, with the
+* threshold at 0.2 V and no charge at t = 0; the threshold and the charges move inside the
+* transient, and each analysis re-reads the deck (alterparam, reset) so that its operating point
+* is solved from the same start as the first.
 .include benches/fixture.inc
 .include benches/awake.inc
+.include benches/start.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 vbe ben 0 {vddd}
 vrs rs 0 0
 vbf bf 0 0
 vmk mk 0 0
-vth thsrc 0 0.07
-vcal calsrc 0 0
+* calibration: the gain step (qg, 20 mV) at 0.2 us; then a staircase of positive steps, 1.25, 2,
+* 4 and 10 fC at 0.5, 2.5, 4.5 and 6.5 us (s1 to s4, the running sums, sized by the measured
+* calibration capacitor); a run sets either the gain step or the staircase
+* the threshold: out of the way until the gain is known, then 0.7 fC
+.param vthr = 0.2
+.param qg = 20m s1 = 0 s2 = 0 s3 = 0 s4 = 0
+vcal calsrc 0 pwl(0 0 0.2u 0 0.201u {qg} 0.5u {qg} 0.501u {qg+s1} 2.5u {qg+s1} 2.501u {qg+s2}
++ 4.5u {qg+s2} 4.501u {qg+s3} 6.5u {qg+s3} 6.501u {qg+s4})
 .control
 set noaskquit
 * 1. gain from a 2 fC pulse
-alter vcal pwl = [ 0 0 0.2u 0 0.201u 20m ]
 * 0.1 ns steps: at 0.25 ns the charge meter reads 1.3 % low (tests/measure/charge.sp)
 tran 0.1n 0.6u 0 0.1n
 * charge, baseline, peak and gain (benches/meas/gain.ctl)
@@ -34,10 +44,16 @@ let s1 = 1.25e-15 / ccal
 let s2 = s1 + 2e-15 / ccal
 let s3 = s2 + 4e-15 / ccal
 let s4 = s3 + 10e-15 / ccal
-* 2. staircase of positive steps: 1.25, 2, 4, 10 fC at 0.5, 2.5, 4.5, 6.5 us
-alter vth dc = $&vthr
-alter vcal pwl = [ 0 0 0.5u 0 0.501u $&s1 2.5u $&s1 2.501u $&s2 4.5u $&s2 4.501u $&s3 6.5u $&s3 6.501u $&s4 ]
+* 2. the staircase, with the threshold at 0.7 fC from 70 ns on
+alterparam vthr = $&vthr
+alterparam qg = 0
+alterparam s1 = $&s1
+alterparam s2 = $&s2
+alterparam s3 = $&s3
+alterparam s4 = $&s4
+reset
 tran 0.2n 7.5u 0 0.2n
+.include benches/meas/base.ctl
 let iq = i(vq)
 meas tran q1 integ iq from=0.4u to=2u
 meas tran q2 integ iq from=2.4u to=4u

@@ -106,5 +106,20 @@ tally $ok "settle: no settling time outside the band" "settle: a settling time f
 out=$(run settle_missing.sp)
 ok=1; printf '%s\n' "$out" | grep -q '^Error' && [ -z "$(value settle_us "$out")" ] && ok=0
 tally $ok "settle_missing: an error and no figure" "settle_missing: a figure, or no error, from a missing input"
+# the operating-point guard (benches/meas/opcheck.sh) on logs written for it (tests/cases/opcheck):
+# a sound log passes silently; a fallback in the first or a later analysis, a log with no analysis,
+# an empty and a missing log are each refused with an error line
+op() { sh ../../benches/meas/opcheck.sh "../cases/opcheck/$1" 2>&1; }
+out=$(op sound.log)
+ok=1; [ -z "$out" ] && ok=0
+tally $ok "opcheck sound: no error" "opcheck sound: '$out'"
+for c in fallback fallback_second noanalysis empty missing; do
+  out=$(op $c.log)
+  ok=1; printf '%s\n' "$out" | grep -q '^Error: opcheck' && ok=0
+  tally $ok "opcheck $c: refused" "opcheck $c: not refused ('$out')"
+done
+out=$(SIGNOFF_DIR=../cases/opcheck/none sh ../../benches/meas/opcheck.sh 2>&1)
+ok=1; printf '%s\n' "$out" | grep -q '^Error: opcheck: no ngspice log' && ok=0
+tally $ok "opcheck with no run folder: refused" "opcheck with no run folder: not refused ('$out')"
 echo "measure: $pass passed, $fail failed"
 [ "$fail" -eq 0 ]
