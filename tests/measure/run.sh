@@ -121,5 +121,70 @@ done
 out=$(SIGNOFF_DIR=../cases/opcheck/none sh ../../benches/meas/opcheck.sh 2>&1)
 ok=1; printf '%s\n' "$out" | grep -q '^Error: opcheck: no ngspice log' && ok=0
 tally $ok "opcheck with no run folder: refused" "opcheck with no run folder: not refused ('$out')"
+# the noise shares by device group (benches/meas/noise_shares.py) on a netlist and spectra written
+# for them (tests/cases/noise_shares): devices numbered as an extraction numbers them, each group's
+# share known (cells.spice), every one distinct, so a swapped group or a factor 2 falls outside
+ns() { python3 ../../benches/meas/noise_shares.py "$@" 2>&1; }
+out=$(ns ../cases/noise_shares)
+check shares "$out" share_q1_series_e 56.51 56.63
+check shares "$out" share_q1_base_e 42.38 42.47
+check shares "$out" share_rf_e 19.98 20.02
+check shares "$out" share_rpz_e 16.98 17.02
+check shares "$out" share_shaper_in_e 12.98 13.02
+check shares "$out" share_bleed_load_e 24.97 25.03
+check shares "$out" share_bias_e 10.99 11.01
+check shares "$out" share_servo_e 5.99 6.01
+check shares "$out" share_shaper_ref_e 8.99 9.01
+check shares "$out" share_shaper_stages_e 7.99 8.01
+check shares "$out" share_comparator_e 3.99 4.01
+check shares "$out" share_leak_e 9.99 10.01
+# the rest: the devices that no rule places (three resistors on one net, a power-down inverter, a
+# decoupling MIM) with the cascode and the bench's own: sqrt(29) e, the cascode the largest
+check shares "$out" share_rest_e 5.380 5.390
+check shares "$out" share_total_e 83.16 83.33
+check shares "$out" rf_share_vs_4kt 0.799 0.801
+ok=1; printf '%s\n' "$out" | grep -q '^largest device of the rest: xch\.xcsa\.x50 ' && ok=0
+tally $ok "shares: the cascode is the largest of the rest" "shares: another largest of the rest"
+# ngspice's own spectra (a binary raw file) of two resistor chains loaded by 1 nF: kT/C, Rf 2/3 of
+# it and Rpz 1/3 (the trapezoid reads 0.1 % high at 20 points a decade)
+tmp=$(mktemp -d); trap 'rm -rf "$tmp"' EXIT
+mkdir "$tmp/ktc" && cp ../cases/noise_shares/ktc.sp "$tmp/ktc/run.sp" && (cd "$tmp/ktc" && ngspice -b run.sp >/dev/null 2>&1)
+out=$(ns "$tmp/ktc")
+check shares_ktc "$out" share_rf_e 1.659 1.671
+check shares_ktc "$out" share_rpz_e 1.173 1.182
+check shares_ktc "$out" share_total_e 2.031 2.046
+# nsrefused CASE OUTPUT STATUS: an error line, a failing status and no share
+nsrefused() {
+  local ok=1
+  if [ "$3" -ne 0 ] && printf '%s\n' "$2" | grep -q '^Error: noise_shares' && ! printf '%s\n' "$2" | grep -q '^share_'; then ok=0; fi
+  tally $ok "shares $1: refused" "shares $1: not refused ('$2')"
+}
+# variant CASE: a copy of the cases' folder to spoil, in $tmp/CASE
+variant() { rm -rf "${tmp:?}/$1"; cp -r ../cases/noise_shares "$tmp/$1"; }
+variant no_netlist; rm "$tmp/no_netlist/run.sp"
+out=$(ns "$tmp/no_netlist"); nsrefused no_netlist "$out" $?
+variant no_cells; rm "$tmp/no_cells/cells.spice"
+out=$(ns "$tmp/no_cells"); nsrefused no_cells "$out" $?
+variant bad_line; sed -i 's/^X7 n1 in vss vss npn13g2.*/X7 n1/' "$tmp/bad_line/cells.spice"
+out=$(ns "$tmp/bad_line"); nsrefused bad_line "$out" $?
+variant bad_ports; sed -i 's/^xcmp sp sn /xcmp sp /' "$tmp/bad_ports/run.sp"
+out=$(ns "$tmp/bad_ports"); nsrefused bad_ports "$out" $?
+# the cascode is in the spectra but not in the netlist
+variant not_in_netlist; sed -i '/^X50 /d' "$tmp/not_in_netlist/cells.spice"
+out=$(ns "$tmp/not_in_netlist"); nsrefused not_in_netlist "$out" $?
+# one of Rf's segments is in the netlist but not in the spectra, whose total still holds it
+variant not_in_spectra; cp ../cases/noise_shares/missing_device.raw "$tmp/not_in_spectra/noise_spectra.raw"
+out=$(ns "$tmp/not_in_spectra"); nsrefused not_in_spectra "$out" $?
+variant bad_value; sed -i '0,/e-09$/s//e-0z/' "$tmp/bad_value/noise_spectra.raw"
+out=$(ns "$tmp/bad_value"); nsrefused bad_value "$out" $?
+variant cut_spectra; head -n -10 ../cases/noise_shares/noise_spectra.raw > "$tmp/cut_spectra/noise_spectra.raw"
+out=$(ns "$tmp/cut_spectra"); nsrefused cut_spectra "$out" $?
+variant no_spectra; rm "$tmp/no_spectra/noise_spectra.raw"
+out=$(ns "$tmp/no_spectra"); nsrefused no_spectra "$out" $?
+variant no_figures; rm "$tmp/no_figures/noise_figures.txt"
+out=$(ns "$tmp/no_figures"); nsrefused no_figures "$out" $?
+variant bad_figures; sed -i 's/^v_per_e = .*/v_per_e = 1.0e-06x/' "$tmp/bad_figures/noise_figures.txt"
+out=$(ns "$tmp/bad_figures"); nsrefused bad_figures "$out" $?
+out=$(SIGNOFF_DIR= ns); nsrefused no_folder "$out" $?
 echo "measure: $pass passed, $fail failed"
 [ "$fail" -eq 0 ]
