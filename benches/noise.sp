@@ -4,31 +4,36 @@
 * operating point, with the servo's integrator in its steady state.)
 *
 * Shares: .noise keeps each device's output density (V/rtHz) in its spectrum plot, as
-* onoise_<device> (the device's total) and onoise_<device>_<source>. The device totals are read from
-* the plot's listing, put in groups by name (below), squared, summed per group and integrated over
-* frequency (benches/meas/specint.ctl); a share is the group's rms at sp - sn over the gain per
-* electron. The detector's leakage (an ideal source, silent in .noise) is its shot noise 2 q I_leak
-* times the transfer from an input current to sp - sn, from an AC run. The rest is the total of the
-* spectrum less the named groups, in quadrature; share_total_e is the total with the leakage, so
-* the squares of all shares add up to its square. enc_e (the locked row) is ngspice's own integral of
-* the same spectrum, without the leakage; the trapezoid reads about 0.2 % above it.
-* Groups, by the device names that the netlist gives (under xch, the channel):
-*   comparator     xch.xcmp.*
-*   bias           xch.xbias.*, and the CSA's load-bias filter resistors xch.xcsa.xrf*
-*   servo          xch.xsh.* that no other group names: the shaper's baseline holder, whatever its
-*                  devices are called (today xms*, xmts, xmtf*, xmsw, xrbf*, xcbf, xcint, xma)
-*   shaper_stages  the signal path after si: xqcb, xcd1, stage 2 (xq2*, xrdg2, xmt2*, xrl2*),
-*                  stage 3 (xq3*, xrdg3*, xmt3*, xrl3*, xcl3*)
-*   shaper_ref     the shaper's local references: vb1 (xmb1-3, xrb, xqb, xcb1) and c1ref (xmref,
-*                  xrref, xcref)
-*   rpz            the pole-zero network: xch.xcsa.xpz* and xcd
-*   shaper_in      the shaper's input resistors at si: xch.xsh.xre, xrd, and xra (the servo's sink
-*                  degeneration, whose noise enters si as theirs does)
-*   rf             xch.xcsa.xr1-8 (xch.xcsa.xr*, but for the filter's xrf*)
-*   bleed_load     xch.xcsa.xmb, xmp
-*   q1_series      xch.xcsa.xq1a-h (the input npn's eight units and its wrapper's resistors), less q1_base
+* onoise_<device> (the device's total) and onoise_<device>_<source>. The deck writes that plot to the
+* run folder (noise_spectra.raw) with the gain per electron, the leakage's share and Rf's 4kT/R share
+* (noise_figures.txt); the bench's post (benches/meas/noise_shares.py) puts the devices in groups by
+* the nets they touch in the netlists the run simulated (run.sp and its cells.spice), integrates
+* each group's power over frequency (trapezoid, as benches/meas/specint.ctl) and prints its share at
+* sp - sn over the gain per electron. The detector's leakage (an ideal source, silent in .noise) is
+* its shot noise 2 q I_leak times the transfer from an input current to sp - sn, from an AC run.
+* share_total_e is the spectrum's integral with the leakage: the squares of all shares add up to its
+* square. enc_e (the locked row) is ngspice's own integral of the same spectrum, without the
+* leakage; the trapezoid reads about 0.2 % above it.
+* Groups, by the nets of each block (names of circuits/*.spice, which the extraction keeps for ports
+* and named inner nets; a resistor chain counts by its two ends, however many segments it has; the
+* shaper's groups are tried in the order shaper_in, shaper_ref, servo, shaper_stages):
+*   q1_series      the CSA's npn with base on in (Q1's eight units), less q1_base
 *   q1_base        Q1's base current noise: its sources _ib, _ibep (shot) and _1overfbe* (flicker)
-*   rest           all else: the CSA's cascode, switches and clamp, the kit buffers, the bench
+*   rf             the CSA's chain between x and in
+*   rpz            the CSA's chain and MIM between x and si
+*   bleed_load     the CSA's PMOS with gate on vbpf (bleed and load), and a resistor from vdda to
+*                  one of their sources (a source degeneration)
+*   bias           the CSA's chain between vbp and vbpf (the load bias's filter), and all of the bias
+*   shaper_in      the shaper's resistors at si, c1 and sa (Re, Rd and the servo sink's Ra, whose
+*                  noise enters si as theirs does), and Rd's supply switch on rdt
+*   shaper_ref     the shaper's devices whose current flows on pb, vb1, qb or c1ref (the CB base's
+*                  reference vb1 and its filter, stage 2's c1ref)
+*   servo          those on vint, ds1, ts, pbs, df1, vf, tf, tfs, bfg or sa (both OTAs, the
+*                  integrator, the fast tail's delay chain, the sink)
+*   shaper_stages  those on c1, e2a/b, d2a/b, e3a/b, t3, sp or sn (the CB npn, stages 2 and 3)
+*   comparator     all of the comparator
+*   rest           all else: the CSA's cascode, switches and clamp, the shaper's power-down logic,
+*                  the kit buffers, the bench
 * A group that matches no device, or whose share is not a positive number, prints no figure. The
 * largest device of the rest is printed (as text) beside it.
 .include benches/fixture.inc
@@ -96,8 +101,11 @@ noise v(xch.sp, xch.sn) vcal dec 20 1k 1g 1
 setplot noise2
 let enc_e = onoise_total / tran1.v_per_e
 echo "enc_e = $&enc_e"
-* the figures the shares need go to a plot of their own; the transient and the per-device integrals
-* are then dropped (every command costs time in proportion to the vectors held)
+* the spectra, each device's density at sp - sn, go to the run folder for the shares
+setplot noise1
+write noise_spectra.raw
+* the figures the shares need go to a plot of their own; the transient, the spectra and the
+* integrals are then dropped (every command costs time in proportion to the vectors held)
 setplot new
 set shares = $curplot
 let vpe = tran1.v_per_e
@@ -105,154 +113,7 @@ let rf = op1.rf
 let re = op1.re
 let tk = op1.tk
 let ileak = op1.ileak
-destroy tran1 noise2 op1
-* the spectrum plot's listing: one vector a line, sorted by name, so a device's total comes just
-* before its sources (onoise_<device>_<source>)
-setplot noise1
-display > noise_vectors.txt
-setplot $shares
-foreach g q1 q1_base rf rpz shaper_in bleed_load bias servo shaper_ref shaper_stages comparator rest
-  let p_{$g} = 0 * noise1.onoise_spectrum
-  let n_{$g} = 0
-end
-let mfreq = noise1.frequency
-let rest_top_p = 0
-set rest_top = none
-set cur = none
-set isq1 = 0
-fopen fh noise_vectors.txt
-while 1
-  fread line $fh len
-  if $len lt 0
-    break
-  end
-  strstr k "$line" "{$cur}_"
-  if $k eq 4
-    * a source of the current device: only Q1's base current sources are kept apart
-    if $isq1 eq 1
-      strstr kb "$line" "{$cur}_ib"
-      strstr kf "$line" "{$cur}_1overf"
-      if ($kb eq 4) or ($kf eq 4)
-        strstr p "$line" ":"
-        let mlen = $p - 4
-        strslice src "$line" 4 $&mlen
-        let p_q1_base = p_q1_base + noise1.{$src}^2
-        let n_q1_base = n_q1_base + 1
-      end
-    end
-  else
-    strstr k "$line" "onoise_"
-    if $k eq 4
-      * a device's total: its name up to the colon (short names are padded with blanks)
-      strstr p "$line" ":"
-      let mlen = $p - 4
-      strslice nm "$line" 4 $&mlen
-      strstr p "$nm" " "
-      if $p gt 0
-        strslice nm "$nm" 0 $p
-      end
-      set cur = "$nm"
-      set isq1 = 0
-      set grp = rest
-      strstr k "$nm" ".xch.xcmp."
-      if $k ge 0
-        set grp = comparator
-      end
-      strstr k "$nm" ".xch.xbias."
-      if $k ge 0
-        set grp = bias
-      end
-      strstr k "$nm" ".xch.xsh."
-      if $k ge 0
-        set grp = servo
-        strstr k1 "$nm" ".xch.xsh.xqcb."
-        strstr k2 "$nm" ".xch.xsh.xcd1."
-        strstr k3 "$nm" ".xch.xsh.xq2"
-        strstr k4 "$nm" ".xch.xsh.xq3"
-        strstr k5 "$nm" ".xch.xsh.xrdg"
-        strstr k6 "$nm" ".xch.xsh.xmt2"
-        strstr k7 "$nm" ".xch.xsh.xmt3"
-        strstr k8 "$nm" ".xch.xsh.xrl"
-        strstr k9 "$nm" ".xch.xsh.xcl3"
-        if ($k1 ge 0) or ($k2 ge 0) or ($k3 ge 0) or ($k4 ge 0) or ($k5 ge 0) or ($k6 ge 0) or ($k7 ge 0) or ($k8 ge 0) or ($k9 ge 0)
-          set grp = shaper_stages
-        end
-        strstr k1 "$nm" ".xch.xsh.xmb"
-        strstr k2 "$nm" ".xch.xsh.xrb."
-        strstr k3 "$nm" ".xch.xsh.xqb."
-        strstr k4 "$nm" ".xch.xsh.xcb1."
-        strstr k5 "$nm" ".xch.xsh.xmref."
-        strstr k6 "$nm" ".xch.xsh.xrref."
-        strstr k7 "$nm" ".xch.xsh.xcref."
-        if ($k1 ge 0) or ($k2 ge 0) or ($k3 ge 0) or ($k4 ge 0) or ($k5 ge 0) or ($k6 ge 0) or ($k7 ge 0)
-          set grp = shaper_ref
-        end
-        strstr k1 "$nm" ".xch.xsh.xre."
-        strstr k2 "$nm" ".xch.xsh.xrd."
-        strstr k3 "$nm" ".xch.xsh.xra."
-        if ($k1 ge 0) or ($k2 ge 0) or ($k3 ge 0)
-          set grp = shaper_in
-        end
-      end
-      strstr k "$nm" ".xch.xcsa."
-      if $k ge 0
-        strstr k1 "$nm" ".xch.xcsa.xr"
-        if $k1 ge 0
-          set grp = rf
-        end
-        strstr k1 "$nm" ".xch.xcsa.xrf"
-        if $k1 ge 0
-          set grp = bias
-        end
-        strstr k1 "$nm" ".xch.xcsa.xmb."
-        strstr k2 "$nm" ".xch.xcsa.xmp."
-        if ($k1 ge 0) or ($k2 ge 0)
-          set grp = bleed_load
-        end
-        strstr k1 "$nm" ".xch.xcsa.xq1"
-        if $k1 ge 0
-          set grp = q1
-          set isq1 = 1
-        end
-        strstr k1 "$nm" ".xch.xcsa.xpz"
-        strstr k2 "$nm" ".xch.xcsa.xcd."
-        if ($k1 ge 0) or ($k2 ge 0)
-          set grp = rpz
-        end
-      end
-      * the spectrum's own total is no device
-      strcmp k "$nm" "onoise_spectrum"
-      if $k ne 0
-        let p_{$grp} = p_{$grp} + noise1.{$nm}^2
-        let n_{$grp} = n_{$grp} + 1
-        strcmp k "$grp" "rest"
-        if $k eq 0
-          let mpsd = noise1.{$nm}^2
-          .include benches/meas/specint.ctl
-          if mpower gt rest_top_p
-            let rest_top_p = mpower
-            set rest_top = "$nm"
-          end
-        end
-      end
-    end
-  end
-end
-fclose $fh
-let p_q1_series = p_q1 - p_q1_base
-let n_q1_series = n_q1 * (n_q1_base gt 0)
-* integrals: the total, then each group, in electrons
-let mpsd = noise1.onoise_spectrum^2
-.include benches/meas/specint.ctl
-let e_total = sqrt(mpower) / vpe
-let named2 = 0
-foreach g q1_series q1_base rf rpz shaper_in bleed_load bias servo shaper_ref shaper_stages comparator
-  let mpsd = p_{$g}
-  .include benches/meas/specint.ctl
-  let e_{$g} = sqrt(mpower) / vpe
-  let named2 = named2 + e_{$g}^2 * (n_{$g} gt 0)
-end
-let rest2 = e_total^2 - named2
+destroy tran1 noise1 noise2 op1
 * the detector's leakage and Rf by transfer: an AC current into the input, |Z|^2 integrated
 alter iin ac = 1
 ac dec 20 1k 1g
@@ -264,34 +125,11 @@ alter iin ac = 0
 setplot $shares
 let zint = {$acplot}.mpower
 let e_leak = sqrt(2 * qe * ileak * zint) / vpe
-let n_leak = 1
+* Rf by 4kT/R times its transfer, for the check of its share (rf_share_vs_4kt)
 let enc_rf_e = sqrt(4 * kb * tk * zint / rf) / vpe
-* the rest, when the named groups leave a positive remainder
-let e_rest = 0
-if rest2 gt 0
-  let e_rest = sqrt(rest2)
-end
-let share_total_e = sqrt(e_total^2 + e_leak^2)
-foreach g q1_series q1_base rf rpz shaper_in bleed_load bias servo shaper_ref shaper_stages comparator leak rest
-  let e = e_{$g}
-  let nd = n_{$g}
-  if (nd gt 0) and (e gt 0) and (e lt 1e6)
-    echo "share_{$g}_e = $&e"
-  else
-    echo "no share for group {$g}: no device, or not a positive number"
-  end
-end
-if (share_total_e gt 0) and (share_total_e lt 1e6)
-  echo "share_total_e = $&share_total_e"
-end
-let rest_top_e = sqrt(rest_top_p) / vpe
-echo "largest device of the rest: $rest_top ($&rest_top_e e)"
-* Rf: its share from the device's own noise against 4kT/R times its transfer
 echo "enc_rf_e = $&enc_rf_e"
-if (n_rf gt 0) and (e_rf gt 0)
-  let rf_share_vs_4kt = e_rf / enc_rf_e
-  echo "rf_share_vs_4kt = $&rf_share_vs_4kt"
-end
+let v_per_e = vpe
+print v_per_e e_leak enc_rf_e > noise_figures.txt
 * the kit resistors' own noise density at 10 kHz against sqrt(4kTR) at the run's temperature (a
 * one-point .noise leaves its spectrum as the current plot)
 alter irf ac = 1
