@@ -49,12 +49,18 @@ typ: rtl pex
 test-measure:
 	bash tests/measure/run.sh
 
-# every configuration in signoff/ (the channel's, then each drawn block's); a failing one fails the
-# target after all have run, so that the log holds every verdict
+# every configuration in signoff/ (the channel's, then each drawn block's), side by side: each
+# signoff run spreads its own runs over the cores, and the short block configurations fill the
+# cores that the channel's last long runs leave idle. Each log is printed whole, in this order,
+# once all have ended; a failing one fails the target, so that the log holds every verdict.
 CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 
 test: rtl layout pex test-measure
-	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
+	@mkdir -p build/test; rm -f build/test/*.log build/test/*.rc; \
+	for c in $(CONFIGS); do n=$$(basename $$c .toml); \
+	  ( signoff run $$c > build/test/$$n.log 2>&1; echo $$? > build/test/$$n.rc ) & done; wait; \
+	rc=0; for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "== signoff run $$c"; \
+	  cat build/test/$$n.log; [ "$$(cat build/test/$$n.rc 2>/dev/null)" = 0 ] || rc=1; done; exit $$rc
 
 # the drawn core as a picture for the datasheet (generated from the built GDS by layout/render.py)
 doc/core.png: $(LAYOUT_CELLS:%=build/gds/%.gds) layout/render.py

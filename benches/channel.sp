@@ -25,6 +25,9 @@ vcal calsrc 0 pwl(0 0 0.2u 0 0.201u {qg} 2.5u {qg} 2.501u {qg+s1} 4.5u {qg+s1} 4
 + 6.5u {qg+s2} 6.501u {qg+s3} 8.5u {qg+s3} 8.501u {qg+s4})
 .control
 set noaskquit
+* the window in which base.ctl finds the channel settled: after the threshold moved, before a step
+set basefrom = 0.1u
+set baseto = 0.199u
 let qe = 1.602177e-19
 * 1. gain: a 2 fC pulse on its own (the threshold is irrelevant here)
 * 0.1 ns steps: at 0.25 ns the charge meter reads 1.3 % low (tests/measure/charge.sp)

@@ -32,6 +32,9 @@ vqsmall nqsmall 0 {qsmall}
 vcal calsrc 0 pwl(0 0 0.2u 0 0.201u {qa} {tb} {qa} {tb+1n} {qa+qb})
 .control
 set noaskquit
+* the window in which base.ctl finds the channel settled: after the threshold moved, before a step
+set basefrom = 0.1u
+set baseto = 0.199u
 * 1. gain and calibration capacitor from a 2 fC pulse (benches/meas/gain.ctl)
 * 0.1 ns steps: at 0.25 ns the charge meter reads 1.3 % low (tests/measure/charge.sp)
 tran 0.1n 0.6u 0 0.1n
@@ -75,11 +78,12 @@ if $h_alone eq 1
 end
 set npairs = 0
 * 3. the pairs: 10 fC at 0.2 us, then 1.25 fC 0.3, 0.5 and 1.0 us later (the suffix is the gap in
-* tenths of a us); two windows split at the second step
+* tenths of a us); two windows split at the second step, the second 0.5 us long (the 1.25 fC pulse
+* peaks 37 to 42 ns after its step and has fallen under a tenth of its peak 0.3 us after it)
 foreach g 03 05 10
   let t2 = 0.2u + $g * 0.1u
   set t2v = "$&t2"
-  let tend = t2 + 0.8u
+  let tend = t2 + 0.5u
   alterparam vthr = $vthrv
   alterparam qa = $s10v
   alterparam qb = $s125v
@@ -97,7 +101,7 @@ foreach g 03 05 10
   let d1 = (mtfall - 0.2005u) * 1e9
   let mwave = v(out)
   let mfrom = t2
-  let mto = t2 + 0.8u
+  let mto = t2 + 0.5u
   .include benches/meas/falls.ctl
   let h2 = mfalls
   let d2 = (mtfall - t2 - 0.5n) * 1e9

@@ -15,12 +15,18 @@ vmk mk 0 0
 * the deck (alterparam, reset). The nodeset starts Newton at the circuit's own levels (sp, sn 0.89
 * to 1.05 V; vint 0.92 to 1.13 V). Started otherwise, some mismatch samples reached only ngspice's
 * transient fallback, with the shaper at a rail, and read a threshold at an end of the search.
-* A trial that does not start settled is an error (base.ctl); a hit is read after 0.15 us.
+* A trial that does not start settled is an error (base.ctl); a hit is read from 0.15 us to the end
+* of the trial at 0.35 us: the pulse peaks 37 to 42 ns after its step (0.24 us) and is under 75 % of
+* its peak from 0.28 us on, so a charge that fires at all has fired by then, with 70 ns left for the
+* comparator's delay at the smallest overdrive.
 .nodeset v(xch.sp)=1.0 v(xch.sn)=1.0 v(xch.xsh.vint)=1.1
 .param vthr = 0.2 vstep = 20m
 vcal calsrc 0 pwl(0 0 0.2u 0 0.201u {vstep})
 .control
 set noaskquit
+* the window in which base.ctl finds the channel settled: after the threshold moved, before the step
+set basefrom = 0.1u
+set baseto = 0.199u
 * 1. this sample's gain and calibration capacitor, from a 2 fC pulse (20 mV step)
 * 0.1 ns steps: at 0.25 ns the charge meter reads 1.3 % low (tests/measure/charge.sp)
 tran 0.1n 0.6u 0 0.1n
@@ -53,7 +59,7 @@ repeat 7
   alterparam vthr = $vthrv
   alterparam vstep = $vstepv
   reset
-  tran 0.5n 0.45u 0 0.5n
+  tran 0.5n 0.35u 0 0.5n
   * the same check on every trial: sp - sn settled before the step
   .include benches/meas/base.ctl
   let omin = vecmin((time ge 0.15u) * v(out) + (time lt 0.15u) * v(vddd))

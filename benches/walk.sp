@@ -23,6 +23,9 @@ vcal calsrc 0 pwl(0 0 0.2u 0 0.201u {qg} 0.5u {qg} 0.501u {qg+s1} 2.5u {qg+s1} 2
 + 4.5u {qg+s2} 4.501u {qg+s3} 6.5u {qg+s3} 6.501u {qg+s4})
 .control
 set noaskquit
+* the window in which base.ctl finds the channel settled: after the threshold moved, before a step
+set basefrom = 0.1u
+set baseto = 0.199u
 * 1. gain from a 2 fC pulse
 * 0.1 ns steps: at 0.25 ns the charge meter reads 1.3 % low (tests/measure/charge.sp)
 tran 0.1n 0.6u 0 0.1n

@@ -366,3 +366,33 @@ dumped from signoff's run folder) showed four causes; each fix below was run on 
     the net is xch.si, not xch.xsh.si; the missing vector is an ngspice error, which voids the run.
     Fix: the probe reads xch.si (benches/wake.sp). The figures quoted from the wake runs' logs
     (ready, gain, false hits, npn Vce) were printed before the error; the rows were not judged.
+
+## The drawn core's operating points (every bench)
+69. **Every npn of the drawn core simulated with self-heating on** (walk and channel at tt, loop at
+    ff_hot: no figure, "The temperature limiting function received NaN", then every node NaN).
+    Cause: Magic's extraction keeps a device's geometry only, so the extracted lines read
+    `npn13g2 nx=1`, without the schematic's selft=0, and the kit model's self-heating network
+    (rth of 11 kK/W on a unit at zero current in power-down) was back on all 37 npns of the csa
+    and shaper: the NaN that design notes 28 and 35 removed from the schematic came back on the
+    drawn core. Fix: the netlists the sign-off simulates are Magic's, with selft=0 put back on
+    every npn13G2 by layout/selft.py (`make pex`; it refuses a schematic npn without selft=0 or a
+    count that differs). With it, walk's and channel's second analyses converged at tt.
+70. **The awake operating point still failed in 3 to 7 of 30 mismatch samples at tt** (op only,
+    the thresh bench's circuit, extracted): dynamic gmin stepping failed at its first step, then
+    true gmin and source stepping, then ngspice's transient fallback. Newton hints (x and in; the
+    bias cores; every main node at its solved level), no hints, node damping, gmin 1e-10 and a
+    shunt of 1 GOhm all left 3 to 7 failures, in different samples each time; the parked
+    operating point converged in 30 of 30. Cause: the iteration limits: each gmin step may take
+    itl2 = 50 Newton iterations and the first attempt itl1 = 100, too few for this circuit from
+    a cold start. Fix: itl1 = 1000, itl2 = 200 with KLU (signoff/goosefe.toml and the block
+    configurations): 30 of 30. A parked start for thresh (woken in one transient, with stop and
+    resume) also worked but left the servo 10 to 28 mV from its settled baseline 0.5 us after
+    the hand-over, and took twice as long; not kept.
+71. **A second analysis solved from the first one's end state failed** (design note 67). Fix:
+    every awake bench starts from the same circuit at t = 0 in every analysis (benches/start.inc:
+    the threshold holds 0.2 V at t = 0 and moves to its value from 20 to 70 ns; the calibration
+    starts at 0), and re-reads the deck (alterparam, reset) before each analysis, so each
+    operating point is solved like the first one. A run whose operating point still came from the
+    transient fallback is refused by benches/meas/opcheck.sh (signoff runs it after every run),
+    and each pulse measured must start from a settled channel (settled.ctl, base.ctl). ngspice
+    runs no .noise with KLU: the noise bench uses Sparse.
