@@ -118,6 +118,13 @@ for c in fallback fallback_second noanalysis empty missing; do
   ok=1; printf '%s\n' "$out" | grep -q '^Error: opcheck' && ok=0
   tally $ok "opcheck $c: refused" "opcheck $c: not refused ('$out')"
 done
+# a deck known to fail its start (Newton, gmin and source stepping off): ngspice takes its transient
+# fallback and the deck prints a figure; the guard refuses that run
+log=$(mktemp); ngspice -b ../cases/opcheck/fallback_deck.sp > "$log" 2>&1
+out=$(sh ../../benches/meas/opcheck.sh "$log" 2>&1)
+ok=1; [ -n "$(value va "$(cat "$log")")" ] && printf '%s\n' "$out" | grep -q '^Error: opcheck: 1 operating point' && ok=0
+tally $ok "opcheck on a deck that fails its start: a figure printed, the run refused" "opcheck on a deck that fails its start: not refused ('$out')"
+rm -f "$log"
 out=$(SIGNOFF_DIR=../cases/opcheck/none sh ../../benches/meas/opcheck.sh 2>&1)
 ok=1; printf '%s\n' "$out" | grep -q '^Error: opcheck: no ngspice log' && ok=0
 tally $ok "opcheck with no run folder: refused" "opcheck with no run folder: not refused ('$out')"
