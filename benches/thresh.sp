@@ -12,14 +12,13 @@ vmk mk 0 0
 * Start (benches/start.inc, doc/design-notes.md 61): every analysis, the gain step and each trial,
 * starts from the one awake operating point: the threshold holds 0.2 V at t = 0 and moves to the
 * trial's value from 20 to 70 ns, and the calibration step waits until 0.2 us; each trial re-reads
-* the deck (alterparam, reset). The nodeset starts Newton at the circuit's own levels (sp, sn 0.89
-* to 1.05 V; vint 0.92 to 1.13 V). Started otherwise, some mismatch samples reached only ngspice's
-* transient fallback, with the shaper at a rail, and read a threshold at an end of the search.
+* the deck (alterparam, reset). The only Newton hints are the awake benches' (awake.inc): with the
+* raised iteration limits (signoff/goosefe.toml) the operating point of all 30 samples converged
+* with them, and one sample failed with hints on sp, sn and vint as well (doc/design-notes.md 70).
 * A trial that does not start settled is an error (base.ctl); a hit is read from 0.15 us to the end
 * of the trial at 0.35 us: the pulse peaks 37 to 42 ns after its step (0.24 us) and is under 75 % of
 * its peak from 0.28 us on, so a charge that fires at all has fired by then, with 70 ns left for the
 * comparator's delay at the smallest overdrive.
-.nodeset v(xch.sp)=1.0 v(xch.sn)=1.0 v(xch.xsh.vint)=1.1
 .param vthr = 0.2 vstep = 20m
 vcal calsrc 0 pwl(0 0 0.2u 0 0.201u {vstep})
 .control
