@@ -384,8 +384,11 @@ dumped from signoff's run folder) showed four causes; each fix below was run on 
     shunt of 1 GOhm all left 3 to 7 failures, in different samples each time; the parked
     operating point converged in 30 of 30. Cause: the iteration limits: each gmin step may take
     itl2 = 50 Newton iterations and the first attempt itl1 = 100, too few for this circuit from
-    a cold start. Fix: itl1 = 1000, itl2 = 200 with KLU (signoff/goosefe.toml and the block
-    configurations): 30 of 30. A parked start for thresh (woken in one transient, with stop and
+    a cold start. Fix: itl1 = 1000, itl2 = 200 (signoff/goosefe.toml and the block
+    configurations): 30 of 30, and the loop at ff_hot and the wake bench's parked point at ff_hot,
+    which had failed with the default limits, converged. KLU in place of Sparse had made those two
+    converge as well, but flagged a singular matrix (a rhigh unit's inner node) in the start-up
+    bench's operating point at tt and runs no .noise; not kept. A parked start for thresh (woken in one transient, with stop and
     resume) also worked but left the servo 10 to 28 mV from its settled baseline 0.5 us after
     the hand-over, and took twice as long; not kept.
 71. **A second analysis solved from the first one's end state failed** (design note 67). Fix:
@@ -394,5 +397,4 @@ dumped from signoff's run folder) showed four causes; each fix below was run on 
     starts at 0), and re-reads the deck (alterparam, reset) before each analysis, so each
     operating point is solved like the first one. A run whose operating point still came from the
     transient fallback is refused by benches/meas/opcheck.sh (signoff runs it after every run),
-    and each pulse measured must start from a settled channel (settled.ctl, base.ctl). ngspice
-    runs no .noise with KLU: the noise bench uses Sparse.
+    and each pulse measured must start from a settled channel (settled.ctl, base.ctl).
