@@ -44,11 +44,34 @@ XQ1H n1 in vss vss npn13G2 Nx=1 selft=0
 * Current splitting: the bleed supplies 200 uA of Q1's 250 uA straight into the cascode's source,
 * so the load and cascode carry 50 uA. The load's output resistance (Early voltage about 7 V at
 * L = 1 um) then rises five-fold and the open-loop gain at x reaches about 1000 with gm(Q1) kept.
-* The bleed sees 1.3 V of Vsd, far from triode. 20 fingers of the bias' w=10u l=1u reference unit.
-XMB n1 vbpf vdda vdda sg13_hv_pmos w=200u l=1u ng=20
+* Degenerated: every uA the bleed changes is a uA that Q1 must change, so vbpf is an input of the
+* amplifier (undegenerated, 0.1 mV there was 0.25 uA, about 0.36 fC at the input through the
+* loop), and the bleed's drain noise counts like Q1's collector noise. XBS (one rhigh unit of the
+* bias' kind, w=6u l=1.71u, 450 Ohm at tt: a sixth of the 2.69 kOhm unit) drops 20 x I1 x R/6,
+* 90 mV at tt, PTAT and free of rhigh's spread like I1 x R1. At equal current the gate needs 90 mV
+* less of Vsg: l=0.5u at the same width gives it back (201 / 116 / 359 uA at tt / ss_cold /
+* ff_hot against 205 / 125 / 343 uA undegenerated at l=1u) with half the gate area on vbpf. The
+* wider l=1u bleed of the same current (w=600u) put 1.8 pF more on vbpf, which the bias slews
+* from VDDA at wake-up: at ss_cold vbpf was still 0.3 mV from vbp at the servo's hand-over and
+* the baseline 88 mV off just before the first pulse (wake). gm 1.45 -> 1.07 mS at tt (1.17 ->
+* 0.79 at ss_cold, 1.82 -> 1.49 at ff_hot): Q1's current per mV of vbpf (load included) is 17 to
+* 21 % lower. Noise: bleed and load 312 -> 213 e at tt (noise, schematic, with XCV). Vsd 1.2 V
+* at ss_cold.
+XMB n1 vbpf sb vdda sg13_hv_pmos w=200u l=0.5u ng=20
+XBS vdda sb vss rhigh w=6u l=1.71u b=0
 * Cascode: 50 uA, five 4 um fingers of the bias' replica (w=4u l=0.45u at 10 uA), the same current
 * density, so Vce(Q1) = vcasc - Vgs = the bias' PTAT 0.5 V at every corner.
 XMC x vcasc n1 vss sg13_hv_nmos w=20u l=0.45u ng=5
+* Cascode gate decoupling, 1 pF to vss (the rail of Q1's emitter, so Vce(Q1) holds when vss moves;
+* to vdda it would bring the supply onto n1). vcasc comes from the bias replica's diode through
+* its Rd, about 55 kOhm: with the cascode's gate and the wiring alone (about 70 fF) a 0.5 fF
+* neighbour with a 2 V edge moved it by 15 mV, and n1 follows vcasc into Q1's Ccb, i.e. the
+* input. 1 pF: 1 mV for that edge; the replica's noise corner falls to 3 MHz, under the shaping
+* band (ENC 918 -> 848 e at tt, noise, schematic; 0.5 pF 856 e, 2 pF 844 e); and vcasc, slewed
+* from VSS by the replica's 10 uA (0.14 us at tt), follows the bias' own settling: at ss_cold, the
+* slowest, it is within 0.6 mV of its level at the servo's hand-over and moves by 0.16 mV after it
+* (wake, extracted). (5 pF settled over microseconds and spoiled the wake-up: design notes 30.)
+XCV vcasc vss cap_cmim w=25.6u l=25.6u
 * Collector reset switch: while rst is high (power-down and the first half of wake-up) Q1's
 * collector is tied to its base, so Q1 is a diode that takes the bleed's and the load's current
 * (the load's through the feedback reset switch): Vce(Q1) = Vbe, about 0.8 V, in every state,
@@ -71,14 +94,15 @@ XMCL vss vcasc n1 n1 sg13_hv_pmos w=1u l=1u
 XMP x vbpf vdda vdda sg13_hv_pmos w=50u l=1u ng=5
 * Low-noise filter of the load bias: 1 MOhm (8 Rf units) and 2 pF, corner 80 kHz, so the bias
 * core's noise, multiplied by 25 in the mirrors, is filtered far below the 5 MHz shaping band.
-XRF1 vbp nf1 vdda rhigh w=0.5u l=38.5u
-XRF2 nf1 nf2 vdda rhigh w=0.5u l=38.5u
-XRF3 nf2 nf3 vdda rhigh w=0.5u l=38.5u
-XRF4 nf3 nf4 vdda rhigh w=0.5u l=38.5u
-XRF5 nf4 nf5 vdda rhigh w=0.5u l=38.5u
-XRF6 nf5 nf6 vdda rhigh w=0.5u l=38.5u
-XRF7 nf6 nf7 vdda rhigh w=0.5u l=38.5u
-XRF8 nf7 vbpf vdda rhigh w=0.5u l=38.5u
+* Body on vss: drawn on the p-substrate, like every rhigh of the cell.
+XRF1 vbp nf1 vss rhigh w=0.5u l=38.5u
+XRF2 nf1 nf2 vss rhigh w=0.5u l=38.5u
+XRF3 nf2 nf3 vss rhigh w=0.5u l=38.5u
+XRF4 nf3 nf4 vss rhigh w=0.5u l=38.5u
+XRF5 nf4 nf5 vss rhigh w=0.5u l=38.5u
+XRF6 nf5 nf6 vss rhigh w=0.5u l=38.5u
+XRF7 nf6 nf7 vss rhigh w=0.5u l=38.5u
+XRF8 nf7 vbpf vss rhigh w=0.5u l=38.5u
 * XCF drawn as four 18.15 um units, the area of one 36.3 um square: the kit's generator draws at
 * most 30 um a side. The kit's model counts the area only, so the value is unchanged.
 XCFA vdda vbpf cap_cmim w=18.15u l=18.15u

@@ -2,17 +2,28 @@
 # after common.tcl (at, rect, pin, sq, stack, moveto, bbox). Units: um.
 # csa: the charge amplifier (circuits/csa.spice), drawn by draw_csa.
 #
-# Floorplan (um): a routing channel of horizontal metal3 tracks, one a net, along y = 1 .. 16;
+# Floorplan (um): a routing channel of horizontal metal3 tracks, one a net, along y = 1 .. 15;
 # every device pin rises or falls to its net's track on a vertical drop: metal4 over the devices
 # (they use metal1 to metal3, the MIM plates metal5/TopMetal1, so metal4 crosses them all); in
 # the channel, drops from above run on metal2 and drops from below on metal4, so the two never
 # meet. Ports: in and vss on wide straps from Q1's base and emitter bars to the cell's top edge,
-# vdda on a wide strap from the load's and the bleed's sources to the bottom edge (so that no
-# signal or supply current of note runs in the thin tracks), the others at their tracks' left
-# ends on the cell's left edge.
+# vdda on a wide strap from the load's source and the bleed's degeneration resistor to the bottom
+# edge (so that no signal or supply current of note runs in the thin tracks), blr_fast and
+# blr_fastb at their tracks' right ends on the cell's right edge, the others at their tracks' left
+# ends on the left edge.
 #   above the channel: the load-bias filter resistors and XDR1/XDR2, the Rf/Rpz array, Q1's row
+#   above Q1's row, right of the input's strap: XCV (the cascode gate's decoupling MIM)
 #   above the channel, right of Q1: XCF's four units (a bridged 2 x 2 block) and XDC2
-#   below the channel: XDC1, the matched 100 fF MIM row, the MOS devices
+#   below the channel: XDC1, the matched 100 fF MIM row, the MOS devices; under the bleed its
+#   source resistor XBS
+# Logic and bias: the six logic nets (rst, rstb, rstf, rstbf, blr_fast, blr_fastb) have the
+# channel's lowest tracks, under a vdda track; the bias and signal nets (vbp, vbpf, vcasc, n1, x,
+# si, in) are above it, so no logic track runs beside one of them. Every logic edge of the
+# wake-up (reset release, the servo's hand-over) used to reach vcasc and vbpf through 8 and 12 fF
+# of neighbouring tracks (blr_fast beside vcasc, rst beside vbpf); with the vdda track between
+# they are under 1 fF each (extracted). blr_fast and blr_fastb, whose edges are 1.5 ns apart, sit
+# on either side of the logic group's vss track: side by side, blr_fastb's early rise lifted
+# blr_fast above VDDA through 12.6 fF.
 # Matching:
 #   - Rf (XR1-8) and Rpz (XPZ1-8): one array of 18 identical rhigh units at 1.8 um pitch,
 #     R P R P ... interleaved, a shorted dummy (both ends on vss) at each end; the series joins
@@ -22,8 +33,9 @@
 #   - Q1: eight npn13G2 units in one row, 4 + 4 about a central gap where collector, base and
 #     emitter leave, so each half sees the same wiring.
 
-# the channel's tracks, bottom to top (the input net last: nearest Q1 and the feedback array)
-set csa_tracks {vdda vcasc blr_fast blr_fastb rstf rstbf vbp vbpf rst rstb vss n1 x si in}
+# the channel's tracks, bottom to top: the logic nets (blr_fast and blr_fastb apart, vss between),
+# then vdda, then the bias and signal nets (the input net last: nearest Q1 and the feedback array)
+set csa_tracks {blr_fast rstf rst vss rstb rstbf blr_fastb vdda vbp vbpf vcasc n1 x si in}
 set csa_drops {}
 # top of the channel: drops from above change from metal4 to metal2 here
 set csa_ytop 19.0
@@ -49,7 +61,7 @@ proc csa_drop {net x y} {
 # its box's left edge at xl and top edge at yt (below the channel). Even source/drain strips
 # (0, 2, ...) join on a metal3 bar that leaves to the left, odd strips on one that leaves to the
 # right; the gate leaves upwards on metal2; the ring leaves to the right on metal1 (as narrow as the
-# ring, so that it keeps clear of the bottom gate pads).
+# ring, so that it keeps clear of the bottom gate pads). A bar whose net is "-" gets no drop.
 # Returns the x of the box's right edge; the even bar's {x-first x-last y} goes to csa_ebar(name).
 proc csa_mos {name type w l nf xl yt even odd gate body} {
     global csa_ebar
@@ -96,10 +108,15 @@ proc csa_mos {name type w l nf xl yt even odd gate body} {
         set y [expr {$i % 2 == 0 ? $ye : $yo}]
         rect via2 [expr {$xs - 0.1}] [expr {$y - 0.15}] [expr {$xs + 0.1}] [expr {$y + 0.15}]
     }
-    stack $xL $ye 3 4
-    csa_drop $even $xL $ye
-    stack $xR $yo 3 4
-    csa_drop $odd $xR $yo
+    # (a net named "-" has no track: the caller wires that bar)
+    if {$even ne "-"} {
+        stack $xL $ye 3 4
+        csa_drop $even $xL $ye
+    }
+    if {$odd ne "-"} {
+        stack $xR $yo 3 4
+        csa_drop $odd $xR $yo
+    }
     # gate: metal1 across the pads, metal2 up from the first pad over the ring
     lassign [lindex $gates 0] xg yg
     if {$nf > 1} {
@@ -338,6 +355,10 @@ proc draw_csa {} {
     stack [expr {$xm - 4.5}] [expr {$oy + 4.1}] 1 4
     csa_drop n1 [expr {$xm - 4.5}] [expr {$oy + 4.1}]
 
+    # ---------------- XCV: the cascode gate's 1 pF to vss (its top plate on vcasc), above Q1's row
+    # right of the input's strap; both plates leave downwards, past Q1's row, to the channel
+    csa_cap xcv 25.6 [expr {$xm + 6.5}] [expr {$oy + 8.0}] vcasc vss -1
+
     # ---------------- below the channel: XDC1 under the filter, then the matched MIM row under the
     # Rf/Rpz array (dummy, Cd, Cf, Ccal, dummy: Cf and Ccal, both on the input, side by side)
     set yb -2.0
@@ -360,7 +381,7 @@ proc draw_csa {} {
         xmrcp sg13_hv_pmos 24 0.45 1  in   n1   rstb      n1
         xmc   sg13_hv_nmos 4  0.45 5  n1   x    vcasc     vss
         xmcl  sg13_hv_pmos 1  1    1  vss  n1   vcasc     n1
-        xmb   sg13_hv_pmos 10 1    20 vdda n1   vbpf      vdda
+        xmb   sg13_hv_pmos 10 0.5  20 -    n1   vbpf      vdda
         xmp   sg13_hv_pmos 10 1    5  vdda x    vbpf      vdda
         xmbyp sg13_hv_pmos 10 0.45 1  vbpf vbp  rstb      vdda
         xmbyn sg13_hv_nmos 10 0.45 1  vbpf vbp  rst       vss
@@ -372,25 +393,53 @@ proc draw_csa {} {
         set x [expr {$xr + 3.4}]
     }
 
-    # ---------------- the load's and the bleed's sources (250 uA): their even bars doubled in
-    # metal4 (via3 along them), three 1 um metal4 straps each down to a metal4 bus under the two
-    # devices, and a 3 um strap from the bus to vdda's pin at the cell's bottom edge
-    set ybot [lindex [bbox xdc1] 1]
+    # ---------------- the load's and the bleed's sources (250 uA at tt): their even bars doubled in
+    # metal4 (via3 along them), three 1 um metal4 straps each down to a metal4 bus under the
+    # device: the bleed's (sb) feeds its degeneration resistor XBS (one wide rhigh unit, centred
+    # under the bleed), whose other end joins the load's bus (vdda) under it; a 3 um strap from that
+    # bus to vdda's pin at the cell's bottom edge
     set bm [bbox xmb]
     set bp [bbox xmp]
-    set yb0 [expr {[lindex $bm 1] - 1.8}]
-    set yb1 [expr {[lindex $bm 1] - 0.3}]
+    set ys0 [expr {[lindex $bm 1] - 1.8}]
+    set ys1 [expr {[lindex $bm 1] - 0.3}]
     foreach name {xmb xmp} {
         lassign $csa_ebar($name) x0 x1 y
         rect metal4 [expr {$x0 - 0.3}] [expr {$y - 0.4}] [expr {$x1 + 0.3}] [expr {$y + 0.4}]
         rect via3 [expr {$x0 - 0.2}] [expr {$y - 0.3}] [expr {$x1 + 0.2}] [expr {$y + 0.3}]
-        foreach f {0.0 0.5 1.0} {
-            set xs [expr {$x0 + $f * ($x1 - $x0)}]
-            rect metal4 [expr {$xs - 0.5}] $yb0 [expr {$xs + 0.5}] $y
-        }
     }
-    rect metal4 [expr {[lindex $csa_ebar(xmb) 0] - 0.5}] $yb0 [expr {[lindex $csa_ebar(xmp) 1] + 0.5}] $yb1
+    # the bleed's bus (sb)
+    lassign $csa_ebar(xmb) x0 x1 y
+    foreach f {0.0 0.5 1.0} {
+        set xs [expr {$x0 + $f * ($x1 - $x0)}]
+        rect metal4 [expr {$xs - 0.5}] $ys0 [expr {$xs + 0.5}] $y
+    }
+    rect metal4 [expr {$x0 - 0.5}] $ys0 [expr {$x1 + 0.5}] $ys1
+    # XBS: top head (R1) to the bleed's bus, bottom head (R2) down to the vdda bus; each head a
+    # metal1 bar across the unit with three via stacks to metal4 (up to 0.43 mA at ff_hot)
     set xv [expr {([lindex $bm 0] + [lindex $bm 2]) / 2.0}]
+    box values [expr {$xv - 3.0}] 0 [expr {$xv - 3.0}] 0
+    magic::gencell sg13g2::rhigh xbs w 6 l 1.71 bar 0 guard 0 vias 0
+    set br [bbox xbs]
+    set hr [expr {[lindex $br 3] - [lindex $br 1]}]
+    moveto xbs [expr {$xv - 3.0}] [expr {$ys0 - 2.0 - $hr}]
+    set yh1 [lindex [at xbs/R1] 1]
+    set yh2 [lindex [at xbs/R2] 1]
+    foreach yh [list $yh1 $yh2] {
+        rect metal1 [expr {$xv - 2.7}] [expr {$yh - 0.15}] [expr {$xv + 2.7}] [expr {$yh + 0.15}]
+        foreach dx {-2.0 0.0 2.0} { stack [expr {$xv + $dx}] $yh 1 4 }
+    }
+    rect metal4 [expr {$xv - 2.25}] $yh1 [expr {$xv + 2.25}] $ys0
+    # the vdda bus: under XBS, from the bleed's left end to the load's right end
+    set yb1 [expr {$yh2 - 1.5}]
+    set yb0 [expr {$yb1 - 1.5}]
+    rect metal4 [expr {$xv - 2.25}] $yb1 [expr {$xv + 2.25}] $yh2
+    lassign $csa_ebar(xmp) x0 x1 y
+    foreach f {0.0 0.5 1.0} {
+        set xs [expr {$x0 + $f * ($x1 - $x0)}]
+        rect metal4 [expr {$xs - 0.5}] $yb0 [expr {$xs + 0.5}] $y
+    }
+    rect metal4 [expr {[lindex $csa_ebar(xmb) 0] - 0.5}] $yb0 [expr {$x1 + 0.5}] $yb1
+    set ybot [expr {min([lindex [bbox xdc1] 1], $yb0 - 1.0)}]
     rect metal4 [expr {$xv - 1.5}] $ybot [expr {$xv + 1.5}] $yb1
     pin vdda metal4 [expr {$xv - 1.5}] $ybot [expr {$xv + 1.5}] [expr {$ybot + 0.5}]
 
@@ -446,11 +495,19 @@ proc draw_csa {} {
             }
         }
     }
-    # the other ports: each one's track runs on to the cell's left edge, where its pin sits
-    foreach net {x si rst rstb vbp vcasc blr_fast blr_fastb} {
+    # the other ports: each one's track runs on to the cell's left edge, where its pin sits; but
+    # blr_fast and blr_fastb, whose only devices (the small bypass) sit at the right end, run on
+    # to the right edge, so that their tracks pass under no other net's drop
+    foreach net {x si rst rstb vbp vcasc} {
         set yt [csa_track $net]
         set x0 $csa_x_dc1
         rect metal3 $x0 [expr {$yt - 0.2}] [dict get $lo $net] [expr {$yt + 0.2}]
         pin $net metal3 $x0 [expr {$yt - 0.2}] [expr {$x0 + 0.5}] [expr {$yt + 0.2}]
+    }
+    set x1 [lindex [bbox xdc2] 2]
+    foreach net {blr_fast blr_fastb} {
+        set yt [csa_track $net]
+        rect metal3 [dict get $hi $net] [expr {$yt - 0.2}] $x1 [expr {$yt + 0.2}]
+        pin $net metal3 [expr {$x1 - 0.5}] [expr {$yt - 0.2}] $x1 [expr {$yt + 0.2}]
     }
 }
