@@ -1,24 +1,26 @@
 * goosefe wake bench: enable to ready through the sequencer, then a 2 fC pulse after ready against the
-* gain of the same channel 10 us later, false hits from enable through the first pulse, Vce of
-* the input npn in power-down, through wake-up and awake (vce_max_v), the highest Vce of every npn13G2
-* of the channel over the same run (npn_vce_max_v), and the baseline at ready against the long run's
+* gain of the settled channel, false hits from enable through the first pulse, Vce of the input npn
+* in power-down, through wake-up and awake (vce_max_v), the highest Vce of every npn13G2 of the
+* channel over the same run (npn_vce_max_v), and the baseline at ready against the settled one
 * (base_ready_mv, base_ready_fc).
 *
 * xch (the fixture's channel) starts parked: rst_n low, en low, so the operating point is the
 * power-down state. en rises at 0.2 us; the sequencer (40 MHz) releases reset once bias_ok has held
 * for its settling count, and raises ready about 1.8 us after en. The calibration source steps up by
-* 20 mV (2 fC nominal) at 2.4 us, 0.34 to 0.42 us after ready, and again at 12.5 us, over 10 us after
-* ready, with the awake servo (tau about 2 to 5 us) close to settled. The steps only go up, so no
-* return edge injects a negative charge.
-* Both peaks of sp - sn are taken from the settled baseline (the average just before the late
-* step) and divided by their own measured charge.
+* 20 mV (2 fC nominal) at 2.4 us, 0.34 to 0.42 us after ready; the run ends 1 us after the step.
 *
-* Threshold: 0.7 fC x the gain measured earlier in the same run. The sequencer's RTL runs in Icarus
-* through d_cosim, which runs once per process, so no second transient of xch can follow a first
-* one. A second copy of the channel, xrep, is awake and settled from the operating point on (static
-* controls, comparator held off by a 0.5 V threshold and the mask): 2 fC nominal at 50 ns; ideal
-* sample-and-hold elements keep its baseline, its peak and its measured charge, and thsrc is
-* 0.7 fC x (peak - baseline) / charge from about 0.1 us on, before en rises.
+* The settled channel: xrep, a second copy of the channel, awake from the operating point on
+* (static controls, comparator held off by a 0.5 V threshold and the mask), so its operating point
+* is the settled state itself: 2 fC nominal at 50 ns; ideal sample-and-hold elements keep its
+* baseline, its peak and its measured charge. Its gain is the reference, and its baseline is the
+* settled baseline from which the peak of xch is taken, divided by xch's own measured charge.
+* (Before, xch itself was stepped again at 12.5 us, 10 us after ready, and the run took 13.2 us;
+* at ss_cold the awake servo had not settled by then: xch's baseline at 12 us was 9 to 14 mV
+* against the operating point's -0.3 mV, while xrep's gain met xch's late one within 0.1 to 0.7 %.)
+*
+* Threshold: 0.7 fC x xrep's gain, from about 0.1 us on, before en rises. The sequencer's RTL runs
+* in Icarus through d_cosim, which runs once per process, so no second transient of xch can follow a
+* first one.
 .include benches/fixture.inc
 .include benches/seq.inc
 * 1 TOhm from every node to ground, as in the fixture, still needed here: without any shunt the
@@ -26,7 +28,7 @@
 * source stepping, then the transient operating point at the parked input npn xch.xcsa.xq1).
 .option rshunt=1e12
 
-.param ten=0.2u t1=2.4u t2=12.5u tstop=13.2u
+.param ten=0.2u t1=2.4u tstop=3.4u
 * the count on the sequencer's pins (it sets the reset floor; a row repeats the bench at 0 and 63)
 .param cnt=60
 
@@ -37,11 +39,11 @@ vrst rst_n 0 pwl(0 0 30n 0 31n {vddd})
 ven en 0 pwl(0 0 {ten} 0 {ten+1n} {vddd})
 xseq clk rst_n en bias_ok vddd 0 ben rs bf mk ready seqdrv cnt={cnt}
 
-* calibration steps on xch: 2 fC nominal at t1 and another 2 fC at t2, 1 ns edges
-vcal calsrc 0 pwl(0 0 {t1} 0 {t1+1n} 20m {t2} 20m {t2+1n} 40m)
+* calibration step on xch: 2 fC nominal at t1, 1 ns edge
+vcal calsrc 0 pwl(0 0 {t1} 0 {t1+1n} 20m)
 
-* ---- gain reference: xrep, awake from the operating point, with the fixture's detector and
-* calibration input
+* ---- the settled channel (gain and baseline reference): xrep, awake from the operating point, with
+* the fixture's detector and calibration input
 xrep inr calr vthpr vthnr outr hi_r lo_r lo_r hi_r okr vddd vdda 0 0 channel
 vhir hi_r 0 {vddd}
 vlor lo_r 0 0
@@ -77,12 +79,11 @@ save xch.xsh.vint xch.xsh.c1 xch.rst xch.blr_fast xch.gate xch.vcasc
 save xch.si xch.xsh.d2a xch.xsh.e2a xch.xsh.d2b xch.xsh.e2b xch.xsh.e3a xch.xsh.e3b
 save xch.xsh.qb
 save xch.xbias.c1 xch.xbias.e1 xch.xbias.c2 xch.xbias.e2 xch.xbias.vb1 xch.xbias.vb2
-tran 0.5n 13.2u 0 1n
+tran 0.5n 3.4u 0 1n
 let vh = v(vddd)[0]/2
 let vd = v(xch.sp) - v(xch.sn)
 let ten = 0.2u
 let t1 = 2.4u
-let t2 = 12.5u
 * ready: en and ready through VDDD/2
 meas tran t_en when v(en)=$&vh rise=1
 meas tran t_ready when v(ready)=$&vh rise=1
@@ -119,23 +120,21 @@ let vq[10] = vq_b2d
 let npn_vce_max_v = vecmax(vq)
 echo "npn_vce_max_v = $&npn_vce_max_v"
 echo "npn_vce_each_v: q1 $&vq_q1 cb $&vq_cb q2a $&vq_q2a q2b $&vq_q2b q3a $&vq_q3a q3b $&vq_q3b qb $&vq_qb core1 $&vq_b1 core2 $&vq_b2"
-* charges and peaks
-* charge: the integral of i(vq) less the current flowing before the edge (Ccal x the input's drift,
-* zero once the CSA has settled)
+* the settled channel's baseline, peak and charge (held since about 0.1 us) and its gain
+meas tran bref find v(bsr) at=2.39u
+meas tran pkref find v(pkr) at=2.39u
+meas tran qref find v(qr) at=2.39u
+let qref_fc = abs(qref)
+let gref = (pkref - bref)*1e3/qref_fc
+* the charge of xch's step: the integral of i(vq) less the current flowing before the edge (Ccal x
+* the input's drift, zero once the CSA has settled)
 meas tran i1 avg i(vq) from=2.2u to=2.39u
-meas tran i2 avg i(vq) from=12.3u to=12.49u
 meas tran q1i integ i(vq) from=2.39u to=2.8u
-meas tran q2i integ i(vq) from=12.49u to=12.9u
 let q1 = q1i - i1*0.41u
-let q2 = q2i - i2*0.41u
-meas tran base2 avg vd from=11.5u to=12.49u
 meas tran base1 avg vd from=2.2u to=2.39u
 meas tran pk1 max vd from=2.4u to=2.7u
-meas tran pk2 max vd from=12.5u to=12.8u
 let q1_fc = abs(q1)*1e15
-let q2_fc = abs(q2)*1e15
-let g1 = (pk1 - base2)*1e3/q1_fc
-let g2 = (pk2 - base2)*1e3/q2_fc
+let g1 = (pk1 - bref)*1e3/q1_fc
 * falling crossings of out through VDDD/2, counted on the raw time points
 let np = length(v(out))
 let vout = v(out)
@@ -145,46 +144,33 @@ let tt1 = time[1,np-1]
 let fall = hi0*(1 - hi1)
 let w_pre = (tt1 ge ten)*(tt1 lt t1)
 let w_early = (tt1 ge t1)*(tt1 le t1 + 1u)
-let w_mid = (tt1 gt t1 + 1u)*(tt1 lt t2)
-let w_late = (tt1 ge t2)*(tt1 le t2 + 0.7u)
 let hits_pre = floor(mean(fall*w_pre)*length(fall) + 0.5)
 let hits_early = floor(mean(fall*w_early)*length(fall) + 0.5)
-let hits_mid = floor(mean(fall*w_mid)*length(fall) + 0.5)
-let hits_late = floor(mean(fall*w_late)*length(fall) + 0.5)
 let false_hits = hits_pre + hits_early - (hits_early gt 0)
 echo "false_hits = $&false_hits"
 if hits_early eq 1
-  let gain_dev_pct = 100*abs(g1 - g2)/g2
+  let gain_dev_pct = 100*abs(g1 - gref)/gref
   echo "gain_dev_pct = $&gain_dev_pct"
 else
   echo "no gain_dev_pct: the early pulse gave $&hits_early hits"
 end
 * for the record
-let vthd = v(vthp) - v(vthn)
-let vth_mv = vthd[np-1]*1e3
-let thr_fc = vth_mv/g2
-let base_dev_mv = (base1 - base2)*1e3
-* the baseline at ready (the 50 ns before ready rises) against the long run's settled baseline
+let base_dev_mv = (base1 - bref)*1e3
+* the baseline at ready (the 50 ns before ready rises) against the settled baseline
 let tr0 = t_ready - 50n
 meas tran base_rdy avg vd from=$&tr0 to=$&t_ready
-let base_ready_mv = (base_rdy - base2)*1e3
-let base_ready_fc = base_ready_mv/g2
+let base_ready_mv = (base_rdy - bref)*1e3
+let base_ready_fc = base_ready_mv/gref
 echo "base_ready_mv = $&base_ready_mv"
 echo "base_ready_fc = $&base_ready_fc"
 meas tran vint_t1 find v(xch.xsh.vint) at=2.4u
-meas tran vint_end find v(xch.xsh.vint) at=12.49u
 meas tran vin_t1 find v(in) at=2.4u
-meas tran vin_end find v(in) at=12.49u
 meas tran x_t1 find v(xch.x) at=2.4u
-meas tran x_end find v(xch.x) at=12.49u
 echo "gain_early_mv_fc = $&g1"
-echo "gain_late_mv_fc = $&g2"
+echo "gain_settled_mv_fc = $&gref"
 echo "q_early_fc = $&q1_fc"
-echo "q_late_fc = $&q2_fc"
-echo "thr_fc = $&thr_fc"
+echo "q_settled_fc = $&qref_fc"
 echo "base_dev_mv = $&base_dev_mv"
 echo "hits_early = $&hits_early"
-echo "hits_late = $&hits_late"
-echo "hits_between = $&hits_mid"
 .endc
 .end
