@@ -19,11 +19,12 @@
 # Logic and bias: the six logic nets (rst, rstb, rstf, rstbf, blr_fast, blr_fastb) have the
 # channel's lowest tracks, under a vdda track; the bias and signal nets (vbp, vbpf, vcasc, n1, x,
 # si, in) are above it, so no logic track runs beside one of them. Every logic edge of the
-# wake-up (reset release, the servo's hand-over) used to reach vcasc and vbpf through 8 and 12 fF
-# of neighbouring tracks (blr_fast beside vcasc, rst beside vbpf); with the vdda track between
-# they are under 1 fF each (extracted). blr_fast and blr_fastb, whose edges are 1.5 ns apart, sit
-# on either side of the logic group's vss track: side by side, blr_fastb's early rise lifted
-# blr_fast above VDDA through 12.6 fF.
+# wake-up (reset release, the servo's hand-over) used to reach vcasc and vbpf through 8.1 and
+# 11.9 fF of neighbouring tracks (blr_fast beside vcasc, rst beside vbpf); now none and 0.93 fF,
+# and the six logic nets reach vcasc, vbpf, x, in and n1 through 12.2 fF in all (34.1 fF before),
+# most of it inside the reset switches (extracted). blr_fast and blr_fastb, whose edges are
+# 1.5 ns apart, sit on either side of the logic group's vss track: side by side (12.6 fF),
+# blr_fastb's early rise lifted blr_fast 0.14 V above VDDA.
 # Matching:
 #   - Rf (XR1-8) and Rpz (XPZ1-8): one array of 18 identical rhigh units at 1.8 um pitch,
 #     R P R P ... interleaved, a shorted dummy (both ends on vss) at each end; the series joins

@@ -366,3 +366,57 @@ dumped from signoff's run folder) showed four causes; each fix below was run on 
     the net is xch.si, not xch.xsh.si; the missing vector is an ngspice error, which voids the run.
     Fix: the probe reads xch.si (benches/wake.sp). The figures quoted from the wake runs' logs
     (ready, gain, false hits, npn Vce) were printed before the error; the rows were not judged.
+
+## Wake-up on the drawn core (wake bench, extracted csa, shaper and comparator)
+69. **The servo's hand-over kicked the CSA through its drawn routing channel** (wake, ff_hot,
+    extracted core, commit 4a3d94f: one false hit, 8.1 % on the first pulse, 148 mV of baseline at
+    ready). As blr_fast fell, vcasc dipped by 211 mV, n1 by 165 mV and x rose by 114 mV (the
+    cascode starved while the load kept on); sp - sn swung -161 then +211 mV. Cause: in the CSA's
+    channel blr_fast ran beside vcasc (8.1 fF) and rst beside vbpf (11.9 fF): 34.1 fF between the
+    six logic nets and vcasc, vbpf, x, in and n1 (build/pex/csa.spice). Fix (layout/csa.tcl,
+    circuits/csa.spice): the logic tracks at the bottom of the channel under a vdda track, with
+    vss between blr_fast and blr_fastb (side by side, blr_fastb's early rise lifted blr_fast
+    above VDDA); blr_fast and blr_fastb pinned at the right edge, next to their only devices, so
+    their tracks pass under no other drop; XCV, 1 pF from vcasc to vss. Logic to vcasc 8.43 ->
+    0.54 fF, to vbpf 13.99 -> 2.42 fF, 34.1 -> 12.2 fF in all (what is left is mostly inside the
+    reset switches, whose edges fall in the fast window). After, same bench and corner: vcasc
+    -0.35 mV, n1 -0.69 mV, x -3.4 mV for 1 ns (si's kick through Cd, below), sp - sn 58 mV at
+    ready (threshold about 106 mV) and no false hit.
+70. **The x shift that stayed with the vcasc coupling removed** (wake, ff_hot, copies of the
+    extracted netlist). Three paths: (a) Rf integrates the x spike: 114 mV for a few ns put about
+    0.3 fC through a lumped 1 MOhm (0.54 fC on Cf, x 5.4 mV low at +20 ns), which decays with Rf x Cf
+    (about 100 ns), not over microseconds; (b) with every logic-to-CSA capacitor removed, the small
+    bypass's release still kicked vbp by +5 / -3 mV (its channel charge on the vbp side), and vbp
+    drives the bias replica's mirror: vcasc -7 mV, n1 -6 mV, into Q1's Ccb; XCV holds vcasc within
+    0.5 mV; (c) si is kicked by -2 mV from the shaper's own wiring at the edge and reaches x through
+    Cd while x is high-impedance (1 ns). vbpf's own step at the release is now -0.06 / -0.03 /
+    -0.02 mV at tt / ss_cold / ff_hot (extracted; +0.08 mV at ss_cold in the old channel). A 1.5 um
+    PMOS half in the small bypass gave -0.04 / -0.01 / +0.04 mV; not kept (equal minimum devices).
+71. **The degenerated bleed, first drawn 600 um wide at l = 1 um (equal current), spoiled the
+    wake-up at ss_cold** (wake, ss_cold, extracted csa with the layout of entry 69): 1.8 pF more
+    gate on vbpf, which the bias slews from VDDA through the bypass, left vbpf 8 mV from vbp at the
+    reset release and 0.3 mV at the hand-over; the baseline was 88 mV off just before the first
+    pulse (2.5 mV with only XCV added). Fix: the same current from w=200u at l=0.5u (half the gate
+    area of the undegenerated bleed): vbpf within 0.015 mV of vbp at the hand-over. Noise, tt,
+    schematic: 918 e before, 848 e with XCV, 835 e with XCV and the bleed (bleed and load 312 ->
+    213 e).
+72. **At ss_cold the first pulse after ready gives no hit** (wake, ss_cold, extracted core, at
+    commit 4a3d94f and after entries 69-71): sp - sn peaks at 300 to 390 mV against a 100 mV
+    threshold (after entries 69-71 the first pulse's gain would be 132 mV/fC against 143 mV/fC
+    settled, the baseline 25 mV under the settled one), but the comparator's tails are still off: their bias node nt rises from 0.07 V at
+    0.5 us to 0.54 V at 2.4 us and 0.61 V at 2.8 us (the tail diode charges the four 160 um x 8 um
+    tails' gates), the signal pair's tail node ta sits at 1.2 V through the pulse and reaches its
+    working level (0.25 V) only near 2.8 us. Not in the CSA; open (comparator).
+73. **wake_gain at ff_hot stays near 8 %** (wake, ff_hot, extracted core): sp - sn is 13 mV off
+    the settled baseline throughout the fast window (the fast servo's null against the awake
+    servo's) and 25 mV off when the pulse comes, 0.49 us after the hand-over. In a copy of the
+    extracted netlists with every capacitor between rst, blr_fast, blr_fastb and any signal net
+    removed from both the CSA and the shaper, it is still 27 mV: as bfg falls (100 to 300 ns after
+    the hand-over) vf is pulled to VDDA and si rises by 6 mV, c1 falls by 7 mV, and vint creeps up
+    by 0.26 mV in 0.5 us. In the shaper's hand-over; open. After entries 69-71: 7.3 / 6.2 / 7.6 %
+    at counts 60 / 0 / 63, no false hit (wake, ff_hot, extracted); tt 0.53 / 2.2 / 0.04 %.
+74. **The wake bench ran 13.2 us of transient** (nine runs of 8 to 10 minutes in CI) for a late
+    reference step 10 us after ready, and at ss_cold that reference was not settled: the channel's
+    baseline at 12 us was 9 to 14 mV against -0.3 mV at its operating point. Fix (benches/wake.sp):
+    the awake copy xrep, whose operating point is the settled state, gives the reference gain and
+    baseline; the run ends 1 us after the first pulse (3.4 us).
