@@ -403,9 +403,9 @@ dumped from signoff's run folder) showed four causes; each fix below was run on 
 72. **At ss_cold the first pulse after ready gives no hit** (wake, ss_cold, extracted core, at
     commit 4a3d94f and after entries 69-71): sp - sn peaks at 300 to 390 mV against a 100 mV
     threshold (after entries 69-71 the first pulse's gain would be 132 mV/fC against 143 mV/fC
-    settled, the baseline 25 mV under the settled one), but the comparator's tails are still off: their bias node nt rises from 0.07 V at
-    0.5 us to 0.54 V at 2.4 us and 0.61 V at 2.8 us (the tail diode charges the four 160 um x 8 um
-    tails' gates), the signal pair's tail node ta sits at 1.2 V through the pulse and reaches its
+    settled, the baseline 25 mV under the settled one), but the comparator's tails are still off:
+    their bias node nt rises from 0.07 V at 0.5 us to 0.54 V at 2.4 us and 0.61 V at 2.8 us (the
+    tail diode charges the four 160 um x 8 um tails' gates), the signal pair's tail node ta sits at 1.2 V through the pulse and reaches its
     working level (0.25 V) only near 2.8 us. Not in the CSA; open (comparator).
 73. **wake_gain at ff_hot stays near 8 %** (wake, ff_hot, extracted core): sp - sn is 13 mV off
     the settled baseline throughout the fast window (the fast servo's null against the awake
