@@ -14,7 +14,7 @@ vmk mk 0 0
 * trial's value from 20 to 70 ns, and the calibration step waits until 0.2 us; each trial re-reads
 * the deck (alterparam, reset). The only Newton hints are the awake benches' (awake.inc): with the
 * raised iteration limits (signoff/goosefe.toml) the operating point of all 30 samples converged
-* with them, and one sample failed with hints on sp, sn and vint as well (doc/design-notes.md 70).
+* with them, and one sample failed with hints on sp, sn and vint as well (doc/design-notes.md 76).
 * A trial that does not start settled is an error (base.ctl); a hit is read from 0.15 us to the end
 * of the trial at 0.35 us: the pulse peaks 37 to 42 ns after its step (0.24 us) and is under 75 % of
 * its peak from 0.28 us on, so a charge that fires at all has fired by then, with 70 ns left for the
