@@ -6,26 +6,40 @@
 # along the ring bottoms of a row ties the rings to vss (NMOS rows) or vdda (PMOS rows).
 # Wiring: the generator brings every source and drain to Metal2; the gates stay on Metal1 (its gate
 # vias crowd the stripes' Metal2). Sources and drains rise on Metal2 into the channel above their row,
-# gates drop on Metal2 into the channel below; a net has one Metal3 track in a channel half, and the
-# tracks of a net in different channels meet on one Metal4 column: the ports' columns stand at the
-# left edge, the others next to their devices. Metal2 runs vertically only, Metal3 horizontally only,
-# Metal4 only in the columns and the capacitor stacks, so wires of different nets cross but never touch.
-# Floorplan, bottom to top: the four tails; the input row, the hysteresis
-# switches and source and the tails' diode; the PMOS loads and copies; the second stage and the NMOS
-# logic, shifted right under the copies XM5/XM6; the PMOS logic and bias above the NMOS logic; the
+# gates drop on Metal2 into the channel below; a device marked "up" also takes its gate up (from the
+# top contact row, beside the stripes' wires: l >= 0.6 um only), one marked "flip" takes its stripes
+# down and its gate up (any l: the two never run side by side). A net has one Metal3 track in a
+# channel half, and the tracks of a net in different channels meet on one Metal4 column: the ports'
+# columns stand at the left edge, the others where the net's tracks are shortest. Metal2 runs
+# vertically only, Metal3 horizontally only, Metal4 only in the columns and the capacitor stacks, so
+# wires of different nets cross but never touch.
+# Floorplan, bottom to top: the four tails; the input row, with the tails' diode and the hysteresis
+# source; the PMOS copies XM5/XM6, the first inverter's PMOS and the loads XL1/XL2 (the signal
+# path's PMOS, in two diffusions); the second stage's NMOS, the first inverters' NMOS and the
+# hysteresis switches; the second inverter's PMOS; the NMOS and PMOS logic and bias; the
 # degeneration resistors; the output sink, with its switch at the row's start.
+# Signal path: the drawn wiring, not the devices, made this comparator slower than its schematic, and
+# h is where it costs most (the first inverter's input, slewed by the small difference current at
+# small overdrive). Every device on h (the copies' drains, XM8 and XP3 flipped, both halves of the
+# first inverter) meets in the one channel above the copies, so h has two short tracks and no column
+# through a row; d1, d2 and m reach their devices in the channels next to the copies and loads;
+# the hysteresis switches sit beside the inverters, so f and hb stay local and only th (a bias
+# node) and d1 run to them. Bias and supplies take the long tracks.
 # Matching: the signal pair (XA1, XA2) and the threshold pair (XB1, XB2) are one diffusion of eight
 # fingers, A1 B2 B1 A2 A2 B1 B2 A1, between two dummies (gate, source and drain on vss): common
 # centroid for both pairs, and every finger shares both its source and its drain, so d1 and d2 each
 # see two inner stripes (equal junctions, a third of separate fingers'); the tails are
 # stacked TA1 TB1 TB2 TA2 (both on one centroid, so a gradient across the rows moves ta and tb
-# alike), with their diode XT0 and the hysteresis source XHT of the same length right above them;
-# the loads XL1/XL2 and the copies XM5/XM6 alternate A B A B B A B A in their row; XM7/XM8 and
-# XR7/XR8 sit side by side. The two-finger copies XM5/XM6 and the mirror XM7/XM8 have h or m on
-# their middle stripe, between the two outer ones on vdda or s7/s8: one shared drain, the least
-# junction on the two slow nodes; the tails keep their drains (ta, tb) off the row's two ends.
+# alike), with their diode XT0 and the hysteresis source XHT of the same length right above them.
+# The copies are one diffusion of sixteen fingers between two dummies (gate, source and drain on
+# vdda), in two-finger units around a shared drain, B A A B B A A B (A: XM5 on h, B: XM6 on m); the
+# loads are one diffusion of eight fingers between two dummies, A A B B B B A A (A: XL1 on d1,
+# B: XL2 on d2): common centroid for both, each side's drains on inner stripes only, and a diffusion
+# a quarter the length of the former row of separate devices, so the gradients between the sides are
+# smaller. XM7/XM8 and XR7/XR8 sit side by side.
 # h and m (and d1 and d2, sp and sn) never take neighbouring tracks: a spare track between them keeps
-# the coupling from the second stage's output back onto its mirror small.
+# the coupling from the second stage's output back onto its mirror small; h keeps a spare column on
+# either side of its own, and the logic nets hb and f stay off its tracks.
 
 set comparator_pitch 0.8   ;# Metal3 track and Metal4 column pitch (0.3 wide, 0.5 apart)
 set comparator_gap 1.2     ;# between the boxes of neighbouring devices (wells and thick oxide apart)
@@ -88,14 +102,18 @@ proc comparator_drop {x y ch half net} {
     comparator_reach $ch $half $net $x
 }
 
-# a gate's Metal2 wire down from its via on the bottom contact row (narrow next to the stripes)
-proc comparator_gate {x y ch net} {
-    set ty [comparator_track $ch hi $net]
+# a gate's Metal2 wire from its via on a contact row: down from the bottom row (narrow next to the
+# stripes) to the channel below, or (up 1) up from the top row to the channel above, beside the
+# stripes' own wires (only for gates of l >= 0.6 um, whose stripes stand far enough apart)
+proc comparator_gate {x y ch net {up 0}} {
+    set half [expr {$up ? "lo" : "hi"}]
+    set s [expr {$up ? 1 : -1}]
+    set ty [comparator_track $ch $half $net]
     rect via1 [expr {$x - 0.145}] [expr {$y - 0.105}] [expr {$x + 0.145}] [expr {$y + 0.105}]
-    rect metal2 [expr {$x - 0.1}] [expr {$y + 0.1}] [expr {$x + 0.1}] [expr {$y - 0.5}]
-    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.5}] [expr {$x + 0.15}] [expr {$ty - 0.15}]
+    rect metal2 [expr {$x - 0.1}] [expr {$y - $s * 0.1}] [expr {$x + 0.1}] [expr {$y + $s * 0.5}]
+    rect metal2 [expr {$x - 0.15}] [expr {$y + $s * 0.5}] [expr {$x + 0.15}] [expr {$ty + $s * 0.15}]
     rect via2 [expr {$x - 0.15}] [expr {$ty - 0.15}] [expr {$x + 0.15}] [expr {$ty + 0.15}]
-    comparator_reach $ch hi $net $x
+    comparator_reach $ch $half $net $x
 }
 
 # the source/drain stripes of a MOS: {x y role} with role D or S (fingers alternate D S D ...)
@@ -134,22 +152,20 @@ proc draw_comparator {} {
         {n 0 {xdl 10 0.5 1 vss vss vss}
              {fingers xab 10 0.5 8 {ta d1 tb d2 ta d2 tb d1 ta} {sp vthn vthp sn sn vthp vthn sp}}
              {xdr 10 0.5 1 vss vss vss}
-             {xh1 1 0.45 1 d1 f th} {xh2 1 0.45 1 vdda hb th}
              {xht 9.6 8 2 th nt vss} {xt0 10 8 4 nt nt vss}}
-        {p 0 {xl1a 2.5 1 1 d1 d1 vdda} {xl2a 2.5 1 1 d2 d2 vdda} {xl1b 2.5 1 1 d1 d1 vdda}
-             {xl2b 2.5 1 1 d2 d2 vdda} {xl2c 2.5 1 1 d2 d2 vdda} {xl1c 2.5 1 1 d1 d1 vdda}
-             {xl2d 2.5 1 1 d2 d2 vdda} {xl1d 2.5 1 1 d1 d1 vdda}
-             {xm5a 1.25 1 2 vdda d1 h} {xm6a 1.25 1 2 vdda d2 m} {xm5b 1.25 1 2 vdda d1 h}
-             {xm6b 1.25 1 2 vdda d2 m} {xm6c 1.25 1 2 vdda d2 m} {xm5c 1.25 1 2 vdda d1 h}
-             {xm6d 1.25 1 2 vdda d2 m} {xm5d 1.25 1 2 vdda d1 h}}
-        {n 38 {xm7 2 0.6 2 s7 m m} {xm8 2 0.6 2 s8 m h} {xp3 1 0.45 1 h pdx vss}
-              {xi1n 1 0.45 1 hb h vss} {xi2n 1 0.45 1 f hb vss} {xn1n 2 0.45 1 nd f nx}
-              {xn2n 2 0.45 1 nx gate vss} {xi3n 2 0.45 1 en nd vss} {xr1 2 2 1 pr nb vss}
-              {xp1 2 2 1 pdx nb vss}}
-        {p 50 {xi1p 0.5 0.45 1 hb h vdda} {xi2p 2 0.45 1 f hb vdda} {xn1p 2 0.45 1 nd f vdda}
-              {xn2p 2 0.45 1 nd gate vdda} {xi3p 4 0.45 1 en nd vdda} {xr2 4 4 1 pr pr vdda}
-              {xr3 2 4 1 nt pr vdda} {xp2 0.5 10 1 pdx vss vdda}}
-        {r 38 {xr7 1 38.6 s7 vss} {xr8 1 38.6 s8 vss}}
+        {p 0 {fingers xm 1.25 1 18 {vdda vdda m vdda h vdda h vdda m vdda m vdda h vdda h vdda m vdda vdda}
+                 {vdda d2 d2 d1 d1 d1 d1 d2 d2 d2 d2 d1 d1 d1 d1 d2 d2 vdda}}
+             {xi1p 0.5 0.45 1 hb h vdda flip}
+             {fingers xl 2.5 1 10 {vdda vdda d1 vdda d2 vdda d2 vdda d1 vdda vdda}
+                 {vdda d1 d1 d2 d2 d2 d2 d1 d1 vdda}}}
+        {n 3 {xm7 2 0.6 2 s7 m m flip} {xm8 2 0.6 2 s8 m h flip} {xp3 1 0.45 1 h pdx vss flip}
+             {xi1n 1 0.45 1 hb h vss} {xi2n 1 0.45 1 f hb vss} {xh2 1 0.45 1 vdda hb th} {xh1 1 0.45 1 d1 f th}}
+        {p 21 {xi2p 2 0.45 1 f hb vdda}}
+        {n 14 {xn1n 2 0.45 1 nd f nx} {xn2n 2 0.45 1 nx gate vss} {xi3n 2 0.45 1 en nd vss}
+              {xr1 2 2 1 pr nb vss} {xp1 2 2 1 pdx nb vss}}
+        {p 14 {xn1p 2 0.45 1 nd f vdda} {xn2p 2 0.45 1 nd gate vdda} {xi3p 4 0.45 1 en nd vdda}
+              {xr2 4 4 1 pr pr vdda} {xr3 2 4 1 nt pr vdda} {xp2 0.5 10 1 pdx vss vdda}}
+        {r 0 {xr7 1 38.6 s7 vss} {xr8 1 38.6 s8 vss}}
         {n 0 {xsw 5 0.45 2 out en s}
              {xo1 2 2 1 s nb_out vsso} {xo2 2 2 1 s nb_out vsso} {xo3 2 2 1 s nb_out vsso}
              {xo4 2 2 1 s nb_out vsso} {xo5 2 2 1 s nb_out vsso} {xo6 2 2 1 s nb_out vsso}
@@ -158,6 +174,11 @@ proc draw_comparator {} {
              {xo13 2 2 1 s nb_out vsso} {xo14 2 2 1 s nb_out vsso} {xo15 2 2 1 s nb_out vsso}
              {xo16 2 2 1 s nb_out vsso} {xo17 2 2 1 s nb_out vsso} {xo18 2 2 1 s nb_out vsso}
              {xo19 2 2 1 s nb_out vsso} {xo20 2 2 1 s nb_out vsso}}
+    }
+
+    set order {
+        5,lo {h - vdda m - d2 - d1}
+        5,hi {h - hb f s8 m s7 vss}
     }
 
     # the nets each channel carries: channel r lies above row r (channel -1 below row 0); the
@@ -174,11 +195,16 @@ proc draw_comparator {} {
             set kind $type
             if {[lindex $dev 0] in {cap fingers}} { set kind [lindex $dev 0]; set dev [lrange $dev 1 end] }
             switch $kind {
-                fingers { set lo [lindex $dev 4]; set hi [lindex $dev 5] }
-                r { set lo [lrange $dev 3 4]; set hi {} }
-                cap { set lo {}; set hi [list [lindex $dev 4] [lindex $dev 3]] }
-                default { set lo [list [lindex $dev 4] [lindex $dev 6]]; set hi [list [lindex $dev 5]] }
+                fingers { set lo [lindex $dev 4]; set hi [lindex $dev 5]; set up [expr {[lindex $dev 6] eq "up"}] }
+                r { set lo [lrange $dev 3 4]; set hi {}; set up 0 }
+                cap { set lo {}; set hi [list [lindex $dev 4] [lindex $dev 3]]; set up 0 }
+                default {
+                    set lo [list [lindex $dev 4] [lindex $dev 6]]; set hi [list [lindex $dev 5]]
+                    set up [expr {[lindex $dev 7] eq "up"}]
+                    if {[lindex $dev 7] eq "flip"} { lassign [list $hi $lo] lo hi }
+                }
             }
+            if {$up} { set lo [concat $lo $hi]; set hi {} }
             foreach net $lo {
                 if {$net ni $comparator_chnets($r,lo)} { lappend comparator_chnets($r,lo) $net }
             }
@@ -199,6 +225,14 @@ proc draw_comparator {} {
         }
         set comparator_chnets($key) $out
     }
+    # channels whose track order is set here (bottom to top for lo, top to bottom for hi; - is a
+    # spare track): the slow nets (h, m, d1, d2) kept off the logic nets and off each other
+    foreach {key want} $order {
+        set have [lsearch -all -inline -not -exact $comparator_chnets($key) -]
+        set got [lsearch -all -inline -not -exact $want -]
+        if {[lsort $have] ne [lsort $got]} { error "channel $key carries {$have}, the order names {$got}" }
+        set comparator_chnets($key) $want
+    }
 
     # place and wire row by row
     set y 0.0
@@ -218,7 +252,7 @@ proc draw_comparator {} {
                 cap { lassign $dev name w l; set bb [comparator_cmim $name $w $l $x $y] }
                 fingers {
                     lassign $dev name w l nf
-                    set bb [comparator_mos $name n $w $l $nf $x $y 0]
+                    set bb [comparator_mos $name $type $w $l $nf $x $y 0]
                 }
                 default {
                     lassign $dev name w l nf
@@ -241,7 +275,8 @@ proc draw_comparator {} {
             if {[lindex $dev 0] in {cap fingers}} { set kind [lindex $dev 0]; set dev [lrange $dev 1 end] }
             switch $kind {
                 fingers {
-                    lassign $dev name w l nf snets gnets
+                    lassign $dev name w l nf snets gnets up
+                    set up [expr {$up eq "up"}]
                     foreach st [comparator_stripes $name $nf] net $snets {
                         lassign $st sx sy
                         comparator_drop $sx $sy $r lo $net
@@ -253,7 +288,11 @@ proc draw_comparator {} {
                         foreach yy [list $gy $gb] {
                             rect metal1 [expr {$gx - 0.23}] [expr {$yy - 0.1}] [expr {$gx + 0.23}] [expr {$yy + 0.1}]
                         }
-                        comparator_gate $gx $gb [expr {$r - 1}] [lindex $gnets $k]
+                        if {$up} {
+                            comparator_gate $gx $gy $r [lindex $gnets $k] 1
+                        } else {
+                            comparator_gate $gx $gb [expr {$r - 1}] [lindex $gnets $k]
+                        }
                     }
                 }
                 r {
@@ -290,14 +329,23 @@ proc draw_comparator {} {
                     lappend obstacles [list $tx $tt $tt]
                 }
                 default {
-                    lassign $dev name w l nf nd ng ns
+                    lassign $dev name w l nf nd ng ns up
                     foreach st [comparator_stripes $name $nf] {
                         lassign $st sx sy role
-                        comparator_drop $sx $sy $r lo [expr {$role eq "D" ? $nd : $ns}]
+                        set net [expr {$role eq "D" ? $nd : $ns}]
+                        if {$up eq "flip"} {
+                            comparator_drop $sx $sy [expr {$r - 1}] hi $net
+                        } else {
+                            comparator_drop $sx $sy $r lo $net
+                        }
                     }
                     # the gate label sits on the top contact row; the bottom row mirrors it
                     lassign [at $name/G] gx gy
-                    comparator_gate $gx [expr {2 * $sy - $gy}] [expr {$r - 1}] $ng
+                    if {$up in {up flip}} {
+                        comparator_gate $gx $gy $r $ng 1
+                    } else {
+                        comparator_gate $gx [expr {2 * $sy - $gy}] [expr {$r - 1}] $ng
+                    }
                 }
             }
         }
@@ -305,7 +353,10 @@ proc draw_comparator {} {
         if {$type in {n p}} {
             set ry {}
             foreach dev [lrange $row 2 end] {
-                if {[lindex $dev 0] ni {cap fingers}} { set ry [lindex [at [lindex $dev 0]/B] 1]; break }
+                if {[lindex $dev 0] eq "cap"} continue
+                set dn [lindex $dev [expr {[lindex $dev 0] eq "fingers"}]]
+                set ry [lindex [at $dn/B] 1]
+                break
             }
             set rnet [expr {$type eq "n" ? "vss" : "vdda"}]
             set cx [dict get $portx $rnet]
@@ -330,9 +381,13 @@ proc draw_comparator {} {
     }
 
     # columns: the ports' at the left edge; a net with tracks in more than one channel gets one
-    # column among its devices, at the first free place right of its leftmost terminal
+    # column among its devices, at the free place nearest the median of its tracks' ends (where the
+    # tracks' total length is least); the slow nets choose first
     set cols {}
-    foreach net [dict keys $tracks] {
+    set slow {h hb m f d1 d2}
+    set nets [concat $slow [lsearch -all -inline -not -regexp [dict keys $tracks] "^([join $slow |])\$"]]
+    foreach net $nets {
+        if {![dict exists $tracks $net]} continue
         set ts [dict get $tracks $net]
         if {[dict exists $portx $net]} {
             dict set cols $net [dict get $portx $net]
@@ -340,10 +395,12 @@ proc draw_comparator {} {
         }
         if {[llength $ts] < 2} continue
         set ys {}; set xs {}
-        foreach t $ts { lappend ys [lindex $t 0]; lappend xs [lindex $t 1] }
+        foreach t $ts { lappend ys [lindex $t 0]; lappend xs [lindex $t 1] [lindex $t 2] }
         set y1 [tcl::mathfunc::min {*}$ys]; set y2 [tcl::mathfunc::max {*}$ys]
-        set cx [expr {[tcl::mathfunc::min {*}$xs] + 0.6}]
-        while 1 {
+        set xs [lsort -real $xs]
+        set x0 [expr {0.1 * round(10 * [lindex $xs [expr {([llength $xs] - 1) / 2}]])}]
+        for {set k 0} {$k < 400} {incr k} {
+            set cx [expr {$x0 + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * 0.2}]
             set free 1
             foreach o $obstacles {
                 lassign $o ox oy1 oy2
@@ -353,10 +410,14 @@ proc draw_comparator {} {
                 }
             }
             if {$free} break
-            set cx [expr {$cx + $comparator_pitch}]
         }
         dict set cols $net $cx
         lappend obstacles [list $cx $y1 $y2]
+        if {$net eq "h"} {
+            # a spare column on either side of h's
+            lappend obstacles [list [expr {$cx - $comparator_pitch}] $y1 $y2] \
+                [list [expr {$cx + $comparator_pitch}] $y1 $y2]
+        }
     }
 
     # draw the tracks out to their columns, and the columns
