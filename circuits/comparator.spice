@@ -13,8 +13,11 @@
 * the trip itself carries none of it.
 * Inverters, a NAND with gate, and a series switch enable a 20-unit mirror of nb_out (100 uA) on out.
 * Speed: the threshold pair holds d1/d2 and h out of balance at rest, so each firing first undoes
-* that swing; short loads (l=1u) and a 20 uA side current keep d1/d2 and m fast, and the delay spread
-* between small and large overdrive comes mostly from how slowly h crosses the first inverter.
+* that swing; short loads (l=1u) keep d1/d2 fast, and the delay spread between small and large
+* overdrive comes mostly from how slowly h crosses the first inverter: h's capacitance over the
+* difference current of the second stage. Drawn, h carries about 10 fF of wiring beside its devices'
+* own (layout/comparator.tcl keeps it in one channel); the copies run at twice the load current and
+* the first inverter's NMOS is wide, so that the extracted comparator keeps the walk within its row.
 * nb, nb_out: gates of a diode-connected w=2u l=2u sg13_hv_nmos unit at 5 uA (PTAT). In power-down
 * both sit at VSS: every branch stops, the detector (pdx) pulls h low, the sink is off.
 * Grounds: vss for everything but the output sink; vsso is the sink's own return (the mirror's
@@ -69,21 +72,21 @@ XL2b d2  d2  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=1  ; load side 2, unit b
 XL2c d2  d2  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=1  ; load side 2, unit c
 XL2d d2  d2  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=1  ; load side 2, unit d
 
-* --- second stage: each side's load current copied 1:1 (4 units, about 20 uA); side 2 is
-* --- turned by an NMOS mirror and subtracted at h, a high-impedance node of about 30 fF;
-* --- each 1 % of side current error there reads about 1.3 mV at the input (1:1.5 copies: slower, the
-* --- extra drain and gate load outweighs the current). Two fingers a device share one drain (less
-* --- junction on h and m): walk at ss_cold 14.7 -> 14.4 ns.
-XM5a h   d1  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=2  ; copy of side 1 (sp wins: h high)
-XM5b h   d1  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=2
-XM5c h   d1  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=2
-XM5d h   d1  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=2
-XM6a m   d2  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=2  ; copy of side 2
-XM6b m   d2  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=2
-XM6c m   d2  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=2
-XM6d m   d2  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=2
-* XM7/XM8: the gate load on m delays the side-2 path, so they are short (2.4 um2, about 4.5 mV
-* sigma at 7 mV.um): l=2u gave 5.0 ns spread, l=1u 3.7, l=0.6u 3.2 (w=10u tails). At the trip both
+* --- second stage: each side's load current copied 1:2 (2 units, about 40 uA); side 2 is
+* --- turned by an NMOS mirror and subtracted at h, a high-impedance node; each 1 % of side current
+* --- error there reads about 1.3 mV at the input. 1:2 and not 1:1: h's drawn wiring (about 10 fF,
+* --- extracted) does not grow with the copies, so twice the current wins over the extra drain and
+* --- gate load there (comp bench, 40 mV overdrive, extracted, ss_cold: delay spread 4.65 -> 4.05 ns;
+* --- on the schematic alone it loses 0.3 ns, as 1:1.5 did before the core was drawn). Two fingers a
+* --- device share one drain (less junction on h and m); two wide units a side instead of four
+* --- narrow ones keep the copies' diffusion, and with it h's track, short.
+XM5a h   d1  vdda vdda sg13_hv_pmos w=10u l=1u ng=2 ; copy of side 1 (sp wins: h high)
+XM5b h   d1  vdda vdda sg13_hv_pmos w=10u l=1u ng=2
+XM6a m   d2  vdda vdda sg13_hv_pmos w=10u l=1u ng=2 ; copy of side 2
+XM6b m   d2  vdda vdda sg13_hv_pmos w=10u l=1u ng=2
+* XM7/XM8: the gate load on m delays the side-2 path, so they are short (4.8 um2 since the copies
+* went 1:2, twice the width at the same current density): l=2u gave 5.0 ns spread, l=1u 3.7, l=0.6u
+* 3.2 (w=10u tails, 1:1 copies). At the trip both
 * input pairs sit a threshold (about 100 mV) out of balance, where a pair's gm is 0.4 of its gm at
 * balance, so every current error at h reads 2.5 times larger at the input. Undegenerated, this
 * mirror's error was 14.5 mV sigma of the comparator's 15 mV (DC trip at a 107 mV threshold, 30
@@ -92,11 +95,13 @@ XM6d m   d2  vdda vdda sg13_hv_pmos w=2.5u l=1u ng=2
 * walk did not grow (walk: 10.9 ns at tt, 13.2 ns at ss_cold). 20 kOhm gave 6.1 mV with the
 * systematic offset at -9 mV and a slower m. The mirror's finite output resistance sets h's finite
 * gain, which leaves about -6 mV of systematic offset (-3 mV undegenerated). A cascode on XM8 raised
-* that gain but moved the trip by -15 mV and slowed the side-2 path.
-XM7  m   m   s7   vss  sg13_hv_nmos w=4u l=0.6u ng=2  ; NMOS diode
-XM8  h   m   s8   vss  sg13_hv_nmos w=4u l=0.6u ng=2  ; subtracts side 2 at h
-XR7  s7  vss vss  rppd w=1u l=38.6u                   ; 10 kOhm degeneration: sets the mirror ratio
-XR8  s8  vss vss  rppd w=1u l=38.6u                   ; 10 kOhm (38 um2: 0.24 %, 0.3 mV at the input)
+* that gain but moved the trip by -15 mV and slowed the side-2 path. At 40 uA (1:2 copies) the
+* degeneration is halved to 5 kOhm (w=2u: the same 0.2 V, twice the area), so the error current
+* keeps its share of the signal current.
+XM7  m   m   s7   vss  sg13_hv_nmos w=8u l=0.6u ng=2  ; NMOS diode
+XM8  h   m   s8   vss  sg13_hv_nmos w=8u l=0.6u ng=2  ; subtracts side 2 at h
+XR7  s7  vss vss  rppd w=2u l=38.6u                   ; 5 kOhm degeneration: sets the mirror ratio
+XR8  s8  vss vss  rppd w=2u l=38.6u                   ; 5 kOhm (77 um2: 0.17 %, 0.2 mV at the input)
 
 * --- hysteresis: once fired, a small current drawn from d1 (the fired side) holds the decision;
 * --- before firing it is dumped to vdda, so it does not raise the trip (when it was steered onto d2
@@ -112,8 +117,9 @@ XP2  pdx vss  vdda vdda sg13_hv_pmos w=0.5u l=10u ng=1 ; weak pull-up, about 1 u
 XP3  h   pdx  vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1 ; parks h low in power-down
 
 * --- logic at VDDA: h -> hb -> fired; en = fired AND gate
-XI1p hb  h     vdda vdda sg13_hv_pmos w=0.5u l=0.45u ng=1 ; skewed: trips near 0.6 V, h (resting
-XI1n hb  h     vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1    ; near VSS) swings less before it acts
+XI1p hb  h     vdda vdda sg13_hv_pmos w=0.5u l=0.45u ng=1 ; skewed: trips at 0.71 V (tt; 0.75 V
+XI1n hb  h     vss  vss  sg13_hv_nmos w=2u l=0.45u ng=1    ; with w=1u), so h, resting near VSS,
+*                                                            swings less before it acts
 XI2p f   hb    vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1
 XI2n f   hb    vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1
 XN1p nd  f     vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1 ; NAND(fired, gate)

@@ -31,8 +31,8 @@
 # see two inner stripes (equal junctions, a third of separate fingers'); the tails are
 # stacked TA1 TB1 TB2 TA2 (both on one centroid, so a gradient across the rows moves ta and tb
 # alike), with their diode XT0 and the hysteresis source XHT of the same length right above them.
-# The copies are one diffusion of sixteen fingers between two dummies (gate, source and drain on
-# vdda), in two-finger units around a shared drain, B A A B B A A B (A: XM5 on h, B: XM6 on m); the
+# The copies are one diffusion of eight fingers between two dummies (gate, source and drain on
+# vdda), in two-finger units around a shared drain, B A A B (A: XM5 on h, B: XM6 on m); the
 # loads are one diffusion of eight fingers between two dummies, A A B B B B A A (A: XL1 on d1,
 # B: XL2 on d2): common centroid for both, each side's drains on inner stripes only, and a diffusion
 # a quarter the length of the former row of separate devices, so the gradients between the sides are
@@ -153,19 +153,19 @@ proc draw_comparator {} {
              {fingers xab 10 0.5 8 {ta d1 tb d2 ta d2 tb d1 ta} {sp vthn vthp sn sn vthp vthn sp}}
              {xdr 10 0.5 1 vss vss vss}
              {xht 9.6 8 2 th nt vss} {xt0 10 8 4 nt nt vss}}
-        {p 0 {fingers xm 1.25 1 18 {vdda vdda m vdda h vdda h vdda m vdda m vdda h vdda h vdda m vdda vdda}
-                 {vdda d2 d2 d1 d1 d1 d1 d2 d2 d2 d2 d1 d1 d1 d1 d2 d2 vdda}}
+        {p 0 {fingers xm 5 1 10 {vdda vdda m vdda h vdda h vdda m vdda vdda}
+                 {vdda d2 d2 d1 d1 d1 d1 d2 d2 vdda}}
              {xi1p 0.5 0.45 1 hb h vdda flip}
              {fingers xl 2.5 1 10 {vdda vdda d1 vdda d2 vdda d2 vdda d1 vdda vdda}
                  {vdda d1 d1 d2 d2 d2 d2 d1 d1 vdda}}}
-        {n 3 {xm7 2 0.6 2 s7 m m flip} {xm8 2 0.6 2 s8 m h flip} {xp3 1 0.45 1 h pdx vss flip}
-             {xi1n 1 0.45 1 hb h vss} {xi2n 1 0.45 1 f hb vss} {xh2 1 0.45 1 vdda hb th} {xh1 1 0.45 1 d1 f th}}
+        {n 3 {xm7 4 0.6 2 s7 m m flip} {xm8 4 0.6 2 s8 m h flip} {xp3 1 0.45 1 h pdx vss flip}
+             {xi1n 2 0.45 1 hb h vss} {xi2n 1 0.45 1 f hb vss} {xh2 1 0.45 1 vdda hb th} {xh1 1 0.45 1 d1 f th}}
         {p 21 {xi2p 2 0.45 1 f hb vdda}}
         {n 14 {xn1n 2 0.45 1 nd f nx} {xn2n 2 0.45 1 nx gate vss} {xi3n 2 0.45 1 en nd vss}
               {xr1 2 2 1 pr nb vss} {xp1 2 2 1 pdx nb vss}}
         {p 14 {xn1p 2 0.45 1 nd f vdda} {xn2p 2 0.45 1 nd gate vdda} {xi3p 4 0.45 1 en nd vdda}
               {xr2 4 4 1 pr pr vdda} {xr3 2 4 1 nt pr vdda} {xp2 0.5 10 1 pdx vss vdda}}
-        {r 0 {xr7 1 38.6 s7 vss} {xr8 1 38.6 s8 vss}}
+        {r 0 {xr7 2 38.6 s7 vss} {xr8 2 38.6 s8 vss}}
         {n 0 {xsw 5 0.45 2 out en s}
              {xo1 2 2 1 s nb_out vsso} {xo2 2 2 1 s nb_out vsso} {xo3 2 2 1 s nb_out vsso}
              {xo4 2 2 1 s nb_out vsso} {xo5 2 2 1 s nb_out vsso} {xo6 2 2 1 s nb_out vsso}
@@ -177,8 +177,9 @@ proc draw_comparator {} {
     }
 
     set order {
+        4,hi {hb vdda d2 - d1}
         5,lo {h - vdda m - d2 - d1}
-        5,hi {h - hb f s8 m s7 vss}
+        5,hi {h - hb s8 m s7 vss f}
     }
 
     # the nets each channel carries: channel r lies above row r (channel -1 below row 0); the
@@ -413,8 +414,8 @@ proc draw_comparator {} {
         }
         dict set cols $net $cx
         lappend obstacles [list $cx $y1 $y2]
-        if {$net eq "h"} {
-            # a spare column on either side of h's
+        if {$net in {h hb}} {
+            # a spare column on either side of h's and hb's
             lappend obstacles [list [expr {$cx - $comparator_pitch}] $y1 $y2] \
                 [list [expr {$cx + $comparator_pitch}] $y1 $y2]
         }
