@@ -37,6 +37,8 @@
 * A group that matches no device, or whose share is not a positive number, prints no figure. The
 * largest device of the rest is printed (as text) beside it.
 .include benches/fixture.inc
+* Sparse 1.3, not the project's KLU (signoff/goosefe.toml): ngspice runs no .noise with KLU
+.option sparse
 .include benches/awake.inc
 .include benches/start.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice

@@ -32,6 +32,8 @@
 * of their final values, which sets the sequencer's settling count. For the ramp: ok_ramp_us from
 * the start of the ramp, settle_ramp_us (1 %, from the start of the ramp) and ok_settle_ramp_us.
 .include benches/fixture.inc
+* Sparse 1.3, not the project's KLU (signoff/goosefe.toml): with KLU its operating point met a singular matrix at tt (a rhigh unit's inner node)
+.option sparse
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param ten=1u tr0=0.5u tr1=1.5u

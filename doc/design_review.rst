@@ -3,12 +3,13 @@ Design review table
 
 Every finding of the design reviews, with what was done and the test or run that shows it handled,
 or "open" with the reason. R1 to R12 are the plan's review, W1 and W2 the second reading of the
-plan, D1 to D9 the review of the first landing. Runs are ``signoff sim signoff/goosefe.toml BENCH
+plan, D1 to D9 the review of the first landing, E1 to E7 the review of the drawn core. Runs are ``signoff sim signoff/goosefe.toml BENCH
 --corner C`` or the whole ``make test`` (``signoff run signoff/goosefe.toml``), on the schematic
 before the core was drawn (commit 82bdcbf); the figures are those of that clean-clone run unless a
 run is named. On the drawn core (extracted netlists, README) D1 and D7 are open again: wake-up at
-ff_hot 8.1 % and one false hit, the double-pulse walk 16.2 ns at tt, the walk 16.6 ns at ss_cold
-(signoff/pending: wake_*, double_pulse_walk*, walk). Crossings are
+ff_hot 7.3 % (no false hit) and no figure at ss_cold, the double-pulse walk 15.2 ns at tt and 18.3
+ns at ss_cold (signoff/pending: wake_gain*, double_pulse_walk*); the rows E1 to E7 give the drawn
+core's runs (extracted csa, shaper and comparator, the bias from its schematic). Crossings are
 ``make crossings`` (doc/crossings.md). Design failures met on the way are in doc/design-notes.md.
 
 .. list-table::
@@ -138,4 +139,50 @@ ff_hot 8.1 % and one false hit, the double-pulse walk 16.2 ns at tt, the walk 16
      - each core's current judged against VT(T) ln 8 / R at the run's temperature, R measured on a
        copy with a test current; core 2 too; the whole channel as load; the kit through $PDK_ROOT
      - startup at every corner; faults bias_no_startup and bias2_no_startup (core 2)
+     - handled
+   * - E1 benches lost their operating point on the extracted core
+     - cause found: the extraction dropped the schematic's selft=0, so every npn of the drawn core
+       ran the kit's self-heating network (NaN); ``make pex`` puts it back (layout/selft.py).
+       Every awake bench solves each analysis's operating point from the same circuit at t = 0
+       (benches/start.inc, alterparam and reset); Newton iteration limits raised (itl1 5000,
+       itl2 1000); benches/meas/opcheck.sh refuses any run whose operating point came from the
+       transient fallback, base.ctl and settled.ctl any unsettled start (doc/design-notes.md 75-77)
+     - func 5 / 5 / 5, walk, csa_pm 98.5 / 98.3 / 98.5 deg and the 30 thresh samples at tt on the
+       extracted core (README); tests/measure: opcheck on written logs and on a deck known to fail
+       its start (the deck prints a figure, the run is refused)
+     - handled
+   * - E2 the drawn comparator was slower; walk 16.6 ns at ss_cold
+     - signal path redrawn short (copies and loads common-centroid, h and the first inverter in one
+       channel), second stage 1:2 with its first inverter's NMOS widened; trip kept by XR8
+     - walk 11.9 / 14.2 / 10.0 ns at tt / ss_cold / ff_hot (extracted, comparator commit c0c0234);
+       comp's delay at 40 mV overdrive schematic against extracted (README)
+     - walk met; open: the double-pulse walks 15.2 ns at tt and 16.2 to 18.3 ns at ss_cold
+       (signoff/pending double_pulse_walk*)
+   * - E3 the shaper's time constants are set by its wiring
+     - not changed: waits for the noise redesign (a charge gain in the pole-zero, a compact shaper)
+     - pulse --schematic against pulse (signoff/pending schematic_tpeak)
+     - open
+   * - E4 the hand-over kicked the CSA through its routing and bias nodes
+     - logic tracks under a vdda track and away from vcasc, vbpf, x, in, n1 (34.1 to 12.2 fF);
+       vcasc decoupled by 1 pF to vss; the bleed degenerated (gm 1.45 to 1.07 mS); XRF bodies on
+       vss; the remaining x shift traced to vbp through the bias replica into vcasc (now held)
+     - wake at three corners and counts 0, 60, 63: no false hit anywhere; at ff_hot vcasc moves
+       under 0.5 mV (was 211 mV), x 3.4 mV (was 114 mV) through the hand-over (README)
+     - CSA path handled; open: wake_gain 7.3 % at ff_hot from the shaper's own hand-over and no
+       figure at ss_cold from the comparator's tail bias (signoff/pending wake_gain*; notes 72-73)
+   * - E5 CI took about 45 minutes
+     - wake runs cut from 13.2 to 3.4 us (the settled copy xrep is the reference); thresh trials
+       end at 0.35 us and need no op of their own; dpulse's second window 0.5 us; the
+       configurations run side by side
+     - the clean-clone ``.ci/run`` prints its time (README)
+     - see README
+   * - E6 noise shares lost on the extracted core
+     - devices grouped by their block, kind and the nets they touch (benches/meas/noise_shares.py,
+       resistor chains by connectivity)
+     - noise on the extracted core at three corners (README share table); tests/measure: known
+       shares, ngspice's own kT/C spectra, refused inputs
+     - handled
+   * - E7 the load-bias filter resistors' bodies
+     - XRF1-8 bodies on vss in the schematic, as drawn
+     - circuits/csa.spice; LVS match (signoff/csa.toml)
      - handled

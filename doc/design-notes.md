@@ -439,13 +439,14 @@ dumped from signoff's run folder) showed four causes; each fix below was run on 
     operating point converged in 30 of 30. Cause: the iteration limits: each gmin step may take
     itl2 = 50 Newton iterations and the first attempt itl1 = 100, too few for this circuit from
     a cold start. Fix: itl1 = 1000, itl2 = 200 (signoff/goosefe.toml and the block
-    configurations): 30 of 30, and the loop at ff_hot and the wake bench's parked point at ff_hot,
-    which had failed with the default limits, converged. The fast-mode servo bench (blrfast) then
-    lost its operating point at ss_cold (sp - sn at -107 mV, from the fallback); with itl1 = 5000,
-    itl2 = 1000 it converged (so did it with a smaller gmin step factor, or with any Newton hint
-    moved), and these limits are kept. KLU in place of Sparse had made those two
-    converge as well, but flagged a singular matrix (a rhigh unit's inner node) in the start-up
-    bench's operating point at tt and runs no .noise; not kept. A parked start for thresh (woken in one transient, with stop and
+    configurations): 30 of 30, with KLU as with Sparse. The loop at ff_hot and the wake bench's
+    parked point at ff_hot, which had failed with the defaults, converged too. Sparse with
+    itl1 = 5000, itl2 = 1000 (which also brought the fast-mode servo bench's point at ss_cold
+    back) took 75 s an operating point, against 28 s with the lower limits and a few seconds with
+    KLU, and put the clean-clone CI far over its time; KLU is kept, with itl1 = 1000, itl2 = 200.
+    KLU met a singular matrix (a rhigh unit's inner node) in the start-up bench's operating point
+    at tt, and runs no .noise: those two benches set Sparse. A parked start for thresh (woken in
+    one transient, with stop and
     resume) also worked but left the servo 10 to 28 mV from its settled baseline 0.5 us after
     the hand-over, and took twice as long; not kept.
 77. **A second analysis solved from the first one's end state failed** (design note 67). Fix:
