@@ -7,7 +7,7 @@ plan, D1 to D9 the review of the first landing, E1 to E7 the review of the drawn
 --corner C`` or the whole ``make test`` (``signoff run signoff/goosefe.toml``), on the schematic
 before the core was drawn (commit 82bdcbf); the figures are those of that clean-clone run unless a
 run is named. On the drawn core (extracted netlists, README) D1 and D7 are open again: wake-up at
-ff_hot 7.3 % (no false hit) and no figure at ss_cold, the double-pulse walk 15.2 ns at tt and 18.3
+ff_hot 7.2 % (no false hit) and no figure at ss_cold, the double-pulse walk 15.3 ns at tt and 18.6
 ns at ss_cold (signoff/pending: wake_gain*, double_pulse_walk*); the rows E1 to E7 give the drawn
 core's runs (extracted csa, shaper and comparator, the bias from its schematic). Crossings are
 ``make crossings`` (doc/crossings.md). Design failures met on the way are in doc/design-notes.md.
@@ -147,16 +147,19 @@ core's runs (extracted csa, shaper and comparator, the bias from its schematic).
        (benches/start.inc, alterparam and reset); Newton iteration limits raised (itl1 5000,
        itl2 1000); benches/meas/opcheck.sh refuses any run whose operating point came from the
        transient fallback, base.ctl and settled.ctl any unsettled start (doc/design-notes.md 75-77)
-     - func 5 / 5 / 5, walk, csa_pm 98.5 / 98.3 / 98.5 deg and the 30 thresh samples at tt on the
-       extracted core (README); tests/measure: opcheck on written logs and on a deck known to fail
-       its start (the deck prints a figure, the run is refused)
-     - handled
+     - clean-clone ``.ci/run`` of commit 3e562e3: every bench gives its figures at every corner
+       on the extracted core (func 5 / 5 / 5, walk, csa_pm 98.5 / 98.2 / 98.5 deg), and 29 of 30
+       thresh samples; tests/measure: opcheck on written logs and on a deck known to fail its
+       start (the deck prints a figure, the run is refused)
+     - handled but for one mismatch sample (tt sample 20: its operating point fails and the run is
+       refused; signoff/pending thr_sigma)
    * - E2 the drawn comparator was slower; walk 16.6 ns at ss_cold
      - signal path redrawn short (copies and loads common-centroid, h and the first inverter in one
        channel), second stage 1:2 with its first inverter's NMOS widened; trip kept by XR8
-     - walk 11.9 / 14.2 / 10.0 ns at tt / ss_cold / ff_hot (extracted, comparator commit c0c0234);
-       comp's delay at 40 mV overdrive schematic against extracted (README)
-     - walk met; open: the double-pulse walks 15.2 ns at tt and 16.2 to 18.3 ns at ss_cold
+     - walk 11.9 / 14.3 / 9.9 ns at tt / ss_cold / ff_hot (``.ci/run`` of commit 3e562e3); comp's
+       delay at 40 mV overdrive on the schematic 13.8 ns (README; the extracted comp bench of the
+       redrawn comparator was not run to its end)
+     - walk met; open: the double-pulse walks 15.3 ns at tt and 16.6 to 18.6 ns at ss_cold
        (signoff/pending double_pulse_walk*)
    * - E3 the shaper's time constants are set by its wiring
      - not changed: waits for the noise redesign (a charge gain in the pole-zero, a compact shaper)
@@ -166,16 +169,17 @@ core's runs (extracted csa, shaper and comparator, the bias from its schematic).
      - logic tracks under a vdda track and away from vcasc, vbpf, x, in, n1 (34.1 to 12.2 fF);
        vcasc decoupled by 1 pF to vss; the bleed degenerated (gm 1.45 to 1.07 mS); XRF bodies on
        vss; the remaining x shift traced to vbp through the bias replica into vcasc (now held)
-     - wake at three corners and counts 0, 60, 63: no false hit anywhere; at ff_hot vcasc moves
-       under 0.5 mV (was 211 mV), x 3.4 mV (was 114 mV) through the hand-over (README)
-     - CSA path handled; open: wake_gain 7.3 % at ff_hot from the shaper's own hand-over and no
+     - wake at three corners and counts 0, 60, 63 (``.ci/run`` of commit 3e562e3): no false hit
+       anywhere; at ff_hot vcasc moves under 0.5 mV (was 211 mV), x 3.4 mV (was 114 mV) through
+       the hand-over (README)
+     - CSA path handled; open: wake_gain 7.2 % at ff_hot from the shaper's own hand-over and no
        figure at ss_cold from the comparator's tail bias (signoff/pending wake_gain*; notes 72-73)
    * - E5 CI took about 45 minutes
      - wake runs cut from 13.2 to 3.4 us (the settled copy xrep is the reference); thresh trials
        end at 0.35 us and need no op of their own; dpulse's second window 0.5 us; the
        configurations run side by side
-     - the clean-clone ``.ci/run`` prints its time (README)
-     - see README
+     - the clean-clone ``.ci/run`` of commit 3e562e3: make test 1933 s (README)
+     - open: about 32 minutes against 30 (signoff/pending ci_time)
    * - E6 noise shares lost on the extracted core
      - devices grouped by their block, kind and the nets they touch (benches/meas/noise_shares.py,
        resistor chains by connectivity)

@@ -25,69 +25,81 @@ A clocked power sequencer in SystemVerilog drives it. Its headline is noise: at 
 
 ## Results
 
-The core (charge amplifier, shaper, comparator) is drawn by one Magic script, layout/core.tcl, and
-every bench simulates its extracted netlists (capacitance only); the bias block is not drawn and is
+The core (charge amplifier, shaper, comparator) is drawn by Magic scripts, one a block (layout/),
+and every bench simulates its extracted netlists (capacitance only, `make pex`: Magic's extraction
+with the schematic's selft=0 put back on every npn13G2); the bias block is not drawn and is
 simulated from its schematic. Each drawn block passes the kit's DRC with no error and matches its
-schematic in LVS, in its own configuration (signoff/csa.toml, shaper.toml, comparator.toml; run
-of `signoff run signoff/BLOCK.toml` on commit 6e04bf4, the layout of the commits since).
+schematic in LVS, in its own configuration (signoff/csa.toml, shaper.toml, comparator.toml: each
+SIGNOFF PASS in the clean-clone `.ci/run` of commit 3e562e3; the csa's layout fault is caught by LVS).
 
 ![the drawn core: csa, shaper, comparator (doc/core.png, rendered from the built GDS by layout/render.py)](doc/core.png)
 
-| block | size (um) | area (um2) | DRC | LVS | wiring (fF, extracted) |
+| block | area (um2) | DRC | LVS |
+|---|---|---|---|
+| csa | 20468 | 0 errors | match |
+| shaper | 114914 | 0 errors | match |
+| comparator | 27205 | 0 errors | match |
+
+**State of the sign-off: not signed off (SIGNOFF OPEN).** Every operating point of every bench now
+converges on the extracted core, but one: mismatch sample 20 of the threshold bench at tt (its run
+is refused, so thr_sigma has 29 of 30 samples; signoff/pending). Rows still missed on the drawn core
+(signoff/pending): the double-pulse walks, wake_gain at ff_hot and ss_cold, npn_vce at ff_hot,
+80 fC then 2 fC at ss_cold, and the parts not built yet (model, logic bench, reset test, flow).
+signoff labels the rows "on the schematic" because the bias block is not drawn; the csa, shaper and
+comparator are extracted (signoff/pending, netlist_label).
+
+Every figure below is from the clean-clone `.ci/run` of commit 3e562e3 (extracted core, bias from
+its schematic; tt / ss_cold / ff_hot), unless a row names another run.
+
+| figure | tt | ss_cold | ff_hot | limit | bench |
 |---|---|---|---|---|---|
-| csa | 209 x 98 | 20468 | 0 errors | match (55 devices, 12 ports) | 629 |
-| shaper | 312 x 368 | 114914 | 0 errors | match | 2504 |
-| comparator | 146 x 165 | 23954 | 0 errors | match (71 devices, 11 ports) | 1478 |
+| ENC at 14 pF (e rms) | 878 | 836 | 922 | 1100 (stretch 900) | noise |
+| peaking time, 2 fC (ns) | 36.9 | 42.6 | 31.5 | 28 to 45 | pulse |
+| gain at the comparator input (mV/fC) | 150 | 143 | 154 | >= 60 | pulse |
+| time walk 1.25 to 10 fC (ns) | 11.9 | 14.3 | 9.9 | <= 15 | walk |
+| nominal threshold set to 0.7 fC (fC) | 0.688 | 0.696 | 0.673 | 0.65 to 0.75 | thresh |
+| threshold spread, mismatch (fC) | 0.049 (29 of 30 samples, mean 0.691) | | | sigma <= 0.15 | thresh |
+| main function, windows right | 5 of 5 | 5 of 5 | 5 of 5 | 5 | channel |
+| CSA loop phase margin (deg) | 98.5 | 98.2 | 98.5 | >= 45 | loop |
+| servo phase margin, awake (deg) | 83.3 | 84.2 | 82.3 | | blr |
+| wake-up: 2 fC after ready against the settled gain (%) | 1.1 | no figure (no hit) | **7.2** | <= 5 | wake |
+| wake-up: false hits | 0 | 0 | 0 | 0 | wake |
+| enable to ready (us) | 1.79 | 1.79 | 1.79 | <= 2 | wake |
+| input npn Vce, all states (V) | 0.76 | 0.96 | 0.72 | <= 1.2 | wake |
+| every npn's Vce, all states (V) | 1.38 | 1.30 | **1.56** | <= 1.5 | wake |
+| bias start-up (us) | 0.42 | 0.83 | 0.27 | | startup |
+| active power (mW) | 0.96 | | 1.63 | | power |
+| power-down current (uA) | 0.0020 | | 0.0050 | | power |
 
-**State of the sign-off: not signed off, and CI is not green.** The clean-clone run of `.ci/run` on
-commit 16dcc6c (empty HOME): exit 2, make test 2976 s; signoff/goosefe.toml SIGNOFF FAIL (spec 13
-of 35 rows passed; lock 2/2, faults 2/2), csa, shaper and comparator each SIGNOFF PASS (the csa's
-layout fault caught). Rows with no figure that were not yet in signoff/pending: the wake bench's
-rows (a probe of xch.xsh.si, which became the port xch.si when the pole-zero moved into the CSA
-cell, voided every wake run; fixed in benches/wake.sp after that run, doc/design-notes.md 68) and
-csa_pm (loop at ff_hot lost its operating point; now pending). signoff labels the rows "on the
-schematic" because the bias block is not drawn; the csa, shaper and comparator are extracted
-(signoff/pending, netlist_label). On the extracted core, several rows that the schematic
-met are missed (below, and in signoff/pending): the drawn comparator is slower (time walk), the
-wake-up hand-over is disturbed by the shaper's drawn wiring, and two benches' second operating
-point failed at tt (walk, channel).
+10 fC then 1.25 fC 0.3 / 0.5 / 1 us later (dpulse): 3 of 3 pairs at every corner; walk of the
+1.25 fC hit 14.3 / 15.3 / 15.2 ns at tt, **16.6 / 18.3 / 18.6 ns** at ss_cold and 11.9 / 12.3 /
+12.1 ns at ff_hot (limit 15; signoff/pending). 80 fC then 2 fC: 3 of 3 pairs at every corner. The
+main function with 1 ohm and 1 nH in each ground return: 5 of 5 windows at every corner. VDDA
+before VDDD: parked at every corner (supply). The clean-clone `.ci/run` took 1933 s for make test
+(about 32 minutes, on 8 cores that other runs shared for part of it; the target is under 30 minutes: signoff/pending ci_time).
 
-Schematic against extracted (the same circuits; schematic: `signoff sim signoff/goosefe.toml BENCH
---corner C --schematic --samples 0` on commit 16dcc6c's circuits; extracted: the `.ci/run` of
-commit 6e04bf4 (stopped before its end) and of 16dcc6c, the same circuits). The shaper's CL3 and
-Cd1 are sized for the drawn wiring (doc/design-notes.md 64), so the schematic alone peaks early.
+Schematic against extracted at tt: the comparator's delay at 40 mV overdrive is 13.8 ns on its
+schematic (comp, `--schematic`, the comparator of commit c0c0234) against 18.8 ns extracted before
+the redraw (comp, commit 6e04bf4); the extracted delay of the redrawn comparator was not run to its
+end here (its bench takes over 20 minutes). The walk it gives is above: 11.9 / 14.3 / 9.9 ns, from
+13.6 / 16.6 / 11.2 ns before the redraw (walk, extracted, commit a66902f). The schematic alone now
+peaks early (25.0 / 29.3 / 20.1 ns, pulse --schematic, commit 16dcc6c): the shaper's CL3 and Cd1
+are sized for the drawn wiring (signoff/pending schematic_tpeak). The ENC on the schematic at tt is
+848 e (noise --schematic, the CSA with vcasc's 1 pF and the degenerated bleed).
 
-| figure | netlist | tt | ss_cold | ff_hot | bench |
-|---|---|---|---|---|---|
-| ENC at 14 pF (e rms; limit 1100, stretch 900) | schematic | 918 | 906 | 962 | noise |
-| | extracted | 925 | 891 | 957 | noise |
-| peaking time, 2 fC (ns; 28 to 45) | schematic | 25.0 | 29.3 | 20.1 | pulse |
-| | extracted | 36.7 | 42.2 | 31.6 | pulse |
-| gain at the comparator input (mV/fC; >= 60) | schematic | 228 | 213 | 227 | pulse |
-| | extracted | 149 | 142 | 153 | pulse |
-| time walk 1.25 to 10 fC (ns; <= 15) | schematic | 8.02 | 9.45 | | walk |
-| | extracted | no figure (operating point) | **16.6** | | walk |
-| nominal threshold set to 0.7 fC (fC; 0.65 to 0.75) | schematic | 0.688 | 0.688 | 0.680 | thresh (commit 82bdcbf, estimated wire loads) |
-| | extracted | 0.712 | 0.727 | 0.696 | thresh |
-| threshold spread, 30 mismatch samples (fC; sigma <= 0.15) | schematic | 0.061 | | | thresh (commit 82bdcbf) |
-| | extracted | 0.049 (29 of 30 samples read while the run went on; mean 0.713) | | | thresh |
+Wake-up hand-over at ff_hot (wake, extracted, count 60), before and after the CSA's redraw (logic
+tracks under a vdda track, 1 pF on vcasc, the bleed degenerated): through the blr_fast fall, vcasc
+moved -211 / +16 mV before and -0.35 / +0.49 mV after; x +114 mV before and +0.4 mV after; sp - sn
+swung -161 / +211 mV and held 148 mV at ready before, and peaks at +110 mV while masked and holds
+58 mV at ready after (no false hit). What is left at ff_hot (the 7.2 %) is the shaper's own hand-over
+(doc/design-notes.md 73); at ss_cold the first pulse after ready gives no hit because the
+comparator's tail bias is still rising (note 72).
 
-Other figures on the extracted core (the `.ci/run` of commits 6e04bf4, stopped before its end, and 16dcc6c, the same circuits, read from their run logs):
-CSA loop phase margin 97.6 / 97.7 deg (tt / ss_cold); servo phase margin awake 83.3 / 84.2 / 82.3
-deg; bias start-up 0.472 / 0.919 / 0.313 us; active power 0.908 mW at tt; power-down 0.0044 uA at
-ff_hot; wake-up at tt: 3.1 % and no false hit (2.5 / 4.6 % at counts 63 / 0); at ff_hot **8.1 % and one
-false hit** (7.1 / 8.4 % and one false hit at counts 0 / 63); ss_cold no false hit; servo phase
-margin in the fast mode 70.5 / 73.5 / 72.7 deg; 10 fC then 1.25 fC: 3 of 3 pairs at every corner,
-walk of the 1.25 fC hit **16.2 / 17.2 / 17.2 ns** at tt and **18.7 / 21.1 / 21.3 ns** at ss_cold (0.3 /
-0.5 / 1 us), 13.2 / 13.7 / 13.6 ns at ff_hot; 80 fC then 2 fC 3 / **2** / 3; VDDA before VDDD
-parked at every corner (0.013 / 0.012 / 0.041 uA); highest npn
-Vce 1.38 / 1.30 / **1.56** V; main function 5 of 5 at ss_cold (after the channel bench's change in
-16dcc6c, which judges each window by the charge it was set to carry).
-
-The tables of the schematic-only sign-off (commit 82bdcbf, with estimated wire loads, before the
-core was drawn) are in git history; they are not repeated here because they are not the netlists
-that the sign-off now simulates. Noise shares by group need device names, which the extracted
-netlists renumber: on the drawn core the noise bench gives the total only (signoff/pending).
+Noise shares on the extracted core at tt (noise; devices grouped by the nets they touch,
+benches/meas/noise_shares.py; their squares add up to 881 e with the leakage): Q1 series 492 e,
+shaper input resistors 394 e, Q1 base shot 335 e, shaper references 335 e, bleed and load 238 e,
+bias 175 e, shaper stages 149 e, pole-zero 138 e, Rf 131 e, servo 84 e, leakage 56 e, rest 11 e,
+comparator 0.6 e.
 
 ## Operating conditions stated by the design
 - **Threshold common mode** (the mean of vthp and vthn): the comparator's trip stays within 2 % of
@@ -113,6 +125,8 @@ netlists renumber: on the drawn core the noise bench gives the total only (signo
 
     make            # builds the sequencer for d_cosim and the core's layout, then prints the main figures at tt
     make layout     # the drawn core: build/gds/{csa,shaper,comparator}.gds from layout/core.tcl (Magic)
+    make pex        # the netlists the sign-off simulates: build/pex/*.spice (Magic's extraction through
+                    # `signoff extract`, with the schematic's selft=0 put back on every npn13G2)
     make doc/core.png  # the picture of the drawn core, from the built GDS (layout/render.py, KLayout)
     make test       # what CI runs: measurement-code tests, then every configuration in signoff/
     make crossings  # the crossing runs, outside CI: writes doc/crossings.md (about 30 minutes)
@@ -125,8 +139,8 @@ off; SIGNOFF OPEN means that everything that fails is listed, with its reason, i
 While designing, `signoff sim signoff/goosefe.toml BENCH --corner tt` runs one bench at one corner.
 
 Also needed: ngspice 45 with XSPICE and d_cosim (ivlng), Icarus Verilog, Magic, a Python with
-KLayout's module ($PYTHON_EXE, for layout/gdsfix.py and layout/render.py), python3 (for `make
-crossings`), and the IHP SG13G2 kit under PDK_ROOT.
+KLayout's module ($PYTHON_EXE, for layout/gdsfix.py and layout/render.py), python3 (layout/selft.py,
+the noise shares, `make crossings`), and the IHP SG13G2 kit under PDK_ROOT.
 
 ## Layout of the repository
 - circuits/: one block a file (csa, shaper, comparator, bias), hand-written SPICE with the reason
@@ -135,12 +149,15 @@ crossings`), and the IHP SG13G2 kit under PDK_ROOT.
   device of the block from the kit's generators (npn13G2 from the kit's fixed cell) and draws every
   wire; common.tcl holds the helpers they share, and core.tcl, the script `make layout` runs, draws
   the cells named in CELLS from them. gdsfix.py adds the resistor markers that Magic leaves out;
-  render.py draws doc/core.png.
+  render.py draws doc/core.png; selft.py puts the schematic's selft=0 back on the extracted npns.
 - rtl/sequencer.sv: the power sequencer.
 - benches/: plain ngspice decks, one per bench. fixture.inc holds the common detector,
   calibration, threshold, output, ground returns and supplies. seq.inc holds the sequencer through
-  d_cosim, bridges and kit buffers. meas/ holds measurement code shared by the decks.
-- tests/measure/: tests of the measurement code on signals with known answers.
+  d_cosim, bridges and kit buffers. start.inc is the one start of the benches that start awake;
+  meas/ holds measurement code shared by the decks, and opcheck.sh, run after every bench run,
+  refuses a run whose operating point came from ngspice's transient fallback.
+- tests/measure/: tests of the measurement code on signals with known answers; tests/cases/: the
+  inputs written for them (noise shares, the operating-point guard).
 - tests/faults/: planted faults (a patch applied to a copy by the sign-off).
 - signoff/: the channel's configuration (goosefe.toml), one configuration per drawn block
   (csa.toml, shaper.toml, comparator.toml: DRC, LVS, extraction and a row through the block's own
