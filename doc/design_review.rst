@@ -127,9 +127,10 @@ core's runs (extracted csa, shaper and comparator, the bias from its schematic).
    * - D7 every hit left an undershoot that outlived the pulse
      - the awake servo is slow (crossover 30 to 50 kHz) and slew-limited at its 50 nA tail
      - dpulse (rows double_pulse, double_pulse_walk*, double_pulse_80fc) at every corner
-     - 10 fC then 1.25 fC: 3 of 3 pairs at every corner, walk at most 14.2 ns (ss_cold, 1 us);
-       open: 80 fC then 2 fC misses the 0.3 us pair at ss_cold (the output is still low from the
-       80 fC pulse; signoff/pending)
+     - schematic (commit 82bdcbf): 10 fC then 1.25 fC 3 of 3 pairs at every corner, walk at most
+       14.2 ns; drawn core (``.ci/run`` of commit 3e562e3): 3 of 3 pairs and 80 fC then 2 fC 3 of 3
+       at every corner; open: the double-pulse walks 15.3 ns at tt and up to 18.6 ns at ss_cold
+       (signoff/pending double_pulse_walk*)
    * - D8 reset released on a count alone
      - the bias block gives bias_ok (both cores running); the sequencer releases reset once
        bias_ok has held for 21 cycles and not before a floor of max(16, cnt/2) cycles
