@@ -97,11 +97,14 @@ XM6b m   d2  vdda vdda sg13_hv_pmos w=10u l=1u ng=2
 * gain, which leaves about -6 mV of systematic offset (-3 mV undegenerated). A cascode on XM8 raised
 * that gain but moved the trip by -15 mV and slowed the side-2 path. At 40 uA (1:2 copies) the
 * degeneration is halved to 5 kOhm (w=2u: the same 0.2 V, twice the area), so the error current
-* keeps its share of the signal current.
+* keeps its share of the signal current. XR8 is 1.5 % shorter than XR7: XM8 then draws about 1 %
+* more than XM7 passes, which holds the trip where it sat before the faster second stage (blk_comp,
+* extracted: 96.1 / 95.7 / 96.2 mV at tt / ss_cold / ff_hot against 95.6 / 95.0 / 96.0 mV; with equal
+* resistors 93.9 / 93.3 / 94.1 mV, and the channel's nominal threshold fell to 0.657 fC at ff_hot).
 XM7  m   m   s7   vss  sg13_hv_nmos w=8u l=0.6u ng=2  ; NMOS diode
 XM8  h   m   s8   vss  sg13_hv_nmos w=8u l=0.6u ng=2  ; subtracts side 2 at h
 XR7  s7  vss vss  rppd w=2u l=38.6u                   ; 5 kOhm degeneration: sets the mirror ratio
-XR8  s8  vss vss  rppd w=2u l=38.6u                   ; 5 kOhm (77 um2: 0.17 %, 0.2 mV at the input)
+XR8  s8  vss vss  rppd w=2u l=38u                     ; 1.5 % under XR7 (76 um2: 0.17 %, 0.2 mV at the input)
 
 * --- hysteresis: once fired, a small current drawn from d1 (the fired side) holds the decision;
 * --- before firing it is dumped to vdda, so it does not raise the trip (when it was steered onto d2

@@ -165,7 +165,7 @@ proc draw_comparator {} {
               {xr1 2 2 1 pr nb vss} {xp1 2 2 1 pdx nb vss}}
         {p 14 {xn1p 2 0.45 1 nd f vdda} {xn2p 2 0.45 1 nd gate vdda} {xi3p 4 0.45 1 en nd vdda}
               {xr2 4 4 1 pr pr vdda} {xr3 2 4 1 nt pr vdda} {xp2 0.5 10 1 pdx vss vdda}}
-        {r 0 {xr7 2 38.6 s7 vss} {xr8 2 38.6 s8 vss}}
+        {r 0 {xr7 2 38.6 s7 vss} {xr8 2 38 s8 vss}}
         {n 0 {xsw 5 0.45 2 out en s}
              {xo1 2 2 1 s nb_out vsso} {xo2 2 2 1 s nb_out vsso} {xo3 2 2 1 s nb_out vsso}
              {xo4 2 2 1 s nb_out vsso} {xo5 2 2 1 s nb_out vsso} {xo6 2 2 1 s nb_out vsso}
