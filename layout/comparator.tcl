@@ -400,6 +400,11 @@ proc draw_comparator {} {
         set y1 [tcl::mathfunc::min {*}$ys]; set y2 [tcl::mathfunc::max {*}$ys]
         set xs [lsort -real $xs]
         set x0 [expr {0.1 * round(10 * [lindex $xs [expr {([llength $xs] - 1) / 2}]])}]
+        if {$net eq "en"} {
+            # en's column stands by the output switch, so that its long run lies among the logic
+            # nets and not beside nb_out, the sink's mirror gate, in the channel below the sink
+            set x0 [expr {0.1 * round(10 * [lindex $xs 0]) + 0.6}]
+        }
         for {set k 0} {$k < 400} {incr k} {
             set cx [expr {$x0 + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * 0.2}]
             set free 1
