@@ -57,13 +57,6 @@ VA3  vdda3 0 {vdd}
 Rpu3 vddd out3n 10k
 Vmo3 out3n out3 0
 XPD  fp fn vthp vthn vdda3 out3 0 0 vdda3 0 0 comparator
-* 1 TOhm from every node to ground (1 pA per volt), as in the channel's fixture: in this copy every
-* branch is off and its inner nodes (nt, pr, d1, d2, m, ta, tb, th) sit on leakage alone. Without it
-* the operating point of the four copies together fell to the transient fallback at tt on the
-* extracted netlist, or not, with a resistor 1.5 % longer or a start on one node (the solution is
-* the same; Newton's path is not). It adds about 0.3 nA to pd_ua (the powered-down copy's nodes,
-* inner device nodes too, sit near VDDA: 0.33 nA at tt on the schematic, against 7.5 pA without).
-.option rshunt=1e12
 
 * fourth copy for the common-mode sweeps: a 100 mV threshold (0.7 fC at about 145 mV/fC) at common
 * mode tc, the signal at common mode sc, differential vs (a ramp from 50 to 150 mV in 10 us, 10 mV/us:
