@@ -408,8 +408,8 @@ dumped from signoff's run folder) showed four causes; each fix below was run on 
     circuit (entries 59, 67); not fixed here.
 71. **The double-pulse walks at ss_cold stay over 15 ns** (dpulse, ss_cold, extracted core:
     16.2 / 18.0 / 18.4 ns at 0.3 / 0.5 / 1 us; 18.7 / 21.1 / 21.3 ns at commit 16dcc6c). Cause:
-    not the comparator. 1 us after the 10 fC pulse the shaper's output still sits at -24.6 mV (sp - sn), so
-    the 1.25 fC pulse peaks at 154 mV instead of 178 mV and its hit comes 3.8 ns later than alone
+    not the comparator. 1 us after the 10 fC pulse the shaper's output still sits at -24.6 mV
+    (sp - sn), so the 1.25 fC pulse peaks at 154 mV instead of 178 mV and its hit comes 3.8 ns later than alone
     (shift_10_ns). With the schematic comparator in the same deck (extracted CSA and shaper) the
     shift is the same, 3.79 against 3.78 ns (walk_10 17.9 against 18.0 ns); the comparator alone,
     fired by a large pulse and then by a small one 0.3 to 1 us later, keeps its delay within 0.5 ns.
@@ -420,8 +420,8 @@ dumped from signoff's run folder) showed four causes; each fix below was run on 
 72. **The comp bench gave no figure on the extracted comparator** (comp, tt and ss_cold,
     extracted; at tt also on the schematic once). Its common-mode sweep solves the operating point
     of its four copies 50 times, with the fourth copy's threshold or signal common mode from 0.55 to
-    1.75 V, far past the input range at either end. Which of those points needs ngspice's transient fallback
-    changes with any change of the netlist (the 1.5 % of XR8, the extracted capacitors, a start on
+    1.75 V, far past the input range at either end. Which of those points needs ngspice's
+    transient fallback changes with any change of the netlist (the 1.5 % of XR8, the extracted capacitors, a start on
     one node): at tt it was the first one, at 1.6 to 1.75 V, or at 0.6 V, and once a transient at
     1.6 V stopped with "timestep too small" at nb. 1 TOhm shunts on every node (as in the fixture)
     and a separate bias for the fourth copy each moved the failures but did not remove them, so
