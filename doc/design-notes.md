@@ -369,11 +369,11 @@ dumped from signoff's run folder) showed four causes; each fix below was run on 
 
 ## The drawn comparator and the time walk (comp, walk, dpulse benches)
 69. **The drawn comparator was slower than its schematic** (walk 16.6 ns at ss_cold, limit 15,
-    extracted core of commit 4a3d94f; comp at tt: delay_40mv_ns 18.8 ns extracted against 13.6 ns
-    on the schematic). Cause: the capacitance of the drawn signal path, and most of its cost on one
+    extracted core of commit 4a3d94f; comp at tt: delay_40mv_ns 18.8 ns extracted against 13.6 ns on
+    the schematic). Cause: the capacitance of the drawn signal path, and most of its cost on one
     net, h. Removing one net's extracted capacitors at a time (the comp bench's pulse pass on its
-    own, tt, an intermediate layout with the copies and loads already compact): h's 15.8 fF cost
-    3.5 ns of the 40 mV delay and 2.2 ns of the spread to 800 mV, more than the whole gap to the
+    own, tt, an intermediate layout with the copies and loads already compact): h's 15.8 fF cost 3.5
+    ns of the 40 mV delay and 2.2 ns of the spread to 800 mV, more than the whole gap to the
     schematic; hb's 16 fF 1.5 ns, m's 14 fF 0.65 ns, and d1 and d2 together (70 fF) 0.6 ns. The
     cell-wide tracks were a small part of d1 and d2: about half of their 42 fF is in the devices as
     drawn (each PMOS finger's gate over its n-well, about 0.7 fF; stripe to stripe in the pair's
@@ -382,34 +382,34 @@ dumped from signoff's run folder) showed four causes; each fix below was run on 
     inverter's PMOS drawn flipped (stripes down, gate up), so every device on h meets in the one
     channel above the copies; the hysteresis switches beside the inverters; each column where its
     net's tracks are shortest, spare columns beside h's and hb's, the track order set in the
-    channels around the copies. Extracted wiring (fF, commit 4a3d94f -> now): d1 42.0 -> 36.8,
-    d2 40.9 -> 30.5, h 18.0 -> 10.5, m 14.7 -> 13.8, hb 28.8 -> 8.8, f 34.3 -> 11.9. Layout alone:
-    walk at ss_cold 16.6 -> 14.8 ns. Fix, circuit (circuits/comparator.spice): the copies at twice
-    the load current (XM5/XM6 two w=10u units a side, XM7/XM8 w=8u, XR7/XR8 5 kOhm) and XI1n
-    w=2u (the first inverter trips at 0.71 V instead of 0.75 V at tt): walk 13.8 ns at ss_cold
-    (14.2 ns with entry 70's fix). The comp bench's pulse pass on its own (entry 72), 40 mV
-    overdrive: 16.6 -> 12.4 ns at tt and 19.4 -> 14.3 ns at ss_cold extracted (schematic 11.0 and
-    12.7 ns), spread to 800 mV 5.5 -> 3.2 ns and 6.5 -> 3.8 ns (schematic 2.8 and 3.3 ns).
-    The comparator draws 36 uA more (comp idle_ua 90 -> 126 uA, schematic, tt); its trip spread
-    over mismatch (blk_comp's deck, schematic, tt, 260 samples) went from 6.5 to 5.8 mV sigma.
-70. **The channel's nominal threshold then fell to 0.657 fC at ff_hot** (thresh, extracted core,
-    no mismatch: 0.673 / 0.680 / 0.657 fC at tt / ss_cold / ff_hot, against 0.712 / 0.727 /
-    0.696 fC before; the row wants 0.65 to 0.75). Cause: the faster comparator fires nearer its
-    static trip, which sits about 5 % under the threshold (finite gain at h, and the copies' and
-    XM7/XM8's unequal drain voltages when h is at the inverter's trip); the slow comparator's extra
-    overdrive at the pulse's peak had hidden it. Fix: XR8 1.5 % shorter than XR7, so XM8 draws
-    about 1 % more: blk_comp 96.1 / 95.7 / 96.2 mV (extracted, tt / ss_cold / ff_hot; 95.6 / 95.0 /
-    96.0 mV at commit 4a3d94f, 93.9 / 93.3 / 94.1 mV with equal resistors); thresh 0.688 / 0.696 /
-    0.673 fC. It costs walk (14.2 ns at ss_cold instead of 13.8; 3 % gave 98.4 mV and 14.5 ns).
-    Once XR7 and XR8 were equal again, the walk bench's operating point at ff_hot fell to the
-    transient fallback (no figure), as did several other layouts' in a replay of that operating
-    point alone (about one in three of the versions tried, the schematic and commit 4a3d94f's
-    converged): the channel's operating point at ff_hot depends on Newton's path, not only on the
-    circuit (entries 59, 67); not fixed here.
-71. **The double-pulse walks at ss_cold stay over 15 ns** (dpulse, ss_cold, extracted core:
-    16.2 / 18.0 / 18.4 ns at 0.3 / 0.5 / 1 us; 18.7 / 21.1 / 21.3 ns at commit 16dcc6c). Cause:
-    not the comparator. 1 us after the 10 fC pulse the shaper's output still sits at -24.6 mV
-    (sp - sn), so the 1.25 fC pulse peaks at 154 mV instead of 178 mV and its hit comes 3.8 ns later than alone
+    channels around the copies. Extracted wiring (fF, commit 4a3d94f -> now): d1 42.0 -> 36.8, d2
+    40.9 -> 30.5, h 18.0 -> 10.5, m 14.7 -> 13.8, hb 28.8 -> 8.8, f 34.3 -> 11.9. Layout alone: walk
+    at ss_cold 16.6 -> 14.8 ns. Fix, circuit (circuits/comparator.spice): the copies at twice the
+    load current (XM5/XM6 two w=10u units a side, XM7/XM8 w=8u, XR7/XR8 5 kOhm) and XI1n w=2u (the
+    first inverter trips at 0.71 V instead of 0.75 V at tt): walk 13.8 ns at ss_cold (14.2 ns with
+    entry 70's fix). The comp bench's pulse pass on its own (entry 72), 40 mV overdrive: 16.6 ->
+    12.4 ns at tt and 19.4 -> 14.3 ns at ss_cold extracted (schematic 11.0 and 12.7 ns), spread to
+    800 mV 5.5 -> 3.2 ns and 6.5 -> 3.8 ns (schematic 2.8 and 3.3 ns). The comparator draws 36 uA
+    more (comp idle_ua 90 -> 126 uA, schematic, tt); its trip spread over mismatch (blk_comp's deck,
+    schematic, tt, 260 samples) went from 6.5 to 5.8 mV sigma.
+70. **The channel's nominal threshold then fell to 0.657 fC at ff_hot** (thresh, extracted core, no
+    mismatch: 0.673 / 0.680 / 0.657 fC at tt / ss_cold / ff_hot, against 0.712 / 0.727 / 0.696 fC
+    before; the row wants 0.65 to 0.75). Cause: the faster comparator fires nearer its static trip,
+    which sits about 5 % under the threshold (finite gain at h, and the copies' and XM7/XM8's
+    unequal drain voltages when h is at the inverter's trip); the slow comparator's extra overdrive
+    at the pulse's peak had hidden it. Fix: XR8 1.5 % shorter than XR7, so XM8 draws about 1 % more:
+    blk_comp 96.1 / 95.7 / 96.2 mV (extracted, tt / ss_cold / ff_hot; 95.6 / 95.0 / 96.0 mV at
+    commit 4a3d94f, 93.9 / 93.3 / 94.1 mV with equal resistors); thresh 0.688 / 0.696 / 0.673 fC. It
+    costs walk (14.2 ns at ss_cold instead of 13.8; 3 % gave 98.4 mV and 14.5 ns). Once XR7 and XR8
+    were equal again, the walk bench's operating point at ff_hot fell to the transient fallback (no
+    figure), as did several other layouts' in a replay of that operating point alone (about one in
+    three of the versions tried, the schematic and commit 4a3d94f's converged): the channel's
+    operating point at ff_hot depends on Newton's path, not only on the circuit (entries 59, 67);
+    not fixed here.
+71. **The double-pulse walks at ss_cold stay over 15 ns** (dpulse, ss_cold, extracted core: 16.2 /
+    18.0 / 18.4 ns at 0.3 / 0.5 / 1 us; 18.7 / 21.1 / 21.3 ns at commit 16dcc6c). Cause: not the
+    comparator. 1 us after the 10 fC pulse the shaper's output still sits at -24.6 mV (sp - sn), so
+    the 1.25 fC pulse peaks at 154 mV instead of 178 mV and its hit comes 3.8 ns later than alone
     (shift_10_ns). With the schematic comparator in the same deck (extracted CSA and shaper) the
     shift is the same, 3.79 against 3.78 ns (walk_10 17.9 against 18.0 ns); the comparator alone,
     fired by a large pulse and then by a small one 0.3 to 1 us later, keeps its delay within 0.5 ns.
@@ -417,11 +417,11 @@ dumped from signoff's run folder) showed four causes; each fix below was run on 
     154 mV peak crosses the 0.7 fC threshold at about 0.34 tau, the 10 fC pulse at 0.03 tau, with
     tau about 42 ns at ss_cold). Open: the shaper's and baseline holder's recovery after a large
     pulse.
-72. **The comp bench gave no figure on the extracted comparator** (comp, tt and ss_cold,
-    extracted; at tt also on the schematic once). Its common-mode sweep solves the operating point
-    of its four copies 50 times, with the fourth copy's threshold or signal common mode from 0.55 to
-    1.75 V, far past the input range at either end. Which of those points needs ngspice's
-    transient fallback changes with any change of the netlist (the 1.5 % of XR8, the extracted capacitors, a start on
+72. **The comp bench gave no figure on the extracted comparator** (comp, tt and ss_cold, extracted;
+    at tt also on the schematic once). Its common-mode sweep solves the operating point of its four
+    copies 50 times, with the fourth copy's threshold or signal common mode from 0.55 to 1.75 V, far
+    past the input range at either end. Which of those points needs ngspice's transient fallback
+    changes with any change of the netlist (the 1.5 % of XR8, the extracted capacitors, a start on
     one node): at tt it was the first one, at 1.6 to 1.75 V, or at 0.6 V, and once a transient at
     1.6 V stopped with "timestep too small" at nb. 1 TOhm shunts on every node (as in the fixture)
     and a separate bias for the fourth copy each moved the failures but did not remove them, so
