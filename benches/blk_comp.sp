@@ -2,7 +2,9 @@
 * 1 kOhm at the shaper's output common mode) against a 100 mV threshold at 1.0 V from a DAC-like
 * source, output into the fixture's receiver (8 kOhm to VDDD, 1 pF). The signal ramps 50 -> 150 ->
 * 50 mV at 10 mV/us (the delay of about 15 ns is 0.15 mV there). Prints the rising trip (trip_mv)
-* and the hysteresis (hyst_mv, trip less release).
+* and the hysteresis (hyst_mv, trip less release). Then a step of the signal from 50 to 140 mV
+* (1 ns edge; 40 mV over the threshold) from the settled, released state: delay_40mv_ns, from the
+* middle of the edge to the output's fall through VDDD/2.
 .include circuits/comparator.spice
 
 VA vdda 0 {vdd}
@@ -42,5 +44,12 @@ let trip_mv = vsf*1e3
 let hyst_mv = (vsf - vsr)*1e3
 echo "trip_mv = $&trip_mv"
 echo "hyst_mv = $&hyst_mv"
+* the 40 mV overdrive step at 1 us
+alter @Vvs[pwl] = [ 0 0.05 1u 0.05 1.001u 0.14 ]
+tran 0.1n 1.5u
+let vh = v(vddd)[0]/2
+meas tran tf40 when v(out)=$&vh fall=1 from=1u
+let delay_40mv_ns = (tf40 - 1.0005u) * 1e9
+echo "delay_40mv_ns = $&delay_40mv_ns"
 .endc
 .end

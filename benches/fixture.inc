@@ -16,8 +16,10 @@
 .option rshunt=1e12
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
-* detector: 14 pF strip and 10 nA of leakage (into the input, as from a p-strip)
-cdet in 0 14p
+* detector: 14 pF strip and 10 nA of leakage (into the input, as from a p-strip); cdet is a parameter
+* for the datasheet's ENC against detector capacitance (every row runs at 14 pF)
+.param cdet=14p
+cdet in 0 {cdet}
 .param ileak=10n
 idet 0 in {ileak}
 * calibration input: 50 ohm generator and the charge meter

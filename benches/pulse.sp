@@ -1,4 +1,4 @@
-* goosefe pulse bench: peaking time and gain for 2 fC, and the CSA DC table (10 fC peak)
+* goosefe pulse bench: peaking time, gain and baseline for 2 fC, and the CSA DC table (10 fC peak)
 .include benches/fixture.inc
 .include benches/awake.inc
 .include benches/start.inc
@@ -39,12 +39,15 @@ let mpto = 0.5u
 let tpeak_ns = (mtpeak - 0.2005u) * 1e9
 let gain_mv_fc = mgain * 1e3
 let qin_fc = mqfc
+* the settled baseline of sp - sn before the pulse
+let base_mv = mgbase * 1e3
 * 10 fC: the cascode's margin at the CSA's lowest output (x falls, Vds of the cascode shrinks)
 meas tran xmin10 min v(xch.x) from=1.4u to=1.7u
 meas tran n1at10 min v(xch.xcsa.n1) from=1.4u to=1.7u
 echo "tpeak_ns = $&tpeak_ns"
 echo "gain_mv_fc = $&gain_mv_fc"
 echo "qin_fc = $&qin_fc"
+echo "base_mv = $&base_mv"
 let casc_vds10 = xmin10 - n1at10
 echo "casc_vds_10fc_v = $&casc_vds10"
 .endc

@@ -74,6 +74,7 @@ bth thsrc 0 v = 0.7*(v(pkr) - v(bsr))/max(abs(v(qr)), 0.1)
 .control
 set noaskquit
 save en ready vddd out in thsrc vthp vthn pkr bsr qr i(vq) i(vqr) xch.sp xch.sn xch.xcsa.n1 xch.x
+save ben rs bf mk bias_ok
 save xch.xsh.vint xch.xsh.c1 xch.rst xch.blr_fast xch.gate xch.vcasc
 * every npn13G2 of the channel: collector and emitter (the diodes' Vce is their Vbe)
 save xch.si xch.xsh.d2a xch.xsh.e2a xch.xsh.d2b xch.xsh.e2b xch.xsh.e3a xch.xsh.e3b
@@ -82,6 +83,9 @@ save xch.xbias.c1 xch.xbias.e1 xch.xbias.c2 xch.xbias.e2 xch.xbias.vb1 xch.xbias
 tran 0.5n 3.4u 0 1n
 let vh = v(vddd)[0]/2
 let vd = v(xch.sp) - v(xch.sn)
+* the sequence for the datasheet's wake-up plot (`make datasheet`): controls, flag, ready, output
+* and sp - sn, to wake_waves.txt in the run folder
+wrdata wake_waves.txt v(en) v(ben) v(bias_ok) v(rs) v(bf) v(mk) v(ready) v(out) vd
 let ten = 0.2u
 let t1 = 2.4u
 * ready: en and ready through VDDD/2

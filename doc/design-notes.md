@@ -521,3 +521,28 @@ dumped from signoff's run folder) showed four causes; each fix below was run on 
     so one copy's firing also kicks another's bias). The delays quoted in entry 78 come from the
     bench's pulse pass on its own (the same deck from pass 1 on, with the first copy only; its
     delays are about 2.8 ns shorter than the whole bench's, the same spread).
+
+## The walk bench and the channel model
+82. **The walk bench's later charges met an unsettled channel** (walk, ss_cold, extracted core,
+    commit 03985dd): on its one staircase of steps 2 us apart, sp - sn stood at -0.25 / -2.7 /
+    -6.6 / -16.3 mV before the 1.25 / 2 / 4 / 10 fC steps (a replay of the CI's run folder), the
+    servo's answer to each pulse adding up; the 10 fC crossing came about 0.3 ns early against a
+    settled channel, so the walk read low. Fix (benches/walk.sp): each charge has its own analysis
+    from the one operating point, with base.ctl's settle check before its step and its hits
+    counted (falls.ctl). Walk at ss_cold 14.27 -> 14.73 ns (walk, ss_cold, extracted, commit
+    590d97b with this change): still under 15 ns, with less margin than the staircase showed.
+83. **The block benches composed do not give the channel's gain** (model bench at tt, extracted,
+    commit 590d97b with the model's first parameter script): blk_csa's q_ratio 0.961 times
+    blk_shaper's 190.4 mV/fC made a model gain of 182.9 mV/fC against the channel's 150.0 (pulse),
+    a peak 22 % high. Probes at tt, extracted (scratch decks from that run's folder): blk_shaper
+    with the extracted comparator as its load in place of 80 fF a side gives 201.9 mV/fC and 37.6
+    ns (its 40.7 ns with the capacitors); in blk_csa 0.88 of the charge reaches si within 40 ns
+    and the rest with the 106 ns decay (the loop's finite gain against 14 pF and Cd against the
+    feedback's whole capacitance are not separated there; x steps by 7.8 mV/fC); the CSA and the
+    shaper in one deck with the blocks' ideal bias sources give 134.6 mV/fC; the channel with
+    the bias block, the comparator and the fixture 150.0 mV/fC. Neither block bench's stand-in
+    for the other block (the shaper's ideal step through 100 fF, the CSA's 16 kOhm and 0.2 pF
+    load) reproduces the chain. Fix: the model's gain and peaking time come from the channel's
+    own 2 fC pulse at the corner (model/params.py); the block benches stay as block checks.
+    Open: what in the chain costs the 12 % between the CSA and shaper with ideal bias and the
+    channel, and between the blocks' product and both.
