@@ -60,7 +60,7 @@ def corner_slacks(text):
 
 def route_violations(rpt_text, route_json):
     """Violations in the detailed router's report; its own final count must agree."""
-    count = sum(1 for line in rpt_text.splitlines() if line.startswith("violation type:"))
+    count = sum(1 for line in rpt_text.splitlines() if re.match(r"^\s*violation type:", line))
     metrics = json.loads(route_json)
     if "detailedroute__route__drc_errors" not in metrics:
         raise Refused("the router's log has no violation count")

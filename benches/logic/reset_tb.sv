@@ -93,7 +93,9 @@ module reset_tb;
     endfunction
 
     always @(posedge clk) begin
+        string ph;
         #1.0;
+        ph = (phase == RESET) ? "in reset" : "after release";
         if (phase >= 0) begin
             for (int i = 0; i < NSEQ; i++)
                 if (phase == RESET || known_seq[i])
@@ -102,7 +104,7 @@ module reset_tb;
                             seen_seq[phase][i][b] = 1;
                             reset_x++;
                             $display("unknown %s: alone, en %b bias_ok %b cnt %b: %s = %b at %0.1f ns",
-                                     phase == RESET ? "in reset" : "after release", lv(i % 3),
+                                     ph, lv(i % 3),
                                      lv((i / 3) % 3), cv(i / 9), names[b], o_seq[5 * i + 4 - b], $realtime);
                         end
             for (int i = 0; i < NCH; i++)
@@ -112,7 +114,7 @@ module reset_tb;
                             seen_ch[phase][i][b] = 1;
                             reset_x++;
                             $display("unknown %s: with the channel, en %b cnt %b: %s = %b at %0.1f ns",
-                                     phase == RESET ? "in reset" : "after release", lv(i % 3),
+                                     ph, lv(i % 3),
                                      cv(i / 3), names[b], o_ch[7 * i + 6 - b], $realtime);
                         end
         end

@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
-# Short tests of the benches' own measurement code (benches/meas/*.ctl and the charge meter), on
+# Short tests of the benches' own measurement code (benches/meas/*.ctl, the charge meter, the
+# noise shares, the flow's figures and the logic benches' figures), on
 # signals with known answers. Each case runs one deck with ngspice and checks its printed lines.
 # A case whose deck does not run, or prints no figure, fails.
 set -u
@@ -193,5 +194,62 @@ out=$(ns "$tmp/no_figures"); nsrefused no_figures "$out" $?
 variant bad_figures; sed -i 's/^v_per_e = .*/v_per_e = 1.0e-06x/' "$tmp/bad_figures/noise_figures.txt"
 out=$(ns "$tmp/bad_figures"); nsrefused bad_figures "$out" $?
 out=$(SIGNOFF_DIR= ns); nsrefused no_folder "$out" $?
+# the flow's figures (flow/figures.py) on corner and router reports written for them
+# (tests/cases/flow): the worst of unequal slacks with the worst corner and group first and last, a
+# negative slack kept negative, the router's violations counted against its own count; a missing
+# section or file, an unreadable slack or log, no count, or counts that disagree: each refused with
+# an error line and a failing status, and no figure
+fig() { python3 ../../flow/figures.py "../cases/flow/$1" "../cases/flow/$2" "../cases/flow/$3" 2>&1; }
+out=$(fig corners_a.rpt route_drc_0.rpt route_0.json)
+check flow_a "$out" setup_slack_ns 18.9465 18.9467
+check flow_a "$out" hold_slack_ns 0.1073 0.1075
+check flow_a "$out" route_drc 0 0
+out=$(fig corners_b.rpt route_drc_3.rpt route_3.json)
+check flow_b "$out" setup_slack_ns -0.1235 -0.1233
+check flow_b "$out" hold_slack_ns 0.0320 0.0322
+check flow_b "$out" route_drc 3 3
+# figrefused CASE CORNERS DRC JSON
+figrefused() {
+  local c="$1" o st ok=1; shift
+  o=$(fig "$@"); st=$?
+  if [ "$st" -ne 0 ] && printf '%s\n' "$o" | grep -q '^Error: figures.py' && ! printf '%s\n' "$o" | grep -q ' = '; then ok=0; fi
+  tally $ok "flow $c: refused" "flow $c: not refused ('$o')"
+}
+figrefused no_fast_hold corners_no_fast_hold.rpt route_drc_0.rpt route_0.json
+figrefused garbled_slack corners_garbled.rpt route_drc_0.rpt route_0.json
+figrefused no_corners missing.rpt route_drc_0.rpt route_0.json
+figrefused no_drc_report corners_a.rpt missing.rpt route_0.json
+figrefused drc_disagree corners_a.rpt route_drc_3.rpt route_2.json
+figrefused drc_none_listed corners_a.rpt route_drc_0.rpt route_3.json
+figrefused no_drc_count corners_a.rpt route_drc_0.rpt route_nokey.json
+figrefused garbled_log corners_a.rpt route_drc_3.rpt route_garbled.json
+# the logic benches (benches/logic/run.sh) on a copy of the logic, the model and the benches: as it
+# stands both figures at 0; with ready's reset removed (tests/cases/logic/ready_no_reset.patch) the
+# reset test counts ready once in each of the 36 copies; with a figure's line gone, or a bench that
+# does not compile, run.sh fails
+cases=$(cd ../cases && pwd)
+lcopy() {
+  rm -rf "$tmp/logic" && mkdir -p "$tmp/logic/benches" && cp -r ../../benches/logic "$tmp/logic/benches/" \
+    && cp -r ../../rtl ../../model "$tmp/logic/"
+}
+lrun() { (cd "$tmp/logic" && SIGNOFF_DIR= sh benches/logic/run.sh 2>&1); }
+lcopy; out=$(lrun)
+check logic "$out" failures 0 0
+check logic "$out" reset_x 0 0
+lcopy; (cd "$tmp/logic" && patch -s -p1 < "$cases/logic/ready_no_reset.patch")
+out=$(lrun)
+check logic_ready_no_reset "$out" reset_x 36 36
+ok=1; [ "$(printf '%s\n' "$out" | grep -c '^unknown in reset: .*: ready = x')" -eq 36 ] && ok=0
+tally $ok "logic_ready_no_reset: each unknown ready listed" "logic_ready_no_reset: the unknown readys not listed"
+# lrefused CASE: run.sh fails with an error line
+lrefused() {
+  local o st ok=1
+  o=$(lrun); st=$?
+  if [ "$st" -ne 0 ] && printf '%s\n' "$o" | grep -q '^Error: logic'; then ok=0; fi
+  tally $ok "$1: run.sh fails" "$1: run.sh did not fail ('$o')"
+}
+lcopy; sed -i '/"reset_x = %0d"/d' "$tmp/logic/benches/logic/reset_tb.sv"; lrefused logic_no_reset_line
+lcopy; sed -i 's/"failures = %0d"/"failures: %0d"/' "$tmp/logic/benches/logic/sequencer_tb.sv"; lrefused logic_garbled_line
+lcopy; sed -i 's/^endmodule//' "$tmp/logic/rtl/sequencer.sv"; lrefused logic_no_compile
 echo "measure: $pass passed, $fail failed"
 [ "$fail" -eq 0 ]
