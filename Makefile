@@ -2,11 +2,13 @@
 #   make        build (the sequencer, the core's layout), then the typical-corner figures of the channel
 #   make layout the drawn core: build/gds/{csa,shaper,comparator}.gds from layout/core.tcl
 #   make test   what CI runs: build, the measurement-code tests, then every configuration in signoff/
+#   make logic  the sequencer's self-checking bench around the channel model and its reset test (Icarus)
+#   make flow   the sequencer through the kit's stock OpenROAD flow, in build/flow (about a minute)
 SHELL := /bin/bash
 CONFIG := signoff/goosefe.toml
 BENCHES_TT := pulse noise walk power channel
 
-.PHONY: all rtl layout pex typ test test-measure clean
+.PHONY: all rtl layout pex typ test test-measure logic flow clean
 
 all: rtl layout pex typ
 
@@ -44,6 +46,14 @@ build/gds/%.gds: layout/core.tcl layout/common.tcl layout/%.tcl layout/gdsfix.py
 # the main figures at the typical corner, one bench at a time
 typ: rtl pex
 	@for b in $(BENCHES_TT); do signoff sim $(CONFIG) $$b --corner tt | head -n 1; done
+
+# the sequencer's logic benches (failures, reset_x) and its stock flow (slacks at the slow and fast
+# corners, routing violations); signoff runs both as the benches logic and flow
+logic:
+	sh benches/logic/run.sh
+
+flow:
+	sh flow/run.sh
 
 # the benches' own measurement code on signals with known answers
 test-measure:
