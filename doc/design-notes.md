@@ -521,3 +521,18 @@ dumped from signoff's run folder) showed four causes; each fix below was run on 
     so one copy's firing also kicks another's bias). The delays quoted in entry 78 come from the
     bench's pulse pass on its own (the same deck from pass 1 on, with the first copy only; its
     delays are about 2.8 ns shorter than the whole bench's, the same spread).
+
+## The sequencer's logic benches and flow (logic and flow benches)
+100. **The reset test counted two known outputs as unknown** (reset_tb, Icarus 13: bias_en = 0 and
+     rst = 1 of the first copy listed as X). Cause: Icarus's $isunknown reads a bit-select with a
+     variable index as unknown whatever its value. Fix: a plain comparison (neither 0 nor 1, with
+     !==). The test then reads reset_x = 0 on the RTL and 36 (ready, once in each copy) with ready's
+     reset removed (tests/cases/logic/ready_no_reset.patch, a case of tests/measure).
+101. **The count on the pins binds only from N = 48** (logic bench). The flag's count needs at least
+     OK_SETTLE + 2 = 23 cycles from bias_en (bias_ok high 5 ns after bias_en: synchroniser, then 21
+     cycles), so the floor max(16, N/2) releases the reset only where N/2 > 23: N = 60 and 63 give
+     30 and 31 cycles, N = 0 and 32 give 23. RST_MIN = 16 never binds (a sequencer with RST_MIN = 15
+     passes every case). With the model's flag at the typical corner (TSTART_NS = 420 ns) every count
+     releases at 39 cycles. The release comes 22 to 23 cycles after bias_ok rises (its first clock
+     edge plus OK_SETTLE + 1), one cycle sooner than the header's "OK_SETTLE + 2 to 3"; the bench
+     holds the RTL to the edge it computes from the header's rule, not to that figure. Not changed.
