@@ -208,6 +208,9 @@ out=$(fig corners_b.rpt route_drc_3.rpt route_3.json)
 check flow_b "$out" setup_slack_ns -0.1235 -0.1233
 check flow_b "$out" hold_slack_ns 0.0320 0.0322
 check flow_b "$out" route_drc 3 3
+# the router's own report of a run stopped after its second pass (16 violations, 5_2_route.json's count)
+out=$(fig corners_a.rpt route_drc_16.rpt route_16.json)
+check flow_drc16 "$out" route_drc 16 16
 # figrefused CASE CORNERS DRC JSON
 figrefused() {
   local c="$1" o st ok=1; shift
