@@ -15,7 +15,7 @@
 //    only with ready), and out_n never sinks while mask is high or with no charge in flight.
 //  - the cases below measure each step's timing and the channel through the model: a 10 fC charge
 //    while masked gives no hit (though the model's comparator fires), 2 fC after ready one hit,
-//    0.2 fC (under the 0.67 fC threshold) none.
+//    0.2 fC none (the threshold, (VTH_MV + THR_OFS_MV) / GAIN_MV_FC, is 0.67 fC at tt).
 // Cases: counts 0, 32, 60 and 63 with the model's flag (TSTART_NS after bias_en) and with a quick
 // flag (5 ns after bias_en, so that the count's floor sets the release at 60 and 63); a disable in
 // each phase of the wake-up; enable glitches shorter than a clock, high and low, that miss a clock
