@@ -239,7 +239,7 @@ lrun() { (cd "$tmp/logic" && SIGNOFF_DIR= sh benches/logic/run.sh 2>&1); }
 lcopy; out=$(lrun)
 check logic "$out" failures 0 0
 check logic "$out" reset_x 0 0
-lcopy; (cd "$tmp/logic" && patch -s -p1 < "$cases/logic/ready_no_reset.patch")
+lcopy; (cd "$tmp/logic" && git apply "$cases/logic/ready_no_reset.patch")
 out=$(lrun)
 check logic_ready_no_reset "$out" reset_x 36 36
 ok=1; [ "$(printf '%s\n' "$out" | grep -c '^unknown in reset: .*: ready = x')" -eq 36 ] && ok=0
