@@ -26,7 +26,7 @@
 // to ready at ss_cold; shorter ones left the baseline unsettled at ready (wake bench, N = 0
 // with NB = NM = 1, and with NB = 8 or 12, NM = 3: one false hit at ss_cold). The count on the pins
 // sets the reset floor, max(RST_MIN, N/2) = 16 to 31 cycles; with this bias the flag's count
-// (OK_SETTLE + 2 to 3 cycles after bias_ok, 26 to 32 cycles after bias_en) or the floor
+// (OK_SETTLE + 1 to 2 cycles after bias_ok, 26 to 32 cycles after bias_en) or the floor
 // releases the reset, whichever is later.
 // At 40 MHz: en to bias_en 2 to 3 cycles, bias_ok 0.09 to 0.16 us after bias_en. Wake bench
 // (N = 60): ready 1.79 us after en at ff_hot and ss_cold; N = 0: 1.69 / 1.76 us, N = 63: 1.81 us
