@@ -410,8 +410,8 @@ module sequencer_tb;
         // a disable in each phase of the wake-up
         en = 1'b1;                                       // before bias_ok
         wait_for(BIAS_EN, 1, 5, t);
-        repeat (5) @(posedge clk);
-        #9.0;
+        // halfway to the model's flag (GF_TSTART_NS after bias_en; 120 ns at tt, under five clocks)
+        #(`GF_TSTART_NS / 2.0);
         check(ch_ok === 0 && rst === 1, "disable before bias_ok: the flag is already up");
         turn_off("disable before bias_ok");
         en = 1'b1;                                       // while reset is held after bias_ok
