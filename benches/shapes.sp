@@ -28,6 +28,8 @@ vq10 nq10 0 10
 set noaskquit
 set basefrom = 0.1u
 set baseto = 0.199u
+* the charges' nodes are vectors of an analysis: the operating point gives the first plot
+op
 foreach nm 05 125 2 4 6 8 10
   let qa = v(nq{$nm})[0] * 10m
   set qav = "$&qa"
