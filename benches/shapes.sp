@@ -31,7 +31,7 @@ set baseto = 0.199u
 * the charges' nodes are vectors of an analysis: the operating point gives the first plot
 op
 foreach nm 05 125 2 4 6 8 10
-  let qa = v(nq{$nm})[0] * 10m
+  let qa = mean(v(nq{$nm})) * 10m
   set qav = "$&qa"
   alterparam qa = $qav
   reset
