@@ -7,9 +7,11 @@
 *      count as outside, so msettle >= 0. msettle is left undefined (no figure) when the last
 *      point is outside the band: a waveform that never settles there has no settling time;
 *      mok is 1 when msettle is defined, else 0 (using msettle then is an error, which voids a run).
-* A missing input vector is an ngspice error, which voids the run (no figure is printed).
+* A missing input vector is an ngspice error, which voids the run (no figure is printed); the
+* outputs and inner vectors of an earlier call are removed first, so that none of them stands in for
+* a new one.
 let msettle = 0
-unlet msettle
+unlet msettle mn mratio merr mout mk mtc
 let mok = 0
 let mn = length(mwave)
 let mratio = mwave[mn-1] / mref
