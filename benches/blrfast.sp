@@ -44,15 +44,14 @@ alter cfrz capacitance = 1
 ac dec 40 10 1g
 let g = v(xch.xsh.d2a) - v(xch.xsh.d2b)
 let t = g / ac1.h - 1
-let tmag = mag(t)
-let tph = 180 / pi * cph(t)
-meas ac fc when tmag=1 cross=last
-meas ac phc find tph at=fc
-let pm_fast_deg = 180 + phc
-let fc_fast_khz = fc / 1e3
-let clr = mag(t / (1 + t))
-meas ac clpk max clr from=10 to=1e9
-let peak_fast_db = 20 * log10(clpk)
+* the margin at the last crossing, and the peaking (benches/meas/pm.ctl)
+let mt = t
+let mpkfrom = 10
+let mpkto = 1e9
+.include benches/meas/pm.ctl
+let pm_fast_deg = mpm
+let fc_fast_khz = mfc / 1e3
+let peak_fast_db = mpeakdb
 echo "pm_fast_deg = $&pm_fast_deg"
 echo "fc_fast_khz = $&fc_fast_khz"
 echo "peak_fast_db = $&peak_fast_db"

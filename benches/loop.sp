@@ -86,25 +86,26 @@ let a12 = -ac2.z12 / dz - f12
 let a21 = -ac1.z21 / dz - f21
 let a22 = ac1.z11 / dz - f22
 let t = -a21 * (a12 + f12) / ((a11 + f11) * (a22 + f22) - (a12 + f12) * f21)
-let tmag = mag(t)
-let tph = 180 / pi * cph(t)
-meas ac fc_t when tmag=1 cross=last
-meas ac ph_t find tph at=fc_t
-let pm_deg = 180 + ph_t
-let fc_mhz = fc_t / 1e6
+* the margin at the last crossing, and the closed-loop peaking of H / H_inf = T/(1+T) (0 dB when
+* well damped) (benches/meas/pm.ctl)
+let mt = t
+let mpkfrom = 1e5
+let mpkto = 1e10
+.include benches/meas/pm.ctl
+let pm_deg = mpm
+let fc_mhz = mfc / 1e6
+let peak_db = mpeakdb
 * loop gain at 1 MHz, in the shaping band (the charge gain's loop factor is 1/(1 + 1/T) there)
-meas ac t1m find tmag at=1e6
+meas ac t1m find mtmag at=1e6
 echo "fc_mhz = $&fc_mhz"
 echo "t_1mhz = $&t1m"
 * cross-check: asymptotic gain with H_inf = -1/yf (yf = -f12, F's transfer admittance)
 let h = ac1.z21
 let hinf = 1 / f12
 let ta = h / (hinf - h)
-let tamag = mag(ta)
-let taph = 180 / pi * cph(ta)
-meas ac fc_a when tamag=1 cross=last
-meas ac ph_a find taph at=fc_a
-let pm_asym_deg = 180 + ph_a
+let mt = ta
+.include benches/meas/pm.ctl
+let pm_asym_deg = mpm
 echo "pm_asym_deg = $&pm_asym_deg"
 * the exact figure is printed only if the two methods agree within 5 deg: a source that failed to
 * join xch.x (a renamed net) would leave the exact one wrong and the asymptotic one right
@@ -114,10 +115,6 @@ if pm_diff < 5
 else
   echo "loop: the exact and asymptotic phase margins differ by $&pm_diff deg; no pm_deg"
 end
-* closed-loop peaking of H / H_inf = T/(1+T) (0 dB when well damped)
-let clr = mag(t / (1 + t))
-meas ac clpk max clr from=1e5 to=1e10
-let peak_db = 20 * log10(clpk)
 echo "peak_db = $&peak_db"
 * cross-check in the time domain: x's response to the 1 fC step. Above about 76 deg of phase margin
 * a second-order loop has no overshoot. The Rf Cf decay is taken out by extrapolating the tail (two
