@@ -49,11 +49,11 @@ set vhv = "$&vh"
 set vthrv = "$&vthv"
 set lo = 0.2
 set hi = 1.2
-* 2. bisection: a hit is the output falling below VDDD/2 after the step
+* 2. bisection: a hit is the output falling below VDDD/2 after the step (benches/meas/bisect.ctl gives
+* each trial's charge, benches/meas/trial.ctl its verdict)
 repeat 7
-  let mid = 0.5 * ($lo + $hi)
-  let vstep = mid * 1e-15 / $ccalv
-  set midv = "$&mid"
+  .include benches/meas/bisect.ctl
+  let vstep = mmid * 1e-15 / $ccalv
   set vstepv = "$&vstep"
   alterparam vthr = $vthrv
   alterparam vstep = $vstepv
@@ -61,15 +61,15 @@ repeat 7
   tran 0.5n 0.35u 0 0.5n
   * the same check on every trial: sp - sn settled before the step
   .include benches/meas/base.ctl
-  let omin = vecmin((time ge 0.15u) * v(out) + (time lt 0.15u) * v(vddd))
-  if omin lt $vhv
-    set hi = "$midv"
-  else
-    set lo = "$midv"
-  end
+  let mwave = v(out)
+  let mfill = v(vddd)
+  let mlevel = $vhv
+  let mfrom = 0.15u
+  .include benches/meas/trial.ctl
   destroy
 end
-let thr_fc = 0.5 * ($lo + $hi)
+.include benches/meas/bisect.ctl
+let thr_fc = mmid
 echo "thr_fc = $&thr_fc"
 .endc
 .end
