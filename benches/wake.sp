@@ -88,10 +88,13 @@ let vd = v(xch.sp) - v(xch.sn)
 wrdata wake_waves.txt v(en) v(ben) v(bias_ok) v(rs) v(bf) v(mk) v(ready) v(out) vd
 let ten = 0.2u
 let t1 = 2.4u
-* ready: en and ready through VDDD/2
-meas tran t_en when v(en)=$&vh rise=1
-meas tran t_ready when v(ready)=$&vh rise=1
-let ready_us = (t_ready - t_en)*1e6
+* ready: en and ready (its first rise after en) through VDDD/2 (benches/meas/ready.ctl)
+let menable = v(en)
+let mready = v(ready)
+let mlevel = vh
+.include benches/meas/ready.ctl
+let t_ready = mtready
+let ready_us = mready_us
 echo "ready_us = $&ready_us"
 * Vce of the input npn (emitter on VSS) over the whole run, the operating point included
 meas tran vce_pk max v(xch.xcsa.n1)
@@ -124,36 +127,40 @@ let vq[10] = vq_b2d
 let npn_vce_max_v = vecmax(vq)
 echo "npn_vce_max_v = $&npn_vce_max_v"
 echo "npn_vce_each_v: q1 $&vq_q1 cb $&vq_cb q2a $&vq_q2a q2b $&vq_q2b q3a $&vq_q3a q3b $&vq_q3b qb $&vq_qb core1 $&vq_b1 core2 $&vq_b2"
-* the settled channel's baseline, peak and charge (held since about 0.1 us) and its gain
-meas tran bref find v(bsr) at=2.39u
-meas tran pkref find v(pkr) at=2.39u
-meas tran qref find v(qr) at=2.39u
-let qref_fc = abs(qref)
-let gref = (pkref - bref)*1e3/qref_fc
-* the charge of xch's step: the integral of i(vq) less the current flowing before the edge (Ccal x
-* the input's drift, zero once the CSA has settled)
-meas tran i1 avg i(vq) from=2.2u to=2.39u
-meas tran q1i integ i(vq) from=2.39u to=2.8u
-let q1 = q1i - i1*0.41u
-meas tran base1 avg vd from=2.2u to=2.39u
-meas tran pk1 max vd from=2.4u to=2.7u
-let q1_fc = abs(q1)*1e15
-let g1 = (pk1 - bref)*1e3/q1_fc
-* falling crossings of out through VDDD/2, counted on the raw time points
-let np = length(v(out))
-let vout = v(out)
-let hi0 = vout[0,np-2] gt vh
-let hi1 = vout[1,np-1] gt vh
-let tt1 = time[1,np-1]
-let fall = hi0*(1 - hi1)
-let w_pre = (tt1 ge ten)*(tt1 lt t1)
-let w_early = (tt1 ge t1)*(tt1 le t1 + 1u)
-let hits_pre = floor(mean(fall*w_pre)*length(fall) + 0.5)
-let hits_early = floor(mean(fall*w_early)*length(fall) + 0.5)
-let false_hits = hits_pre + hits_early - (hits_early gt 0)
+* the settled channel's baseline, peak and charge (held since about 0.1 us) and its gain; the charge
+* of xch's step: the integral of i(vq) less the current flowing before the edge (Ccal x the input's
+* drift, zero once the CSA has settled); xch's peak from the settled baseline (benches/meas/gaindev.ctl)
+let mbsr = v(bsr)
+let mpkr = v(pkr)
+let mqr = v(qr)
+let mtref = 2.39u
+let mwave = vd
+let mcur = i(vq)
+let mdfrom = 2.2u
+let mqfrom = 2.39u
+let mqto = 2.8u
+let mpfrom = 2.4u
+let mpto = 2.7u
+.include benches/meas/gaindev.ctl
+let bref = mbref
+let qref_fc = mqref_fc
+let gref = mgref
+let base1 = mbase1
+let q1_fc = mq1_fc
+let g1 = mg1
+* falling crossings of out through VDDD/2 from en through 1 us after the step, counted on the raw
+* time points (benches/meas/hits.ctl)
+let mwave = v(out)
+let mlevel = vh
+let mten = ten
+let mtpulse = t1
+let mtlate = 1u
+.include benches/meas/hits.ctl
+let hits_early = mhits_early
+let false_hits = mfalse_hits
 echo "false_hits = $&false_hits"
 if hits_early eq 1
-  let gain_dev_pct = 100*abs(g1 - gref)/gref
+  let gain_dev_pct = mgain_dev_pct
   echo "gain_dev_pct = $&gain_dev_pct"
 else
   echo "no gain_dev_pct: the early pulse gave $&hits_early hits"

@@ -40,6 +40,10 @@ refused() {
 }
 out=$(run falls_missing.sp)
 refused falls_missing "$out" falls
+# the same after a good call: the earlier call's vectors must not stand in for the missing input
+out=$(run falls_again.sp)
+check falls_again "$out" good 1 1
+refused falls_again "$out" falls tfall
 out=$(run settled.sp)
 check settled "$out" settled_sound 1 1
 check settled "$out" settled_sound_low 1 1
@@ -107,6 +111,66 @@ tally $ok "settle: no settling time outside the band" "settle: a settling time f
 out=$(run settle_missing.sp)
 ok=1; printf '%s\n' "$out" | grep -q '^Error' && [ -z "$(value settle_us "$out")" ] && ok=0
 tally $ok "settle_missing: an error and no figure" "settle_missing: a figure, or no error, from a missing input"
+# the same after a good call: the earlier call's vectors must not stand in for the missing input
+out=$(run settle_again.sp)
+check settle_again "$out" good_us 0.455 0.466
+check settle_again "$out" ok 0 0
+refused settle_again "$out" settle_us ratio
+# the phase margin (benches/meas/pm.ctl: loop, blr, blrfast) of return ratios with known margins:
+# one crossing (51.83 deg at 786.15 kHz, a peaking of 1.249 dB), and three crossings, the last one
+# counting, its margin the smaller (B1: 63.18 deg at 839.2 kHz; the first 130.4 deg) and the larger
+# (B2: 119.40 deg at 340.9 kHz; the first 96.2 deg); the peaking band's top is read (0.829 dB)
+out=$(run pm.sp)
+check pm "$out" a_pm_deg 51.70 51.95
+check pm "$out" a_fc_khz 783 790
+check pm "$out" a_peak_db 1.24 1.26
+check pm "$out" b1_pm_deg 63.05 63.30
+check pm "$out" b1_fc_khz 836 842
+check pm "$out" b2_pm_deg 119.30 119.50
+check pm "$out" b2_fc_khz 339 343
+check pm "$out" a_peak_band_db 0.82 0.84
+# T of the wrong sign (a margin over 180 deg), T = 0 (no crossing) and T missing: each refused
+out=$(run pm_refused.sp)
+check pm_refused "$out" good 51.70 51.95
+refused pm_refused "$out" sign zero zero_fc missing missing_peak
+# the threshold search (benches/meas/bisect.ctl, trial.ctl: thresh) on an output whose threshold is
+# known: 7 trials from 0.2 to 1.2 fC bracket 0.537 fC in [0.5359, 0.5438] and 0.913 fC in
+# [0.9109, 0.9188] (a swapped verdict reads the bracket's other end, a dip before the window read
+# 0.2039); an output low at rest hits at every charge (0.2039)
+out=$(run thresh.sp)
+check thresh "$out" a_thr_fc 0.5398 0.5399
+check thresh "$out" b_thr_fc 0.9148 0.9149
+check thresh "$out" c_thr_fc 0.2039 0.2040
+# a trial with its output, or its level, missing: the search stops with no threshold
+out=$(run thresh_missing.sp)
+refused thresh_missing "$out" no_wave_thr_fc no_level_thr_fc
+# the wake bench's measures (benches/meas/ready.ctl, hits.ctl, gaindev.ctl) on signals with known
+# answers: ready 1.8495 us after en (a glitch before en is not taken); false hits 3 (2 before the
+# pulse, its second hit), 0 for the pulse's own hit, 0 for none (rises counted for falls give 2);
+# gain 167.5 against 150 mV/fC, 11.667 % (the channel's own baseline, a drift left in or a bump after
+# the window each read otherwise); the charge of the wrong sign reads 211.67 %, not 11.667 %
+out=$(run wake.sp)
+check wake "$out" ready_us 1.8490 1.8500
+check wake "$out" h1_pre 2 2
+check wake "$out" h1_early 2 2
+check wake "$out" h1_false 3 3
+check wake "$out" h2_pre 0 0
+check wake "$out" h2_early 1 1
+check wake "$out" h2_false 0 0
+check wake "$out" h3_early 0 0
+check wake "$out" h3_false 0 0
+check wake "$out" gref 149.9 150.1
+check wake "$out" q1_fc 1.998 2.002
+check wake "$out" g1 167.3 167.7
+check wake "$out" gain_dev_pct 11.6 11.73
+check wake "$out" neg_gain_dev_pct 211.5 211.8
+# a ready that never rises after en, no output vector, a reference of negative gain, no meter
+# current: each refused
+out=$(run wake_refused.sp)
+check wake_refused "$out" good_ready_us 1.8490 1.8500
+check wake_refused "$out" good_false_hits 0 0
+check wake_refused "$out" good_gain_dev_pct 11.6 11.73
+refused wake_refused "$out" late_ready_us no_wave_false_hits neg_ref_gain_dev_pct no_cur_gain_dev_pct
 # the operating-point guard (benches/meas/opcheck.sh) on logs written for it (tests/cases/opcheck):
 # a sound log passes silently; a fallback in the first or a later analysis, a log with no analysis,
 # an empty and a missing log are each refused with an error line
