@@ -79,7 +79,7 @@ let rf = v(rfa) / 10n
 let re = v(rea) / 10n
 let tk = v(tnode) + 273.15
 let ileak = @idet[dc]
-* gain in volts per electron from a 2 fC transient (benches/meas/gain.ctl)
+* the peak per electron from a 2 fC transient (benches/meas/gain.ctl here, enc.ctl after the .noise)
 * 0.1 ns steps: at 0.25 ns the charge meter reads 1.3 % low (tests/measure/charge.sp)
 tran 0.1n 0.6u 0 0.1n
 let mwave = v(xch.sp) - v(xch.sn)
@@ -92,14 +92,19 @@ let mpfrom = 0.2u
 let mpto = 0.5u
 .include benches/meas/gain.ctl
 .include benches/meas/settled.ctl
-let v_per_e = (mpeak - mbase) / (mqfc * 1e-15 / qe)
 * total output noise at sp - sn, each device's density at every point (noise1: spectra, noise2:
 * integrals)
 * (re-read first, so that its operating point is solved from the same start as the first one)
 reset
 noise v(xch.sp, xch.sn) vcal dec 20 1k 1g 1
 setplot noise2
-let enc_e = onoise_total / tran1.v_per_e
+* ENC: the integrated output noise over the peak per electron of the 2 fC step (benches/meas/enc.ctl)
+let mqfc = tran1.mqfc
+let mbase = tran1.mbase
+let mpeak = tran1.mpeak
+let mnoise = onoise_total
+.include benches/meas/enc.ctl
+let enc_e = menc
 echo "enc_e = $&enc_e"
 * the spectra, each device's density at sp - sn, go to the run folder for the shares
 setplot noise1
@@ -108,7 +113,7 @@ write noise_spectra.raw
 * integrals are then dropped (every command costs time in proportion to the vectors held)
 setplot new
 set shares = $curplot
-let vpe = tran1.v_per_e
+let vpe = noise2.mvpe
 let rf = op1.rf
 let re = op1.re
 let tk = op1.tk

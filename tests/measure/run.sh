@@ -133,6 +133,16 @@ check pm "$out" a_peak_band_db 0.82 0.84
 out=$(run pm_refused.sp)
 check pm_refused "$out" good 51.70 51.95
 refused pm_refused "$out" sign zero zero_fc missing missing_peak
+# the ENC (benches/meas/enc.ctl: noise) from a known step and ngspice's .noise of 1 MOhm into 1 pF:
+# sqrt(kT/C) over 24.033 uV per electron, 2.678 e; twice the charge, twice the ENC (5.356 e)
+out=$(run enc.sp)
+check enc "$out" a_vpe_uv 24.03 24.04
+check enc "$out" a_enc_e 2.675 2.681
+check enc "$out" b_enc_e 5.350 5.362
+# a charge of the wrong sign, a negative-going pulse and the noise missing: each refused
+out=$(run enc_refused.sp)
+check enc_refused "$out" good 2.675 2.681
+refused enc_refused "$out" sign falling missing
 # the threshold search (benches/meas/bisect.ctl, trial.ctl: thresh) on an output whose threshold is
 # known: 7 trials from 0.2 to 1.2 fC bracket 0.537 fC in [0.5359, 0.5438] and 0.913 fC in
 # [0.9109, 0.9188] (a swapped verdict reads the bracket's other end, a dip before the window read
