@@ -110,17 +110,19 @@ let vh = v(vddd)[0] / 2
 let last = length(time) - 1
 * parked-state check at 0.95 us: a failed operating point turns into a transient one and can leave
 * the latches in any state; the parked channel must be parked (vbp at VDDA, pd and rst high, gate
-* low, nb and vcasc at VSS) and bias_ok low
-meas tran vbp_pk find v(xch.vbp) at=0.95u
-meas tran pd_pk find v(xch.xbias.pd) at=0.95u
-meas tran rst_pk find v(xch.rst) at=0.95u
-meas tran gate_pk find v(xch.gate) at=0.95u
-meas tran nb_pk find v(xch.nb) at=0.95u
-meas tran vcasc_pk find v(xch.vcasc) at=0.95u
-meas tran ok_pk find v(bias_ok) at=0.95u
-let va = v(vdda)[0]
-let opok = (abs(vbp_pk - va) lt 0.01) * (pd_pk gt 0.9 * va) * (rst_pk gt 0.9 * va)
-let opok = opok * (gate_pk lt 0.1 * va) * (nb_pk lt 0.01) * (vcasc_pk lt 0.01) * (ok_pk lt 0.1 * vh)
+* low, nb and vcasc at VSS) and bias_ok low (benches/meas/parked.ctl)
+let mvbp = v(xch.vbp)
+let mpd = v(xch.xbias.pd)
+let mrst = v(xch.rst)
+let mgate = v(xch.gate)
+let mnb = v(xch.nb)
+let mvcasc = v(xch.vcasc)
+let mflag = v(bias_ok)
+let mtpark = 0.95u
+let mva = v(vdda)[0]
+let mvh = vh
+.include benches/meas/parked.ctl
+let opok = mparked
 print opok
 * the resistors at the corner, and the PTAT currents they give at the run's temperature
 let r1_kohm = v(tr1)[last] / 10u / 1e3
@@ -144,8 +146,11 @@ let mt0 = ten
 let mwave = i(vi1a)
 let mref = mwave[last]
 .include benches/meas/settle.ctl
-let ratio1 = mwave[last] / iptat1
-let ok1 = mok * (ratio1 gt 0.9) * (ratio1 lt 1.1)
+* the core against VT ln(8) / R (benches/meas/core.ctl)
+let mptat = iptat1
+.include benches/meas/core.ctl
+let ratio1 = mcratio
+let ok1 = mcok
 let i1_ua = mwave[last] * 1e6
 if ok1 gt 0.5
   let set1_us = msettle * 1e6
@@ -154,8 +159,10 @@ end
 let mwave = i(vi2a)
 let mref = mwave[last]
 .include benches/meas/settle.ctl
-let ratio2 = mwave[last] / iptat2
-let ok2 = mok * (ratio2 gt 0.9) * (ratio2 lt 1.1)
+let mptat = iptat2
+.include benches/meas/core.ctl
+let ratio2 = mcratio
+let ok2 = mcok
 let i2_ua = mwave[last] * 1e6
 if ok2 gt 0.5
   let set2_us = msettle * 1e6
@@ -177,14 +184,14 @@ let mwave = i(vila)
 let mref = mwave[last]
 .include benches/meas/settle.ctl
 let s01_l = msettle
-let ok_settle_us = s01_1
-if s01_2 gt ok_settle_us
-  let ok_settle_us = s01_2
-end
-if s01_l gt ok_settle_us
-  let ok_settle_us = s01_l
-end
-let ok_settle_us = ok_settle_us * 1e6
+* the latest of the three (benches/meas/later.ctl)
+let ma = s01_1
+let mb = s01_2
+.include benches/meas/later.ctl
+let ma = mlater
+let mb = s01_l
+.include benches/meas/later.ctl
+let ok_settle_us = mlater * 1e6
 let ok_settle_c1_us = s01_1 * 1e6
 let ok_settle_c2_us = s01_2 * 1e6
 let ok_settle_load_us = s01_l * 1e6
@@ -198,8 +205,10 @@ let mt0 = tr0
 let mwave = i(vi1b)
 let mref = mwave[last]
 .include benches/meas/settle.ctl
-let ratio1_ramp = mwave[last] / iptat1
-let ok1r = mok * (ratio1_ramp gt 0.9) * (ratio1_ramp lt 1.1)
+let mptat = iptat1
+.include benches/meas/core.ctl
+let ratio1_ramp = mcratio
+let ok1r = mcok
 let set1r = 0
 if ok1r gt 0.5
   let set1r = msettle
@@ -207,8 +216,10 @@ end
 let mwave = i(vi2b)
 let mref = mwave[last]
 .include benches/meas/settle.ctl
-let ratio2_ramp = mwave[last] / iptat2
-let ok2r = mok * (ratio2_ramp gt 0.9) * (ratio2_ramp lt 1.1)
+let mptat = iptat2
+.include benches/meas/core.ctl
+let ratio2_ramp = mcratio
+let ok2r = mcok
 let set2r = 0
 if ok2r gt 0.5
   let set2r = msettle
@@ -225,26 +236,25 @@ let s01r = msettle
 let mwave = i(vi2b)
 let mref = mwave[last]
 .include benches/meas/settle.ctl
-if msettle gt s01r
-  let s01r = msettle
-end
-let ok_settle_ramp_us = s01r * 1e6
+let ma = s01r
+let mb = msettle
+.include benches/meas/later.ctl
+let ok_settle_ramp_us = mlater * 1e6
 print ok_settle_ramp_us
 if (ok1r * ok2r) gt 0.5
-  let settle_ramp_us = set1r
-  if set2r gt settle_ramp_us
-    let settle_ramp_us = set2r
-  end
-  let settle_ramp_us = settle_ramp_us * 1e6
+  let ma = set1r
+  let mb = set2r
+  .include benches/meas/later.ctl
+  let settle_ramp_us = mlater * 1e6
   print settle_ramp_us
 end
 * the judged figure: the parked state right, and both cores within the band in both cases (a core
 * that does not start with the supply ramp is a start-up failure too)
 if (opok * ok1 * ok2 * ok1r * ok2r) gt 0.5
-  let settle_us = set1_us
-  if set2_us gt settle_us
-    let settle_us = set2_us
-  end
+  let ma = set1_us
+  let mb = set2_us
+  .include benches/meas/later.ctl
+  let settle_us = mlater
   print settle_us
 end
 * the input npn's highest Vce in both channels (emitter on VSS), for the record

@@ -116,6 +116,27 @@ out=$(run settle_again.sp)
 check settle_again "$out" good_us 0.455 0.466
 check settle_again "$out" ok 0 0
 refused settle_again "$out" settle_us ratio
+# the start-up bench's judgements (benches/meas/parked.ctl, core.ctl, later.ctl) on known signals:
+# the parked state at 0.95 us, then each signal in turn off its parked side; a core's ratio 1.08 in
+# the band (its inverse reads 0.926), 0.88 and 1.12 out of it, an unsettled core not ok; the later of
+# two times in both orders, and of two equal ones
+out=$(run startup.sp)
+check startup "$out" parked_0 1 1
+for n in vbp pd rst gate nb vcasc flag; do check startup "$out" parked_$n 0 0; done
+check startup "$out" core_ratio 1.0799 1.0801
+check startup "$out" core_ok 1 1
+check startup "$out" core_low_ok 0 0
+check startup "$out" core_high_ok 0 0
+check startup "$out" core_unsettled_ok 0 0
+check startup "$out" later_up 3 3
+check startup "$out" later_down 3 3
+check startup "$out" later_equal 2 2
+# bias_ok, the ideal current or the second time missing: each refused
+out=$(run startup_missing.sp)
+check startup_missing "$out" good_parked 1 1
+check startup_missing "$out" good_core_ok 1 1
+check startup_missing "$out" good_later 3 3
+refused startup_missing "$out" parked core_ok core_ratio later
 # the phase margin (benches/meas/pm.ctl: loop, blr, blrfast) of return ratios with known margins:
 # one crossing (51.83 deg at 786.15 kHz, a peaking of 1.249 dB), and three crossings, the last one
 # counting, its margin the smaller (B1: 63.18 deg at 839.2 kHz; the first 130.4 deg) and the larger
