@@ -36,20 +36,26 @@ set noaskquit
 save v(out) v(vs) v(vddd)
 tran 10n 21u
 let vh = v(vddd)[0]/2
-meas tran tf when v(out)=$&vh fall=1
-meas tran tr when v(out)=$&vh rise=1
-meas tran vsf find v(vs) at=tf
-meas tran vsr find v(vs) at=tr
-let trip_mv = vsf*1e3
-let hyst_mv = (vsf - vsr)*1e3
+* the signal at the output's first fall (the trip) and its rise after it (benches/meas/trip.ctl)
+let mwave = v(out)
+let msig = v(vs)
+let mlevel = vh
+.include benches/meas/trip.ctl
+let trip_mv = mtrip_mv
+let hyst_mv = mhyst_mv
 echo "trip_mv = $&trip_mv"
 echo "hyst_mv = $&hyst_mv"
 * the 40 mV overdrive step at 1 us
 alter @Vvs[pwl] = [ 0 0.05 1u 0.05 1.001u 0.14 ]
 tran 0.1n 1.5u
 let vh = v(vddd)[0]/2
-meas tran tf40 when v(out)=$&vh fall=1 from=1u
-let delay_40mv_ns = (tf40 - 1.0005u) * 1e9
+* from the middle of the edge to the output's fall (benches/meas/delay.ctl)
+let mwave = v(out)
+let mlevel = vh
+let mfrom = 1u
+let mtedge = 1.0005u
+.include benches/meas/delay.ctl
+let delay_40mv_ns = mdelay_ns
 echo "delay_40mv_ns = $&delay_40mv_ns"
 .endc
 .end

@@ -41,15 +41,23 @@ echo "x_dc_v = $&x_dc_v"
 set xdc = "$&x_dc_v"
 tran 0.1n 3u 0 0.1n
 * charge injected (meter) and charge delivered into the shaper's input, each less its baseline
-meas tran qin integ i(vq) from=0.99u to=2.99u
-meas tran i0 avg i(vsi) from=0.5u to=0.99u
-meas tran qsi integ i(vsi) from=0.99u to=2.99u
-let qout = qsi - i0*2u
-let q_ratio = -qout / qin
-let qin_fc = qin * 1e15
-meas tran xpk max v(x) from=1u to=1.5u
-meas tran xmn min v(x) from=1u to=1.5u
-let x_step_mv_fc = 1e3 * (max(abs(xpk - $xdc), abs(xmn - $xdc))) / qin_fc
+* (benches/meas/qratio.ctl)
+let mcin = i(vq)
+let mcout = i(vsi)
+let mbfrom = 0.5u
+let mqfrom = 0.99u
+let mqto = 2.99u
+.include benches/meas/qratio.ctl
+let q_ratio = mratio
+let qin_fc = mqin_fc
+* x's larger excursion from its DC value per fC (benches/meas/swing.ctl)
+let mwave = v(x)
+let mxdc = $xdc
+let mxfrom = 1u
+let mxto = 1.5u
+let mqfc = qin_fc
+.include benches/meas/swing.ctl
+let x_step_mv_fc = mstep_mv_fc
 echo "qin_fc = $&qin_fc"
 echo "q_ratio = $&q_ratio"
 echo "x_step_mv_fc = $&x_step_mv_fc"

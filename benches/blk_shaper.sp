@@ -27,12 +27,18 @@ Xdut si sp sn nb nbb rst blr_fast blr_fastb vdda 0 shaper
 set noaskquit
 op
 tran 0.1n 0.8u 0 0.1n
-let vd = v(sp) - v(sn)
-meas tran base avg vd from=0.1u to=0.2u
-meas tran pk max vd from=0.2u to=0.7u
-meas tran tpk max_at vd from=0.2u to=0.7u
-let tpeak_ns = (tpk - 0.2005u) * 1e9
-let gain_mv_fc = (pk - base) * 1e3 / 2
+* baseline, peak and peaking time from the middle of the edge, peak per fC for 2 fC
+* (benches/meas/peak.ctl)
+let mwave = v(sp) - v(sn)
+let mbfrom = 0.1u
+let mbto = 0.2u
+let mpfrom = 0.2u
+let mpto = 0.7u
+let mtstep = 0.2005u
+let mqfc = 2
+.include benches/meas/peak.ctl
+let tpeak_ns = mtpeak_ns
+let gain_mv_fc = mgain_mv_fc
 echo "tpeak_ns = $&tpeak_ns"
 echo "gain_mv_fc = $&gain_mv_fc"
 .endc

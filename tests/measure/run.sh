@@ -116,6 +116,32 @@ out=$(run settle_again.sp)
 check settle_again "$out" good_us 0.455 0.466
 check settle_again "$out" ok 0 0
 refused settle_again "$out" settle_us ratio
+# the block benches' measures (benches/meas/qratio.ctl, swing.ctl: blk_csa; peak.ctl: blk_shaper;
+# trip.ctl, delay.ctl: blk_comp) on known signals: a charge ratio of 0.98 over the load's baseline
+# (-2.02 with it left in); the larger excursion of x, down or up, 75 mV/fC; a peak of 150 mV/fC at
+# 39.5 ns, and with the lower peak first at 199.5 ns; a trip at 96.1 mV and 11.48 mV of hysteresis
+# (46.1 from a rise before the trip); a delay of 10.8 ns (a fall before the step not taken)
+out=$(run blk.sp)
+check blk "$out" qin_fc 1.999 2.001
+check blk "$out" q_ratio 0.979 0.981
+check blk "$out" x_step_mv_fc 74.9 75.1
+check blk "$out" x2_step_mv_fc 74.9 75.1
+check blk "$out" tpeak_ns 39.4 39.6
+check blk "$out" gain_mv_fc 149.9 150.1
+check blk "$out" v2_tpeak_ns 199.4 199.6
+check blk "$out" v2_gain_mv_fc 149.9 150.1
+check blk "$out" trip_mv 96.05 96.15
+check blk "$out" hyst_mv 11.43 11.53
+check blk "$out" delay_ns 10.75 10.85
+# the load's current, the DC value or the output missing, no release after the trip, no fall after
+# the step: each refused
+out=$(run blk_refused.sp)
+check blk_refused "$out" good_q_ratio 0.979 0.981
+check blk_refused "$out" good_x_step_mv_fc 74.9 75.1
+check blk_refused "$out" good_gain_mv_fc 149.9 150.1
+check blk_refused "$out" good_hyst_mv 11.43 11.53
+check blk_refused "$out" good_delay_ns 10.75 10.85
+refused blk_refused "$out" q_ratio x_step_mv_fc gain_mv_fc tpeak_ns hyst_mv delay_ns
 # the start-up bench's judgements (benches/meas/parked.ctl, core.ctl, later.ctl) on known signals:
 # the parked state at 0.95 us, then each signal in turn off its parked side; a core's ratio 1.08 in
 # the band (its inverse reads 0.926), 0.88 and 1.12 out of it, an unsettled core not ok; the later of
