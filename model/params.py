@@ -65,7 +65,11 @@ def expand(path, seen=()):
     if path in seen:
         fail("include loop at " + path)
     out = []
-    with open(os.path.join(ROOT, path)) as f:
+    try:
+        f = open(os.path.join(ROOT, path))
+    except OSError:
+        fail("no include file " + path)
+    with f:
         for line in f:
             m = re.match(r"\s*\.include\s+(\S+)", line, re.I)
             if not m:

@@ -37,7 +37,10 @@ def read_params(path):
     for line in open(path):
         m = re.match(r"\s*`define\s+(GF_\w+)\s+(\S+)", line)
         if m:
-            p[m.group(1)] = float(m.group(2))
+            try:
+                p[m.group(1)] = float(m.group(2))
+            except ValueError:
+                fail("%s: %s is not a number: %r" % (path, m.group(1), m.group(2)))
     for k in ("GF_GAIN_MV_FC", "GF_TPEAK_NS", "GF_BASE_MV", "GF_ENC_E", "GF_THR_OFS_MV", "GF_VTH_MV"):
         if k not in p:
             fail("%s: %s missing" % (path, k))
@@ -96,9 +99,10 @@ def main():
     for line in text.splitlines():
         if line.startswith("q_fc"):
             m = re.match(r"q_fc = (\S+) hits = (\d+) n = (\d+)$", line)
-            if not m:
+            try:
+                rows.append((float(m.group(1)), int(m.group(2)), int(m.group(3))))
+            except (AttributeError, ValueError):
                 fail("scurve: unread line %r" % line)
-            rows.append((float(m.group(1)), int(m.group(2)), int(m.group(3))))
     if len(rows) != 17:
         fail("scurve: %d charges, expected 17" % len(rows))
     q50, s = fit_scurve([(q, h / n) for q, h, n in rows])
@@ -126,9 +130,10 @@ def main():
     for line in text.splitlines():
         if line.startswith("k ="):
             m = re.match(r"k = (\S+) u_mv = (\S+) hits = (\d+) t_us = (\S+)$", line)
-            if not m:
+            try:
+                nrows.append((float(m.group(1)), float(m.group(2)), int(m.group(3)), float(m.group(4))))
+            except (AttributeError, ValueError):
                 fail("noisehit: unread line %r" % line)
-            nrows.append((float(m.group(1)), float(m.group(2)), int(m.group(3)), float(m.group(4))))
     if len(nrows) != 8:
         fail("noisehit: %d thresholds, expected 8" % len(nrows))
     with open(os.path.join(out, "noisehit.csv"), "w") as f:

@@ -347,6 +347,73 @@ figrefused drc_disagree corners_a.rpt route_drc_3.rpt route_2.json
 figrefused drc_none_listed corners_a.rpt route_drc_0.rpt route_3.json
 figrefused no_drc_count corners_a.rpt route_drc_0.rpt route_nokey.json
 figrefused garbled_log corners_a.rpt route_drc_3.rpt route_garbled.json
+# the model's scripts on written inputs (tests/cases/model), through tests/measure/model.py (their own
+# functions; no ngspice or Icarus run). params.py: a deck's project includes written in, nested, the
+# blocks' own files left out, the kit's kept whole; an include loop and a missing include refused;
+# the figures of a log (the last value under each name), and a missing figure, a garbled number, nan,
+# inf, a transient-fallback log and ngspice's failing status each refused with an error line and no
+# figure. records.py: the S-curve fit on the normal integral itself (to half its grid step) and on
+# whole hits; the Rice comparison on rates at Rice's own (37 ns, 1 ms); twice Rice's rate at 3 sigma
+# (48 -> 96 hits) refused, at 3.5 sigma with 19 hits (under 30) not; a line missing, unreadable or
+# garbled, and a parameter that is no number, each refused
+C=../cases/model
+mp() { python3 model.py "$@" 2>&1; }
+# mprefused CASE PATTERN ARGS...: a failing status, the script's error line (PATTERN) and no figure
+mprefused() {
+  local c="$1" pat="$2" o st ok=1; shift 2
+  o=$(mp "$@"); st=$?
+  if [ "$st" -ne 0 ] && printf '%s\n' "$o" | grep -q "$pat" && ! printf '%s\n' "$o" | grep -q '^[a-z_0-9]* = '; then ok=0; fi
+  tally $ok "$c: refused" "$c: not refused ('$o')"
+}
+out=$(mp expand $C/root benches/deck.sp)
+ok=1; [ "$(printf '%s\n' "$out" | sed "s|$PDK_ROOT|\$PDK_ROOT|")" = "$(cat $C/deck_expanded.txt)" ] && ok=0
+tally $ok "params expand: the deck as expected" "params expand: '$out'"
+mprefused params_include_loop '^model: include loop' expand $C/root benches/loop.sp
+mprefused params_include_missing '^model: no include file' expand $C/root benches/missing.sp
+out=$(mp parse $C/sound.log gain_mv_fc tpeak_ns base_mv)
+check params_parse "$out" gain_mv_fc 149.969 149.969
+check params_parse "$out" tpeak_ns 36.9022 36.9022
+check params_parse "$out" base_mv 0.0520548 0.0520548
+for c in no_tpeak garbled nan inf; do
+  mprefused params_$c '^model: figure' parse $C/$c.log gain_mv_fc tpeak_ns base_mv
+done
+out=$(mp deck $C/sound.log 0 gain_mv_fc tpeak_ns base_mv)
+check params_deck "$out" gain_mv_fc 149.969 149.969
+ok=1; [ "$(printf '%s\n' "$out" | sed -n '1,3p')" = "$(printf '| * model parameters: benches/deck.sp at this corner\n| .include header.lib\n| .include netlist.spice')" ] && ok=0
+tally $ok "params deck: its title, the header and the netlist first" "params deck: '$(printf '%s\n' "$out" | head -n 3)'"
+mprefused params_fallback 'transient fallback' deck $C/fallback.log 0 gain_mv_fc tpeak_ns base_mv
+mprefused params_status 'ngspice exited 1' deck $C/sound.log 1 gain_mv_fc tpeak_ns base_mv
+out=$(mp fit 0.6537 0.1123)
+check records_fit "$out" q50_fc 0.6512 0.6562
+check records_fit "$out" sigma_fc 0.1113 0.1133
+out=$(mp fit 0.8213 0.0517)
+check records_fit2 "$out" q50_fc 0.8188 0.8238
+check records_fit2 "$out" sigma_fc 0.0507 0.0527
+rdir=$tmp/records
+out=$(mp records $C/params.svh $C/scurve.txt $C/noisehit.txt $rdir); st=$?
+ok=1; [ "$st" -eq 0 ] && ! printf '%s\n' "$out" | grep -q '^FAIL' && ok=0
+tally $ok "records: no check fails" "records: '$out'"
+ok=1; grep -qx '# fit: q50_fc = 0.6550, sigma_fc = 0.1120 (699 e)' $rdir/scurve.csv \
+  && grep -qx '# model: threshold_fc = 0.6537, enc_fc = 0.1122 (700 e)' $rdir/scurve.csv && ok=0
+tally $ok "records: the fit 0.6550 / 0.1120 fC against 0.6537 / 0.1122" "records: '$(grep '^#' $rdir/scurve.csv)'"
+ok=1; grep -qx '3.0,50.47,48,1000.0,48000,47785,1.004' $rdir/noisehit.csv && grep -qx '1.0,16.82,2609,1000.0,2.609e+06,2.609e+06,1.000' $rdir/noisehit.csv && ok=0
+tally $ok "records: Rice's rate at 1 and 3 sigma" "records: '$(cat $rdir/noisehit.csv)'"
+out=$(mp records $C/params.svh $C/scurve.txt $C/noisehit_high.txt $rdir/high); st=$?
+ok=1; [ "$st" -ne 0 ] && printf '%s\n' "$out" | grep -q '^FAIL noise-hit rate at 3.0 sigma' && ok=0
+tally $ok "records: twice Rice's rate at 3 sigma fails" "records: twice Rice's rate not failed ('$out')"
+out=$(mp records $C/params.svh $C/scurve.txt $C/noisehit_few.txt $rdir/few); st=$?
+ok=1; [ "$st" -eq 0 ] && ! printf '%s\n' "$out" | grep -q '^FAIL' && ok=0
+tally $ok "records: 19 hits are too few to fail" "records: 19 hits failed ('$out')"
+for c in scurve_short scurve_unread scurve_garbled; do
+  mprefused records_$c '^records: scurve' records $C/params.svh $C/$c.txt $C/noisehit.txt $rdir/$c
+done
+for c in noisehit_short noisehit_unread; do
+  mprefused records_$c '^records: noisehit' records $C/params.svh $C/scurve.txt $C/$c.txt $rdir/$c
+done
+sed 's/GF_ENC_E 700/GF_ENC_E 7OO/' $C/params.svh > $tmp/garbled.svh
+mprefused records_params_garbled '^records: .*GF_ENC_E is not a number' records $tmp/garbled.svh $C/scurve.txt $C/noisehit.txt $rdir/g
+grep -v GF_TPEAK_NS $C/params.svh > $tmp/short.svh
+mprefused records_params_missing '^records: .*GF_TPEAK_NS missing' records $tmp/short.svh $C/scurve.txt $C/noisehit.txt $rdir/m
 # the logic benches (benches/logic/run.sh) on a copy of the logic, the model and the benches: as it
 # stands both figures at 0; with ready's reset removed (tests/cases/logic/ready_no_reset.patch) the
 # reset test counts ready once in each of the 36 copies; with a figure's line gone, or a bench that

@@ -1,0 +1,2 @@
+* b.inc
+rb a 0 2k

@@ -1,0 +1,2 @@
+* loop.inc: includes itself
+.include benches/loop.inc

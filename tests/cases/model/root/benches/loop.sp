@@ -1,0 +1,3 @@
+* a deck whose include includes itself
+.include benches/loop.inc
+.end

@@ -1,0 +1,3 @@
+* a deck whose include is missing
+.include benches/nothere.inc
+.end
