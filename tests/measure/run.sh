@@ -1,8 +1,9 @@
 #!/usr/bin/env bash
 # Short tests of the benches' own measurement code (benches/meas/*.ctl, the charge meter, the
-# noise shares, the flow's figures and the logic benches' figures), on
-# signals with known answers. Each case runs one deck with ngspice and checks its printed lines.
-# A case whose deck does not run, or prints no figure, fails.
+# noise shares, the flow's figures, the logic benches' figures and the model's scripts), on
+# signals with known answers. Each case runs one deck with ngspice (or a script on written inputs)
+# and checks its printed lines. A case whose deck does not run, or prints no figure, fails; a bad
+# input must give an error and no figure.
 set -u
 cd "$(dirname "$0")"
 pass=0; fail=0
