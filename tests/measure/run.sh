@@ -355,8 +355,9 @@ figrefused garbled_log corners_a.rpt route_drc_3.rpt route_garbled.json
 # inf, a transient-fallback log and ngspice's failing status each refused with an error line and no
 # figure. records.py: the S-curve fit on the normal integral itself (to half its grid step) and on
 # whole hits; the Rice comparison on rates at Rice's own (37 ns, 1 ms); twice Rice's rate at 3 sigma
-# (48 -> 96 hits) refused, at 3.5 sigma with 19 hits (under 30) not; a line missing, unreadable or
-# garbled, and a parameter that is no number, each refused
+# (48 -> 96 hits) refused, three times it at 3.5 sigma with 30 hits refused and with 29 (under the
+# 30 the check needs) not; a line missing, unreadable or garbled, and a parameter that is no number,
+# each refused
 C=../cases/model
 mp() { python3 model.py "$@" 2>&1; }
 # mprefused CASE PATTERN ARGS...: a failing status, the script's error line (PATTERN) and no figure
@@ -402,9 +403,12 @@ tally $ok "records: Rice's rate at 1 and 3 sigma" "records: '$(cat $rdir/noisehi
 out=$(mp records $C/params.svh $C/scurve.txt $C/noisehit_high.txt $rdir/high); st=$?
 ok=1; [ "$st" -ne 0 ] && printf '%s\n' "$out" | grep -q '^FAIL noise-hit rate at 3.0 sigma' && ok=0
 tally $ok "records: twice Rice's rate at 3 sigma fails" "records: twice Rice's rate not failed ('$out')"
+out=$(mp records $C/params.svh $C/scurve.txt $C/noisehit_30.txt $rdir/h30); st=$?
+ok=1; [ "$st" -ne 0 ] && printf '%s\n' "$out" | grep -q '^FAIL noise-hit rate at 3.5 sigma' && ok=0
+tally $ok "records: 30 hits at three times Rice's rate fail" "records: 30 hits at three times Rice's rate not failed ('$out')"
 out=$(mp records $C/params.svh $C/scurve.txt $C/noisehit_few.txt $rdir/few); st=$?
 ok=1; [ "$st" -eq 0 ] && ! printf '%s\n' "$out" | grep -q '^FAIL' && ok=0
-tally $ok "records: 19 hits are too few to fail" "records: 19 hits failed ('$out')"
+tally $ok "records: 29 hits are too few to fail" "records: 29 hits failed ('$out')"
 for c in scurve_short scurve_unread scurve_garbled; do
   mprefused records_$c '^records: scurve' records $C/params.svh $C/$c.txt $C/noisehit.txt $rdir/$c
 done
