@@ -11,7 +11,7 @@
 unlet mtf mtr mvsf mvsr mtrip_mv mhyst_mv
 meas tran mtf when mwave=$&mlevel fall=1
 meas tran mtr when mwave=$&mlevel rise=1 from=$&mtf
-meas tran mvsf find msig at=$&mtf
-meas tran mvsr find msig at=$&mtr
+meas tran mvsf find msig at=mtf
+meas tran mvsr find msig at=mtr
 let mtrip_mv = mvsf*1e3
 let mhyst_mv = (mvsf - mvsr)*1e3
