@@ -206,7 +206,8 @@ refused thresh_missing "$out" no_wave_thr_fc no_level_thr_fc
 # answers: ready 1.8495 us after en (a glitch before en is not taken); false hits 3 (2 before the
 # pulse, its second hit), 0 for the pulse's own hit, 0 for none (rises counted for falls give 2);
 # gain 167.5 against 150 mV/fC, 11.667 % (the channel's own baseline, a drift left in or a bump after
-# the window each read otherwise); the charge of the wrong sign reads 211.67 %, not 11.667 %
+# the window each read otherwise), the same with the lower peak first; the charge of the wrong sign
+# reads 211.67 %, not 11.667 %
 out=$(run wake.sp)
 check wake "$out" ready_us 1.8490 1.8500
 check wake "$out" h1_pre 2 2
@@ -221,6 +222,7 @@ check wake "$out" gref 149.9 150.1
 check wake "$out" q1_fc 1.998 2.002
 check wake "$out" g1 167.3 167.7
 check wake "$out" gain_dev_pct 11.6 11.73
+check wake "$out" vd2_g1 167.3 167.7
 check wake "$out" neg_gain_dev_pct 211.5 211.8
 # a ready that never rises after en, no output vector, a reference of negative gain, no meter
 # current: each refused

@@ -15,7 +15,8 @@
 *   sp - sn (node vd): its own baseline 10 mV, a peak of 340 mV at 2.45 us, a lower one of 200 mV at
 *   2.6 us and 600 mV at 2.75 us, after the peak window: gain (340 - 5) / 2 = 167.5 mV/fC, against
 *   150 a deviation of 11.667 % (from its own baseline 165 and 10 %; without the drift taken out
-*   139.0 and 7.33 %; the late bump taken 297.5 and 98.3 %).
+*   139.0 and 7.33 %; the late bump taken 297.5 and 98.3 %). Node vd2 holds the two peaks in the
+*   other order (200 mV at 2.45 us, 340 mV at 2.6 us): the same 167.5 mV/fC.
 ven en 0 pwl(0 0 0.2u 0 0.201u 1.2)
 ren en 0 1k
 vrdy ready 0 pwl(0 0 0.05u 0 0.051u 1.2 0.06u 1.2 0.061u 0 2.0u 0 2.1u 1.2 3u 1.2 3.001u 0)
@@ -40,6 +41,8 @@ vi i 0 pwl(0 1n 2.4u 1n 2.401u 101n 2.42u 101n 2.421u 1n)
 ri i 0 1k
 vd vd 0 pwl(0 0.01 2.4u 0.01 2.45u 0.34 2.5u 0.01 2.6u 0.2 2.65u 0.01 2.75u 0.6 2.8u 0.01)
 rd vd 0 1k
+vd2 vd2 0 pwl(0 0.01 2.4u 0.01 2.45u 0.2 2.5u 0.01 2.6u 0.34 2.65u 0.01 2.75u 0.6 2.8u 0.01)
+rd2 vd2 0 1k
 .control
 tran 1n 3.4u 0 1n
 * ready
@@ -86,6 +89,10 @@ echo "q1_fc = $&mq1_fc"
 echo "g1 = $&mg1"
 echo "base1 = $&mbase1"
 echo "gain_dev_pct = $&mgain_dev_pct"
+let mwave = v(vd2)
+.include ../../benches/meas/gaindev.ctl
+echo "vd2_g1 = $&mg1"
+let mwave = v(vd)
 * the channel's charge of the wrong sign: a negative gain, a deviation over 100 % (211.67 %)
 let mcur = -v(i)
 .include ../../benches/meas/gaindev.ctl
