@@ -1,8 +1,9 @@
 #!/usr/bin/env bash
 # Short tests of the benches' own measurement code (benches/meas/*.ctl, the charge meter, the
-# noise shares, the flow's figures and the logic benches' figures), on
-# signals with known answers. Each case runs one deck with ngspice and checks its printed lines.
-# A case whose deck does not run, or prints no figure, fails.
+# noise shares, the flow's figures, the logic benches' figures and the model's scripts), on
+# signals with known answers. Each case runs one deck with ngspice (or a script on written inputs)
+# and checks its printed lines. A case whose deck does not run, or prints no figure, fails; a bad
+# input must give an error and no figure.
 set -u
 cd "$(dirname "$0")"
 pass=0; fail=0
@@ -40,6 +41,10 @@ refused() {
 }
 out=$(run falls_missing.sp)
 refused falls_missing "$out" falls
+# the same after a good call: the earlier call's vectors must not stand in for the missing input
+out=$(run falls_again.sp)
+check falls_again "$out" good 1 1
+refused falls_again "$out" falls tfall
 out=$(run settled.sp)
 check settled "$out" settled_sound 1 1
 check settled "$out" settled_sound_low 1 1
@@ -107,6 +112,125 @@ tally $ok "settle: no settling time outside the band" "settle: a settling time f
 out=$(run settle_missing.sp)
 ok=1; printf '%s\n' "$out" | grep -q '^Error' && [ -z "$(value settle_us "$out")" ] && ok=0
 tally $ok "settle_missing: an error and no figure" "settle_missing: a figure, or no error, from a missing input"
+# the same after a good call: the earlier call's vectors must not stand in for the missing input
+out=$(run settle_again.sp)
+check settle_again "$out" good_us 0.455 0.466
+check settle_again "$out" ok 0 0
+refused settle_again "$out" settle_us ratio
+# the block benches' measures (benches/meas/qratio.ctl, swing.ctl: blk_csa; peak.ctl: blk_shaper;
+# trip.ctl, delay.ctl: blk_comp) on known signals: a charge ratio of 0.98 over the load's baseline
+# (-2.02 with it left in); the larger excursion of x, down or up, 75 mV/fC; a peak of 150 mV/fC at
+# 39.5 ns, and with the lower peak first at 199.5 ns; a trip at 96.1 mV and 11.48 mV of hysteresis
+# (46.1 from a rise before the trip); a delay of 10.8 ns (a fall before the step not taken)
+out=$(run blk.sp)
+check blk "$out" qin_fc 1.999 2.001
+check blk "$out" q_ratio 0.979 0.981
+check blk "$out" x_step_mv_fc 74.9 75.1
+check blk "$out" x2_step_mv_fc 74.9 75.1
+check blk "$out" tpeak_ns 39.4 39.6
+check blk "$out" gain_mv_fc 149.9 150.1
+check blk "$out" v2_tpeak_ns 199.4 199.6
+check blk "$out" v2_gain_mv_fc 149.9 150.1
+check blk "$out" trip_mv 96.05 96.15
+check blk "$out" hyst_mv 11.43 11.53
+check blk "$out" delay_ns 10.75 10.85
+# the load's current, the DC value or the output missing, no release after the trip, no fall after
+# the step: each refused
+out=$(run blk_refused.sp)
+check blk_refused "$out" good_q_ratio 0.979 0.981
+check blk_refused "$out" good_x_step_mv_fc 74.9 75.1
+check blk_refused "$out" good_gain_mv_fc 149.9 150.1
+check blk_refused "$out" good_hyst_mv 11.43 11.53
+check blk_refused "$out" good_delay_ns 10.75 10.85
+refused blk_refused "$out" q_ratio x_step_mv_fc gain_mv_fc tpeak_ns hyst_mv delay_ns
+# the start-up bench's judgements (benches/meas/parked.ctl, core.ctl, later.ctl) on known signals:
+# the parked state at 0.95 us, then each signal in turn off its parked side; a core's ratio 1.08 in
+# the band (its inverse reads 0.926), 0.88 and 1.12 out of it, an unsettled core not ok; the later of
+# two times in both orders, and of two equal ones
+out=$(run startup.sp)
+check startup "$out" parked_0 1 1
+for n in vbp pd rst gate nb vcasc flag; do check startup "$out" parked_$n 0 0; done
+check startup "$out" core_ratio 1.0799 1.0801
+check startup "$out" core_ok 1 1
+check startup "$out" core_low_ok 0 0
+check startup "$out" core_high_ok 0 0
+check startup "$out" core_unsettled_ok 0 0
+check startup "$out" later_up 3 3
+check startup "$out" later_down 3 3
+check startup "$out" later_equal 2 2
+# bias_ok, the ideal current or the second time missing: each refused
+out=$(run startup_missing.sp)
+check startup_missing "$out" good_parked 1 1
+check startup_missing "$out" good_core_ok 1 1
+check startup_missing "$out" good_later 3 3
+refused startup_missing "$out" parked core_ok core_ratio later
+# the phase margin (benches/meas/pm.ctl: loop, blr, blrfast) of return ratios with known margins:
+# one crossing (51.83 deg at 786.15 kHz, a peaking of 1.249 dB), and three crossings, the last one
+# counting, its margin the smaller (B1: 63.18 deg at 839.2 kHz; the first 130.4 deg) and the larger
+# (B2: 119.40 deg at 340.9 kHz; the first 96.2 deg); the peaking band's top is read (0.829 dB)
+out=$(run pm.sp)
+check pm "$out" a_pm_deg 51.70 51.95
+check pm "$out" a_fc_khz 783 790
+check pm "$out" a_peak_db 1.24 1.26
+check pm "$out" b1_pm_deg 63.05 63.30
+check pm "$out" b1_fc_khz 836 842
+check pm "$out" b2_pm_deg 119.30 119.50
+check pm "$out" b2_fc_khz 339 343
+check pm "$out" a_peak_band_db 0.82 0.84
+# T of the wrong sign (a margin over 180 deg), T = 0 (no crossing) and T missing: each refused
+out=$(run pm_refused.sp)
+check pm_refused "$out" good 51.70 51.95
+refused pm_refused "$out" sign zero zero_fc missing missing_peak
+# the ENC (benches/meas/enc.ctl: noise) from a known step and ngspice's .noise of 1 MOhm into 1 pF:
+# sqrt(kT/C) over 24.033 uV per electron, 2.678 e; twice the charge, twice the ENC (5.356 e)
+out=$(run enc.sp)
+check enc "$out" a_vpe_uv 24.03 24.04
+check enc "$out" a_enc_e 2.675 2.681
+check enc "$out" b_enc_e 5.350 5.362
+# a charge of the wrong sign, a negative-going pulse and the noise missing: each refused
+out=$(run enc_refused.sp)
+check enc_refused "$out" good 2.675 2.681
+refused enc_refused "$out" sign falling missing
+# the threshold search (benches/meas/bisect.ctl, trial.ctl: thresh) on an output whose threshold is
+# known: 7 trials from 0.2 to 1.2 fC bracket 0.537 fC in [0.5359, 0.5438] and 0.913 fC in
+# [0.9109, 0.9188] (a swapped verdict reads the bracket's other end, a dip before the window read
+# 0.2039); an output low at rest hits at every charge (0.2039)
+out=$(run thresh.sp)
+check thresh "$out" a_thr_fc 0.5398 0.5399
+check thresh "$out" b_thr_fc 0.9148 0.9149
+check thresh "$out" c_thr_fc 0.2039 0.2040
+# a trial with its output, or its level, missing: the search stops with no threshold
+out=$(run thresh_missing.sp)
+refused thresh_missing "$out" no_wave_thr_fc no_level_thr_fc
+# the wake bench's measures (benches/meas/ready.ctl, hits.ctl, gaindev.ctl) on signals with known
+# answers: ready 1.8495 us after en (a glitch before en is not taken); false hits 3 (2 before the
+# pulse, its second hit), 0 for the pulse's own hit, 0 for none (rises counted for falls give 2);
+# gain 167.5 against 150 mV/fC, 11.667 % (the channel's own baseline, a drift left in or a bump after
+# the window each read otherwise), the same with the lower peak first; the charge of the wrong sign
+# reads 211.67 %, not 11.667 %
+out=$(run wake.sp)
+check wake "$out" ready_us 1.8490 1.8500
+check wake "$out" h1_pre 2 2
+check wake "$out" h1_early 2 2
+check wake "$out" h1_false 3 3
+check wake "$out" h2_pre 0 0
+check wake "$out" h2_early 1 1
+check wake "$out" h2_false 0 0
+check wake "$out" h3_early 0 0
+check wake "$out" h3_false 0 0
+check wake "$out" gref 149.9 150.1
+check wake "$out" q1_fc 1.998 2.002
+check wake "$out" g1 167.3 167.7
+check wake "$out" gain_dev_pct 11.6 11.73
+check wake "$out" vd2_g1 167.3 167.7
+check wake "$out" neg_gain_dev_pct 211.5 211.8
+# a ready that never rises after en, no output vector, a reference of negative gain, no meter
+# current: each refused
+out=$(run wake_refused.sp)
+check wake_refused "$out" good_ready_us 1.8490 1.8500
+check wake_refused "$out" good_false_hits 0 0
+check wake_refused "$out" good_gain_dev_pct 11.6 11.73
+refused wake_refused "$out" late_ready_us no_wave_false_hits neg_ref_gain_dev_pct no_cur_gain_dev_pct
 # the operating-point guard (benches/meas/opcheck.sh) on logs written for it (tests/cases/opcheck):
 # a sound log passes silently; a fallback in the first or a later analysis, a log with no analysis,
 # an empty and a missing log are each refused with an error line
@@ -226,6 +350,77 @@ figrefused drc_disagree corners_a.rpt route_drc_3.rpt route_2.json
 figrefused drc_none_listed corners_a.rpt route_drc_0.rpt route_3.json
 figrefused no_drc_count corners_a.rpt route_drc_0.rpt route_nokey.json
 figrefused garbled_log corners_a.rpt route_drc_3.rpt route_garbled.json
+# the model's scripts on written inputs (tests/cases/model), through tests/measure/model.py (their own
+# functions; no ngspice or Icarus run). params.py: a deck's project includes written in, nested, the
+# blocks' own files left out, the kit's kept whole; an include loop and a missing include refused;
+# the figures of a log (the last value under each name), and a missing figure, a garbled number, nan,
+# inf, a transient-fallback log and ngspice's failing status each refused with an error line and no
+# figure. records.py: the S-curve fit on the normal integral itself (to half its grid step) and on
+# whole hits; the Rice comparison on rates at Rice's own (37 ns, 1 ms); twice Rice's rate at 3 sigma
+# (48 -> 96 hits) refused, three times it at 3.5 sigma with 30 hits refused and with 29 (under the
+# 30 the check needs) not; a line missing, unreadable or garbled, and a parameter that is no number,
+# each refused
+C=../cases/model
+mp() { python3 model.py "$@" 2>&1; }
+# mprefused CASE PATTERN ARGS...: a failing status, the script's error line (PATTERN) and no figure
+mprefused() {
+  local c="$1" pat="$2" o st ok=1; shift 2
+  o=$(mp "$@"); st=$?
+  if [ "$st" -ne 0 ] && printf '%s\n' "$o" | grep -q "$pat" && ! printf '%s\n' "$o" | grep -q '^[a-z_0-9]* = '; then ok=0; fi
+  tally $ok "$c: refused" "$c: not refused ('$o')"
+}
+out=$(mp expand $C/root benches/deck.sp)
+ok=1; [ "$(printf '%s\n' "$out" | sed "s|$PDK_ROOT|\$PDK_ROOT|")" = "$(cat $C/deck_expanded.txt)" ] && ok=0
+tally $ok "params expand: the deck as expected" "params expand: '$out'"
+mprefused params_include_loop '^model: include loop' expand $C/root benches/loop.sp
+mprefused params_include_missing '^model: no include file' expand $C/root benches/missing.sp
+out=$(mp parse $C/sound.log gain_mv_fc tpeak_ns base_mv)
+check params_parse "$out" gain_mv_fc 149.969 149.969
+check params_parse "$out" tpeak_ns 36.9022 36.9022
+check params_parse "$out" base_mv 0.0520548 0.0520548
+for c in no_tpeak garbled nan inf; do
+  mprefused params_$c '^model: figure' parse $C/$c.log gain_mv_fc tpeak_ns base_mv
+done
+out=$(mp deck $C/sound.log 0 gain_mv_fc tpeak_ns base_mv)
+check params_deck "$out" gain_mv_fc 149.969 149.969
+ok=1; [ "$(printf '%s\n' "$out" | sed -n '1,3p')" = "$(printf '| * model parameters: benches/deck.sp at this corner\n| .include header.lib\n| .include netlist.spice')" ] && ok=0
+tally $ok "params deck: its title, the header and the netlist first" "params deck: '$(printf '%s\n' "$out" | head -n 3)'"
+mprefused params_fallback 'transient fallback' deck $C/fallback.log 0 gain_mv_fc tpeak_ns base_mv
+mprefused params_status 'ngspice exited 1' deck $C/sound.log 1 gain_mv_fc tpeak_ns base_mv
+out=$(mp fit 0.6537 0.1123)
+check records_fit "$out" q50_fc 0.6512 0.6562
+check records_fit "$out" sigma_fc 0.1113 0.1133
+out=$(mp fit 0.8213 0.0517)
+check records_fit2 "$out" q50_fc 0.8188 0.8238
+check records_fit2 "$out" sigma_fc 0.0507 0.0527
+rdir=$tmp/records
+out=$(mp records $C/params.svh $C/scurve.txt $C/noisehit.txt $rdir); st=$?
+ok=1; [ "$st" -eq 0 ] && ! printf '%s\n' "$out" | grep -q '^FAIL' && ok=0
+tally $ok "records: no check fails" "records: '$out'"
+ok=1; grep -qx '# fit: q50_fc = 0.6550, sigma_fc = 0.1120 (699 e)' $rdir/scurve.csv \
+  && grep -qx '# model: threshold_fc = 0.6537, enc_fc = 0.1122 (700 e)' $rdir/scurve.csv && ok=0
+tally $ok "records: the fit 0.6550 / 0.1120 fC against 0.6537 / 0.1122" "records: '$(grep '^#' $rdir/scurve.csv)'"
+ok=1; grep -qx '3.0,50.47,48,1000.0,48000,47785,1.004' $rdir/noisehit.csv && grep -qx '1.0,16.82,2609,1000.0,2.609e+06,2.609e+06,1.000' $rdir/noisehit.csv && ok=0
+tally $ok "records: Rice's rate at 1 and 3 sigma" "records: '$(cat $rdir/noisehit.csv)'"
+out=$(mp records $C/params.svh $C/scurve.txt $C/noisehit_high.txt $rdir/high); st=$?
+ok=1; [ "$st" -ne 0 ] && printf '%s\n' "$out" | grep -q '^FAIL noise-hit rate at 3.0 sigma' && ok=0
+tally $ok "records: twice Rice's rate at 3 sigma fails" "records: twice Rice's rate not failed ('$out')"
+out=$(mp records $C/params.svh $C/scurve.txt $C/noisehit_30.txt $rdir/h30); st=$?
+ok=1; [ "$st" -ne 0 ] && printf '%s\n' "$out" | grep -q '^FAIL noise-hit rate at 3.5 sigma' && ok=0
+tally $ok "records: 30 hits at three times Rice's rate fail" "records: 30 hits at three times Rice's rate not failed ('$out')"
+out=$(mp records $C/params.svh $C/scurve.txt $C/noisehit_few.txt $rdir/few); st=$?
+ok=1; [ "$st" -eq 0 ] && ! printf '%s\n' "$out" | grep -q '^FAIL' && ok=0
+tally $ok "records: 29 hits are too few to fail" "records: 29 hits failed ('$out')"
+for c in scurve_short scurve_unread scurve_garbled; do
+  mprefused records_$c '^records: scurve' records $C/params.svh $C/$c.txt $C/noisehit.txt $rdir/$c
+done
+for c in noisehit_short noisehit_unread; do
+  mprefused records_$c '^records: noisehit' records $C/params.svh $C/scurve.txt $C/$c.txt $rdir/$c
+done
+sed 's/GF_ENC_E 700/GF_ENC_E 7OO/' $C/params.svh > $tmp/garbled.svh
+mprefused records_params_garbled '^records: .*GF_ENC_E is not a number' records $tmp/garbled.svh $C/scurve.txt $C/noisehit.txt $rdir/g
+grep -v GF_TPEAK_NS $C/params.svh > $tmp/short.svh
+mprefused records_params_missing '^records: .*GF_TPEAK_NS missing' records $tmp/short.svh $C/scurve.txt $C/noisehit.txt $rdir/m
 # the logic benches (benches/logic/run.sh) on a copy of the logic, the model and the benches: as it
 # stands both figures at 0; with ready's reset removed (tests/cases/logic/ready_no_reset.patch) the
 # reset test counts ready once in each of the 36 copies; with a figure's line gone, or a bench that
