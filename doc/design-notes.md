@@ -564,27 +564,27 @@ dumped from signoff's run folder) showed four causes; each fix below was run on 
     now says OK_SETTLE + 1 to 2; the logic is not changed.
 
 ## The benches' measurement code (benches/meas/*.ctl, tests/measure)
-120. **A later call of falls.ctl or settle.ctl with its input missing printed the earlier
+86. **A later call of falls.ctl or settle.ctl with its input missing printed the earlier
     waveform's figure** (tests/measure/falls_again.sp, settle_again.sp: 1 fall and 0.4605 us read
     again after the input was removed). Cause: a failed `let` leaves the vector of the same name
     standing, and both files removed none of their inner vectors, so the rest of the arithmetic ran
     on the earlier call's. Fix: each file removes its outputs and inner vectors first; so do all the
     measurement files since.
-121. **A threshold trial that could not be judged counted as a miss** (thresh's inline bisection,
+87. **A threshold trial that could not be judged counted as a miss** (thresh's inline bisection,
     tests/measure/thresh_missing.sp). ngspice takes `if` on a vector that does not exist as false,
     so a trial without its output vector moved the bracket up and the search printed a threshold.
     Fix (benches/meas/trial.ctl): the verdict sets the bracket only on a hit or a miss it has read;
     otherwise the bracket is left unset and bisect.ctl gives no further charge and no threshold.
-122. **The wake bench read ready from ready's first rise since t = 0** (tests/measure/wake.sp): a
+88. **The wake bench read ready from ready's first rise since t = 0** (tests/measure/wake.sp): a
     ready glitch before en read -0.15 us, which passes the 2 us maximum. Fix (ready.ctl): ready's
     first rise after en.
-123. **The wake bench's gain deviation could pass with signs wrong** (tests/measure/wake.sp,
+89. **The wake bench's gain deviation could pass with signs wrong** (tests/measure/wake.sp,
     wake_refused.sp): with both charges taken as magnitudes, a charge of the wrong sign read the
     deviation of a right one (11.667 % for 211.67 %), and a settled copy's peak below its baseline
     gave a negative reference gain and a deviation of -111.7 %, under any maximum. Fix
     (gaindev.ctl): the charges keep their sign; a reference gain that is not positive gives an
     error and no deviation. At a sound run both charges are positive, so the figures do not move.
-124. **Sign and order guards in the other measures.** A return ratio of the wrong sign read a phase
+90. **Sign and order guards in the other measures.** A return ratio of the wrong sign read a phase
     margin of 231.8 deg for 51.8, over the 45 deg minimum (pm.ctl now refuses a phase above 0 at the
     crossing); blk_comp took the output's first rise since t = 0 for the release, so an output
     starting low read 46.1 mV of hysteresis for 11.48 (trip.ctl: the first rise after the trip);
