@@ -5,7 +5,7 @@
 Reads, under BUILD_DIR (the --out folders of `make datasheet`'s signoff sim runs, corner tt):
   shapes/spec/shapes/tt/     shape_<q>.txt (time, sp - sn less baseline in mV) and run.log
                              (q_<q>_fc, peak_<q>_mv): pulse shapes and gain linearity
-  enc/spec/noise/*/          run.sp (.param cdet) and run.log (enc_e): ENC against detector C
+  enc/spec/noise/tt_cdet_*/  run.log (enc_e), the capacitance from the run's name: ENC against detector C
   wake/spec/wake/tt/         wake_waves.txt: the wake-up sequence
 and model/records/scurve.csv, model/records/noisehit.csv (`make records`). Writes pulse_shapes.png,
 linearity.png, enc_cdet.png, scurve.png, noisehit.png and wake.png into DOC_DIR; each names its run
@@ -74,6 +74,7 @@ def main():
     if len(sys.argv) != 3:
         die("usage: datasheet_plots.py BUILD_DIR DOC_DIR")
     build, doc = sys.argv[1], sys.argv[2]
+    os.makedirs(doc, exist_ok=True)
     src = "signoff sim signoff/goosefe.toml %s --corner tt, extracted core"
 
     # ---- pulse shapes and linearity
@@ -108,14 +109,14 @@ def main():
 
     # ---- ENC against detector capacitance
     pts = []
-    for run in sorted(glob.glob(os.path.join(build, "enc/spec/noise/*/run.sp"))):
-        m = re.search(r"^\.param cdet\s*=\s*([0-9.]+)p", open(run).read(), re.M)
+    for run in sorted(glob.glob(os.path.join(build, "enc/spec/noise/tt_cdet_*"))):
+        m = re.search(r"_cdet_([0-9.]+)p$", run)
         if not m:
-            die(run + ": no .param cdet")
-        e = figures(os.path.join(os.path.dirname(run), "run.log"), ["enc_e"])["enc_e"]
+            die(run + ": no detector capacitance in the run's name")
+        e = figures(os.path.join(run, "run.log"), ["enc_e"])["enc_e"]
         pts.append((float(m.group(1)), e))
-    if len(pts) < 3:
-        die("ENC against capacitance: %d runs, expected at least 3" % len(pts))
+    if len(pts) != 5:
+        die("ENC against capacitance: %d runs, expected 5 (5 to 30 pF)" % len(pts))
     pts.sort()
     fig, ax = plt.subplots(figsize=(6, 3.6))
     ax.plot([p[0] for p in pts], [p[1] for p in pts], "o-", label="noise bench, .noise")
