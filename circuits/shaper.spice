@@ -50,7 +50,7 @@ XRE si vss vss rppd w=0.5u l=913u
 * (270 um2 of rppd, about 50 fF), Ccb, Ccs, stage 2's input and the drawn wiring (about 31 fF on c1,
 * extracted). 330 kOhm gave 47 ns. The cmim is the kit's smallest (2 um, 6 fF): with the drawn
 * wiring, the 3.2 um one used before put the peaking time at 50 ns at ss_cold (pulse, extracted).
-XRD rdt c1 vss rppd w=0.5u l=540u
+XRD rdt c1 vss rppd w=0.5u l=507u
 XCD1 vdda c1 cap_cmim w=2u l=2u
 *
 * --- CB base bias: vb1 = Vbe + 50 uA x 11 kOhm (PTAT x rppd, so 0.55 V above a Vbe at every
@@ -151,8 +151,8 @@ XMT34 t3 nb vss vss sg13_hv_nmos w=2u l=2u
 * from the 45 ns row at ss_cold, before the comparator's own wiring was extracted.
 XRL3A vdda sn vss rppd w=1u l=310u
 XRL3B vdda sp vss rppd w=1u l=310u
-XCL3A vdda sn cap_cmim w=5.5u l=5.5u
-XCL3B vdda sp cap_cmim w=5.5u l=5.5u
+XCL3A vdda sn cap_cmim w=3.5u l=3.5u
+XCL3B vdda sp cap_cmim w=3.5u l=3.5u
 *
 * --- baseline holder (servo): two OTAs on one integrating node vint (Cint), which sets an NMOS sink
 * that pulls current out of si. d2a rising (c1 low, too much collector current) turns vint down and
@@ -174,8 +174,23 @@ XCL3B vdda sp cap_cmim w=5.5u l=5.5u
 * Pair w=10u l=5u: its offset (7 mV.um / sqrt(50 um2) x sqrt(2) = 1.4 mV) is the baseline's at
 * sp - sn; its gate capacitance (about 50 fF in weak inversion, mostly to the bulk, so it hardly
 * moves with the signal) is part of tau_i.
-XMS1 ds1 sn ts vss sg13_hv_nmos w=10u l=5u
-XMS2 vint sp ts vss sg13_hv_nmos w=10u l=5u
+XMS1 kc1 sn ts vss sg13_hv_nmos w=10u l=5u
+XMS2 kc2 sp ts vss sg13_hv_nmos w=10u l=5u
+* Cascodes on the pair's drains, gates on vcc (about 0.13 to 0.17 V above sp/sn's common mode, so the
+* pair keeps about 0.1 V of Vds at rest). A hit lifts sp by up to 0.5 V and the tail node ts follows it
+* through XMS2, whose channel charged ts's capacitance out of vint: 1.4 mV on vint, -25 mV at sp - sn
+* for microseconds after a 10 fC pulse, with the OTA dead until the 8 nA tail had pulled ts back
+* (dpulse, ss_cold, extracted). With the cascode, XMS2's drain cannot follow ts up: ts rises at most
+* about 0.1 V through the channel, and the pair's drains stay at one level in both modes.
+* w=4u l=2u: the pair's W/L, so their Vgs match at the tail's current (the drains then sit at
+* vcc - Vgs, about 0.1 V above ts).
+XMK1 ds1 vcc kc1 vss sg13_hv_nmos w=4u l=2u
+XMK2 vint vcc kc2 vss sg13_hv_nmos w=4u l=2u
+* vcc = VDDA - 5 uA x 130 kOhm: an nb unit into rppd, PTAT like the output's common mode (VDDA - 10 uA
+* x 80 kOhm), 0.15 x T/300 K above it. The gates draw no current; the cascodes' kicks are common to
+* both sides.
+XRCC vdda vcc vss rppd w=0.5u l=255u
+XMCC vcc nb vss vss sg13_hv_nmos w=2u l=2u
 * Mirror w=4u l=2u: 4.5 mV.um / sqrt(8 um2) x sqrt(2) = 2.2 mV of offset, which counts in full at
 * sp - sn (in weak inversion the pair's and the mirror's gm per current are equal): 0.015 fC. Small, so that
 * its pole (gm at 5 nA over its gate capacitance) stays well above the crossover: w=16u l=8u at
@@ -195,6 +210,16 @@ XMPB2 pbs nb_blr vss vss sg13_hv_nmos w=2u l=20u
 * w=1u l=500u the operating point failed in some mismatch samples (thresh, ss_cold and ff_hot), and
 * the transient fallback left the servo and the comparator unsettled; w=0.5u l=250u solved them.
 XMTS ts nb_blr vss vss sg13_hv_nmos w=0.5u l=250u
+* Boost: ten times the tail (an nb_blr unit at 1/50 of its W/L, about 80 nA) while bfg is high, that is
+* through the fast window and the 250 ns of bfg's fall after it. The fast OTA nulls d2 to within its
+* own systematic offset, which moves with VDDA (vf at vint's level against df1 a Vsg under VDDA):
+* +2.0 / -0.3 / -2.0 mV at d2 at ff_hot / tt / ss_cold (blrfast), 12 mV at sp - sn, which the awake
+* loop at 30 to 60 kHz left almost whole at the first pulse (wake, ff_hot: 5.6 %). Boosted, the awake
+* loop crosses over near 0.5 MHz and takes the step up in the few hundred ns after the hand-over; the
+* boost then fades with bfg's ramp, slowly enough that the mirror's Vsg moves back while the loop is
+* still fast. The switch sits at the source, away from ts.
+XMTB ts nb_blr tb vss sg13_hv_nmos w=0.5u l=25u
+XMSB tb bfg vss vss sg13_hv_nmos w=1u l=0.45u
 *
 * Fast OTA (while blr_fast): 15 uA (three nb_blr units), gm about 60 uS: crossover about 2.6 MHz,
 * so the reset-release step (x rises by Ib x Rf) settles within the fast window. It drives vint
@@ -214,8 +239,11 @@ XMF4 vf df1 vdda vdda sg13_hv_pmos w=40u l=2u
 * without the benches' 1 TOhm shunts). The delayed bfg pulls the gate to VDDA once the gate is open.
 XMFU df1 bfg vdda vdda sg13_hv_pmos w=1u l=0.45u
 * and its output vf, else floating between off devices behind the open gate (the operating point then
-* failed at ff_hot): at VDDA the open gate's leakage into vint is picoamperes, microvolts at d2.
-XMFV vf bfg vdda vdda sg13_hv_pmos w=1u l=0.45u
+* failed at ff_hot). vf is parked at qb (the Vbe stack, about 0.6 to 0.8 V, 50 Ohm), not at VDDA: at
+* VDDA the gate's PMOS XMGP had its source at its gate's level (Vgs = 0) and leaked about 5 nA into
+* vint at ff_hot (vint crept up by 0.26 mV in 0.5 us after the hand-over, wake, extracted); at qb
+* both halves of the gate are off by 0.6 V or more, and vf's swing is a third of what it was.
+XMFV vf bfg qb vdda sg13_hv_pmos w=1u l=0.45u
 XMTF1 tfs nb_blr vss vss sg13_hv_nmos w=2u l=2u
 XMTF2 tfs nb_blr vss vss sg13_hv_nmos w=2u l=2u
 XMTF3 tfs nb_blr vss vss sg13_hv_nmos w=2u l=2u

@@ -270,8 +270,8 @@ proc draw_shaper {} {
     shaper_cap XCREF 25.6 25.6 vdda c1ref
     shaper_cap XCBF 18 18 bfg vss
     shaper_cap XPD5 10.6 10.6 pdy vss
-    shaper_cap XCL3A 5.5 5.5 vdda sn
-    shaper_cap XCL3B 5.5 5.5 vdda sp
+    shaper_cap XCL3A 3.5 3.5 vdda sn
+    shaper_cap XCL3B 3.5 3.5 vdda sp
     shaper_cap XCD1 2 2 vdda c1
     shaper_endrow
 
@@ -291,9 +291,10 @@ proc draw_shaper {} {
     # --- resistor bank: straight segments under 46 um, one orientation; LVS merges each chain.
     # Loads side by side (RL3A/B, RL2A/B), Rdeg3 side by side. Each chain's light end last (right);
     # the bfg chain's ends away from sa (the servo's sink, whose charge reaches si).
-    shaper_row 14 88.2 {blr_fast bfg vdda sa c1ref qb t3 e2a rdt si vss c1}
+    shaper_row 14 74.7 {blr_fast bfg vdda sa c1ref qb t3 e2a rdt si vss c1}
     shaper_res rppd XRA 0.5 [expr {785.0/18}] 18 vss sa 2.0
     shaper_res rppd XRREF 0.5 42.25 4 vdda c1ref 2.0
+    shaper_res rppd XRCC 0.5 42.5 6 vdda vcc 2.0
     shaper_res rppd XRB 1 42 1 qb vb1 2.5
     shaper_res rppd XRDG3A 1 41.9 1 t3 e3a 2.5
     shaper_res rppd XRDG3B 1 41.9 1 t3 e3b 2.5
@@ -304,13 +305,14 @@ proc draw_shaper {} {
     shaper_res rppd XRL2B 0.5 [expr {98.0/3}] 3 vdda d2b 2.0
     shaper_res rhigh XRBF 0.5 38.5 4 blr_fast bfg 2.0
     shaper_res rppd XRE 0.5 45.65 20 vss si 2.0
-    shaper_res rppd XRD 0.5 45 12 rdt c1 2.0
+    shaper_res rppd XRD 0.5 42.25 12 rdt c1 2.0
     shaper_endrow {vb1 e2b vss d2a e3a qb e3b d2b vdda sn t3 sp}
 
     # --- NMOS row (D G S), body on vss through each ring
-    shaper_row 1 94.35
+    shaper_row 1 82.6
     shaper_mos n XMB1 2 2 pb nb vss
     shaper_mos n XMREF 2 2 c1ref nb vss
+    shaper_mos n XMCC 2 2 vcc nb vss
     shaper_mos n XMT31 2 2 t3 nb vss
     shaper_mos n XMT32 2 2 t3 nb vss
     shaper_mos n XMT33 2 2 t3 nb vss
@@ -325,6 +327,7 @@ proc draw_shaper {} {
     shaper_mos n XPI3 0.45 0.45 pdyb pdy vss
     shaper_mos n XPD4 1 10 pdy nb vss
     shaper_mos n XMSW 4 0.45 tf bfg tfs
+    shaper_mos n XMSB 1 0.45 tb bfg vss
     shaper_mos n XMF1 4 4 df1 d2b tf
     shaper_mos n XMF2 4 4 vf d2a tf
     shaper_mos n XMGN 1 0.45 vint blr_fast vf
@@ -335,17 +338,20 @@ proc draw_shaper {} {
     shaper_mos n XMPB1 1 0.45 ds1 rst pbs
     shaper_mos n XPCE 1 0.45 c1 pdd si
     shaper_endrow {c1 vss si vint pdd ds1 vdda d2a qb d2b df1 vf tf e2a e2b}
-    # the wide NMOS (the awake pair, the actuator) in a row of their own, so that the short
-    # devices' drops beside them stay short
-    shaper_row 1 254.0
-    shaper_mos n XMS1 10 5 ds1 sn ts
-    shaper_mos n XMS2 10 5 vint sp ts
+    # the wide NMOS (the awake OTA and the actuator) in a row of their own, so that the short
+    # devices' drops beside them stay short. The OTA's tail XMTS (250 um long) sits in the row
+    # beside its pair, so that the tail node ts is one short track: drawn in a row of its own, ts
+    # ran up a spine and carried about 40 fF of wiring, charged out of vint through XMS2 on every
+    # large hit. Each cascode beside its half of the pair (kc1, kc2 short).
+    shaper_row 1 -43.6
+    shaper_mos n XMTS 0.5 250 vss nb_blr ts
+    shaper_mos n XMTB 0.5 25 tb nb_blr ts
+    shaper_mos n XMK1 4 2 ds1 vcc kc1
+    shaper_mos n XMS1 10 5 kc1 sn ts
+    shaper_mos n XMS2 10 5 kc2 sp ts
+    shaper_mos n XMK2 4 2 vint vcc kc2
     shaper_mos n XMA 8 2 si vint sa
-    shaper_endrow {si vss sa vint ts ds1 vdda sp sn}
-    # the awake OTA's tail, 250 um long, alone
-    shaper_row 1 25.3
-    shaper_mos n XMTS 0.5 250 ts nb_blr vss
-    shaper_endrow
+    shaper_endrow {si vss sa vint kc2 ts kc1 ds1 vdda sp sn vcc}
 
     # --- PMOS row (D G S), body on vdda through each ring; the vb1 mirror beside its diode
     shaper_row 1 91.05
@@ -359,7 +365,7 @@ proc draw_shaper {} {
     shaper_mos p XPD3 1 0.45 pdy pdxb vdda
     shaper_mos p XMGP 1 0.45 vint blr_fastb vf
     shaper_mos p XMFU 1 0.45 df1 bfg vdda
-    shaper_mos p XMFV 1 0.45 vf bfg vdda
+    shaper_mos p XMFV 1 0.45 vf bfg qb
     shaper_mos p XMS3 4 2 ds1 ds1 vdda
     shaper_mos p XMS4 4 2 vint ds1 vdda
     shaper_endrow {blr_fastb vdda vint ds1 pb vb1 vss pdx pdxb pdd pdyb pdy vf df1 bfg}
@@ -373,8 +379,9 @@ proc draw_shaper {} {
     # --- spines: one vertical metal3 a net right of the rows, the ports at their tops
     set ports {si sp sn nb nb_blr rst blr_fast blr_fastb vdda vss}
     # the light nodes' spines nearest the rows, each between AC-quiet ones (t3 is common mode
-    # to stage 3's pair)
-    set nets {c1 vb1 si vss sa vint c1ref e2a e2b qb d2a e3a t3 e3b d2b vdda sn pb sp pdy ds1 rdt bfg df1 vf}
+    # to stage 3's pair); the bias spines nb and nb_blr between vdda and vcc, away from the nets
+    # that swing at the hand-over (vf beside nb put 7.6 fF on it, and its kick reached c1ref and vb1)
+    set nets {c1 vb1 si vss sa vint c1ref e2a e2b qb d2a e3a t3 e3b d2b vdda nb nb_blr vcc sn pb sp pdy ds1 rdt bfg df1 vf}
     foreach net $ports { if {[lsearch -exact $nets $net] < 0} { lappend nets $net } }
     foreach key $shaper_keys {
         set net [lindex $key 1]
