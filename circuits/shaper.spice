@@ -190,6 +190,9 @@ XMK2 vint vcc kc2 vss sg13_hv_nmos w=4u l=2u
 * x 80 kOhm), 0.15 x T/300 K above it. The gates draw no current; the cascodes' kicks are common to
 * both sides.
 XRCC vdda vcc vss rppd w=0.5u l=255u
+* 0.5 pF to VDDA: vf's parking (XMFV, below) moves about 0.1 pC onto vcc after the hand-over; with vcc's
+* wiring alone it dipped by 45 mV (wake, ff_hot, extracted).
+XCCC vcc vdda cap_cmim w=18u l=18u
 XMCC vcc nb vss vss sg13_hv_nmos w=2u l=2u
 * Mirror w=4u l=2u: 4.5 mV.um / sqrt(8 um2) x sqrt(2) = 2.2 mV of offset, which counts in full at
 * sp - sn (in weak inversion the pair's and the mirror's gm per current are equal): 0.015 fC. Small, so that
@@ -239,11 +242,12 @@ XMF4 vf df1 vdda vdda sg13_hv_pmos w=40u l=2u
 * without the benches' 1 TOhm shunts). The delayed bfg pulls the gate to VDDA once the gate is open.
 XMFU df1 bfg vdda vdda sg13_hv_pmos w=1u l=0.45u
 * and its output vf, else floating between off devices behind the open gate (the operating point then
-* failed at ff_hot). vf is parked at qb (the Vbe stack, about 0.6 to 0.8 V, 50 Ohm), not at VDDA: at
-* VDDA the gate's PMOS XMGP had its source at its gate's level (Vgs = 0) and leaked about 5 nA into
-* vint at ff_hot (vint crept up by 0.26 mV in 0.5 us after the hand-over, wake, extracted); at qb
-* both halves of the gate are off by 0.6 V or more, and vf's swing is a third of what it was.
-XMFV vf bfg qb vdda sg13_hv_pmos w=1u l=0.45u
+* failed at ff_hot). vf is parked at vcc (the cascodes' bias, 0.3 V above vint awake, VDDA parked), not at
+* VDDA: at VDDA the gate's PMOS XMGP had its source at its gate's level (Vgs = 0) and leaked about 5 nA
+* into vint at ff_hot (vint crept up by 0.26 mV in 0.5 us after the hand-over, wake, extracted); at vcc
+* both halves of the gate are off by 0.7 V or more. Parked at qb (the Vbe stack, floating in power-down)
+* the parked operating point of the wake bench failed at ff_hot.
+XMFV vf bfg vcc vdda sg13_hv_pmos w=1u l=0.45u
 XMTF1 tfs nb_blr vss vss sg13_hv_nmos w=2u l=2u
 XMTF2 tfs nb_blr vss vss sg13_hv_nmos w=2u l=2u
 XMTF3 tfs nb_blr vss vss sg13_hv_nmos w=2u l=2u

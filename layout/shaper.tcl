@@ -266,9 +266,10 @@ proc draw_shaper {} {
     # light (c1, si, sp/sn, d2a/d2b, the servo's and the delay's nodes) at their right ends: each
     # row's start x is set so that it ends at 277.2 um, the edge of Cint's row.
     # the small caps: c1's Cd1 nearest the spines
-    shaper_row 5 183.9 {c1 vss sn c1ref sp}
+    shaper_row 6 163.9 {c1 vss sn c1ref sp}
     shaper_cap XCREF 25.6 25.6 vdda c1ref
     shaper_cap XCBF 18 18 bfg vss
+    shaper_cap XCCC 18 18 vcc vdda
     shaper_cap XPD5 10.6 10.6 pdy vss
     shaper_cap XCL3A 3.5 3.5 vdda sn
     shaper_cap XCL3B 3.5 3.5 vdda sp
@@ -292,9 +293,11 @@ proc draw_shaper {} {
     # Loads side by side (RL3A/B, RL2A/B), Rdeg3 side by side. Each chain's light end last (right);
     # the bfg chain's ends away from sa (the servo's sink, whose charge reaches si).
     shaper_row 14 74.7 {blr_fast bfg vdda sa c1ref qb t3 e2a rdt si vss c1}
+    # vcc's chain first, its vcc end beside XRA's vss end: beside XRREF it put 13.6 fF between vcc
+    # and c1ref, and vf's parking kick on vcc reached stage 2's reference
+    shaper_res rppd XRCC 0.5 42.5 6 vdda vcc 2.0
     shaper_res rppd XRA 0.5 [expr {785.0/18}] 18 vss sa 2.0
     shaper_res rppd XRREF 0.5 42.25 4 vdda c1ref 2.0
-    shaper_res rppd XRCC 0.5 42.5 6 vdda vcc 2.0
     shaper_res rppd XRB 1 42 1 qb vb1 2.5
     shaper_res rppd XRDG3A 1 41.9 1 t3 e3a 2.5
     shaper_res rppd XRDG3B 1 41.9 1 t3 e3b 2.5
@@ -312,7 +315,6 @@ proc draw_shaper {} {
     shaper_row 1 82.6
     shaper_mos n XMB1 2 2 pb nb vss
     shaper_mos n XMREF 2 2 c1ref nb vss
-    shaper_mos n XMCC 2 2 vcc nb vss
     shaper_mos n XMT31 2 2 t3 nb vss
     shaper_mos n XMT32 2 2 t3 nb vss
     shaper_mos n XMT33 2 2 t3 nb vss
@@ -337,6 +339,8 @@ proc draw_shaper {} {
     shaper_mos n XMT2B2 2 2 e2b nb vss
     shaper_mos n XMPB1 1 0.45 ds1 rst pbs
     shaper_mos n XPCE 1 0.45 c1 pdd si
+    # vcc's nb unit last, so that its track is short and not beside c1ref's (13.6 fF there)
+    shaper_mos n XMCC 2 2 vcc nb vss
     shaper_endrow {c1 vss si vint pdd ds1 vdda d2a qb d2b df1 vf tf e2a e2b}
     # the wide NMOS (the awake OTA and the actuator) in a row of their own, so that the short
     # devices' drops beside them stay short. The OTA's tail XMTS (250 um long) sits in the row
@@ -365,7 +369,7 @@ proc draw_shaper {} {
     shaper_mos p XPD3 1 0.45 pdy pdxb vdda
     shaper_mos p XMGP 1 0.45 vint blr_fastb vf
     shaper_mos p XMFU 1 0.45 df1 bfg vdda
-    shaper_mos p XMFV 1 0.45 vf bfg qb
+    shaper_mos p XMFV 1 0.45 vf bfg vcc
     shaper_mos p XMS3 4 2 ds1 ds1 vdda
     shaper_mos p XMS4 4 2 vint ds1 vdda
     shaper_endrow {blr_fastb vdda vint ds1 pb vb1 vss pdx pdxb pdd pdyb pdy vf df1 bfg}
