@@ -213,18 +213,16 @@ XMPB2 pbs nb_blr vss vss sg13_hv_nmos w=2u l=20u
 * w=1u l=500u the operating point failed in some mismatch samples (thresh, ss_cold and ff_hot), and
 * the transient fallback left the servo and the comparator unsettled; w=0.5u l=250u solved them.
 XMTS ts nb_blr vss vss sg13_hv_nmos w=0.5u l=250u
-* Boost: about twenty times the tail (an nb_blr unit at 1/25 of its W/L, about 160 nA) while bf2, the
-* middle of bfg's RC ladder (about half of bfg), is high: through the fast window and about 150 ns
-* after it. The fast OTA nulls d2 to within its own systematic offset, which moves with VDDA (vf at
-* vint's level against df1 a Vsg under VDDA): +2.0 / -0.3 / -2.0 mV at d2 at ff_hot / tt / ss_cold
-* (blrfast), 12 mV at sp - sn, which the awake loop at 30 to 60 kHz left almost whole at the first
-* pulse (its tail node was still high from the wake-up, too). Boosted, the awake loop crosses over
-* near 1 MHz and takes the step up after the hand-over; the boost then fades with bf2's ramp, while
-* the loop is still fast, so the mirror's Vsg moves back without leaving its charge on vint, and it
-* is off well before the first pulse (gated by bfg, it was still on at the pulse at count 63: 5.1 %,
-* wake, ff_hot). The switch sits at the source, away from ts.
-XMTB ts nb_blr tb vss sg13_hv_nmos w=0.5u l=12.5u
-XMSB tb bf2 vss vss sg13_hv_nmos w=1u l=0.45u
+* Boost: about ten times the tail (an nb_blr unit at 1/50 of its W/L, about 80 nA) while bfg is high:
+* through the fast window and the 250 ns of bfg's fall after it. The fast OTA nulls d2 to within its
+* own systematic offset, which moves with VDDA (vf at vint's level against df1 a Vsg under VDDA):
+* +2.0 / -0.3 / -2.0 mV at d2 at ff_hot / tt / ss_cold (blrfast), 12 mV at sp - sn, which the awake
+* loop at 30 to 60 kHz left almost whole at the first pulse (its tail node was also still high from
+* the wake-up). Boosted, the awake loop crosses over near 0.5 MHz and takes the step up in the few
+* hundred ns after the hand-over; the boost fades with bfg's ramp, slowly enough that the mirror's Vsg
+* moves back while the loop is still fast. The switch sits at the source, away from ts.
+XMTB ts nb_blr tb vss sg13_hv_nmos w=0.5u l=25u
+XMSB tb bfg vss vss sg13_hv_nmos w=1u l=0.45u
 *
 * Fast OTA (while blr_fast): 15 uA (three nb_blr units), gm about 60 uS: crossover about 2.6 MHz,
 * so the reset-release step (x rises by Ib x Rf) settles within the fast window. It drives vint

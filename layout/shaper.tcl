@@ -307,8 +307,6 @@ proc draw_shaper {} {
     shaper_res rppd XRL2A 0.5 [expr {98.0/3}] 3 vdda d2a 2.0
     shaper_res rppd XRL2B 0.5 [expr {98.0/3}] 3 vdda d2b 2.0
     shaper_res rhigh XRBF 0.5 38.5 4 blr_fast bfg 2.0
-    # bf2, the ladder's middle (the boost's switch), from the joint of its second and third segments
-    shaper_resend XRBF_1/R2 -1 bf2
     shaper_res rppd XRE 0.5 45.65 20 vss si 2.0
     shaper_res rppd XRD 0.5 42.25 12 rdt c1 2.0
     shaper_endrow {vb1 e2b vss d2a e3a qb e3b d2b vdda sn t3 sp}
@@ -331,7 +329,7 @@ proc draw_shaper {} {
     shaper_mos n XPI3 0.45 0.45 pdyb pdy vss
     shaper_mos n XPD4 1 10 pdy nb vss
     shaper_mos n XMSW 4 0.45 tf bfg tfs
-    shaper_mos n XMSB 1 0.45 tb bf2 vss
+    shaper_mos n XMSB 1 0.45 tb bfg vss
     shaper_mos n XMF1 4 4 df1 d2b tf
     shaper_mos n XMF2 4 4 vf d2a tf
     shaper_mos n XMGN 1 0.45 vint blr_fast vf
@@ -349,9 +347,9 @@ proc draw_shaper {} {
     # beside its pair, so that the tail node ts is one short track: drawn in a row of its own, ts
     # ran up a spine and carried about 40 fF of wiring, charged out of vint through XMS2 on every
     # large hit. Each cascode beside its half of the pair (kc1, kc2 short).
-    shaper_row 1 -31.1
+    shaper_row 1 -43.6
     shaper_mos n XMTS 0.5 250 vss nb_blr ts
-    shaper_mos n XMTB 0.5 12.5 tb nb_blr ts
+    shaper_mos n XMTB 0.5 25 tb nb_blr ts
     shaper_mos n XMK1 4 2 ds1 vcc kc1
     shaper_mos n XMS1 10 5 kc1 sn ts
     shaper_mos n XMS2 10 5 kc2 sp ts
