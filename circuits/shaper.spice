@@ -20,7 +20,11 @@
 *   Awake, every offset up to sp - sn is removed (Rpz's DC current, Rd/Re spread, stages 2 and 3);
 *   the servo's own (1.4 mV at sp - sn) stays in the threshold spread. The fast OTA nulls d2, so at
 *   the hand-over the baseline steps by stage 3's offset (1.3 mV x 5.9 at sp - sn, a random figure
-*   in each channel), which the awake loop takes up over its 3 to 5 us.
+*   in each channel) and by the fast OTA's systematic offset (up to 12 mV at sp - sn at the corners):
+*   the awake OTA runs at ten times its tail through the fast window and bfg's fall after it, so its
+*   loop takes the step up before the first pulse, and at its own tail after that.
+*   A hit must not move the baseline: the awake OTA's pair is cascoded (vcc), so its tail node cannot
+*   follow sp up and draw charge out of vint, and the tail sits beside the pair (ts short).
 *
 * Noise at si (a current there is a charge at the CSA input, Cd = Cf): 4kT/Re + 4kT/Ra + 4kT/Rd
 *   = (0.19^2 + 0.20^2 + 0.25^2)^0.5 = 0.37 pA/rtHz, plus Rpz (0.13 pA/rtHz).
@@ -50,6 +54,8 @@ XRE si vss vss rppd w=0.5u l=913u
 * (270 um2 of rppd, about 50 fF), Ccb, Ccs, stage 2's input and the drawn wiring (about 31 fF on c1,
 * extracted). 330 kOhm gave 47 ns. The cmim is the kit's smallest (2 um, 6 fF): with the drawn
 * wiring, the 3.2 um one used before put the peaking time at 50 ns at ss_cold (pulse, extracted).
+* 258 kOhm (l=507u, was 540u) with CL3 at 3.5 um: the peaking time about 6 % shorter (31.5 -> 29.8 ns
+* at ff_hot, 42.6 -> 40.3 ns at ss_cold), which shortens the walk and a large pulse's tail.
 XRD rdt c1 vss rppd w=0.5u l=507u
 XCD1 vdda c1 cap_cmim w=2u l=2u
 *

@@ -6,7 +6,8 @@
 #   three rows of cap_cmim (XCB1's nine units, XCINT's eleven, then the small caps)
 #   the npn13G2 row (the Vbe stack, stage 3's sixteen, stage 2's pair, the CB input)
 #   the resistor bank (every rppd and the rhigh chain, as straight series segments)
-#   the NMOS row, the wide NMOS, XMTS alone (250 um long), the PMOS row, the wide PMOS
+#   the NMOS row, the wide NMOS (with the awake OTA's 250 um tail XMTS and its boost beside the pair),
+#   the PMOS row, the wide PMOS
 # Wiring: every row has a routing channel above it (and, where pins leave downwards, one below)
 # of horizontal metal4 tracks, one a net. A pin reaches its net's track on a vertical metal3 drop
 # (devices use metal1/metal2, the MIM plates metal5/TopMetal1, so metal3 and metal4 cross them);

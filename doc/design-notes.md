@@ -521,3 +521,64 @@ dumped from signoff's run folder) showed four causes; each fix below was run on 
     so one copy's firing also kicks another's bias). The delays quoted in entry 78 come from the
     bench's pulse pass on its own (the same deck from pass 1 on, with the first copy only; its
     delays are about 2.8 ns shorter than the whole bench's, the same spread).
+
+## The shaper after a large hit, and its hand-over (dpulse, wake benches; extracted core)
+90. **The baseline sat 25 mV low for microseconds after a 10 fC hit** (dpulse, ss_cold, extracted
+    core, commit 590d97b: walks 16.5 / 18.2 / 18.6 ns at 0.3 / 0.5 / 1 us, the 1.25 fC hit 1.7 /
+    3.4 / 3.8 ns later than alone). Cause, from a transient of 10 fC then 1.25 fC 1 us later (same
+    deck and netlist): not the CR-RC nor a stage, but the awake OTA. As sp rose by 0.5 V its tail
+    node ts followed it through XMS2, whose channel charged ts's capacitance (about 70 fF: 40 fF of
+    wiring, since the 250 um tail was drawn in a row of its own and ts ran up a spine) out of vint:
+    vint fell by 1.4 mV, sp - sn by 25 mV, and the pair then stayed off until the 8 nA tail had
+    pulled ts back (2 to 4 us). What stays at 1 us, same deck: as drawn -25.9 mV; ts's wiring
+    removed -5.0 mV; with cascodes on the pair's drains as well (gates at 1.08 V) -1.9 mV; twice
+    Cint instead -2.5 mV; half the tail -5.0 mV (ts comes back later). Fix (circuits/shaper.spice,
+    layout/shaper.tcl): the tail XMTS in the wide NMOS row beside the pair (ts 40 -> 7 fF of
+    wiring, ts to vint 2.1 -> 0.15 fF); cascodes XMK1/XMK2 (the pair's W/L) with their gates at
+    vcc = VDDA - 5 uA x 130 kOhm (an nb unit into rppd, 0.15 V x T/300 K above the output's common
+    mode), so ts rises only about 0.1 V through the channel. dpulse, ss_cold: 12.5 / 14.4 / 14.9 ns.
+91. **A servo blind to large signals did not converge** (op of the dpulse deck, ss_cold): the
+    cascodes' gates cross-coupled (XMS2's cascode on sn, XMS1's on sp), so that the OTA gives no
+    current once |sp - sn| passes about 0.1 V. Dynamic and true gmin and source stepping failed at
+    w=20u and w=40u (l=0.5u). Cause: beyond that range vint has no DC current at all, so the
+    operating point is not unique; the same dead zone would leave a large baseline error (a leakage
+    step, a hand-over) uncorrected for good. Not kept.
+92. **Walk margin: the peaking time about 6 % shorter.** Rd 540 -> 507 um (275 -> 258 kOhm) and
+    CL3 5.5 -> 3.5 um: pulse at ff_hot 31.5 -> 29.8 ns (row 28 to 45), ss_cold 42.6 -> 40.3 ns
+    (dpulse's gain step); dpulse at ss_cold 12.5 / 13.9 / 14.2 ns, tt 11.2 / 11.8 / 12.2 ns.
+93. **80 fC then 2 fC 0.3 us later at ss_cold: the 2 fC pulse gives no hit of its own** (dpulse
+    at qbig=80 qsmall=2, ss_cold, 2 of 3 pairs; 3 of 3 at tt). Cause: at 0.3 us the 80 fC pulse's
+    tail is still 108 mV at sp - sn against a threshold of 100 mV, so the comparator has not
+    released when the 2 fC pulse adds to it (the old layout released at 80 mV, 0.3 us after).
+    What brought it under before was the undershoot of note 90, the same for 10 fC as for 80 fC
+    (the pumped charge does not grow with the charge), which cost the 1.25 fC hit 3.8 ns at 1 us.
+    The tail is not the CR-RC alone: c1 is still 1.6 mV low 0.3 us after the 80 fC step and
+    1.4 mV at 0.4 us, with the CSA's x recovering from its clipped swing (0.46 V) and si and vb1
+    already back, so it is most likely the CSA's recovery from saturation, which the pole-zero
+    does not cancel (transient of 80 fC then 2 fC, ss_cold, threshold 100 mV, commit 02a7d37).
+    A larger awake tail would answer the longer saturation (slew charge grows with the time over
+    the OTA's range, about 2x for 80 fC) but costs the 1 us walk at 10 fC about as much. Open.
+94. **wake_gain at ff_hot: three causes** (wake, ff_hot, extracted core; copies of the netlist
+    with one change each). (a) vf parked at VDDA after the hand-over put the gate's PMOS XMGP at
+    Vgs = 0, and it leaked about 5 nA into vint (vint crept up by 0.2 mV in 0.4 us); (b) vf's spine
+    beside nb's (7.6 fF) kicked nb by vf's 1 V swing, and nb moved c1ref by -4.6 mV and vb1 by
+    +5.5 mV for a few hundred ns; (c) the fast OTA nulls d2 at its own systematic offset, +2.05 /
+    -0.30 / -2.01 mV at ff_hot / tt / ss_cold (blrfast's d2_fast_mv; awake 0.12 / 0.03 / -0.04 mV,
+    blr), 12 mV at sp - sn at the extreme corners, which the awake loop (58 kHz at ff_hot, its tail
+    node still 0.3 V high from the wake-up) left almost whole at the pulse. Fix: the bias spines nb
+    and nb_blr between vdda and vcc; vf parked at vcc through a weak PMOS (w=0.45u l=20u, XMFV);
+    a boost of the awake tail (XMTB, about 80 nA, its switch XMSB on bfg), so that through the fast
+    window and bfg's 250 ns fall the awake loop runs near 0.5 MHz and takes the step up. wake at
+    ff_hot, counts 60 / 0 / 63: 7.2 / 6.2 / 7.4 % before, 4.2 / 2.9 / 4.6 % after, no false hit.
+95. **What did not work on the hand-over** (wake and blrfast, ff_hot and ss_cold, extracted
+    copies). The fast OTA's offset: its mirror at w=80u l=4u, its pair at w=8u l=8u, a
+    self-cascode on its pair, all three: d2_fast_mv at ss_cold -2.01 -> -1.87 / -1.28 / -1.38 /
+    -1.31 mV (op of blrfast); its tail node sits at 0.17 V at ss_cold, with no room for a cascode.
+    vf parked at qb (the Vbe stack, which floats in power-down): the parked operating point failed
+    at ff_hot once the boost was added. vf parked at vcc through a w=1u l=0.45u PMOS: its 0.1 pC
+    dipped vcc by 45 mV, and XRCC and XMCC drawn beside XRREF and XMREF put 13.6 fF between vcc and
+    c1ref, so the dip reached stage 2's reference (-25 mV at sp - sn just before the pulse); fixed
+    by the weak PMOS, 0.5 pF on vcc (XCCC) and XMCC at the NMOS row's end. The boost switched by
+    bf2, the middle of bfg's RC ladder (off sooner): bf2 halves at once as blr_fast falls, and its
+    step through its new tracks gave a 170 mV excursion and a false hit. Twice the boost (1/25):
+    the parked operating point failed at ff_hot.
