@@ -545,7 +545,11 @@ dumped from signoff's run folder) showed four causes; each fix below was run on 
     step, a hand-over) uncorrected for good. Not kept.
 92. **Walk margin: the peaking time about 6 % shorter.** Rd 540 -> 507 um (275 -> 258 kOhm) and
     CL3 5.5 -> 3.5 um: pulse at ff_hot 31.5 -> 29.8 ns (row 28 to 45), ss_cold 42.6 -> 40.3 ns
-    (dpulse's gain step); dpulse at ss_cold 12.5 / 13.9 / 14.2 ns, tt 11.2 / 11.8 / 12.2 ns.
+    (dpulse's gain step); dpulse at ss_cold 12.5 / 13.9 / 14.2 ns, tt 11.2 / 11.8 / 12.2 ns. With
+    the rest of notes 94 and 95 (commit c291b1d): pulse 35.2 / 40.8 / 30.0 ns and 150 / 143 /
+    153 mV/fC at tt / ss_cold / ff_hot; ENC 874 / 838 / 912 e (878 / 836 / 922 e before); walk
+    11.8 / 14.1 / 9.7 ns; dpulse 11.1 / 12.1 / 12.3 ns at tt, 12.7 / 14.2 / 14.6 ns at ss_cold,
+    9.8 / 10.2 / 10.3 ns at ff_hot.
 93. **80 fC then 2 fC 0.3 us later at ss_cold: the 2 fC pulse gives no hit of its own** (dpulse
     at qbig=80 qsmall=2, ss_cold, 2 of 3 pairs; 3 of 3 at tt). Cause: at 0.3 us the 80 fC pulse's
     tail is still 108 mV at sp - sn against a threshold of 100 mV, so the comparator has not
@@ -569,7 +573,15 @@ dumped from signoff's run folder) showed four causes; each fix below was run on 
     and nb_blr between vdda and vcc; vf parked at vcc through a weak PMOS (w=0.45u l=20u, XMFV);
     a boost of the awake tail (XMTB, about 80 nA, its switch XMSB on bfg), so that through the fast
     window and bfg's 250 ns fall the awake loop runs near 0.5 MHz and takes the step up. wake at
-    ff_hot, counts 60 / 0 / 63: 7.2 / 6.2 / 7.4 % before, 4.2 / 2.9 / 4.6 % after, no false hit.
+    ff_hot, counts 60 / 0 / 63: 7.2 / 6.2 / 7.4 % before, 4.2 / 2.9 / 4.6 % after, no false hit
+    (extracted core, commit c291b1d). Not a clean fix: the boosted OTA also integrates the
+    excursion that the blr_fast edge itself gives (about 100 mV at sp - sn for 50 ns, a charge of
+    about 0.6 fC into si at the edge, note 70), which leaves the baseline about 10 mV low; at
+    ff_hot that offsets the fast OTA's +12 mV, at tt it is what is left (wake at tt: 4.0 / 3.2 /
+    4.1 %, from 0.5 / 2.2 / 0.04 %), and at ss_cold it adds to the fast OTA's -12 mV: the first
+    pulse's gain would be 134 / 137 / 130 mV/fC against 143 mV/fC (-6 / -4 / -9 %; no hit yet
+    there, the comparator's tail bias, note 72). Open: the fast OTA's null must not move with VDDA
+    (its diode node a Vsg under VDDA, its output at vint's level), and the edge's charge into si.
 95. **What did not work on the hand-over** (wake and blrfast, ff_hot and ss_cold, extracted
     copies). The fast OTA's offset: its mirror at w=80u l=4u, its pair at w=8u l=8u, a
     self-cascode on its pair, all three: d2_fast_mv at ss_cold -2.01 -> -1.87 / -1.28 / -1.38 /
