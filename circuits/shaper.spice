@@ -187,7 +187,7 @@ XMS2 kc2 sp ts vss sg13_hv_nmos w=10u l=5u
 * through XMS2, whose channel charged ts's capacitance out of vint: 1.4 mV on vint, -25 mV at sp - sn
 * for microseconds after a 10 fC pulse, with the OTA dead until the 8 nA tail had pulled ts back
 * (dpulse, ss_cold, extracted). With the cascode, XMS2's drain cannot follow ts up: ts rises at most
-* about 0.1 V through the channel, and the pair's drains stay at one level in both modes.
+* about 0.1 V through the channel (dpulse at 1 us after 10 fC, ss_cold: -26 -> -2 mV, note 90).
 * w=4u l=2u: the pair's W/L, so their Vgs match at the tail's current (the drains then sit at
 * vcc - Vgs, about 0.1 V above ts).
 XMK1 ds1 vcc kc1 vss sg13_hv_nmos w=4u l=2u
@@ -248,11 +248,12 @@ XMF4 vf df1 vdda vdda sg13_hv_pmos w=40u l=2u
 * without the benches' 1 TOhm shunts). The delayed bfg pulls the gate to VDDA once the gate is open.
 XMFU df1 bfg vdda vdda sg13_hv_pmos w=1u l=0.45u
 * and its output vf, else floating between off devices behind the open gate (the operating point then
-* failed at ff_hot). vf is parked at vcc (the cascodes' bias, 0.3 V above vint awake, VDDA parked), not at
-* VDDA: at VDDA the gate's PMOS XMGP had its source at its gate's level (Vgs = 0) and leaked about 5 nA
-* into vint at ff_hot (vint crept up by 0.26 mV in 0.5 us after the hand-over, wake, extracted); at vcc
-* both halves of the gate are off by 0.7 V or more. Parked at qb (the Vbe stack, floating in power-down)
-* the parked operating point of the wake bench failed at ff_hot.
+* failed at ff_hot). vf is parked at vcc (the cascodes' bias; VDDA in power-down), not at VDDA: at VDDA
+* the gate's PMOS XMGP had its source at its gate's level (Vgs = 0) and leaked about 5 nA into vint at
+* ff_hot (vint crept up by 0.26 mV in 0.5 us after the hand-over, wake, extracted). vcc is within
+* 0.2 V of vint at every corner (1.20 against 1.04 V at ff_hot, 1.08 against 1.17 V at ss_cold), so
+* both halves of the gate stay off by 0.45 V or more. Parked at qb (the Vbe stack, floating in
+* power-down) the parked operating point of the wake bench failed at ff_hot.
 * Weak (w=0.45u l=20u): vf's 0.1 pC moves onto vcc over microseconds, not in 50 ns (a 45 mV dip of vcc
 * that reached stage 2 through its wiring, 3 % of the first pulse's gain at count 63, wake, ff_hot).
 XMFV vf bfg vcc vdda sg13_hv_pmos w=0.45u l=20u
