@@ -77,7 +77,7 @@ save en ready vddd out in thsrc vthp vthn pkr bsr qr i(vq) i(vqr) xch.sp xch.sn 
 save xch.xsh.vint xch.xsh.c1 xch.rst xch.blr_fast xch.gate xch.vcasc
 * every npn13G2 of the channel: collector and emitter (the diodes' Vce is their Vbe)
 save xch.si xch.xsh.d2a xch.xsh.e2a xch.xsh.d2b xch.xsh.e2b xch.xsh.e3a xch.xsh.e3b
-save xch.xsh.qb
+save xch.xsh.qb xch.xcmp.nt xch.xcmp.ta xch.xcmp.tb xch.xcmp.h xch.nb
 save xch.xbias.c1 xch.xbias.e1 xch.xbias.c2 xch.xbias.e2 xch.xbias.vb1 xch.xbias.vb2
 tran 0.5n 3.4u 0 1n
 let vh = v(vddd)[0]/2

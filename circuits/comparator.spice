@@ -34,6 +34,20 @@ XR1  pr  nb  vss  vss  sg13_hv_nmos w=2u l=2u ng=1    ; unit: 5 uA from nb
 XR2  pr  pr  vdda vdda sg13_hv_pmos w=4u l=4u ng=1    ; PMOS diode, long for a quiet copy
 XR3  nt  pr  vdda vdda sg13_hv_pmos w=2u l=4u ng=1    ; 2.5 uA into the tail diode
 XT0  nt  nt  vss  vss  sg13_hv_nmos w=40u l=8u ng=4   ; tail diode, 1/4 of a tail unit (same W/L density)
+* --- start: nt carries the gates of the four tails, XT0 and XHT (about 17 pF); from XR3's 2.5 uA alone
+* --- it took 3 to 4 us to reach its level (0.54 V of 0.72 V at 2.4 us at ss_cold, ready at 2.0 us:
+* --- the first pulse after ready gave no hit). While the channel is masked (gate low: from enable to
+* --- ready) XK1 adds 7 x 2.5 uA and XK3 takes 7 x XT0's share at XT0's Vgs, so nt charges 8 times
+* --- faster and settles at its working level, not above it: at ready XK2 and XK4 open and nt stays
+* --- where it was (comparator alone, schematic, nb on at 0.3 us, ready at 2 us: nt 0.718 / 0.648 /
+* --- 0.573 V masked, from 0.8 us on, against 0.718 / 0.646 / 0.570 V awake at ss_cold / tt / ff_hot).
+* --- XK1 is a copy of pr like XR3, so in power-down (pr at VDDA) the start draws nothing.
+XK1  kn  pr  vdda vdda sg13_hv_pmos w=14u l=4u ng=2   ; 7 x XR3: 17.5 uA
+XK2  nt  gate kn  vdda sg13_hv_pmos w=4u l=0.45u ng=1 ; closed while masked (gate low)
+XK3  nt  nt  kq   vss  sg13_hv_nmos w=110u l=2u ng=10 ; start diode: W/L 55 at l=2u gives XT0's Vgs at 7 x
+XK4  kq  gateb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ; closed while masked (gateb high)
+XKIp gateb gate vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 ; gateb = NOT gate
+XKIn gateb gate vss  vss  sg13_hv_nmos w=0.5u l=0.45u ng=1
 * tails: 2 units each = 20 uA (gm and side current for speed). W/L 40 a tail (was 5): the tail
 * saturates at about 0.15 V instead of 0.27 V (ss_cold), which is what sets the low end of the input
 * common-mode range (pair Vgs 0.77 V at ss_cold + tail Vdsat); l=8u keeps the output resistance, so
