@@ -34,20 +34,6 @@ XR1  pr  nb  vss  vss  sg13_hv_nmos w=2u l=2u ng=1    ; unit: 5 uA from nb
 XR2  pr  pr  vdda vdda sg13_hv_pmos w=4u l=4u ng=1    ; PMOS diode, long for a quiet copy
 XR3  nt  pr  vdda vdda sg13_hv_pmos w=2u l=4u ng=1    ; 2.5 uA into the tail diode
 XT0  nt  nt  vss  vss  sg13_hv_nmos w=40u l=8u ng=4   ; tail diode, 1/4 of a tail unit (same W/L density)
-* --- start: nt carries the gates of the four tails, XT0 and XHT (about 17 pF); from XR3's 2.5 uA alone
-* --- it took 3 to 4 us to reach its level (0.54 V of 0.72 V at 2.4 us at ss_cold, ready at 2.0 us:
-* --- the first pulse after ready gave no hit). While the channel is masked (gate low: from enable to
-* --- ready) XK1 adds 7 x 2.5 uA and XK3 takes 7 x XT0's share at XT0's Vgs, so nt charges 8 times
-* --- faster and settles at its working level, not above it: at ready XK2 and XK4 open and nt stays
-* --- where it was (comparator alone, schematic, nb on at 0.3 us, ready at 2 us: nt 0.718 / 0.648 /
-* --- 0.573 V masked, from 0.8 us on, against 0.718 / 0.646 / 0.570 V awake at ss_cold / tt / ff_hot).
-* --- XK1 is a copy of pr like XR3, so in power-down (pr at VDDA) the start draws nothing.
-XK1  kn  pr  vdda vdda sg13_hv_pmos w=14u l=4u ng=2   ; 7 x XR3: 17.5 uA
-XK2  nt  gate kn  vdda sg13_hv_pmos w=4u l=0.45u ng=1 ; closed while masked (gate low)
-XK3  nt  nt  kq   vss  sg13_hv_nmos w=110u l=2u ng=10 ; start diode: W/L 55 at l=2u gives XT0's Vgs at 7 x
-XK4  kq  gateb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ; closed while masked (gateb high)
-XKIp gateb gate vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 ; gateb = NOT gate
-XKIn gateb gate vss  vss  sg13_hv_nmos w=0.5u l=0.45u ng=1
 * tails: 2 units each = 20 uA (gm and side current for speed). W/L 40 a tail (was 5): the tail
 * saturates at about 0.15 V instead of 0.27 V (ss_cold), which is what sets the low end of the input
 * common-mode range (pair Vgs 0.77 V at ss_cold + tail Vdsat); l=8u keeps the output resistance, so
@@ -57,6 +43,25 @@ XTA1 ta  nt  vss  vss  sg13_hv_nmos w=160u l=8u ng=16 ; signal-pair tail, unit 1
 XTA2 ta  nt  vss  vss  sg13_hv_nmos w=160u l=8u ng=16 ; signal-pair tail, unit 2
 XTB1 tb  nt  vss  vss  sg13_hv_nmos w=160u l=8u ng=16 ; threshold-pair tail, unit 1
 XTB2 tb  nt  vss  vss  sg13_hv_nmos w=160u l=8u ng=16 ; threshold-pair tail, unit 2
+
+* --- start: nt carries the gates of the four tails, XT0 and XHT (about 17 pF); from XR3's 2.5 uA alone
+* --- it took 3 to 4 us to reach its level (0.54 V of 0.72 V at 2.4 us at ss_cold, ready at 2.0 us:
+* --- the first pulse after ready gave no hit). While the channel is masked (gate low: from enable to
+* --- ready) XK1 adds 7 x 2.5 uA and XK3, a diode then, takes it at XT0's Vgs, so nt charges 8 times
+* --- faster and settles at its working level, not above it; at ready XK2 opens, XK5 turns XK3 off,
+* --- and nt stays where it was (comparator alone, schematic, nb on at 0.3 us, ready at 2 us: nt
+* --- 0.720 / 0.648 / 0.574 V masked, from 0.8 us on, against 0.718 / 0.646 / 0.570 V awake at
+* --- ss_cold / tt / ff_hot, within 1 mV of it 0.4 us after ready).
+* --- XK3's switches are on its gate (no current, so no drop), and every node of the start is driven
+* --- in every state. XK1 is a copy of pr like XR3, so in power-down (pr at VDDA) it draws nothing.
+XK1  kn  pr  vdda vdda sg13_hv_pmos w=14u l=4u ng=2    ; 7 x XR3: 17.5 uA
+XK2  nt  gate kn  vdda sg13_hv_pmos w=4u l=0.45u ng=1  ; closed while masked (gate low)
+XK3  nt  kg  vss  vss  sg13_hv_nmos w=88u l=2u ng=8    ; start diode: W/L 44 at l=2u takes 7 x XT0's
+*                                                        current at XT0's Vgs (within 4 mV, above)
+XK4  kg  gateb nt vss  sg13_hv_nmos w=1u l=0.45u ng=1  ; XK3's gate on nt while masked
+XK5  kg  gate vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1 ; XK3 off once awake
+XKIp gateb gate vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 ; gateb = NOT gate
+XKIn gateb gate vss  vss  sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * --- input pairs: 10 um2 each (2.2 mV sigma a device at 7 mV.um), W/L 40 for gm at 10 uA (so the
 * --- same Vgs, and the same common-mode range, as the former w=40u l=1u).

@@ -16,8 +16,10 @@
 # Floorplan, bottom to top: the four tails; the input row, with the tails' diode and the hysteresis
 # source; the PMOS copies XM5/XM6, the first inverter's PMOS and the loads XL1/XL2 (the signal
 # path's PMOS, in two diffusions); the second stage's NMOS, the first inverters' NMOS and the
-# hysteresis switches; the second inverter's PMOS; the NMOS and PMOS logic and bias; the
-# degeneration resistors; the output sink, with its switch at the row's start.
+# hysteresis switches; the second inverter's PMOS; the NMOS and PMOS logic and bias, with the tail
+# bias's start at the rows' ends (XK1-XK5 and gate's inverter: of its nets only nt, held by 17 pF of
+# gates, runs down to the tails; gate and gateb stay among the logic nets); the degeneration resistors;
+# the output sink, with its switch at the row's start.
 # Signal path: the drawn wiring, not the devices, made this comparator slower than its schematic, and
 # h is where it costs most (the first inverter's input, slewed by the small difference current at
 # small overdrive). Every device on h (the copies' drains, XM8 and XP3 flipped, both halves of the
@@ -163,7 +165,8 @@ proc draw_comparator {} {
         {p 21 {xi2p 2 0.45 1 f hb vdda}}
         {n 14 {xn1n 2 0.45 1 nd f nx} {xn2n 2 0.45 1 nx gate vss} {xi3n 2 0.45 1 en nd vss}
               {xr1 2 2 1 pr nb vss} {xp1 2 2 1 pdx nb vss}
-              {xkin 0.5 0.45 1 gateb gate vss} {xk4 4 0.45 1 kq gateb vss} {xk3 11 2 10 kq nt nt}}
+              {xkin 0.5 0.45 1 gateb gate vss} {xk5 1 0.45 1 kg gate vss} {xk4 1 0.45 1 kg gateb nt}
+              {xk3 11 2 8 vss kg nt}}
         {p 14 {xn1p 2 0.45 1 nd f vdda} {xn2p 2 0.45 1 nd gate vdda} {xi3p 4 0.45 1 en nd vdda}
               {xr2 4 4 1 pr pr vdda} {xr3 2 4 1 nt pr vdda} {xp2 0.5 10 1 pdx vss vdda}
               {xkip 1 0.45 1 gateb gate vdda} {xk2 4 0.45 1 nt gate kn} {xk1 7 4 2 kn pr vdda}}
