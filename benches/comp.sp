@@ -1,5 +1,8 @@
 * comp: comparator block bench (trip point, hysteresis, delay against overdrive, currents), with
-* the trip against the threshold's and the signal's common mode, and the output sink's compliance
+* the trip against the threshold's and the signal's common mode, and the output sink's compliance.
+* Every analysis solves its operating point with each copy's inputs inside the input range; the
+* common-mode sweeps move through the range and past its ends within one transient (a copy driven
+* past either end has no operating point that ngspice finds reliably: design note 81).
 .include circuits/comparator.spice
 
 * bench parameters: common mode, threshold, CR-RC peaking time, overdrives above the measured trip
@@ -59,21 +62,39 @@ Vmo3 out3n out3 0
 XPD  fp fn vthp vthn vdda3 out3 0 0 vdda3 0 0 comparator
 
 * fourth copy for the common-mode sweeps: a 100 mV threshold (0.7 fC at about 145 mV/fC) at common
-* mode tc, the signal at common mode sc, differential vs (a ramp from 50 to 150 mV in 10 us, 10 mV/us:
-* the comparator's delay of about 15 ns is 0.15 mV there); gate high, out to VDDD. cmref is the
-* shaper's output common mode at this corner: VDDA - 80 kohm x 10 uA (both rppd x PTAT), so
-* VDDA - 0.8 V x T/300.15 K
+* mode tc, the signal at common mode sc, differential vs; gate high, out to VDDD; its own bias units
+* and supply, so that its firing (and its state past the ends of the range) reaches no other copy.
+* cmref is the shaper's output common mode at this corner: VDDA - 80 kohm x 10 uA (both rppd x
+* PTAT), so VDDA - 0.8 V x T/300.15 K.
+* One transient of 53 segments of 11 us: vs low (50 mV) for 0.5 us, a ramp to 150 mV in 10 us
+* (10 mV/us: the comparator's delay of about 15 ns is 0.15 mV there), back to 50 mV in 0.2 us.
+*   segments 0-2: tc = cmref, 1.0 V, VDDA - 0.8 V (the fixture's old setting), sc = cmref
+*   segments 3-27: tc ramps 0.05 V a segment (4.5 mV/us), 0.55 V at the middle of segment 3 to
+*     1.75 V at the middle of segment 27; sc = cmref
+*   segments 28-52: sc ramps the same way, tc = 1.0 V
+* The operating point is solved at tc = sc = cmref; the common modes move only in the transient
+* (steps of 0.2 us between segments). Each trip is read with the common mode at its own instant.
 Bcmr cmref 0 V={vdd}-0.8*(temper+273.15)/300.15
-Vtc tc 0 1.0
-Vsc sc 0 1.0
-Vvs vs 0 PWL(0 0.05 0.5u 0.05 10.5u 0.15)
+Vvs vs 0 PULSE(0.05 0.15 0.5u 10u 0.2u 1n 11u)
+* weights (0 or 1) and absolute parts of tc and sc
+Vwr wr 0 PWL(0 1 10.9u 1 11.1u 0)
+Vwo wo 0 PWL(0 0 21.9u 0 22.1u 1 32.9u 1 33.1u 0)
+Vta ta0 0 PWL(0 0 10.9u 0 11.1u 1.0 21.9u 1.0 22.1u 0 32.9u 0 33.1u 0.525 308u 1.775 308.2u 1.0)
+Vws ws 0 PWL(0 1 307.9u 1 308.1u 0)
+Vsa sa0 0 PWL(0 0 307.9u 0 308.1u 0.525 583u 1.775)
+Btc tc 0 V=v(ta0) + v(wr)*v(cmref) + v(wo)*({vdd}-0.8)
+Bsc sc 0 V=v(sa0) + v(ws)*v(cmref)
 Bctp ctp 0 V=v(tc)+0.05
 Bctn ctn 0 V=v(tc)-0.05
 Bcsp csp 0 V=v(sc)+v(vs)/2
 Bcsn csn 0 V=v(sc)-v(vs)/2
 VA4  vdda4 0 {vdd}
+Bnb4  0 nb4   I=5u*(temper+273.15)/300.15
+Xnb4  nb4 nb4 0 0 sg13_hv_nmos w=2u l=2u ng=1
+Bnbo4 0 nbo4  I=5u*(temper+273.15)/300.15
+Xnbo4 nbo4 nbo4 0 0 sg13_hv_nmos w=2u l=2u ng=1
 Rcpu vddd cout 8k
-XCM  csp csn ctp ctn vdda4 cout nb nbo vdda4 0 0 comparator
+XCM  csp csn ctp ctn vdda4 cout nb4 nbo4 vdda4 0 0 comparator
 
 * differential input and threshold, for the measures
 Bvd vd 0 V=v(sp)-v(sn)
@@ -81,6 +102,7 @@ Bvt vt 0 V=v(vthp)-v(vthn)
 
 .control
 save v(out) v(vd) v(vt) v(vddd) i(VA) i(Vmo) i(Vo2) i(VA3) i(Vmo3) v(vs) v(xcm.f) v(vdda) v(cmref) v(o2)
+save v(tc) v(sc)
 * the first copy's pulses are off until pass 2 (its ramp is at 0 until 2 us)
 alterparam trip=0
 alterparam od1=0
@@ -101,93 +123,59 @@ let sink_1v_ua = i1v
 let compliance_v = vo[kb+1]
 let k3 = vecmax((vo le 0.3) * idx)
 let sink_0v3_ua = isk[k3]
-let scv = v(cmref)[0]
-let oldcm = v(vdda)[0] - 0.8
-set scs = "$&scv"
-set olds = "$&oldcm"
 print sink_1v_ua sink_0v3_ua compliance_v
 destroy
-* (b) the rising trip of the fourth copy (100 mV threshold) against its threshold's common mode
-* (signal at the shaper's), then against its signal's common mode (threshold at the fixture's 1.0 V):
-* one ramp of vs each (a transient: a DC sweep can jump to the fired branch where the operating
-* point needs gmin stepping); the trip is vs where f first rises through VDDA/2, interpolated
+* (b) the rising trip of the fourth copy (100 mV threshold): in each segment, vs where f first rises
+* through VDDA/2 after the ramp's start, interpolated, with tc and sc at that instant; a segment
+* whose f never rises reads the ramp's end (150 mV), one whose f is already high its start (50 mV):
+* both far outside 2 % of the reference
+tran 20n 583u 0 20n
+let fv = v(xcm.f)
+let fh = 0.5*v(vdda)[0]
+let vsv = v(vs)
+let tcw = v(tc)
+let scw = v(sc)
+let n2 = length(fv)
+let ix = vector(n2)
+let big = n2 + 1
+let nseg = 53
+let tripv = vector(nseg)
+let tcs = vector(nseg)
+let scv = vector(nseg)
+set k = 0
+repeat 53
+  let tw0 = $k*11u + 0.5u
+  let tw1 = $k*11u + 10.5u
+  let win = (time gt tw0) * (time lt tw1)
+  let kf = big - vecmax(win * (fv gt fh) * (big - ix))
+  let kw = vecmax(win * ix)
+  let kf = kf - (kf gt n2 - 1) * (kf - kw)
+  let den = fv[kf] - fv[kf-1]
+  let den = den + (den eq 0)
+  let fr = (fh - fv[kf-1])/den
+  let fr = (fr gt 1) + (fr ge 0)*(fr le 1)*fr
+  let tripv[$k] = 1000*(vsv[kf-1] + fr*(vsv[kf] - vsv[kf-1]))
+  let tcs[$k] = tcw[kf]
+  let scv[$k] = scw[kf]
+  let kk = $k + 1
+  set k = "$&kk"
+end
 let ncm = 25
-let cmg = 0.55 + 0.05*vector(ncm)
-let trt = vector(ncm)
-let trs = vector(ncm)
-let trips = vector(4)
-* trips: at tc = sc = shaper's; at tc = 1.0; at tc = VDDA - 0.8 V (the fixture's old setting)
-set k = 0
-foreach tcv $scs 1.0 $olds
-  alter Vsc dc = $scs
-  alter Vtc dc = $tcv
-  tran 20n 10.5u 0 20n
-  let fv = v(xcm.f)
-  let fh = 0.5*v(vdda)[0]
-  let n2 = length(fv)
-  let ix = vector(n2)
-  let big = n2 + 1
-  let kf = big - vecmax((time gt 0.5u) * (fv gt fh) * (big - ix))
-  let kf = kf - (kf gt n2 - 1) * (kf - n2 + 1)
-  let vsv = v(vs)
-  let den = fv[kf] - fv[kf-1]
-  let den = den + (den eq 0)
-  let tripx = vsv[kf-1] + (fh - fv[kf-1])/den*(vsv[kf] - vsv[kf-1])
-  set tv = "$&tripx"
-  destroy
-  let trips[$k] = $tv * 1000
-  let kk = $k + 1
-  set k = "$&kk"
-end
-set k = 0
-repeat 25
-  let tcv = cmg[$k]
-  alter Vsc dc = $scs
-  alter Vtc dc = $&tcv
-  tran 20n 10.5u 0 20n
-  let fv = v(xcm.f)
-  let fh = 0.5*v(vdda)[0]
-  let n2 = length(fv)
-  let ix = vector(n2)
-  let big = n2 + 1
-  let kf = big - vecmax((time gt 0.5u) * (fv gt fh) * (big - ix))
-  let kf = kf - (kf gt n2 - 1) * (kf - n2 + 1)
-  let vsv = v(vs)
-  let den = fv[kf] - fv[kf-1]
-  let den = den + (den eq 0)
-  let tripx = vsv[kf-1] + (fh - fv[kf-1])/den*(vsv[kf] - vsv[kf-1])
-  set tv = "$&tripx"
-  destroy
-  let trt[$k] = $tv * 1000
-  alter Vtc dc = 1.0
-  alter Vsc dc = $&tcv
-  tran 20n 10.5u 0 20n
-  let fv = v(xcm.f)
-  let fh = 0.5*v(vdda)[0]
-  let n2 = length(fv)
-  let ix = vector(n2)
-  let big = n2 + 1
-  let kf = big - vecmax((time gt 0.5u) * (fv gt fh) * (big - ix))
-  let kf = kf - (kf gt n2 - 1) * (kf - n2 + 1)
-  let vsv = v(vs)
-  let den = fv[kf] - fv[kf-1]
-  let den = den + (den eq 0)
-  let tripx = vsv[kf-1] + (fh - fv[kf-1])/den*(vsv[kf] - vsv[kf-1])
-  set tv = "$&tripx"
-  destroy
-  let trs[$k] = $tv * 1000
-  let kk = $k + 1
-  set k = "$&kk"
-end
+let trips = tripv[0,2]
+let trt = tripv[3,27]
+let cmt = tcs[3,27]
+let trs = tripv[28,52]
+let cms = scv[28,52]
 * ranges: on either side of the shaper's common mode, up to where the trip leaves 2 % of its
 * reference (trips[0] for the threshold's range, trips[1] for the signal's), interpolated between
-* the last grid point inside and the first outside; a range that reaches the grid's end stops there
+* the last segment inside and the first outside; a range that reaches the sweep's end stops there
 let gi = vector(ncm)
 let gbig = ncm + 1
-let scg = $scs
+let scg = v(cmref)[0]
 let dev = abs(trt - trips[0])/trips[0]
 let devs = abs(trs - trips[1])/trips[1]
 let dev2 = dev
+let cmg = cmt
 let rng = vector(4)
 set k = 0
 repeat 2
@@ -195,13 +183,14 @@ repeat 2
   let inh = kh lt ncm
   let kh = kh - (1 - inh) * (kh - ncm + 1)
   let kho = kh - inh
-  let rng[$k+1] = cmg[kho] + inh * (0.02 - dev2[kho])/(dev2[kh] - dev2[kho] + (1 - inh)) * 0.05
+  let rng[$k+1] = cmg[kho] + inh * (0.02 - dev2[kho])/(dev2[kh] - dev2[kho] + (1 - inh)) * (cmg[kh] - cmg[kho])
   let kl = vecmax((cmg lt scg) * (dev2 gt 0.02) * (gi + 1)) - 1
   let inl = kl ge 0
   let kl = kl + (1 - inl)
   let klo = kl + inl
-  let rng[$k] = cmg[klo] - inl * (0.02 - dev2[klo])/(dev2[kl] - dev2[klo] + (1 - inl)) * 0.05
+  let rng[$k] = cmg[klo] - inl * (0.02 - dev2[klo])/(dev2[kl] - dev2[klo] + (1 - inl)) * (cmg[klo] - cmg[kl])
   let dev2 = devs
+  let cmg = cms
   set k = 2
 end
 let thcm_lo_v = rng[0]
@@ -213,7 +202,18 @@ let trip100_mv = trips[0]
 let trip100_fix_mv = trips[1]
 let trip100_oldcm_mv = trips[2]
 print shaper_cm_v trip100_mv trip100_fix_mv trip100_oldcm_mv thcm_lo_v thcm_hi_v sigcm_lo_v sigcm_hi_v
-print cmg trt trs > comp_cm.txt
+* the sweeps, for the record: common mode at the trip and trip, threshold's then signal's
+echo "tc_v trip_mv sc_v trip_mv" > comp_cm.txt
+set k = 0
+repeat 25
+  let a = cmt[$k]
+  let b = trt[$k]
+  let c = cms[$k]
+  let d = trs[$k]
+  echo "$&a $&b $&c $&d" >> comp_cm.txt
+  let kk = $k + 1
+  set k = "$&kk"
+end
 * every meas line prints as name = value, so crossings and averages are found with vector
 * operations (first index where a condition holds) and only the figures below are printed
 * pass 1: ramps (trip, hysteresis, currents)
