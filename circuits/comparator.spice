@@ -54,10 +54,9 @@ XTB2 tb  nt  vss  vss  sg13_hv_nmos w=160u l=8u ng=16 ; threshold-pair tail, uni
 * --- ss_cold / tt / ff_hot, within 1 mV of it 0.4 us after ready).
 * --- XK3's switches are on its gate (no current, so no drop), and every node of the start is driven
 * --- in every state. XK1 is a copy of pr like XR3, so in power-down (pr at VDDA) it draws nothing.
-* --- Fingers of 4 um (XK3) and 3.5 um (XK1), no taller than their rows' other devices.
-XK1  kn  pr  vdda vdda sg13_hv_pmos w=14u l=4u ng=4    ; 7 x XR3: 17.5 uA
+XK1  kn  pr  vdda vdda sg13_hv_pmos w=14u l=4u ng=2    ; 7 x XR3: 17.5 uA
 XK2  nt  gate kn  vdda sg13_hv_pmos w=4u l=0.45u ng=1  ; closed while masked (gate low)
-XK3  nt  kg  vss  vss  sg13_hv_nmos w=88u l=2u ng=22   ; start diode: W/L 44 at l=2u takes 7 x XT0's
+XK3  nt  kg  vss  vss  sg13_hv_nmos w=88u l=2u ng=8    ; start diode: W/L 44 at l=2u takes 7 x XT0's
 *                                                        current at XT0's Vgs (within 4 mV, above)
 XK4  kg  gateb nt vss  sg13_hv_nmos w=1u l=0.45u ng=1  ; XK3's gate on nt while masked
 XK5  kg  gate vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1 ; XK3 off once awake
