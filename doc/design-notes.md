@@ -406,7 +406,7 @@ dumped from signoff's run folder) showed four causes; each fix below was run on 
     settled, the baseline 25 mV under the settled one), but the comparator's tails are still off:
     their bias node nt rises from 0.07 V at 0.5 us to 0.54 V at 2.4 us and 0.61 V at 2.8 us (the
     tail diode charges the four 160 um x 8 um tails' gates), the signal pair's tail node ta sits at 1.2 V through the pulse and reaches its
-    working level (0.25 V) only near 2.8 us. Not in the CSA; open (comparator).
+    working level (0.25 V) only near 2.8 us. Not in the CSA; open (comparator). Fixed: entry 82.
 73. **wake_gain at ff_hot stays near 8 %** (wake, ff_hot, extracted core): sp - sn is 13 mV off
     the settled baseline throughout the fast window (the fast servo's null against the awake
     servo's) and 25 mV off when the pulse comes, 0.49 us after the hand-over. In a copy of the
@@ -520,4 +520,56 @@ dumped from signoff's run folder) showed four causes; each fix below was run on 
     should stop short of the supply, or each copy have its own bias (the copies share nb and nb_out,
     so one copy's firing also kicks another's bias). The delays quoted in entry 78 come from the
     bench's pulse pass on its own (the same deck from pass 1 on, with the first copy only; its
-    delays are about 2.8 ns shorter than the whole bench's, the same spread).
+    delays are about 2.8 ns shorter than the whole bench's, the same spread). Fixed: entry 84.
+
+## The comparator's wake-up and the comp bench's sweep
+82. **The comparator's tail bias still rising at the first pulse after ready** (wake, ss_cold,
+    extracted core: no hit, entry 72). Cause: nt carries the gates of the four 160 um x 8 um tails,
+    XT0 and XHT, about 17 pF, and XR3's 2.5 uA alone charges it in 3 to 4 us, and then only with the
+    diode's own time constant (C over XT0's gm, about 0.4 us at ss_cold). Smaller tails were not an
+    option: their W/L sets the low end of the input range (0.89 V against the shaper's 0.945 V
+    output common mode at ss_cold) and their length the trip's flatness over it. Fix
+    (circuits/comparator.spice, layout/comparator.tcl): while the channel is masked (gate low,
+    enable to ready) XK1 adds 7 x 2.5 uA through XK2, and XK3 (w=88u l=2u), switched to a diode by
+    its gate, takes it at XT0's Vgs, so nt charges 8 times faster to its working level and not above
+    it; at ready XK2 opens and XK5 turns XK3 off. Comparator alone (schematic, nb on at 0.3 us): nt
+    masked 0.720 / 0.648 / 0.574 V from 0.8 us on against 0.718 / 0.646 / 0.570 V awake (ss_cold /
+    tt / ff_hot). Wake, ss_cold, extracted: nt 0.697 V at 0.8 us, 0.715 V from 1.0 us, 0.713 V at
+    the pulse; ta 0.18 V at ready (was 1.2 V through the pulse); the pulse fires (2.432 us), no
+    false hit at counts 60, 0 and 63.
+83. **The first start switched XK3 in its source** (XK4 from XK3's source kq to vss, gated by
+    gateb). nt sat 1 to 3 mV above its awake level through XK4's drop, and once awake kq floated on
+    leakage between two off devices, one more node without a DC path in the awake operating point
+    (the comp bench's operating point needed gmin stepping before and after). Fix: the switches on
+    XK3's gate (XK4 from nt while masked, XK5 to vss once awake): no current through them, and every
+    node of the start driven in every state.
+84. **The comp bench: the common-mode sweeps stepped through by transient** (entry 81). Fix
+    (benches/comp.sp): one transient of 53 segments of 11 us (vs ramps 50 to 150 mV in 10 us in
+    each); the first three at fixed threshold common modes (the shaper's, 1.0 V, VDDA - 0.8 V), then
+    the threshold's common mode ramps 0.05 V a segment from 0.55 to 1.75 V, then the signal's; each
+    trip is read with the common mode at its own instant. The only operating points solved are at
+    the shaper's common mode, inside the range; the fourth copy has its own bias units and supply,
+    so its state past the ends of the range reaches no other copy. Same figures as before on the
+    schematic at tt (range 0.85-1.50 V, trip 96.7 mV).
+85. **The first stepped sweep read 3.9e5 mV trips** (comp, tt, schematic): ngspice's PULSE with a
+    pulse width of 0 held vs at 150 mV to the end of each period, so the copy was still fired when
+    the next segment's ramp began and the interpolation divided by a near-zero step of f. Fix: a
+    pulse width of 1 ns; a segment that starts fired reads 50 mV and one that never fires 150 mV
+    (the interpolation is clamped to the step), both far outside 2 %.
+86. **Shorter start devices broke the wake bench's operating point at tt** (wake, tt, extracted,
+    counts 60, 0 and 63: dynamic and true gmin and source stepping failed, a singular matrix at a
+    shaper PMOS's inner node, then "Transient op failed, timestep too small"; ss_cold and ff_hot
+    converged). XK3 in 22 fingers of 4 um and XK1 in 4 of 3.5 um (the same W and L) took the cell
+    from 204 to 194 um tall; nothing else changed, and nothing of the start moves in the parked
+    state but nt's and kg's junctions. Cause: as in entries 59, 67 and 79, the parked channel's
+    operating point depends on Newton's path, here on the extracted netlist's order. Kept: the 11 um
+    and 7 um fingers (145.7 x 204.4 um, 29769 um2 against 27205 um2 before the start), whose wake
+    runs converged at every corner and count.
+87. **wake_gain at ss_cold, now measured, is 8.8 / 7.5 / 10.5 %** (wake, ss_cold, extracted, counts
+    60 / 0 / 63; limit 5 %). Cause: not the comparator. sp - sn is 35 mV above the settled baseline
+    50 ns before ready, 43 mV under it just before the pulse and still 8 mV under it 0.4 us later
+    (base_dev_mv -23 / -28 / -18 mV), so the 2 fC pulse rides on a baseline that is still moving
+    after the hand-over; its peak, 295.2 mV, is the same (295.0 mV) with a threshold ten times
+    higher, which drives the threshold pair out of its range and fires the comparator in another
+    way, so the comparator's firing does not move it. Open: the shaper's hand-over at ss_cold (as at
+    ff_hot, entry 73).
