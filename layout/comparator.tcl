@@ -165,11 +165,13 @@ proc draw_comparator {} {
         {p 21 {xi2p 2 0.45 1 f hb vdda}}
         {n 14 {xn1n 2 0.45 1 nd f nx} {xn2n 2 0.45 1 nx gate vss} {xi3n 2 0.45 1 en nd vss}
               {xr1 2 2 1 pr nb vss} {xp1 2 2 1 pdx nb vss}
-              {xkin 0.5 0.45 1 gateb gate vss} {xk5 1 0.45 1 kg gate vss} {xk4 1 0.45 1 kg gateb nt}
-              {xk3 11 2 8 vss kg nt}}
+              {xkin 0.5 0.45 1 gateb gate vss} {xk7 1 0.45 1 kp gateb pr} {xk5 1 0.45 1 kg gate vss}
+              {xk4 1 0.45 1 kg gateb nt}
+              {xk3 11 2 4 vss kg nt}}
         {p 14 {xn1p 2 0.45 1 nd f vdda} {xn2p 2 0.45 1 nd gate vdda} {xi3p 4 0.45 1 en nd vdda}
               {xr2 4 4 1 pr pr vdda} {xr3 2 4 1 nt pr vdda} {xp2 0.5 10 1 pdx vss vdda}
-              {xkip 1 0.45 1 gateb gate vdda} {xk2 4 0.45 1 nt gate kn} {xk1 7 4 2 kn pr vdda}}
+              {xkip 1 0.45 1 gateb gate vdda} {xk2 1 0.45 1 kp gate pr} {xk6 1 0.45 1 kp gateb vdda}
+              {xk1 7 4 1 nt kp vdda}}
         {r 0 {xr7 2 38.6 s7 vss} {xr8 2 38 s8 vss}}
         {n 0 {xsw 5 0.45 2 out en s}
              {xo1 2 2 1 s nb_out vsso} {xo2 2 2 1 s nb_out vsso} {xo3 2 2 1 s nb_out vsso}
