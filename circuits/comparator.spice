@@ -45,18 +45,18 @@ XTB1 tb  nt  vss  vss  sg13_hv_nmos w=160u l=8u ng=16 ; threshold-pair tail, uni
 XTB2 tb  nt  vss  vss  sg13_hv_nmos w=160u l=8u ng=16 ; threshold-pair tail, unit 2
 
 * --- start: nt carries the gates of the four tails, XT0 and XHT (about 17 pF); from XR3's 2.5 uA
-* --- alone it took 3 to 4 us to reach its level (0.54 V of 0.72 V at 2.4 us at ss_cold, ready at 2.0 us:
-* --- the first pulse after ready gave no hit). While the channel is masked (gate low: from enable
-* --- to ready) XK1 adds 3.5 x 2.5 uA and XK3, a diode then, takes it at XT0's Vgs, so nt charges 4.5
-* --- times faster and settles at its working level, not above it; at ready XK6 turns XK1 off and
-* --- XK5 turns XK3 off, and nt stays where it was (comparator alone, schematic, nb on at 0.3 us,
-* --- ready at 2 us: nt 0.720 / 0.648 / 0.574 V masked from 1.2 us on, against 0.718 / 0.646 /
-* --- 0.570 V awake at ss_cold / tt / ff_hot, within 1.3 mV of it 0.4 us after ready).
+* --- alone it took 3 to 4 us to reach its level (0.54 V of 0.72 V at 2.4 us at ss_cold, ready at
+* --- 2.0 us: the first pulse after ready gave no hit). While the channel is masked (gate low: from
+* --- enable to ready) XK1 adds 3.5 x 2.5 uA and XK3, a diode then, takes it at XT0's Vgs, so nt
+* --- charges 4.5 times faster and settles at its working level, not above it; at ready XK6 turns
+* --- XK1 off and XK5 turns XK3 off, and nt stays where it was (comparator alone, schematic, nb on
+* --- at 0.3 us, ready at 2 us: nt 0.720 / 0.648 / 0.574 V masked from 1.2 us on, against 0.718 /
+* --- 0.646 / 0.570 V awake at ss_cold / tt / ff_hot, within 1.3 mV of it 0.4 us after ready).
 * --- The switches are on XK1's and XK3's gates (no current through them, so no drop), and every
 * --- node of the start is driven in every state; XK1 is a copy of pr like XR3, so in power-down (pr
-* --- at VDDA, passed by XK2) it draws nothing. Twice the start (XK1 w=14u, XK3 w=88u) settled
-* --- 0.4 us sooner, but with it, and with a switch in series with XK1's drain, the channel's
-* --- operating point failed in some benches (doc/design-notes.md 88).
+* --- at VDDA, passed by XK2) it draws nothing. Twice the start (XK1 w=14u, XK3 w=88u) settled 0.4
+* --- us sooner, but with it, and with a switch in series with XK1's drain, the channel's operating
+* --- point failed in some benches (doc/design-notes.md 88).
 XK1  nt  kp  vdda vdda sg13_hv_pmos w=7u l=4u ng=1     ; 3.5 x XR3: 8.75 uA while kp is on pr
 XK2  kp  gate pr  vdda sg13_hv_pmos w=1u l=0.45u ng=1  ; XK1's gate on pr while masked (pass gate:
 XK7  kp  gateb pr vss  sg13_hv_nmos w=1u l=0.45u ng=1  ; NMOS for pr at 0.36-0.74 V, PMOS at VDDA)
