@@ -530,19 +530,19 @@ dumped from signoff's run folder) showed four causes; each fix below was run on 
     option: their W/L sets the low end of the input range (0.89 V against the shaper's 0.945 V
     output common mode at ss_cold) and their length the trip's flatness over it. Fix
     (circuits/comparator.spice, layout/comparator.tcl): while the channel is masked (gate low,
-    enable to ready) XK1 adds 7 x 2.5 uA through XK2, and XK3 (w=88u l=2u), switched to a diode by
-    its gate, takes it at XT0's Vgs, so nt charges 8 times faster to its working level and not above
-    it; at ready XK2 opens and XK5 turns XK3 off. Comparator alone (schematic, nb on at 0.3 us): nt
-    masked 0.720 / 0.648 / 0.574 V from 0.8 us on against 0.718 / 0.646 / 0.570 V awake (ss_cold /
-    tt / ff_hot). Wake, ss_cold, extracted: nt 0.697 V at 0.8 us, 0.715 V from 1.0 us, 0.713 V at
-    the pulse; ta 0.18 V at ready (was 1.2 V through the pulse); the pulse fires (2.432 us), no
-    false hit at counts 60, 0 and 63.
+    enable to ready) XK1 adds 3.5 x 2.5 uA, and XK3 (w=44u l=2u), a diode then, takes it at XT0's
+    Vgs, so nt charges 4.5 times faster to its working level and not above it; at ready XK6 turns
+    XK1 off and XK5 turns XK3 off. Both are switched on their gates (XK2/XK7 a pass gate from pr,
+    XK4 from nt). Comparator alone (schematic, nb on at 0.3 us, ready at 2 us): nt masked 0.720 /
+    0.648 / 0.574 V from 1.2 us on against 0.718 / 0.646 / 0.570 V awake (ss_cold / tt / ff_hot).
+    Wake, ss_cold, extracted core, count 60: nt 0.50 V at 0.8 us, 0.70 V at 1.2 us, 0.715 V from 1.5
+    us to the pulse (0.714 V awake at 3.3 us); ta 0.18 V at ready (it was 1.2 V through the pulse);
+    the pulse fires at 2.432 us; no false hit at counts 60, 0 and 63.
 83. **The first start switched XK3 in its source** (XK4 from XK3's source kq to vss, gated by
     gateb). nt sat 1 to 3 mV above its awake level through XK4's drop, and once awake kq floated on
-    leakage between two off devices, one more node without a DC path in the awake operating point
-    (the comp bench's operating point needed gmin stepping before and after). Fix: the switches on
-    XK3's gate (XK4 from nt while masked, XK5 to vss once awake): no current through them, and every
-    node of the start driven in every state.
+    leakage between two off devices, one more node without a DC path in the awake operating point.
+    Fix: XK3's switches on its gate (XK4 from nt while masked, XK5 to vss once awake): no current
+    through them, and every node of the start driven in every state.
 84. **The comp bench: the common-mode sweeps stepped through by transient** (entry 81). Fix
     (benches/comp.sp): one transient of 53 segments of 11 us (vs ramps 50 to 150 mV in 10 us in
     each); the first three at fixed threshold common modes (the shaper's, 1.0 V, VDDA - 0.8 V), then
@@ -559,12 +559,10 @@ dumped from signoff's run folder) showed four causes; each fix below was run on 
 86. **Shorter start devices broke the wake bench's operating point at tt** (wake, tt, extracted,
     counts 60, 0 and 63: dynamic and true gmin and source stepping failed, a singular matrix at a
     shaper PMOS's inner node, then "Transient op failed, timestep too small"; ss_cold and ff_hot
-    converged). XK3 in 22 fingers of 4 um and XK1 in 4 of 3.5 um (the same W and L) took the cell
-    from 204 to 194 um tall; nothing else changed, and nothing of the start moves in the parked
-    state but nt's and kg's junctions. Cause: as in entries 59, 67 and 79, the parked channel's
-    operating point depends on Newton's path, here on the extracted netlist's order. Kept: the 11 um
-    and 7 um fingers (145.7 x 204.4 um, 29769 um2 against 27205 um2 before the start), whose wake
-    runs converged at every corner and count.
+    converged). XK3 in 22 fingers of 4 um and XK1 in 4 of 3.5 um (the same W and L as 8 of 11 um and
+    2 of 7 um) took the cell from 204 to 194 um tall; nothing else changed. Cause: as in entries 59,
+    67 and 79, the channel's operating point depends on Newton's path, here on the extracted
+    netlist's order (entry 88). Not kept.
 87. **wake_gain at ss_cold, now measured, is 8.8 / 7.5 / 10.5 %** (wake, ss_cold, extracted, counts
     60 / 0 / 63; limit 5 %). Cause: not the comparator. sp - sn is 35 mV above the settled baseline
     50 ns before ready, 43 mV under it just before the pulse and still 8 mV under it 0.4 us later
@@ -573,3 +571,20 @@ dumped from signoff's run folder) showed four causes; each fix below was run on 
     higher, which drives the threshold pair out of its range and fires the comparator in another
     way, so the comparator's firing does not move it. Open: the shaper's hand-over at ss_cold (as at
     ff_hot, entry 73).
+88. **With the start, the channel's operating point failed in whole groups of benches** (op only,
+    every channel bench's deck at tt, ss_cold and ff_hot with its own fixture and the extracted
+    core, 35 decks; ngspice's transient fallback or no operating point). With XK1 at 7 x XR3 in
+    series with XK2 on its drain (kn) and XK3 w=88u: the awake operating point at ff_hot (thresh and
+    walk, channel, pulse, dpulse, loop, blr: thresh gave no thr_nominal at ff_hot); removing any one
+    part of the start (XK1 and XK2, or XK3, or XK4, XK5 and the inverter) made it converge again, so
+    no one device is the cause. XK2 w=1u: blrfast at tt; XK1 at half the width alone: all 35
+    converged, but XK1 and XK3 both at half (the real design, redrawn): the wake bench at tt. XK1
+    switched on its gate by a PMOS alone: all converged in a first look, but a PMOS passes pr (0.36
+    V at ss_cold, 0.55 V at tt) only down to its threshold, so XK1 ran short and nt settled 76 mV
+    low at ss_cold (comparator alone). Cause: the same dependence on Newton's path as in entries 59,
+    67, 79 and 86, with a start that can carry large currents while Newton's iterates are far from
+    the solution (pr and gate near 0 V: XK1 fully on into nt). Kept: XK1 switched on its gate by a
+    pass gate (XK2 and XK7 to pr while masked, XK6 to VDDA once awake), 3.5 x XR3 with XK3 w=44u,
+    and no node of the start on leakage in any state: all 35 decks converge, each by dynamic gmin
+    stepping, as with the comparator before the start. Open: the operating point's dependence on
+    Newton's path (what decides it was not found).
