@@ -550,7 +550,10 @@ dumped from signoff's run folder) showed four causes; each fix below was run on 
     trip is read with the common mode at its own instant. The only operating points solved are at
     the shaper's common mode, inside the range; the fourth copy has its own bias units and supply,
     so its state past the ends of the range reaches no other copy. Same figures as before on the
-    schematic at tt (range 0.85-1.50 V, trip 96.7 mV).
+    schematic at tt (range 0.85-1.50 V, trip 96.7 mV). Extracted, tt / ss_cold / ff_hot: threshold
+    common mode 0.847-1.499 / 0.891-1.328 / 0.828-1.667 V, signal common mode 0.850-1.504 /
+    0.893-1.333 / 0.837-1.673 V, trip 96.1 / 94.9 / 96.6 mV; delay at 40 mV overdrive 14.10 / 16.37
+    / 12.82 ns, at 800 mV 10.92 / 12.58 / 10.05 ns; 10 to 18 minutes a corner.
 85. **The first stepped sweep read 3.9e5 mV trips** (comp, tt, schematic): ngspice's PULSE with a
     pulse width of 0 held vs at 150 mV to the end of each period, so the copy was still fired when
     the next segment's ramp began and the interpolation divided by a near-zero step of f. Fix: a
