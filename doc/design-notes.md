@@ -591,3 +591,12 @@ dumped from signoff's run folder) showed four causes; each fix below was run on 
     and no node of the start on leakage in any state: all 35 decks converge, each by dynamic gmin
     stepping, as with the comparator before the start. Open: the operating point's dependence on
     Newton's path (what decides it was not found).
+89. **Two mismatch samples of 30 lose their operating point with the start** (thresh's deck at tt,
+    extracted core, seeds 1 to 30, the first operating point only: seeds 3 and 6 fell to the
+    transient fallback, a singular matrix at a shaper NMOS's inner node; with the comparator before
+    the start all 30 converged). In the thresh run with 3 samples (seed 3 among them) sample 3 gave
+    no figure; samples 1 and 2 read 0.751 and 0.720 fC. The seed draws every device's mismatch in
+    netlist order, so sample k with the start is not sample k without it; the two rates (2 of 30
+    against 0 of 30) are what compares. Cause: the operating point's dependence on Newton's path
+    (entry 88). Open: thr_sigma (already short of one sample at tt) may lose more samples in CI; not
+    fixed here.
