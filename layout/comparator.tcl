@@ -16,8 +16,10 @@
 # Floorplan, bottom to top: the four tails; the input row, with the tails' diode and the hysteresis
 # source; the PMOS copies XM5/XM6, the first inverter's PMOS and the loads XL1/XL2 (the signal
 # path's PMOS, in two diffusions); the second stage's NMOS, the first inverters' NMOS and the
-# hysteresis switches; the second inverter's PMOS; the NMOS and PMOS logic and bias; the
-# degeneration resistors; the output sink, with its switch at the row's start.
+# hysteresis switches; the second inverter's PMOS; the NMOS and PMOS logic and bias, with the tail
+# bias's start at the rows' ends (XK1-XK5 and gate's inverter: of its nets only nt, held by 17 pF of
+# gates, runs down to the tails; gate and gateb stay among the logic nets); the degeneration resistors;
+# the output sink, with its switch at the row's start.
 # Signal path: the drawn wiring, not the devices, made this comparator slower than its schematic, and
 # h is where it costs most (the first inverter's input, slewed by the small difference current at
 # small overdrive). Every device on h (the copies' drains, XM8 and XP3 flipped, both halves of the
@@ -162,9 +164,14 @@ proc draw_comparator {} {
              {xi1n 2 0.45 1 hb h vss} {xi2n 1 0.45 1 f hb vss} {xh2 1 0.45 1 vdda hb th} {xh1 1 0.45 1 d1 f th}}
         {p 21 {xi2p 2 0.45 1 f hb vdda}}
         {n 14 {xn1n 2 0.45 1 nd f nx} {xn2n 2 0.45 1 nx gate vss} {xi3n 2 0.45 1 en nd vss}
-              {xr1 2 2 1 pr nb vss} {xp1 2 2 1 pdx nb vss}}
+              {xr1 2 2 1 pr nb vss} {xp1 2 2 1 pdx nb vss}
+              {xkin 0.5 0.45 1 gateb gate vss} {xk7 1 0.45 1 kp gateb pr} {xk5 1 0.45 1 kg gate vss}
+              {xk4 1 0.45 1 kg gateb nt}
+              {xk3 11 2 4 vss kg nt}}
         {p 14 {xn1p 2 0.45 1 nd f vdda} {xn2p 2 0.45 1 nd gate vdda} {xi3p 4 0.45 1 en nd vdda}
-              {xr2 4 4 1 pr pr vdda} {xr3 2 4 1 nt pr vdda} {xp2 0.5 10 1 pdx vss vdda}}
+              {xr2 4 4 1 pr pr vdda} {xr3 2 4 1 nt pr vdda} {xp2 0.5 10 1 pdx vss vdda}
+              {xkip 1 0.45 1 gateb gate vdda} {xk2 1 0.45 1 kp gate pr} {xk6 1 0.45 1 kp gateb vdda}
+              {xk1 7 4 1 nt kp vdda}}
         {r 0 {xr7 2 38.6 s7 vss} {xr8 2 38 s8 vss}}
         {n 0 {xsw 5 0.45 2 out en s}
              {xo1 2 2 1 s nb_out vsso} {xo2 2 2 1 s nb_out vsso} {xo3 2 2 1 s nb_out vsso}

@@ -406,7 +406,7 @@ dumped from signoff's run folder) showed four causes; each fix below was run on 
     settled, the baseline 25 mV under the settled one), but the comparator's tails are still off:
     their bias node nt rises from 0.07 V at 0.5 us to 0.54 V at 2.4 us and 0.61 V at 2.8 us (the
     tail diode charges the four 160 um x 8 um tails' gates), the signal pair's tail node ta sits at 1.2 V through the pulse and reaches its
-    working level (0.25 V) only near 2.8 us. Not in the CSA; open (comparator).
+    working level (0.25 V) only near 2.8 us. Not in the CSA; open (comparator). Fixed: entry 82.
 73. **wake_gain at ff_hot stays near 8 %** (wake, ff_hot, extracted core): sp - sn is 13 mV off
     the settled baseline throughout the fast window (the fast servo's null against the awake
     servo's) and 25 mV off when the pulse comes, 0.49 us after the hand-over. In a copy of the
@@ -666,3 +666,84 @@ dumped from signoff's run folder) showed four causes; each fix below was run on 
     bf2, the middle of bfg's RC ladder (off sooner): bf2 halves at once as blr_fast falls, and its
     step through its new tracks gave a 170 mV excursion and a false hit. Twice the boost (1/25):
     the parked operating point failed at ff_hot.
+
+    delays are about 2.8 ns shorter than the whole bench's, the same spread). Fixed: entry 99.
+
+## The comparator's wake-up and the comp bench's sweep
+97. **The comparator's tail bias still rising at the first pulse after ready** (wake, ss_cold,
+    extracted core: no hit, entry 72). Cause: nt carries the gates of the four 160 um x 8 um tails,
+    XT0 and XHT, about 17 pF, and XR3's 2.5 uA alone charges it in 3 to 4 us, and then only with the
+    diode's own time constant (C over XT0's gm, about 0.4 us at ss_cold). Smaller tails were not an
+    option: their W/L sets the low end of the input range (0.89 V against the shaper's 0.945 V
+    output common mode at ss_cold) and their length the trip's flatness over it. Fix
+    (circuits/comparator.spice, layout/comparator.tcl): while the channel is masked (gate low,
+    enable to ready) XK1 adds 3.5 x 2.5 uA, and XK3 (w=44u l=2u), a diode then, takes it at XT0's
+    Vgs, so nt charges 4.5 times faster to its working level and not above it; at ready XK6 turns
+    XK1 off and XK5 turns XK3 off. Both are switched on their gates (XK2/XK7 a pass gate from pr,
+    XK4 from nt). Comparator alone (schematic, nb on at 0.3 us, ready at 2 us): nt masked 0.720 /
+    0.648 / 0.574 V from 1.2 us on against 0.718 / 0.646 / 0.570 V awake (ss_cold / tt / ff_hot).
+    Wake, ss_cold, extracted core, count 60: nt 0.50 V at 0.8 us, 0.70 V at 1.2 us, 0.715 V from 1.5
+    us to the pulse (0.714 V awake at 3.3 us); ta 0.18 V at ready (it was 1.2 V through the pulse);
+    the pulse fires at 2.432 us; no false hit at counts 60, 0 and 63.
+98. **The first start switched XK3 in its source** (XK4 from XK3's source kq to vss, gated by
+    gateb). nt sat 1 to 3 mV above its awake level through XK4's drop, and once awake kq floated on
+    leakage between two off devices, one more node without a DC path in the awake operating point.
+    Fix: XK3's switches on its gate (XK4 from nt while masked, XK5 to vss once awake): no current
+    through them, and every node of the start driven in every state.
+99. **The comp bench: the common-mode sweeps stepped through by transient** (entry 81). Fix
+    (benches/comp.sp): one transient of 53 segments of 11 us (vs ramps 50 to 150 mV in 10 us in
+    each); the first three at fixed threshold common modes (the shaper's, 1.0 V, VDDA - 0.8 V), then
+    the threshold's common mode ramps 0.05 V a segment from 0.55 to 1.75 V, then the signal's; each
+    trip is read with the common mode at its own instant. The only operating points solved are at
+    the shaper's common mode, inside the range; the fourth copy has its own bias units and supply,
+    so its state past the ends of the range reaches no other copy. Same figures as before on the
+    schematic at tt (range 0.85-1.50 V, trip 96.7 mV). Extracted, tt / ss_cold / ff_hot: threshold
+    common mode 0.847-1.499 / 0.891-1.328 / 0.828-1.667 V, signal common mode 0.850-1.504 /
+    0.893-1.333 / 0.837-1.673 V, trip 96.1 / 94.9 / 96.6 mV; delay at 40 mV overdrive 14.10 / 16.37
+    / 12.82 ns, at 800 mV 10.92 / 12.58 / 10.05 ns; 10 to 18 minutes a corner.
+100. **The first stepped sweep read 3.9e5 mV trips** (comp, tt, schematic): ngspice's PULSE with a
+    pulse width of 0 held vs at 150 mV to the end of each period, so the copy was still fired when
+    the next segment's ramp began and the interpolation divided by a near-zero step of f. Fix: a
+    pulse width of 1 ns; a segment that starts fired reads 50 mV and one that never fires 150 mV
+    (the interpolation is clamped to the step), both far outside 2 %.
+101. **Shorter start devices broke the wake bench's operating point at tt** (wake, tt, extracted,
+    counts 60, 0 and 63: dynamic and true gmin and source stepping failed, a singular matrix at a
+    shaper PMOS's inner node, then "Transient op failed, timestep too small"; ss_cold and ff_hot
+    converged). XK3 in 22 fingers of 4 um and XK1 in 4 of 3.5 um (the same W and L as 8 of 11 um and
+    2 of 7 um) took the cell from 204 to 194 um tall; nothing else changed. Cause: as in entries 59,
+    67 and 79, the channel's operating point depends on Newton's path, here on the extracted
+    netlist's order (entry 103). Not kept.
+102. **wake_gain at ss_cold, now measured, is 8.8 / 7.5 / 10.5 %** (wake, ss_cold, extracted, counts
+    60 / 0 / 63; limit 5 %). Cause: not the comparator. sp - sn is 35 mV above the settled baseline
+    50 ns before ready, 43 mV under it just before the pulse and still 8 mV under it 0.4 us later
+    (base_dev_mv -23 / -28 / -18 mV), so the 2 fC pulse rides on a baseline that is still moving
+    after the hand-over; its peak, 295.2 mV, is the same (295.0 mV) with a threshold ten times
+    higher, which drives the threshold pair out of its range and fires the comparator in another
+    way, so the comparator's firing does not move it. Open: the shaper's hand-over at ss_cold (as at
+    ff_hot, entry 73).
+103. **With the start, the channel's operating point failed in whole groups of benches** (op only,
+    every channel bench's deck at tt, ss_cold and ff_hot with its own fixture and the extracted
+    core, 35 decks; ngspice's transient fallback or no operating point). With XK1 at 7 x XR3 in
+    series with XK2 on its drain (kn) and XK3 w=88u: the awake operating point at ff_hot (thresh and
+    walk, channel, pulse, dpulse, loop, blr: thresh gave no thr_nominal at ff_hot); removing any one
+    part of the start (XK1 and XK2, or XK3, or XK4, XK5 and the inverter) made it converge again, so
+    no one device is the cause. XK2 w=1u: blrfast at tt; XK1 at half the width alone: all 35
+    converged, but XK1 and XK3 both at half (the real design, redrawn): the wake bench at tt. XK1
+    switched on its gate by a PMOS alone: all converged in a first look, but a PMOS passes pr (0.36
+    V at ss_cold, 0.55 V at tt) only down to its threshold, so XK1 ran short and nt settled 76 mV
+    low at ss_cold (comparator alone). Cause: the same dependence on Newton's path as in entries 59,
+    67, 79 and 86, with a start that can carry large currents while Newton's iterates are far from
+    the solution (pr and gate near 0 V: XK1 fully on into nt). Kept: XK1 switched on its gate by a
+    pass gate (XK2 and XK7 to pr while masked, XK6 to VDDA once awake), 3.5 x XR3 with XK3 w=44u,
+    and no node of the start on leakage in any state: all 35 decks converge, each by dynamic gmin
+    stepping, as with the comparator before the start. Open: the operating point's dependence on
+    Newton's path (what decides it was not found).
+104. **Two mismatch samples of 30 lose their operating point with the start** (thresh's deck at tt,
+    extracted core, seeds 1 to 30, the first operating point only: seeds 3 and 6 fell to the
+    transient fallback, a singular matrix at a shaper NMOS's inner node; with the comparator before
+    the start all 30 converged). In the thresh run with 3 samples (seed 3 among them) sample 3 gave
+    no figure; samples 1 and 2 read 0.751 and 0.720 fC. The seed draws every device's mismatch in
+    netlist order, so sample k with the start is not sample k without it; the two rates (2 of 30
+    against 0 of 30) are what compares. Cause: the operating point's dependence on Newton's path
+    (entry 103). Open: thr_sigma (already short of one sample at tt) may lose more samples in CI; not
+    fixed here.
