@@ -6,10 +6,11 @@ or "open" with the reason. R1 to R12 are the plan's review, W1 and W2 the second
 plan, D1 to D9 the review of the first landing, E1 to E7 the review of the drawn core. Runs are ``signoff sim signoff/goosefe.toml BENCH
 --corner C`` or the whole ``make test`` (``signoff run signoff/goosefe.toml``), on the schematic
 before the core was drawn (commit 82bdcbf); the figures are those of that clean-clone run unless a
-run is named. On the drawn core (extracted netlists, README) D1 and D7 are open again: wake-up at
-ff_hot 7.2 % (no false hit) and no figure at ss_cold, the double-pulse walk 15.3 ns at tt and 18.6
-ns at ss_cold (signoff/pending: wake_gain*, double_pulse_walk*); the rows E1 to E7 give the drawn
-core's runs (extracted csa, shaper and comparator, the bias from its schematic). Crossings are
+run is named. On the drawn core (extracted netlists, README) D1 is open again at ss_cold only:
+wake-up 7.0 / 5.0 / 10.1 % at counts 60 / 0 / 63, no false hit (signoff/pending: wake_gain*); D7's
+double-pulse walks are met again (12.6 / 14.1 / 14.5 ns at ss_cold), but 80 fC then 2 fC misses
+one pair at ss_cold (signoff/pending: double_pulse_80fc); the rows E1 to E7 give the drawn core's
+runs (extracted csa, shaper and comparator, the bias from its schematic). Crossings are
 ``make crossings`` (doc/crossings.md). Design failures met on the way are in doc/design-notes.md.
 
 .. list-table::
@@ -90,7 +91,8 @@ core's runs (extracted csa, shaper and comparator, the bias from its schematic).
      - met (0.008 / 0.89 / 3.20 % at tt / ss_cold / ff_hot, schematic, wake; at most 4.50 % at
        the crossings); the feedback switch opens after the collector
        switch, the filter bypass is held through the fast window, the awake mirror is pre-biased
-       in reset (doc/design-notes.md 49-52)
+       in reset (doc/design-notes.md 49-52); drawn core (commit b8f0c50): met at tt and ff_hot,
+       open at ss_cold (7.0 / 5.0 / 10.1 %; E4)
    * - D2 the channel fired at 0.55 fC at ss_cold when set to 0.7 fC
      - the comparator's tails made wide and long (W/L 40, l 8 um), so the trip does not depend on
        the threshold's common mode over 0.89 to 1.33 V (ss_cold), 0.85 to 1.50 V (tt), 0.83 to
@@ -129,8 +131,10 @@ core's runs (extracted csa, shaper and comparator, the bias from its schematic).
      - dpulse (rows double_pulse, double_pulse_walk*, double_pulse_80fc) at every corner
      - schematic (commit 82bdcbf): 10 fC then 1.25 fC 3 of 3 pairs at every corner, walk at most
        14.2 ns; drawn core (``.ci/run`` of commit 3e562e3): 3 of 3 pairs and 80 fC then 2 fC 3 of 3
-       at every corner; open: the double-pulse walks 15.3 ns at tt and up to 18.6 ns at ss_cold
-       (signoff/pending double_pulse_walk*)
+       at every corner, then the double-pulse walks up to 18.6 ns at ss_cold; after the awake
+       servo's tail was moved beside its pair (commit b8f0c50, dpulse, ss_cold): walks 12.6 /
+       14.1 / 14.5 ns, met; open: 80 fC then 2 fC 2 of 3 pairs at ss_cold (signoff/pending
+       double_pulse_80fc; design note 94)
    * - D8 reset released on a count alone
      - the bias block gives bias_ok (both cores running); the sequencer releases reset once
        bias_ok has held for 21 cycles and not before a floor of max(16, cnt/2) cycles
@@ -145,23 +149,25 @@ core's runs (extracted csa, shaper and comparator, the bias from its schematic).
      - cause found: the extraction dropped the schematic's selft=0, so every npn of the drawn core
        ran the kit's self-heating network (NaN); ``make pex`` puts it back (layout/selft.py).
        Every awake bench solves each analysis's operating point from the same circuit at t = 0
-       (benches/start.inc, alterparam and reset); Newton iteration limits raised (itl1 5000,
-       itl2 1000); benches/meas/opcheck.sh refuses any run whose operating point came from the
-       transient fallback, base.ctl and settled.ctl any unsettled start (doc/design-notes.md 75-77)
-     - clean-clone ``.ci/run`` of commit 3e562e3: every bench gives its figures at every corner
-       on the extracted core (func 5 / 5 / 5, walk, csa_pm 98.5 / 98.2 / 98.5 deg), and 29 of 30
-       thresh samples; tests/measure: opcheck on written logs and on a deck known to fail its
-       start (the deck prints a figure, the run is refused)
-     - handled but for one mismatch sample (tt sample 20: its operating point fails and the run is
-       refused; signoff/pending thr_sigma)
+       (benches/start.inc, alterparam and reset); Newton iteration limits raised (itl1 1000,
+       itl2 200, with KLU); benches/meas/opcheck.sh refuses any run whose operating point came
+       from the transient fallback, base.ctl and settled.ctl any unsettled start; the walk bench
+       gives each charge its own settled analysis (doc/design-notes.md 75-77, 82)
+     - every bench gives its figures at every corner on the extracted core (README); op-only runs
+       of thresh's deck at tt, seeds 1 to 30, on commit b8f0c50: 30 of 30 converge (the one
+       sample lost in the clean-clone run of 3e562e3 converges with the later netlists);
+       tests/measure: opcheck on written logs and on a deck known to fail its start (the deck
+       prints a figure, the run is refused)
+     - handled; the operating point still depends on Newton's path (design notes 79, 104: 2 of
+       30 samples failed with one version of the comparator's start)
    * - E2 the drawn comparator was slower; walk 16.6 ns at ss_cold
      - signal path redrawn short (copies and loads common-centroid, h and the first inverter in one
-       channel), second stage 1:2 with its first inverter's NMOS widened; trip kept by XR8
-     - walk 11.9 / 14.3 / 9.9 ns at tt / ss_cold / ff_hot (``.ci/run`` of commit 3e562e3); comp's
-       delay at 40 mV overdrive on the schematic 13.8 ns (README; the extracted comp bench of the
-       redrawn comparator was not run to its end)
-     - walk met; open: the double-pulse walks 15.3 ns at tt and 16.6 to 18.6 ns at ss_cold
-       (signoff/pending double_pulse_walk*)
+       channel), second stage 1:2 with its first inverter's NMOS widened; trip kept by XR8; the
+       awake servo's tail beside its pair, with cascodes, for the walk after a large hit
+     - walk 11.8 / 14.1 / 9.7 ns (walk, extracted, the shaper's branch); dpulse at ss_cold 12.6 /
+       14.1 / 14.5 ns (commit b8f0c50); comp's delay at 40 mV overdrive schematic / extracted
+       12.7 / 14.1, 14.7 / 16.4, 11.7 / 12.8 ns at tt / ss_cold / ff_hot (README)
+     - handled
    * - E3 the shaper's time constants are set by its wiring
      - not changed: waits for the noise redesign (a charge gain in the pole-zero, a compact shaper)
      - pulse --schematic against pulse (signoff/pending schematic_tpeak)
@@ -169,12 +175,13 @@ core's runs (extracted csa, shaper and comparator, the bias from its schematic).
    * - E4 the hand-over kicked the CSA through its routing and bias nodes
      - logic tracks under a vdda track and away from vcasc, vbpf, x, in, n1 (34.1 to 12.2 fF);
        vcasc decoupled by 1 pF to vss; the bleed degenerated (gm 1.45 to 1.07 mS); XRF bodies on
-       vss; the remaining x shift traced to vbp through the bias replica into vcasc (now held)
-     - wake at three corners and counts 0, 60, 63 (``.ci/run`` of commit 3e562e3): no false hit
-       anywhere; at ff_hot vcasc moves under 0.5 mV (was 211 mV), x 3.4 mV (was 114 mV) through
-       the hand-over (README)
-     - CSA path handled; open: wake_gain 7.2 % at ff_hot from the shaper's own hand-over and no
-       figure at ss_cold from the comparator's tail bias (signoff/pending wake_gain*; notes 72-73)
+       vss; the shaper's awake loop boosted through the hand-over, vf parked at vcc, nb's spine
+       shielded; the comparator's tail bias started while masked
+     - wake at three corners and counts 0, 60, 63 (commit b8f0c50): no false hit anywhere;
+       wake_gain 4.1 / 3.3 / 4.3 % at tt and 4.5 / 3.1 / 4.9 % at ff_hot; at ff_hot vcasc moves
+       under 0.5 mV (was 211 mV) and x 0.4 mV (was 114 mV) through the hand-over (README)
+     - CSA path and ff_hot handled; open: wake_gain 7.0 / 5.0 / 10.1 % at ss_cold, the fast
+       servo's null and the blr_fast edge's charge (signoff/pending wake_gain*; notes 95-96, 102)
    * - E5 CI took about 45 minutes
      - wake runs cut from 13.2 to 3.4 us (the settled copy xrep is the reference); thresh trials
        end at 0.35 us and need no op of their own; dpulse's second window 0.5 us; the

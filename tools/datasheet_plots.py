@@ -124,7 +124,7 @@ def main():
     ax.axvline(14, color="gray", ls=":")
     ax.set_xlabel("detector capacitance (pF)")
     ax.set_ylabel("ENC (e rms)")
-    ax.set_title("ENC against detector capacitance (%s --at cdet=...)" % (src % "noise"), fontsize=8)
+    ax.set_title("ENC against detector capacitance (noise --corner tt --at cdet=..., extracted core)", fontsize=8)
     ax.grid(True, alpha=0.3)
     ax.legend(fontsize=8)
     save(fig, doc, "enc_cdet.png")
