@@ -158,7 +158,8 @@ runs (extracted csa, shaper and comparator, the bias from its schematic). Crossi
        sample lost in the clean-clone run of 3e562e3 converges with the later netlists);
        tests/measure: opcheck on written logs and on a deck known to fail its start (the deck
        prints a figure, the run is refused)
-     - handled; the operating point still depends on Newton's path (design notes 79, 104: 2 of
+     - handled (clean-clone ``.ci/run`` of commit f268be8: thr_sigma 0.045 fC over all 30
+       samples); the operating point still depends on Newton's path (design notes 79, 104: 2 of
        30 samples failed with one version of the comparator's start)
    * - E2 the drawn comparator was slower; walk 16.6 ns at ss_cold
      - signal path redrawn short (copies and loads common-centroid, h and the first inverter in one
@@ -186,8 +187,10 @@ runs (extracted csa, shaper and comparator, the bias from its schematic). Crossi
      - wake runs cut from 13.2 to 3.4 us (the settled copy xrep is the reference); thresh trials
        end at 0.35 us and need no op of their own; dpulse's second window 0.5 us; the
        configurations run side by side
-     - the clean-clone ``.ci/run`` of commit 3e562e3: make test 1933 s (README)
-     - open: about 32 minutes against 30 (signoff/pending ci_time)
+     - the clean-clone ``.ci/run`` of commit 3e562e3: make test 1933 s; of commit 03985dd 1798 s;
+       of commit f268be8, with the model at three corners, the logic and flow benches and two more
+       faults, 2103 s
+     - open: 35 minutes against 30 (signoff/pending ci_time)
    * - E6 noise shares lost on the extracted core
      - devices grouped by their block, kind and the nets they touch (benches/meas/noise_shares.py,
        resistor chains by connectivity)

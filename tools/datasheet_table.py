@@ -81,7 +81,8 @@ def main():
         for c in CORNERS:
             at_c = [(w, v) for w, v in got if w == c or w.startswith(c + " ")]
             if not at_c:
-                cells.append("no figure" if c in row.get("corners", CORNERS) else "-")
+                corners = ["tt"] if row.get("samples") else row.get("corners", CORNERS)
+                cells.append("no figure" if c in corners else "-")
             elif len(at_c) == 1 and at_c[0][0] == c:
                 cells.append(fmt(at_c[0][1]))
             else:
@@ -93,12 +94,12 @@ def main():
                 worst.append(row["max"] - max(v for _, v in got))
             if "min" in row:
                 worst.append(min(v for _, v in got) - row["min"])
-            margin = fmt(min(worst))
+            margin = fmt(min(worst)) + " " + unit
         name = row.get("about", row["name"])
         if row.get("stretch"):
             name += " (stretch goal)"
-        out.append("| %s | %s %s | %s | %s | %s | %s %s | %s |" % (
-            name, " and ".join(lim), unit, cells[0], cells[1], cells[2], margin, unit, source(row)))
+        out.append("| %s | %s %s | %s | %s | %s | %s | %s |" % (
+            name, " and ".join(lim), unit, cells[0], cells[1], cells[2], margin, source(row)))
     text = open(sheet).read()
     if BEGIN not in text or END not in text:
         die("%s: no results markers" % sheet)

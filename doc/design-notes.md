@@ -747,3 +747,8 @@ dumped from signoff's run folder) showed four causes; each fix below was run on 
     against 0 of 30) are what compares. Cause: the operating point's dependence on Newton's path
     (entry 103). Open: thr_sigma (already short of one sample at tt) may lose more samples in CI; not
     fixed here.
+105. **wake_gain at ss_cold with the shaper's and the comparator's changes together** (wake,
+    extracted, commit b8f0c50, counts 60 / 0 / 63): 7.0 / 5.0 / 10.1 %, no false hit; the first
+    pulse now fires (entry 97) but lands on a baseline 17 / 20 / 15 mV under the settled one (the
+    fast servo's null, about -2 mV at d2 at ss_cold, and the blr_fast edge's charge into si,
+    entries 95-96). tt 4.1 / 3.3 / 4.3 % and ff_hot 4.5 / 3.1 / 4.9 % (met). Open.
