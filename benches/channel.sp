@@ -98,32 +98,33 @@ let mfrom = 8.1u
 let mto = 10u
 .include benches/meas/falls.ctl
 let h4 = mfalls
-* a window is correct: exactly one hit at 1.25 fC or more, none below 0.7 fC (the threshold). Each
-* window is judged by the charge it was set to carry (0, 0.35, 1.25, 2, 10 fC through the measured
-* ccal); the meter's reading of it must agree within 2 %, or the run prints no verdict. (Judged by
-* the meter's reading alone, the 1.25 fC window read 1.24976 fC at ss_cold and counted as wrong.)
-let qset = vector(5)
-let qset[0] = 0
-let qset[1] = 0.35
-let qset[2] = 1.25
-let qset[3] = 2
-let qset[4] = 10
-let qm = vector(5)
-let qm[0] = abs(q0) * 1e15
-let qm[1] = abs(q1) * 1e15
-let qm[2] = abs(q2) * 1e15
-let qm[3] = abs(q3) * 1e15
-let qm[4] = abs(q4) * 1e15
-let qdev = vecmax(abs(qm - qset) / (qset + 0.01))
+* a window is correct: exactly one hit at 1.25 fC or more, none below 0.7 fC (the threshold;
+* benches/meas/windows.ctl). Each window is judged by the charge it was set to carry (0, 0.35, 1.25,
+* 2, 10 fC through the measured ccal); the meter's reading of it must agree within 2 %, or the run
+* prints no verdict. (Judged by the meter's reading alone, the 1.25 fC window read 1.24976 fC at
+* ss_cold and counted as wrong.)
+let mqset = vector(5)
+let mqset[0] = 0
+let mqset[1] = 0.35
+let mqset[2] = 1.25
+let mqset[3] = 2
+let mqset[4] = 10
+let mqm = vector(5)
+let mqm[0] = abs(q0) * 1e15
+let mqm[1] = abs(q1) * 1e15
+let mqm[2] = abs(q2) * 1e15
+let mqm[3] = abs(q3) * 1e15
+let mqm[4] = abs(q4) * 1e15
+let mhv = vector(5)
+let mhv[0] = h0
+let mhv[1] = h1
+let mhv[2] = h2
+let mhv[3] = h3
+let mhv[4] = h4
+.include benches/meas/windows.ctl
+let qdev = mqdev
+let correct = mcorrect
 echo "charge_dev_max = $&qdev"
-let hv = vector(5)
-let hv[0] = h0
-let hv[1] = h1
-let hv[2] = h2
-let hv[3] = h3
-let hv[4] = h4
-let cw = ((qset ge 1.25) * (hv gt 0.5) * (hv lt 1.5)) + ((qset lt 0.7) * (hv lt 0.5))
-let correct = mean(cw) * length(cw)
 echo "hits_0fc = $&h0"
 echo "hits_035fc = $&h1"
 echo "hits_125fc = $&h2"

@@ -147,6 +147,15 @@ refused blk_refused "$out" q_ratio x_step_mv_fc gain_mv_fc tpeak_ns hyst_mv dela
 # the parked state at 0.95 us, then each signal in turn off its parked side; a core's ratio 1.08 in
 # the band (its inverse reads 0.926), 0.88 and 1.12 out of it, an unsettled core not ok; the later of
 # two times in both orders, and of two equal ones
+# the main function's verdict over windows (benches/meas/windows.ctl): 5 right; 4 with the charges in
+# another order and 2 hits at 1.25 fC; 1 with hits at 0.35 fC, none at 2 fC and one between the two
+out=$(run windows.sp)
+check windows "$out" a_correct 5 5
+check windows "$out" a_qdev 0 0
+check windows "$out" b_correct 4 4
+check windows "$out" b_qdev 0.0497 0.0498
+check windows "$out" c_correct 1 1
+refused windows "$out" missing_correct
 out=$(run startup.sp)
 check startup "$out" parked_0 1 1
 for n in vbp pd rst gate nb vcasc flag; do check startup "$out" parked_$n 0 0; done
