@@ -1,7 +1,8 @@
 #!/bin/sh
 # The logic's benches in Icarus: the self-checking bench of the sequencer around the channel model
-# (benches/logic/sequencer_tb.sv, "failures = N") and the reset test (benches/logic/reset_tb.sv,
-# "reset_x = N"), with the model's typical-corner parameters (model/params_tt.svh). Works in
+# (benches/logic/sequencer_tb.sv, "failures = N"), the reset test (benches/logic/reset_tb.sv,
+# "reset_x = N") and the count test (benches/logic/count_tb.sv, "count_misses = N"), with the
+# model's typical-corner parameters (model/params_tt.svh). Works in
 # $SIGNOFF_DIR (build/logic without it). Exits non-zero when a compilation or a simulation fails,
 # or a bench does not print its figure once.
 set -u
@@ -18,7 +19,7 @@ bench() {
   if ! vvp -n "$out/$1.vvp" > "$out/$1.log" 2>&1; then
     tail -n 20 "$out/$1.log"; echo "Error: logic: $1 failed to run" >&2; status=1; return
   fi
-  grep -E '^(FAIL|unknown) ' "$out/$1.log" | head -n 40
+  grep -E '^(FAIL|unknown|MISS) ' "$out/$1.log" | head -n 40
   lines=$(grep -cE "^$2 = [0-9]+\$" "$out/$1.log")
   if [ "$lines" -ne 1 ]; then
     echo "Error: logic: $1 printed $lines lines '$2 = N'" >&2; status=1; return
@@ -27,4 +28,5 @@ bench() {
 }
 bench sequencer_tb failures
 bench reset_tb reset_x
+bench count_tb count_misses
 exit $status

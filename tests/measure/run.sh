@@ -431,9 +431,9 @@ mprefused records_params_garbled '^records: .*GF_ENC_E is not a number' records 
 grep -v GF_TPEAK_NS $C/params.svh > $tmp/short.svh
 mprefused records_params_missing '^records: .*GF_TPEAK_NS missing' records $tmp/short.svh $C/scurve.txt $C/noisehit.txt $rdir/m
 # the logic benches (benches/logic/run.sh) on a copy of the logic, the model and the benches: as it
-# stands both figures at 0; with ready's reset removed (tests/cases/logic/ready_no_reset.patch) the
-# reset test counts ready once in each of the 36 copies; with a figure's line gone, or a bench that
-# does not compile, run.sh fails
+# stands failures and reset_x at 0; with ready's reset removed (tests/cases/logic/ready_no_reset.patch)
+# the reset test counts ready once in each of the 36 copies; with a figure's line gone, garbled or
+# printed twice, or a bench that does not compile, run.sh fails
 cases=$(cd ../cases && pwd)
 lcopy() {
   rm -rf "$tmp/logic" && mkdir -p "$tmp/logic/benches" && cp -r ../../benches/logic "$tmp/logic/benches/" \
@@ -457,6 +457,9 @@ lrefused() {
 }
 lcopy; sed -i '/"reset_x = %0d"/d' "$tmp/logic/benches/logic/reset_tb.sv"; lrefused logic_no_reset_line
 lcopy; sed -i 's/"failures = %0d"/"failures: %0d"/' "$tmp/logic/benches/logic/sequencer_tb.sv"; lrefused logic_garbled_line
+lcopy; sed -i '/"count_misses = %0d"/d' "$tmp/logic/benches/logic/count_tb.sv"; lrefused logic_no_count_line
+lcopy; sed -i 's/^\( *\)\$display("count_misses = %0d", count_misses);/&\n\1$display("count_misses = %0d", count_misses);/' \
+  "$tmp/logic/benches/logic/count_tb.sv"; lrefused logic_count_line_twice
 lcopy; sed -i 's/^endmodule//' "$tmp/logic/rtl/sequencer.sv"; lrefused logic_no_compile
 echo "measure: $pass passed, $fail failed"
 [ "$fail" -eq 0 ]
