@@ -9,8 +9,9 @@
 // after a clock edge:
 //   reset     every output of every copy, from the first clock edge in reset to its release (the
 //             sequencer's five; with the channel also bias_ok and out_n)
-//   released  the copies whose inputs are all known, over 120 cycles after rst_n rises with the
-//             inputs held (a full wake-up with bias_ok high takes at most 73 cycles)
+//   released  the copies whose inputs are all known, over 170 cycles after rst_n rises with the
+//             inputs held (a full wake-up takes at most 133 cycles, at cnt 63 with the channel's
+//             flag)
 // An unknown input may leave outputs unknown after release (what it is, the design cannot know),
 // so those copies are judged during reset only. Prints "reset_x = N", each unknown output before.
 `include "params_tt.svh"
@@ -126,7 +127,7 @@ module reset_tb;
         repeat (6) @(posedge clk);
         #12.0 rst_n = 1'b1;              // released between edges
         phase = RELEASED;
-        repeat (120) @(posedge clk);
+        repeat (170) @(posedge clk);
         #2.0;
         $display("reset test: %0d sequencers alone, %0d with the channel", NSEQ, NCH);
         $display("reset_x = %0d", reset_x);

@@ -7,20 +7,24 @@
 //  - a monitor, every clock cycle, holds the five outputs to the sequencer's header comment: en and
 //    bias_ok each seen through a 2-flop synchroniser; on enable bias_en 1 with rst, blr_fast and
 //    mask 1 and ready 0; rst released at the first cycle at which the synchronised bias_ok has been
-//    high OK_SETTLE = 21 cycles in a row and max(16, N/2) cycles have passed since bias_en rose;
-//    blr_fast 0 NB = 36 cycles later, mask 0 and ready 1 NM = 3 cycles after that; on disable rst,
-//    blr_fast and mask 1 and ready 0 at once, bias_en 0 two cycles later; rst_n low puts every
-//    output at its safe level at once. Beside that: every output changes only at a clock edge (or
+//    high OK_SETTLE = 21 cycles in a row and RST_MIN = 16 cycles have passed since bias_en rose,
+//    whatever the count; blr_fast 0 NB = 36 cycles later, mask 0 and ready 1 NM + N cycles after
+//    that (NM = 3, N = cnt), mask low until the disable; on disable rst, blr_fast and mask 1 and
+//    ready 0 at once, bias_en 0 two cycles later; rst_n low puts every output at its safe level at
+//    once. Beside that: every output changes only at a clock edge (or
 //    at rst_n's fall), the outputs' order holds in every cycle (no release without bias, mask low
 //    only with ready), and out_n never sinks while mask is high or with no charge in flight.
 //  - the cases below measure each step's timing and the channel through the model: a 10 fC charge
-//    while masked gives no hit (though the model's comparator fires), 2 fC after ready one hit,
-//    0.2 fC none (the threshold, (VTH_MV + THR_OFS_MV) / GAIN_MV_FC, is 0.67 fC at tt).
+//    while masked gives no hit (though the model's comparator fires), in the fast window and, at
+//    counts of 20 or more, again in the count's part of the mask after blr_fast fell; 2 fC after
+//    ready one hit, 0.2 fC none (the threshold, (VTH_MV + THR_OFS_MV) / GAIN_MV_FC, is 0.67 fC at
+//    tt).
 // Cases: counts 0, 32, 60 and 63 with the model's flag (TSTART_NS after bias_en) and with a quick
-// flag (5 ns after bias_en, so that the count's floor sets the release at 60 and 63); a disable in
-// each phase of the wake-up; enable glitches shorter than a clock, high and low, that miss a clock
-// edge and that straddle one; rst_n asserted in each state; bias_ok never rising; bias_ok dropping
-// before release (its count restarts) and after it (not watched).
+// flag (5 ns after bias_en: the release then comes at the flag's count, the same at every count;
+// the count test, benches/logic/count_tb.sv, holds each bit's weight); a disable in each phase of
+// the wake-up; enable glitches shorter than a clock, high and low, that miss a clock edge and that
+// straddle one; rst_n asserted in each state; bias_ok never rising; bias_ok dropping before release
+// (its count restarts) and after it (not watched); the count raised while ready.
 // Prints "failures = N"; a case that cannot finish (timeout) is a failure too.
 `include "params_tt.svh"
 
@@ -41,7 +45,7 @@ module sequencer_tb;
     logic       en;
     logic [5:0] cnt;
     logic       bias_ok_seq;   // the flag as the sequencer sees it
-    logic       ok_quick;      // a flag 5 ns after bias_en (shows the count's floor)
+    logic       ok_quick;      // a flag 5 ns after bias_en
     int         ok_mode;       // 0: the channel's flag, 1: the quick flag, 2: never high
     logic       ok_kill;       // a drop of the flag, forced by the bench
     logic       inj;
@@ -125,8 +129,9 @@ module sequencer_tb;
     logic x_bias_en, x_rst, x_blr_fast, x_mask, x_ready;  // expected after the edge
     bit  mism [5];
 
-    function automatic int n_rst(input logic [5:0] n);
-        return (n / 2 > RST_MIN) ? n / 2 : RST_MIN;
+    // release to mask low at count N
+    function automatic int n_mask(input logic [5:0] n);
+        return NB + NM + n;
     endfunction
 
     task automatic monitor_clear();
@@ -149,15 +154,15 @@ module sequencer_tb;
             if (seen) begin
                 on_cyc = seen_prev ? (on_cyc < 63 ? on_cyc + 1 : 63) : 0;
                 ok_run = (seen_prev && ok_seen) ? (ok_run < 63 ? ok_run + 1 : 63) : 0;
-                if (released) rel_cyc = rel_cyc < 63 ? rel_cyc + 1 : 63;
-                else if (on_cyc >= n_rst(cnt) && ok_run >= OK_SETTLE) begin
+                if (released) rel_cyc = rel_cyc < 127 ? rel_cyc + 1 : 127;
+                else if (on_cyc >= RST_MIN && ok_run >= OK_SETTLE) begin
                     released = 1;
                     rel_cyc = 0;
                 end
                 x_bias_en = 1;
                 x_rst = !released;
                 x_blr_fast = !released || rel_cyc < NB;
-                x_mask = !released || rel_cyc < NB + NM;
+                x_mask = !released || (x_mask && rel_cyc < n_mask(cnt));
                 x_ready = !x_mask;
             end else begin
                 off_cyc = seen_prev ? 0 : (off_cyc < 63 ? off_cyc + 1 : 63);
@@ -299,15 +304,15 @@ module sequencer_tb;
             fail($sformatf("%s: no release within 80 cycles of bias_ok", name));
             return;
         end
-        // the first edge at which both hold: the count's floor from bias_en, and OK_SETTLE
-        // cycles of the synchronised flag (its first edge + 1 + 21)
+        // the first edge at which both hold: the floor of RST_MIN cycles from bias_en, and OK_SETTLE
+        // cycles of the synchronised flag (its first edge + 1 + 21); the count does not enter
         e_rel = edge_after(t_ok) + (OK_SETTLE + 1) * TCLK;
-        if (t_be + n_rst(n[5:0]) * TCLK > e_rel) e_rel = t_be + n_rst(n[5:0]) * TCLK;
+        if (t_be + RST_MIN * TCLK > e_rel) e_rel = t_be + RST_MIN * TCLK;
         check(t_rel == e_rel,
-              $sformatf("%s: release %0d cycles after bias_en, %0d expected (floor %0d, flag at +%0.1f ns)",
-                        name, cycles(t_rel - t_be), cycles(e_rel - t_be), n_rst(n[5:0]), t_ok - t_be));
-        check(t_rel - t_be >= n_rst(n[5:0]) * TCLK - 0.01,
-              $sformatf("%s: release before the floor of %0d cycles", name, n_rst(n[5:0])));
+              $sformatf("%s: release %0d cycles after bias_en, %0d expected (flag at +%0.1f ns)",
+                        name, cycles(t_rel - t_be), cycles(e_rel - t_be), t_ok - t_be));
+        check(t_rel - t_be >= RST_MIN * TCLK - 0.01,
+              $sformatf("%s: release before the floor of %0d cycles", name, RST_MIN));
         // a large charge in the masked window: the model fires, out_n stays released
         after_edge(3.0);
         after_edge(3.0);
@@ -319,15 +324,25 @@ module sequencer_tb;
         wait_for(BLR_FAST, 0, NB + 2, t_blr);
         check(t_blr == t_rel + NB * TCLK,
               $sformatf("%s: blr_fast 0 %0d cycles after release, %0d expected", name, cycles(t_blr - t_rel), NB));
-        wait_for(MASK, 0, NM + 2, t_mask);
+        // at counts of 20 or more, a large charge in the count's part of the mask: its hit window
+        // (16 cycles) ends before mask falls
+        if (n >= 20 && t_blr > 0.0) begin
+            repeat (NM) @(posedge clk);
+            after_edge(3.0);
+            charge(Q_MASKED, nh, peak);
+            check(mask === 1 && peak > vth_mv + `GF_THR_OFS_MV,
+                  $sformatf("%s: the charge in the count's mask peaked at %0.1f mV, mask %b", name, peak, mask));
+            check(nh == 0, $sformatf("%s: %0d hits for a charge in the count's mask, 0 expected", name, nh));
+        end
+        wait_for(MASK, 0, NM + n + 2, t_mask);
         wait_for(READY, 1, 2, t_rdy);
-        check(t_mask == t_blr + NM * TCLK && t_rdy == t_mask,
+        check(t_mask == t_blr + (NM + n) * TCLK && t_rdy == t_mask,
               $sformatf("%s: mask 0 and ready 1 %0d and %0d cycles after blr_fast, %0d expected",
-                        name, cycles(t_mask - t_blr), cycles(t_rdy - t_blr), NM));
+                        name, cycles(t_mask - t_blr), cycles(t_rdy - t_blr), NM + n));
         check(bias_en === 1 && rst === 0, $sformatf("%s: at ready bias_en %b rst %b", name, bias_en, rst));
-        $display("case  %s: cnt %0d, flag %s: en to bias_en %0.1f ns, bias_en to flag %0.1f ns, to release %0d cycles, ready %0.3f us after en",
+        $display("case  %s: cnt %0d, flag %s: en to bias_en %0.1f ns, bias_en to flag %0.1f ns, to release %0d cycles, to ready %0d cycles, ready %0.3f us after en",
                  name, n, mode == 0 ? "model" : "quick", t_be - t_en, t_ok - t_be, cycles(t_rel - t_be),
-                 (t_rdy - t_en) / 1000.0);
+                 cycles(t_rdy - t_be), (t_rdy - t_en) / 1000.0);
         ok = (t_rdy > 0.0);
     endtask
 
@@ -553,6 +568,10 @@ module sequencer_tb;
         repeat (5) @(posedge clk);
         #2.0;
         check(ready === 1 && tlast[READY] == t0, "bias_ok dropped while ready: ready moved");
+        // once low, mask stays low until the disable: a count raised while ready moves nothing
+        cnt = 6'd63;
+        quiet("cnt raised while ready", 5);
+        cnt = 6'd0;
         awake_hits("bias_ok dropped while ready");
         turn_off("bias_ok dropped while ready");
 

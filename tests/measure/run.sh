@@ -431,7 +431,7 @@ mprefused records_params_garbled '^records: .*GF_ENC_E is not a number' records 
 grep -v GF_TPEAK_NS $C/params.svh > $tmp/short.svh
 mprefused records_params_missing '^records: .*GF_TPEAK_NS missing' records $tmp/short.svh $C/scurve.txt $C/noisehit.txt $rdir/m
 # the logic benches (benches/logic/run.sh) on a copy of the logic, the model and the benches: as it
-# stands failures and reset_x at 0; with ready's reset removed (tests/cases/logic/ready_no_reset.patch)
+# stands the three figures at 0; with ready's reset removed (tests/cases/logic/ready_no_reset.patch)
 # the reset test counts ready once in each of the 36 copies; with a figure's line gone, garbled or
 # printed twice, or a bench that does not compile, run.sh fails
 cases=$(cd ../cases && pwd)
@@ -443,6 +443,7 @@ lrun() { (cd "$tmp/logic" && SIGNOFF_DIR= sh benches/logic/run.sh 2>&1); }
 lcopy; out=$(lrun)
 check logic "$out" failures 0 0
 check logic "$out" reset_x 0 0
+check logic "$out" count_misses 0 0
 lcopy; (cd "$tmp/logic" && git apply "$cases/logic/ready_no_reset.patch")
 out=$(lrun)
 check logic_ready_no_reset "$out" reset_x 36 36
