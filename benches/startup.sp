@@ -11,12 +11,17 @@
 * Reset, fast baseline and mask are held high throughout, as the sequencer holds them until the
 * bias is good, so the CSA's load bias is on the bias through its filter's bypass.
 *
-* Physics: a core with an 8:1 emitter-area ratio and equal collector currents carries
-* VT ln(8) / R, VT = k T / q at the run's temperature. R is that core's resistor, measured in the
-* same run at the corner on a separate copy driven by a known test current near the core's own.
+* Physics: a core with an 8:1 emitter-area ratio and equal collector currents has VT ln(8) across
+* its 8x side's base and emitter resistors, VT = k T / q at the run's temperature: I R + Vb, where
+* Vb is the drop of the 8x bases' current on their base resistor (core 1's Rb; core 2 has none).
+* R is that core's resistor, measured in the same run at the corner on a separate copy driven by a
+* known test current near the core's own; Vb is read across Rb at the end of the same run. Each
+* core is judged by (I + Vb / R) against VT ln(8) / R, that is by its dVBE as R and Rb carry it: the
+* npn's departures from the ideal dVBE below then weigh as much in core 1 as in a plain core
+* (judged by I alone, core 1 read 1.06 to 1.10, its R carrying 60 % of the dVBE).
 * The core current is read on a copy of the core's reference PMOS (same W/L, gate on the core's
 * gate, drain held at it through an ideal follower: the current every mirror of that core copies).
-* ratio = final current / (VT ln(8) / R). The kit's npn departs from the ideal: its emission
+* ratio = (final current + Vb / R) / (VT ln(8) / R). The kit's npn departs from the ideal: its emission
 * coefficient nf is 1.018 at 27 C (VBIC, tnf 1.5e-4 / K: 1.011 at -20 C, 1.025 at 70 C), the 1x
 * diode also carries both base currents (2 / beta, -0.3 % on ratio for beta near 300), the two PMOS
 * of a core sit at Vds differing by about 0.15 V (about +0.7 %) and the reverse Early voltage (VER
@@ -65,10 +70,10 @@ routb vddd outb 10k
 coutb outb 0 1p
 
 * ---- current meters: copies of each core's reference PMOS, gate and drain followed ideally ----
-* core 1: XP1R (w=10u l=1u) on vbp; core 2: XP2R (w=5u l=2u) on vbp2; CSA load unit (w=10u l=1u)
-* on the filtered load bias vbpf
+* core 1: XP1R (w=40u l=1u ng=4) on vbp; core 2: XP2R (w=5u l=2u) on vbp2; CSA load unit (w=10u
+* l=1u) on the filtered load bias vbpf
 eg1a g1a 0 xch.vbp 0 1
-xm1a m1a g1a vdda vdda sg13_hv_pmos w=10u l=1u ng=1
+xm1a m1a g1a vdda vdda sg13_hv_pmos w=40u l=1u ng=4
 vi1a m1a d1a 0
 ed1a d1a 0 xch.vbp 0 1
 eg2a g2a 0 xch.xbias.vbp2 0 1
@@ -80,7 +85,7 @@ xmla mla gla vdda vdda sg13_hv_pmos w=10u l=1u ng=1
 vila mla dla 0
 edla dla 0 xch.xcsa.vbpf 0 1
 eg1b g1b 0 xb.vbp 0 1
-xm1b m1b g1b vdda_b vdda_b sg13_hv_pmos w=10u l=1u ng=1
+xm1b m1b g1b vdda_b vdda_b sg13_hv_pmos w=40u l=1u ng=4
 vi1b m1b d1b 0
 ed1b d1b 0 xb.vbp 0 1
 eg2b g2b 0 xb.xbias.vbp2 0 1
@@ -89,10 +94,14 @@ vi2b m2b d2b 0
 ed2b d2b 0 xb.xbias.vbp2 0 1
 
 * ---- the cores' resistors, copies at the corner, with known test currents ----
-* R1: 2 rhigh units (w=1u l=1.71u) at 10 uA; R2: 4 rppd units (w=1u l=20.6u) at 2.5 uA
-itr1 0 tr1 10u
-xtr1a tr1 tr1m 0 rhigh w=1u l=1.71u b=0
-xtr1b tr1m 0 0 rhigh w=1u l=1.71u b=0
+* R1: 2 rhigh units (w=4u l=1.71u) in series, in parallel with 3, at 40 uA; R2: 4 rppd units
+* (w=1u l=20.6u) at 2.5 uA
+itr1 0 tr1 40u
+xtr1a tr1 tr1m 0 rhigh w=4u l=1.71u b=0
+xtr1b tr1m 0 0 rhigh w=4u l=1.71u b=0
+xtr1c tr1 tr1n 0 rhigh w=4u l=1.71u b=0
+xtr1d tr1n tr1o 0 rhigh w=4u l=1.71u b=0
+xtr1e tr1o 0 0 rhigh w=4u l=1.71u b=0
 itr2 0 tr2 2.5u
 xtr2a tr2 tr2m1 0 rppd w=1u l=20.6u b=0
 xtr2b tr2m1 tr2m2 0 rppd w=1u l=20.6u b=0
@@ -102,6 +111,7 @@ xtr2d tr2m3 0 0 rppd w=1u l=20.6u b=0
 .control
 set noaskquit
 save tk vdda vddd tr1 tr2 bias_ok okb i(vi1a) i(vi2a) i(vila) i(vi1b) i(vi2b)
+save xch.xbias.vb1 xch.xbias.vb1b xb.xbias.vb1 xb.xbias.vb1b
 save xch.vbp xch.xbias.pd xch.rst xch.gate xch.nb xch.vcasc xch.xcsa.n1 xb.xcsa.n1
 tran 2n 5u
 let ten = 1u
@@ -125,7 +135,7 @@ let mvh = vh
 let opok = mparked
 print opok
 * the resistors at the corner, and the PTAT currents they give at the run's temperature
-let r1_kohm = v(tr1)[last] / 10u / 1e3
+let r1_kohm = v(tr1)[last] / 40u / 1e3
 let r2_kohm = v(tr2)[last] / 2.5u / 1e3
 let mtk = v(tk)[0]
 let mr = r1_kohm * 1e3
@@ -136,7 +146,10 @@ let mr = r2_kohm * 1e3
 let iptat2 = mptat
 let iptat1_ua = iptat1 * 1e6
 let iptat2_ua = iptat2 * 1e6
-print r1_kohm r2_kohm iptat1_ua iptat2_ua
+* core 1's base resistor drop at the end of the run, in each channel
+let vb1_mv = (v(xch.xbias.vb1)[last] - v(xch.xbias.vb1b)[last]) * 1e3
+let vb1r_mv = (v(xb.xbias.vb1)[last] - v(xb.xbias.vb1b)[last]) * 1e3
+print r1_kohm r2_kohm vb1_mv vb1r_mv iptat1_ua iptat2_ua
 * ---- wake-up (xch) ----
 meas tran t_ok when v(bias_ok)=$&vh rise=1
 let ok_us = (t_ok - ten) * 1e6
@@ -148,8 +161,10 @@ let mref = mwave[last]
 .include benches/meas/settle.ctl
 * the core against VT ln(8) / R (benches/meas/core.ctl)
 let mptat = iptat1
+let mwave = i(vi1a) + (v(xch.xbias.vb1) - v(xch.xbias.vb1b)) / (r1_kohm * 1e3)
 .include benches/meas/core.ctl
 let ratio1 = mcratio
+let mwave = i(vi1a)
 let ok1 = mcok
 let i1_ua = mwave[last] * 1e6
 if ok1 gt 0.5
@@ -206,8 +221,10 @@ let mwave = i(vi1b)
 let mref = mwave[last]
 .include benches/meas/settle.ctl
 let mptat = iptat1
+let mwave = i(vi1b) + (v(xb.xbias.vb1) - v(xb.xbias.vb1b)) / (r1_kohm * 1e3)
 .include benches/meas/core.ctl
 let ratio1_ramp = mcratio
+let mwave = i(vi1b)
 let ok1r = mcok
 let set1r = 0
 if ok1r gt 0.5

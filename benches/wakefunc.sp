@@ -5,24 +5,26 @@
 * exactly one hit and a charge below 0.7 fC none (benches/meas/windows.ctl). Prints correct (of 6).
 *
 * xch (the fixture's channel) starts parked: rst_n low, en low, so the operating point is the
-* power-down state. en rises at 0.2 us; the sequencer (40 MHz, count cnt) raises ready about 1.8 us
-* later. The settled copy xrep (benches/settled.inc) gives the gain, from which the threshold is set
-* to 0.7 fC, and the calibration capacitor's charge per volt, by which every step is sized.
+* power-down state. en rises at 0.2 us; the sequencer (40 MHz, count cnt) raises ready about
+* 1.8 us later. The settled copy xrep (benches/settled.inc) gives the gain, from which the threshold
+* is set to 0.7 fC, and the calibration capacitor's charge per volt, by which every step is sized.
 * The steps follow ready, whenever it comes: trdy follows the time (in us) until ready rises through
 * VDDD/2 and then holds it, and the calibration generator (behind the fixture's 50 Ohm, 1 ns edges)
 * is a staircase of positive steps at trdy + 0.05, 1.05, 3.05 and 4.05 us (no step at 2.05 us, the
 * 0 fC window); no step ever returns, so no negative charge enters a window.
 * Windows: [enable, first step), then each step to the next (1 us). Each stepped window's charge is
-* read on the meter (the integral of i(vq) from 50 ns before its step to 50 ns before the next) and
-* must agree with its setting within 2 %, or the run prints no verdict; a ready that leaves the last window short of
-* the run's end prints none either. Hits are falls of the output through VDDD/2.
+* read on xch's meter (i(vq) integrated by the simulator, as xrep's, from 50 ns before its step to
+* 50 ns before the next) and must agree with its setting within 2 %, or the run prints no verdict;
+* a ready that leaves the last window short of the run's end prints none either. Hits are falls of
+* the output through VDDD/2.
 .include benches/fixture.inc
 .include benches/seq.inc
 * 1 TOhm from every node to ground, as in the fixture and the wake bench (the parked operating point)
 .option rshunt=1e12
 
 .param ten=0.2u tstop=7.6u
-.param cnt=60
+* the count on the sequencer's pins, as in the wake bench
+.param cnt=4
 
 * sequencer: 40 MHz, 1 ns edges through the resistance of a clock line; reset low at t = 0
 vclk clk_s 0 pulse(0 {vddd} 10n 1n 1n 11.5n 25n)
@@ -35,6 +37,12 @@ xseq clk rst_n en bias_ok vddd 0 ben rs bf mk ready seqdrv cnt={cnt}
 * gain): benches/settled.inc
 .include benches/settled.inc
 
+* ---- xch's charge meter: the integral of i(vq), in fC (1 pF, x 1000), as xrep's (benches/settled.inc),
+* so that ngspice's own step control follows each step's current (integrated afterwards from the saved
+* points, the 10 fC window read 3 % short)
+bqx 0 qx i = 1k*i(vq)
+cqx qx 0 1p
+rqx qx 0 1T
 * ---- ready's time (us), held once ready has risen (1 ns tracking)
 btr 0 trdy i = (v(ready) < 0.5*v(vddd)) ? 1m*(time*1e6 - v(trdy)) : 0
 ctr trdy 0 1p
@@ -47,7 +55,7 @@ bcal calsrc 0 v = 0.02/max(v(qr), 0.1) * (2*min(max((time*1e6 - v(trdy) - 0.05)*
 
 .control
 set noaskquit
-save en ready vddd out thsrc trdy qr i(vq) i(vqr) xch.sp xch.sn bias_ok
+save en ready vddd out thsrc trdy qr qx i(vq) i(vqr) xch.sp xch.sn bias_ok
 tran 0.5n 7.6u 0 0.5n
 let vh = v(vddd)[0]/2
 * ready (benches/meas/ready.ctl)
@@ -73,7 +81,6 @@ let tw[6] = tlast
 let mlevel = vh
 let mhv = vector(6)
 let mqm = vector(6)
-let iq = i(vq)
 * window 0 has no step: its meter would read the input's own charging through Ccal during the
 * reset (about 70 fC), so it takes its setting
 let mwave = v(out)
@@ -89,8 +96,9 @@ let mto = tw[2]
 let mhv[1] = mfalls
 let qa = tw[1] - 50n
 let qb = tw[2] - 50n
-meas tran qwin integ iq from=$&qa to=$&qb
-let mqm[1] = abs(qwin) * 1e15
+meas tran qwa find v(qx) at=$&qa
+meas tran qwb find v(qx) at=$&qb
+let mqm[1] = abs(qwb - qwa)
 let mwave = v(out)
 let mfrom = tw[2]
 let mto = tw[3]
@@ -98,17 +106,17 @@ let mto = tw[3]
 let mhv[2] = mfalls
 let qa = tw[2] - 50n
 let qb = tw[3] - 50n
-meas tran qwin integ iq from=$&qa to=$&qb
-let mqm[2] = abs(qwin) * 1e15
+meas tran qwa find v(qx) at=$&qa
+meas tran qwb find v(qx) at=$&qb
+let mqm[2] = abs(qwb - qwa)
 let mwave = v(out)
 let mfrom = tw[3]
 let mto = tw[4]
 .include benches/meas/falls.ctl
 let mhv[3] = mfalls
-let qa = tw[3] - 50n
-let qb = tw[4] - 50n
-meas tran qwin integ iq from=$&qa to=$&qb
-let mqm[3] = abs(qwin) * 1e15
+* window 3 has no step either: its meter reads the input's own drift (0.2 aC over the microsecond
+* at 70 C), 2 % of windows.ctl's 0.01 fC floor; it takes its setting
+let mqm[3] = 0
 let mwave = v(out)
 let mfrom = tw[4]
 let mto = tw[5]
@@ -116,8 +124,9 @@ let mto = tw[5]
 let mhv[4] = mfalls
 let qa = tw[4] - 50n
 let qb = tw[5] - 50n
-meas tran qwin integ iq from=$&qa to=$&qb
-let mqm[4] = abs(qwin) * 1e15
+meas tran qwa find v(qx) at=$&qa
+meas tran qwb find v(qx) at=$&qb
+let mqm[4] = abs(qwb - qwa)
 let mwave = v(out)
 let mfrom = tw[5]
 let mto = tw[6]
@@ -125,8 +134,9 @@ let mto = tw[6]
 let mhv[5] = mfalls
 let qa = tw[5] - 50n
 let qb = tw[6] - 50n
-meas tran qwin integ iq from=$&qa to=$&qb
-let mqm[5] = abs(qwin) * 1e15
+meas tran qwa find v(qx) at=$&qa
+meas tran qwb find v(qx) at=$&qb
+let mqm[5] = abs(qwb - qwa)
 let mqset = vector(6)
 let mqset[0] = 0
 let mqset[1] = 2

@@ -11,15 +11,20 @@
 *   C_in = 14 pF strip + about 1.3 pF (Cf, Ccal, Cbe, wiring) = 15.3 pF, VT = 25.9 mV, beta = 1000,
 *   tau = 33 ns:  Ic_opt = 15.3p * 25.9m * 31.6 / 33n = 380 uA. ENC is flat near the optimum
 *   (at Ic_opt/1.5 it rises by 4 %), and 250 uA keeps the CSA inside its power share, so Ic = 250 uA
-*   at tt. Ic = 25 x dVBE/R_rhigh from the bias, so it is PTAT: about 150 uA at ss_cold (beta 460:
-*   Ic_opt = 250 uA, ENC within 5 %) and about 420 uA at ff_hot (beta 2000: Ic_opt = 600 uA).
+*   at tt. Ic is 25 units of the bias' core-1 current, PTAT in rhigh and lowered where beta is low
+*   (bias.spice, core 1: x 0.99 at tt, 0.92 at ss_cold, 1.13 at ff_hot, 0.66 with the slow HBT at
+*   70 C, against a plain PTAT current), as Ic_opt's sqrt(beta) asks: beta at Q1's density is 785 at
+*   tt, 660 at ss_cold, 1124 at ff_hot and 340 with the slow HBT at 70 C.
 *   At 250 uA: collector shot 2(kT)^2/(q Ic) = 4kT x 52 Ohm; rbb + re of Q1 (eight units) about 20 Ohm,
 *   so the series noise is 4kT x 72 Ohm, and base shot 0.28 pA/rtHz.
 *
-* DC: x = Vbe + (Ib - Ileak) Rf; with Ic = VT ln(8)/R (R in rhigh like Rf) Ib Rf no longer depends
-* on rhigh's spread: 0.25 V at tt. The cascode gate vcasc = replica Vgs + PTAT 0.5 V from the bias
-* holds Vce(Q1) near 0.5 V at every corner; in power-down and reset Q1's collector is switched to
-* its base (Vce = Vbe), so the npn never sees more than its Vce limit.
+* DC: x = Vbe + (Ib - Ileak) Rf. Ic is set by rhigh ratios like Rf, so Ib Rf carries no rhigh
+* spread, and the bias' base resistor takes most of beta's out of it: x is 1.09 V at tt, 1.10 V at
+* ss_cold, 1.03 V at ff_hot and 1.32 V with the slow HBT at 70 C and 1.62 V, where the load keeps
+* 0.30 V (pulse; with a plain PTAT Ic x reached 1.48 V there, 0.14 V for the load, in triode). The
+* cascode gate vcasc = replica Vgs + a drop that follows Ic from the bias holds Vce(Q1) at 0.38 to
+* 0.66 V over the corners (pulse); in power-down and reset Q1's collector is switched to its base
+* (Vce = Vbe), so the npn never sees more than its Vce limit.
 *
 * Ports: in (detector), cal (calibration input), x (the CSA's output), si (the shaper's input, through
 *        the pole-zero network),
@@ -47,8 +52,8 @@ XQ1H n1 in vss vss npn13G2 Nx=1 selft=0
 * Degenerated: every uA the bleed changes is a uA that Q1 must change, so vbpf is an input of the
 * amplifier (undegenerated, 0.1 mV there was 0.25 uA, about 0.36 fC at the input through the
 * loop), and the bleed's drain noise counts like Q1's collector noise. XBS (one rhigh unit of the
-* bias' kind, w=6u l=1.71u, 450 Ohm at tt: a sixth of the 2.69 kOhm unit) drops 20 x I1 x R/6,
-* 90 mV at tt, PTAT and free of rhigh's spread like I1 x R1. At equal current the gate needs 90 mV
+* bias' kind, w=6u l=1.71u, 450 Ohm at tt: a sixth of the 2.69 kOhm unit) drops 20 bias units' current
+* x R/6, 90 mV at tt, free of rhigh's spread like the bias' own drops. At equal current the gate needs 90 mV
 * less of Vsg: l=0.5u at the same width gives it back (201 / 116 / 359 uA at tt / ss_cold /
 * ff_hot against 205 / 125 / 343 uA undegenerated at l=1u) with half the gate area on vbpf. The
 * wider l=1u bleed of the same current (w=600u) put 1.8 pF more on vbpf, which the bias slews
@@ -59,8 +64,8 @@ XQ1H n1 in vss vss npn13G2 Nx=1 selft=0
 * at ss_cold.
 XMB n1 vbpf sb vdda sg13_hv_pmos w=200u l=0.5u ng=20
 XBS vdda sb vss rhigh w=6u l=1.71u b=0
-* Cascode: 50 uA, five 4 um fingers of the bias' replica (w=4u l=0.45u at 10 uA), the same current
-* density, so Vce(Q1) = vcasc - Vgs = the bias' PTAT 0.5 V at every corner.
+* Cascode: 50 uA, five 4 um fingers of the bias' replica (w=4u l=0.45u at one unit, 10 uA), the same
+* current density, so Vce(Q1) = vcasc - Vgs = the bias' drop at every corner.
 XMC x vcasc n1 vss sg13_hv_nmos w=20u l=0.45u ng=5
 * Cascode gate decoupling, 1 pF to vss (the rail of Q1's emitter, so Vce(Q1) holds when vss moves;
 * to vdda it would bring the supply onto n1). vcasc comes from the bias replica's diode through
@@ -89,8 +94,9 @@ XMRCP in rstb n1 n1 sg13_hv_pmos w=24u l=0.45u
 * so no body effect) conducts once n1 is a threshold above vcasc and holds Vce(Q1) near 0.7 V
 * against the off bleed's leakage; awake (vcasc 1.35 V, n1 0.5 V) it is off by 0.85 V.
 XMCL vss vcasc n1 n1 sg13_hv_pmos w=1u l=1u
-* Active load: 5 fingers of the bias' w=10u l=1u reference (5 x 10 uA = 50 uA). Vsd,sat about
-* 0.2 V fits the 0.27 V headroom at ss_cold. Its drain noise counts like Q1's collector noise.
+* Active load: 5 fingers of the bias' w=10u l=1u reference unit (5 x 10 uA = 50 uA). Vsd,sat about
+* 0.2 V; the least headroom over the corners is 0.30 V, with the slow HBT at 70 C and 1.62 V (pulse).
+* Its drain noise counts like Q1's collector noise.
 XMP x vbpf vdda vdda sg13_hv_pmos w=50u l=1u ng=5
 * Low-noise filter of the load bias: 1 MOhm (8 Rf units) and 2 pF, corner 80 kHz, so the bias
 * core's noise, multiplied by 25 in the mirrors, is filtered far below the 5 MHz shaping band.

@@ -79,7 +79,9 @@ def main():
         got = vals.get(row["name"], [])
         cells = []
         for c in CORNERS:
-            at_c = [(w, v) for w, v in got if w == c or w.startswith(c + " ")]
+            # a sampled row's statistic is written "tt, sigma of 30 samples": its corner comes first
+            at_c = [(w.split(",")[0], v) for w, v in got
+                    if w == c or w.startswith(c + " ") or w.startswith(c + ",")]
             if not at_c:
                 corners = ["tt"] if row.get("samples") else row.get("corners", CORNERS)
                 cells.append("no figure" if c in corners else "-")

@@ -752,3 +752,73 @@ dumped from signoff's run folder) showed four causes; each fix below was run on 
     pulse now fires (entry 97) but lands on a baseline 17 / 20 / 15 mV under the settled one (the
     fast servo's null, about -2 mV at d2 at ss_cold, and the blr_fast edge's charge into si,
     entries 95-96). tt 4.1 / 3.3 / 4.3 % and ff_hot 4.5 / 3.1 / 4.9 % (met). Open.
+
+## The slow process at 70 C: the CSA's headroom, the bias core with a base resistor (pulse, noise, walk, wakefunc, startup, wake benches; extracted core)
+106. **With the slow HBT at 70 C the CSA's load ran out of headroom** (pulse, ss MOS with the slow
+    HBT, resistors and capacitors at 70 C and 1.62 V, extracted core, commit 22a813b): x at
+    1.482 V, the load's Vsd 0.138 V (in triode); the pulse, walk and noise benches found the channel
+    unsettled at their gain step, and wakefunc gave 4 of 6 windows (2 fC 50 ns after ready and
+    1.25 fC a microsecond later: no hit). At 1.8 V (VDDD 1.2 V) ENC 1123.1 e (noise). Cause: Q1's
+    collector current was 25 units of a plain PTAT core, while the kit's HBT beta falls with
+    temperature (one npn13G2 at 31 uA, Q1's density, dc sweep: slow HBT 660 at -20 C and 340 at
+    70 C, typical 785 at 27 C, fast 1124 at 70 C), so Ib Rf = VT ln(8) (Rf/R1) x 25/4 / beta went
+    from 0.32 V at ss_cold to 0.79 V there. The locked corners pair the slow HBT with -20 C only,
+    and no crossing run combined the slow transistors with heat. Fix: core 1 with a base resistor
+    Rb in its 8x bases, I1 = VT ln(8) / (R1 + Rb / beta), R1 at 0.6 of the plain value so that tt
+    keeps its current (x 0.99; 0.92 at ss_cold, 1.13 at ff_hot, 0.66 with the slow HBT at 70 C):
+    the current falls where beta falls, as the noise optimum does. There: x 1.324 V, load 0.296 V,
+    gain 124.3 mV/fC at 1.62 V (pulse); ENC 1090.6 e at 1.8 V (noise); walk 14.1 ns at 1.8 V.
+107. **Rb's noise and the core's settling, on the way** (scratch runs of the bias on the extracted
+    core; not kept unless said): (a) Rb 0.5 MOhm in a 10 uA core, nothing else: ENC 939 e at tt
+    (noise; bias group 363 e against 166 e): Rb's thermal noise moves I1 and reaches Q1 through vcasc
+    (the replica's corner about 3 MHz) and vbp. (b) 2 pF across Rb: 885 e at tt, but the core then
+    settles with Rb x 2 pF, about 1 us. (c) A 1 MOhm / 2 pF filter on vbp, bypassed through the
+    reset and the fast window: 867 e at tt and 1096 e with the slow HBT at 70 C and 1.62 V, but the
+    10 uA core with Rb 1.5 MOhm took 2 us to settle at ss_cold (its 8x bases charge through Rb; the
+    CSA was still off at the first pulse, wake); at 40 uA (Rb 375 kOhm) and a kick four times as
+    strong it met the start-up row (0.66 us at ss_cold), but 2 fC after ready read 4.9 / 9.2 % off
+    at tt / ss_cold (4.1 / 7.0 % before) and the wake bench's operating point failed at ff_hot: the
+    bypass's small transmission gate left 0.3 mV on vbp as blr_fast fell (its PMOS half hardly
+    conducts at vbp 0.70 V), which the filter gave back over microseconds, through the CSA's own
+    filter, to Q1's current; an NMOS with a half-size dummy there instead: 10.0 % at ss_cold, and
+    ff_hot still failed. (d) vcasc from core 2 (rppd): its 2.5 uA branches are the noisier source
+    (112 e from core 2's reference alone at tt). (e) A switch across Rb while the start-up kick ran:
+    the core settled 0.08 us sooner at ss_cold, but the awake operating point failed in two of
+    thresh's 30 samples and in the channel bench with the ground returns at tt (clean run of the
+    whole configuration). Kept: core 1 at 40 uA with Rb 375 kOhm and 0.3 pF across it (a pole near
+    1.3 MHz on Rb's noise, and the 8x bases follow vb1 at wake-up), vbp straight from the core, and
+    vcasc's mirror on vbp through a 1 MOhm / 2 pF filter bypassed by a transmission gate on rst and,
+    through the fast window, an NMOS with a half-size dummy (with a transmission gate there 2 fC
+    after ready read 4.39 / 7.34 / 4.61 % off at tt / ss_cold / ff_hot, with the dummy 4.08 / 7.08 /
+    4.34 %, wake, both with the switch of (e) and the count of 60 before the count's change). ENC 874.5 / 841.1 / 917.1 e at tt / ss_cold / ff_hot
+    against 874.2 / 837.6 / 912.1 e before (noise, extracted core): Rb's noise adds about 145 e in
+    quadrature at ff_hot, where rhigh is lowest and its pole highest.
+108. **The start-up bench read core 1 10 % above its ideal** (startup, ff_hot: ratio1 1.104, out of
+    the 0.9 to 1.1 band, so no settle figure). Cause: the bench judged the core's current against
+    (VT ln(8) - Vb) / R1, and R1 now carries 60 % of the dVBE: the npn's own departures from
+    VT ln(8) (+2.7 mV at tt, +4.3 mV at ff_hot: its emission coefficient, series resistance at
+    40 uA, the mirror's Vds) then weigh 1.7 times more. Fix: the bench judges (I + Vb / R1) against
+    VT ln(8) / R1, that is the dVBE that R1 and Rb carry: 1.050 / 1.034 / 1.070 at tt / ss_cold /
+    ff_hot, as a plain core read before; a wrong R1 unit count still reads 15 % and more off.
+109. **Walk at 1.62 V and 70 C (slow process): the comparator's input range, not the CSA** (walk,
+    extracted core): 19.9 ns with the CSA mended (gain 124 mV/fC), 14.1 ns at 1.8 V. The shaper's
+    outputs sit at VDDA - 0.8 V x T/300 K, 0.74 V there, and the comparator's signal-pair tail at
+    0.053 V (operating point), in triode, so the signal pair carries less current than the threshold
+    pair (common mode 1.0 V): the channel set to 0.7 fC fires at 1.01 fC (thresh, nominal) and the
+    1.25 fC pulse's delay is 37.6 ns against 31.4 ns at 1.8 V. Attempts: (1) the CSA's headroom
+    (entry 106): 19.9 ns, no change; (2) stage 3 at three quarters of its current with Rdeg3 10 kOhm
+    (output common mode 0.2 V higher at every corner): 15.6 ns there, but the awake servo, whose pair
+    sits on sp/sn, lost its null (baseline +18 mV at ff_hot, 2 fC after ready 9.5 % off at tt) and
+    the walk at ss_cold went to 15.5 ns; (3) the comparator's tails four times as wide at the same
+    current (Vdsat halved): 16.4 ns and 0.87 fC there, but nt, with four times the gate area, started
+    too slowly: the first pulse after ready at ss_cold gave no hit, and the walk bench lost its
+    operating point at tt. None kept. Open: a shaper output stage whose common mode does not fall
+    with temperature (the servo's pair with it), or a comparator input range that reaches lower.
+110. **ENC at 1.62 V and 70 C (slow process) stays 1 % over** (noise, extracted core): 1111.3 e
+    against 1100 (1090.6 e at 1.8 V). Shares there: Q1 series 603 e, Q1 base 484 e, shaper input
+    resistors 467 e, shaper references 369 e, bleed and load 330 e, bias 280 e; gain 124 mV/fC.
+    Attempts: (1) the filter on vbp of entry 107 (c): 1096 e, not kept for the wake-up; (2) the kept
+    design: 1111 e; (3) 0.45 pF across Rb: 1109 e, with the start-up at ss_cold slowed to 0.85 us;
+    (4) more compensation (Rb 500 kOhm with R1 at one unit): core 1 did not start (0.44 uA, start-up
+    bench). Open: a noise margin at that corner needs the noise redesign of the pole-zero (a charge
+    gain in it, architecture) or more of Q1's headroom for the load.
