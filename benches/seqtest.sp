@@ -1,4 +1,4 @@
-* seqtest: the sequencer's wake-up and disable, seen at the sg13g2_buf_1 outputs (N = 60, 40 MHz),
+* seqtest: the sequencer's wake-up and disable, seen at the sg13g2_buf_1 outputs (N = 4, 40 MHz),
 * with the bias-good flag driven from a source
 .include benches/seq.inc
 .param vddd=1.2
@@ -13,7 +13,7 @@ ven en 0 pwl(0 0 100n 0 101n {vddd} 2.2u {vddd} 2.201u 0)
 * bias-good flag: high 0.2 us after enable (as the bias block's at tt), low again after the disable
 vok bias_ok 0 pwl(0 0 300n 0 301n {vddd} 2.3u {vddd} 2.301u 0)
 
-xseq clk rst_n en bias_ok vddd 0 bias_en rst blr_fast mask ready seqdrv cnt=60
+xseq clk rst_n en bias_ok vddd 0 bias_en rst blr_fast mask ready seqdrv cnt=4
 * a few switch gates on each line
 cb0 bias_en 0 20f
 cb1 rst 0 20f

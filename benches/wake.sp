@@ -6,8 +6,9 @@
 *
 * xch (the fixture's channel) starts parked: rst_n low, en low, so the operating point is the
 * power-down state. en rises at 0.2 us; the sequencer (40 MHz) releases reset once bias_ok has held
-* for its settling count, and raises ready about 1.8 us after en. The calibration source steps up by
-* 20 mV (2 fC nominal) at 2.4 us, 0.34 to 0.42 us after ready; the run ends 1 us after the step.
+* for its settling count, and raises ready about 1.7 us + cnt cycles after en. The calibration source
+* steps up by 20 mV (2 fC nominal) tdel = 0.4 us after ready, whenever ready comes; the run ends at
+* least 1 us after the step.
 *
 * The settled channel: xrep, a second copy of the channel, awake from the operating point on
 * (static controls, comparator held off by a 0.5 V threshold and the mask), so its operating point
@@ -28,9 +29,16 @@
 * source stepping, then the transient operating point at the parked input npn xch.xcsa.xq1).
 .option rshunt=1e12
 
-.param ten=0.2u t1=2.4u tstop=3.4u
-* the count on the sequencer's pins (it sets the reset floor; a row repeats the bench at 0 and 63)
-.param cnt=60
+.param ten=0.2u
+* the count on the sequencer's pins: N cycles of mask after the hand-over (rtl/sequencer.sv); 4 keeps
+* ready within 2 us of en at every corner; a row repeats the bench at 0 and 63
+.param cnt=4
+* the pulse's delay after ready, in us (0.4; a run with --at tdel=0.05 takes it two clock cycles
+* after ready)
+.param tdel=0.4
+.csparam tdelc = {tdel*1e-6}
+* the run's end: ready comes 1.7 to 1.9 us + cnt cycles after en; the pulse tdel after it
+.csparam tstopc = {ten + 1.9u + cnt*25n + tdel*1e-6 + 1.05u}
 
 * sequencer: 40 MHz, 1 ns edges through the resistance of a clock line; reset low at t = 0
 vclk clk_s 0 pulse(0 {vddd} 10n 1n 1n 11.5n 25n)
@@ -39,8 +47,16 @@ vrst rst_n 0 pwl(0 0 30n 0 31n {vddd})
 ven en 0 pwl(0 0 {ten} 0 {ten+1n} {vddd})
 xseq clk rst_n en bias_ok vddd 0 ben rs bf mk ready seqdrv cnt={cnt}
 
-* calibration step on xch: 2 fC nominal at t1, 1 ns edge
-vcal calsrc 0 pwl(0 0 {t1} 0 {t1+1n} 20m)
+* calibration step on xch: 2 fC nominal tdel after ready (t1), 1 ns edge. trdy follows the time
+* (in us) until ready rises through VDDD/2 and then holds it.
+btr 0 trdy i = (v(ready) < 0.5*v(vddd)) ? 1m*(time*1e6 - v(trdy)) : 0
+ctr trdy 0 1p
+rtr trdy 0 1T
+bcal calsrc 0 v = 20m*min(max((time*1e6 - v(trdy) - {tdel})*1000, 0), 1)
+* xch's charge meter: the integral of i(vq), in fC (1 pF, x 1000), as xrep's (benches/settled.inc)
+bqx 0 qx i = 1k*i(vq)
+cqx qx 0 1p
+rqx qx 0 1T
 
 * ---- the settled channel xrep, its baseline, peak and charge, and xch's threshold (0.7 fC x its
 * gain): benches/settled.inc
@@ -48,21 +64,20 @@ vcal calsrc 0 pwl(0 0 {t1} 0 {t1+1n} 20m)
 
 .control
 set noaskquit
-save en ready vddd out in thsrc vthp vthn pkr bsr qr i(vq) i(vqr) xch.sp xch.sn xch.xcsa.n1 xch.x
+save en ready vddd out in thsrc vthp vthn pkr bsr qr qx i(vq) i(vqr) xch.sp xch.sn xch.xcsa.n1 xch.x
 save ben rs bf mk bias_ok
 save xch.xsh.vint xch.xsh.c1 xch.rst xch.blr_fast xch.gate xch.vcasc
 * every npn13G2 of the channel: collector and emitter (the diodes' Vce is their Vbe)
 save xch.si xch.xsh.d2a xch.xsh.e2a xch.xsh.d2b xch.xsh.e2b xch.xsh.e3a xch.xsh.e3b
 save xch.xsh.qb xch.xcmp.nt xch.xcmp.ta xch.xcmp.tb xch.xcmp.h xch.nb
 save xch.xbias.c1 xch.xbias.e1 xch.xbias.c2 xch.xbias.e2 xch.xbias.vb1 xch.xbias.vb2
-tran 0.5n 3.4u 0 1n
+tran 0.5n $&tstopc 0 1n
 let vh = v(vddd)[0]/2
 let vd = v(xch.sp) - v(xch.sn)
 * the sequence for the datasheet's wake-up plot (`make datasheet`): controls, flag, ready, output
 * and sp - sn, to wake_waves.txt in the run folder
 wrdata wake_waves.txt v(en) v(ben) v(bias_ok) v(rs) v(bf) v(mk) v(ready) v(out) vd
 let ten = 0.2u
-let t1 = 2.4u
 * ready: en and ready (its first rise after en) through VDDD/2 (benches/meas/ready.ctl)
 let menable = v(en)
 let mready = v(ready)
@@ -70,6 +85,14 @@ let mlevel = vh
 .include benches/meas/ready.ctl
 let t_ready = mtready
 let ready_us = mready_us
+* the pulse: tdel after ready (the calibration generator follows ready); the run must reach 1 us
+* past it
+let t1 = t_ready + tdelc
+let trun = time[length(time) - 1]
+if t1 + 1u gt trun + 1n
+  echo "Error: wake: the run ends $&trun s, under 1 us after the pulse at $&t1 s"
+  quit 1
+end
 echo "ready_us = $&ready_us"
 * Vce of the input npn (emitter on VSS) over the whole run, the operating point included
 meas tran vce_pk max v(xch.xcsa.n1)
@@ -103,19 +126,20 @@ let npn_vce_max_v = vecmax(vq)
 echo "npn_vce_max_v = $&npn_vce_max_v"
 echo "npn_vce_each_v: q1 $&vq_q1 cb $&vq_cb q2a $&vq_q2a q2b $&vq_q2b q3a $&vq_q3a q3b $&vq_q3b qb $&vq_qb core1 $&vq_b1 core2 $&vq_b2"
 * the settled channel's baseline, peak and charge (held since about 0.1 us) and its gain; the charge
-* of xch's step: the integral of i(vq) less the current flowing before the edge (Ccal x the input's
-* drift, zero once the CSA has settled); xch's peak from the settled baseline (benches/meas/gaindev.ctl)
+* of xch's step: its meter qx (i(vq) integrated by the simulator, as xrep's qr) over the step, less
+* its drift before the edge (Ccal x the input's drift, zero once the CSA has settled); xch's peak
+* from the settled baseline (benches/meas/gaindev.ctl)
 let mbsr = v(bsr)
 let mpkr = v(pkr)
 let mqr = v(qr)
-let mtref = 2.39u
+let mtref = t1 - 10n
 let mwave = vd
-let mcur = i(vq)
-let mdfrom = 2.2u
-let mqfrom = 2.39u
-let mqto = 2.8u
-let mpfrom = 2.4u
-let mpto = 2.7u
+let mqw = v(qx)
+let mdfrom = t1 - 0.2u
+let mqfrom = t1 - 10n
+let mqto = t1 + 0.4u
+let mpfrom = t1
+let mpto = t1 + 0.3u
 .include benches/meas/gaindev.ctl
 let bref = mbref
 let qref_fc = mqref_fc
@@ -149,9 +173,9 @@ let base_ready_mv = (base_rdy - bref)*1e3
 let base_ready_fc = base_ready_mv/gref
 echo "base_ready_mv = $&base_ready_mv"
 echo "base_ready_fc = $&base_ready_fc"
-meas tran vint_t1 find v(xch.xsh.vint) at=2.4u
-meas tran vin_t1 find v(in) at=2.4u
-meas tran x_t1 find v(xch.x) at=2.4u
+meas tran vint_t1 find v(xch.xsh.vint) at=$&t1
+meas tran vin_t1 find v(in) at=$&t1
+meas tran x_t1 find v(xch.x) at=$&t1
 echo "gain_early_mv_fc = $&g1"
 echo "gain_settled_mv_fc = $&gref"
 echo "q_early_fc = $&q1_fc"

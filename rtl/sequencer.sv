@@ -14,8 +14,8 @@
 // ready's rise by 2^b cycles; the count moves neither the release nor blr_fast. Ready comes
 // NB + NM + N = 39 + N cycles after the release.
 // OK_SETTLE = 21 cycles (0.53 us at 40 MHz): the start-up bench puts both bias cores and the CSA's
-// load bias within 0.1 % of their final values 1.04 us after bias_ok at ss_cold, the slowest
-// corner (0.59 us at tt, 0.46 us at ff_hot); what is left at the release settles within the fast
+// load bias within 0.1 % of their final values 1.01 us after bias_ok at ss_cold, the slowest
+// corner (0.71 us at tt, 0.47 us at ff_hot); what is left at the release settles within the fast
 // window, where the baseline holder follows it, and the load-bias filter stays bypassed through
 // that window. RST_MIN = 16 cycles (0.4 us) is a floor on the reset whatever the flag does; the
 // flag's count starts no sooner than bias_en, so while OK_SETTLE >= RST_MIN the flag sets the
@@ -29,12 +29,12 @@
 // NB and NM are the shortest mask that the analog schedule needs, at N = 0: shorter ones left the
 // baseline unsettled at ready (wake bench, N = 0 with NB = NM = 1, and with NB = 8 or 12, NM = 3:
 // one false hit at ss_cold).
-// At 40 MHz: en to bias_en 2 to 3 cycles, bias_ok 0.09 to 0.16 us after bias_en, the release
-// OK_SETTLE + 1 to 2 cycles after bias_ok (26 to 32 cycles after bias_en); ready 65 + N to 71 + N
-// cycles after bias_en, 1.67 to 1.85 us + N x 25 ns after en (3.25 to 3.43 us at N = 63), so
-// within 2 us of en up to N = 6. Measured in Icarus with the typical model's flag (bias_ok
-// 120.7 ns after bias_en, en 9 ns after a clock edge): release 27 cycles and ready 66 + N cycles
-// after bias_en, 1.716 us + N x 25 ns after en.
+// At 40 MHz: en to bias_en 2 to 3 cycles, bias_ok 0.04 to 0.08 us after bias_en (start-up bench),
+// the release OK_SETTLE + 1 to 2 cycles after bias_ok; ready 1.64 to 1.76 us + N x 25 ns after en
+// (wake bench at N = 0, 4 and 63: 1.66 / 1.76 / 1.64 us at N = 0 at tt / ss_cold / ff_hot, 3.21 to
+// 3.34 us at N = 63), so within 2 us of en for N up to 9 at every corner. In Icarus with the typical
+// model's flag (bias_ok 62.9 ns after bias_en, en 9 ns after a clock edge): release 25 cycles and
+// ready 64 + N cycles after bias_en, 1.666 us + N x 25 ns after en (benches/logic/count_tb.sv).
 // If bias_ok never rises (or never stays high for OK_SETTLE cycles), reset is never released and
 // ready never rises. A drop of bias_ok before release restarts its count; after release the flag
 // is not watched: the channel stays awake until en falls. Once low, mask stays low until en falls.

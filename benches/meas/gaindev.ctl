@@ -2,13 +2,16 @@
 * whose baseline, peak and charge are held (benches/wake.sp: xrep).
 * In:  mbsr, mpkr (vectors, V: the copy's held baseline and peak of sp - sn), mqr (vector: the copy's
 *      held charge, in fC as volts), mtref (s, when they are read, before the pulse); mwave (vector,
-*      V: sp - sn of the channel under test), mcur (vector, A: its charge meter's current, positive
-*      into the channel); mdfrom (s, the start of the window before the step in which the meter's
-*      drift current and the channel's own baseline are averaged; it ends at mqfrom), mqfrom, mqto
-*      (s, the charge window), mpfrom, mpto (s, the peak window).
+*      V: sp - sn of the channel under test), mqw (vector: its charge meter's running charge, in fC
+*      as volts, positive into the channel: the meter current integrated by the simulator, whose
+*      step control follows the step's current; integrated from the saved points a 1 ns step read
+*      a few % off); mdfrom (s, the start of the window before the step over which the meter's
+*      drift and the channel's own baseline are taken; it ends at mqfrom), mqfrom, mqto (s, the
+*      charge window), mpfrom, mpto (s, the peak window).
 * Out: mbref, mpkref, mqref_fc: the copy's baseline, peak and charge at mtref; mgref (mV/fC) =
-*      (mpkref - mbref) / mqref_fc; mi1 (A), the drift current; mq1_fc, the pulse's charge less the
-*      drift over the charge window; mbase1 (V), the channel's own baseline (for the record); mpk1
+*      (mpkref - mbref) / mqref_fc; mi1 (A), the drift current (the meter's charge over the window
+*      before the step, over its length); mq1_fc, the pulse's charge less the drift over the charge
+*      window; mbase1 (V), the channel's own baseline (for the record); mpk1
 *      (V), the largest sp - sn in the peak window; mg1 (mV/fC) = (mpk1 - mbref) / mq1_fc, the peak
 *      from the copy's settled baseline; mgain_dev_pct = 100 |mg1 - mgref| / mgref.
 * Signs: both charges keep their sign, so a charge of the wrong sign reads a negative gain (a
@@ -17,18 +20,19 @@
 * left undefined.
 * A missing input is an ngspice error, which voids the run (no figure is printed); the outputs of an
 * earlier call are removed first.
-unlet mbref mpkref mqref mqref_fc mgref mi1 mq1i mq1 mq1_fc mbase1 mpk1 mg1 mgain_dev_pct
+unlet mbref mpkref mqref mqref_fc mgref mqd0 mqd1 mqd2 mi1 mq1_fc mbase1 mpk1 mg1 mgain_dev_pct
 meas tran mbref find mbsr at=$&mtref
 meas tran mpkref find mpkr at=$&mtref
 meas tran mqref find mqr at=$&mtref
 let mqref_fc = mqref
 let mgref = (mpkref - mbref)*1e3/mqref_fc
-meas tran mi1 avg mcur from=$&mdfrom to=$&mqfrom
-meas tran mq1i integ mcur from=$&mqfrom to=$&mqto
-let mq1 = mq1i - mi1*(mqto - mqfrom)
+meas tran mqd0 find mqw at=$&mdfrom
+meas tran mqd1 find mqw at=$&mqfrom
+meas tran mqd2 find mqw at=$&mqto
+let mi1 = (mqd1 - mqd0)*1e-15/(mqfrom - mdfrom)
 meas tran mbase1 avg mwave from=$&mdfrom to=$&mqfrom
 meas tran mpk1 max mwave from=$&mpfrom to=$&mpto
-let mq1_fc = mq1*1e15
+let mq1_fc = (mqd2 - mqd1) - mi1*1e15*(mqto - mqfrom)
 let mg1 = (mpk1 - mbref)*1e3/mq1_fc
 let mgain_dev_pct = 100*abs(mg1 - mgref)/mgref
 if mgref le 0

@@ -10,7 +10,7 @@
 *   falls give 2 and 1, false hits 2). out2: the pulse's fall only: 0 and 1, false hits 0. out3:
 *   high throughout: 0, 0, false hits 0.
 * gain: the settled copy holds a baseline of 5 mV, a peak of 305 mV and 2 fC: 150 mV/fC. The
-*   channel's meter (node i, read as amperes) carries a drift of 1 nA throughout and a 100 nA pulse
+*   channel's meter (node i, read as amperes, integrated into qw) carries a drift of 1 nA throughout and a 100 nA pulse
 *   from 2.4 us for 20 ns (2 fC): the window 2.39 to 2.8 us holds 2.41 fC, less the drift 2 fC. Its
 *   sp - sn (node vd): its own baseline 10 mV, a peak of 340 mV at 2.45 us, a lower one of 200 mV at
 *   2.6 us and 600 mV at 2.75 us, after the peak window: gain (340 - 5) / 2 = 167.5 mV/fC, against
@@ -38,6 +38,14 @@ rq qr 0 1k
 vqneg qrneg 0 pwl(0 0 0.1u -2)
 rqneg qrneg 0 1k
 vi i 0 pwl(0 1n 2.4u 1n 2.401u 101n 2.42u 101n 2.421u 1n)
+* the meter's running charge, in fC as volts (1 pF, x 1000, as the wake benches integrate i(vq)),
+* and the same of the opposite sign
+bqw 0 qw i = 1k*v(i)
+cqw qw 0 1p
+rqw qw 0 1T
+bqn 0 qn i = -1k*v(i)
+cqn qn 0 1p
+rqn qn 0 1T
 ri i 0 1k
 vd vd 0 pwl(0 0.01 2.4u 0.01 2.45u 0.34 2.5u 0.01 2.6u 0.2 2.65u 0.01 2.75u 0.6 2.8u 0.01)
 rd vd 0 1k
@@ -77,7 +85,7 @@ let mpkr = v(pkr)
 let mqr = v(qr)
 let mtref = 2.39u
 let mwave = v(vd)
-let mcur = v(i)
+let mqw = v(qw)
 let mdfrom = 2.2u
 let mqfrom = 2.39u
 let mqto = 2.8u
@@ -94,7 +102,7 @@ let mwave = v(vd2)
 echo "vd2_g1 = $&mg1"
 let mwave = v(vd)
 * the channel's charge of the wrong sign: a negative gain, a deviation over 100 % (211.67 %)
-let mcur = -v(i)
+let mqw = v(qn)
 .include ../../benches/meas/gaindev.ctl
 echo "neg_g1 = $&mg1"
 echo "neg_gain_dev_pct = $&mgain_dev_pct"

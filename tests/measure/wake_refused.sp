@@ -21,6 +21,14 @@ rq qr 0 1k
 vqneg qrneg 0 pwl(0 0 0.1u -2)
 rqneg qrneg 0 1k
 vi i 0 pwl(0 1n 2.4u 1n 2.401u 101n 2.42u 101n 2.421u 1n)
+* the meter's running charge, in fC as volts (1 pF, x 1000, as the wake benches integrate i(vq)),
+* and the same of the opposite sign
+bqw 0 qw i = 1k*v(i)
+cqw qw 0 1p
+rqw qw 0 1T
+bqn 0 qn i = -1k*v(i)
+cqn qn 0 1p
+rqn qn 0 1T
 ri i 0 1k
 vd vd 0 pwl(0 0.01 2.4u 0.01 2.45u 0.34 2.5u 0.01 2.6u 0.2 2.65u 0.01 2.75u 0.6 2.8u 0.01)
 rd vd 0 1k
@@ -48,7 +56,7 @@ let mpkr = v(pkr)
 let mqr = v(qr)
 let mtref = 2.39u
 let mwave = v(vd)
-let mcur = v(i)
+let mqw = v(qw)
 let mdfrom = 2.2u
 let mqfrom = 2.39u
 let mqto = 2.8u
@@ -61,7 +69,7 @@ let mqr = v(qrneg)
 echo "neg_ref_gain_dev_pct = $&mgain_dev_pct"
 let mqr = v(qr)
 .include ../../benches/meas/gaindev.ctl
-unlet mcur
+unlet mqw
 .include ../../benches/meas/gaindev.ctl
 echo "no_cur_gain_dev_pct = $&mgain_dev_pct"
 .endc
