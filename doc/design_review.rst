@@ -3,11 +3,12 @@ Design review table
 
 Every finding of the design reviews, with what was done and the test or run that shows it handled,
 or "open" with the reason. R1 to R12 are the plan's review, W1 and W2 the second reading of the
-plan, D1 to D9 the review of the first landing, E1 to E7 the review of the drawn core. Runs are ``signoff sim signoff/goosefe.toml BENCH
---corner C`` or the whole ``make test`` (``signoff run signoff/goosefe.toml``), on the schematic
+plan, D1 to D9 the review of the first landing, E1 to E7 the review of the drawn core, S1 to S3
+later findings on the landed channel. Runs are ``signoff sim signoff/goosefe.toml BENCH --corner
+C`` or the whole ``make test`` (``signoff run signoff/goosefe.toml``), on the schematic
 before the core was drawn (commit 82bdcbf); the figures are those of that clean-clone run unless a
 run is named. On the drawn core (extracted netlists, README) D1 is open again at ss_cold only:
-wake-up 7.0 / 5.0 / 10.1 % at counts 60 / 0 / 63, no false hit (signoff/pending: wake_gain*); D7's
+wake-up 2.5 / 8.3 / 0.8 % at counts 4 / 0 / 63, no false hit (signoff/pending: wake_gain*); D7's
 double-pulse walks are met again (12.6 / 14.1 / 14.5 ns at ss_cold), but 80 fC then 2 fC misses
 one pair at ss_cold (signoff/pending: double_pulse_80fc); the rows E1 to E7 give the drawn core's
 runs (extracted csa, shaper and comparator, the bias from its schematic). Crossings are
@@ -137,8 +138,8 @@ runs (extracted csa, shaper and comparator, the bias from its schematic). Crossi
        double_pulse_80fc; design note 94)
    * - D8 reset released on a count alone
      - the bias block gives bias_ok (both cores running); the sequencer releases reset once
-       bias_ok has held for 21 cycles and not before a floor of max(16, cnt/2) cycles
-     - wake at the counts 0, 60, 63 (rows *_counts); seqtest; startup prints bias_ok
+       bias_ok has held for 21 cycles (and 16 from bias enable)
+     - wake at the counts 0, 4, 63 (rows *_counts); seqtest; startup prints bias_ok
      - handled; wake rows met at every corner and count
    * - D9 the start-up bench judged the core against itself
      - each core's current judged against VT(T) ln 8 / R at the run's temperature, R measured on a
@@ -181,8 +182,9 @@ runs (extracted csa, shaper and comparator, the bias from its schematic). Crossi
      - wake at three corners and counts 0, 60, 63 (commit b8f0c50): no false hit anywhere;
        wake_gain 4.1 / 3.3 / 4.3 % at tt and 4.5 / 3.1 / 4.9 % at ff_hot; at ff_hot vcasc moves
        under 0.5 mV (was 211 mV) and x 0.4 mV (was 114 mV) through the hand-over (README)
-     - CSA path and ff_hot handled; open: wake_gain 7.0 / 5.0 / 10.1 % at ss_cold, the fast
-       servo's null and the blr_fast edge's charge (signoff/pending wake_gain*; notes 95-96, 102)
+     - CSA path and ff_hot handled; open: wake_gain 8.3 % at ss_cold at count 0 (2.5 % at count
+       4), the fast servo's null and the blr_fast edge's charge (signoff/pending wake_gain*; notes
+       95-96, 102, 112)
    * - E5 CI took about 45 minutes
      - wake runs cut from 13.2 to 3.4 us (the settled copy xrep is the reference); thresh trials
        end at 0.35 us and need no op of their own; dpulse's second window 0.5 us; the
@@ -201,3 +203,15 @@ runs (extracted csa, shaper and comparator, the bias from its schematic). Crossi
      - XRF1-8 bodies on vss in the schematic, as drawn
      - circuits/csa.spice; LVS match (signoff/csa.toml)
      - handled
+   * - S1 slow HBT at 70 C: CSA load in triode
+     - bias core 1 with a base resistor: Ic falls with beta
+     - rows \*_ss_hot_\* (pulse, noise, walk, wakefunc)
+     - gain, 1.8 V rows, wake function met; ENC, walk at 1.62 V open
+   * - S2 count did not set the mask
+     - mask ends 39 + N cycles after release
+     - logic (count_misses 0); wake at counts 0, 4, 63
+     - handled
+   * - S3 documents claimed more than held
+     - pulse timing, npn Vce on disable, threshold range, spread figure stated as run
+     - wake --at tdel=0.05; a disable run; thresh at three common modes
+     - documented; disable Vce open

@@ -27,10 +27,13 @@ from their extracted netlists (capacitance only); the bias block is simulated fr
 
 The sequencer (rtl/sequencer.sv, sg13g2_stdcell) takes clk (40 MHz), rst_n, en, cnt[5:0] and
 bias_ok and drives the four controls and ready: on enable it releases the bias, holds the
-integrator in reset and masks the output until bias_ok has held 21 clock cycles (and at least
-max(16, cnt/2) cycles from bias enable), keeps the baseline holder fast 36 cycles more, then
-unmasks and raises ready 3 cycles later (about 1.8 us from enable). On disable it resets the
-integrator and masks the output at once and removes the bias two cycles later.
+integrator in reset until bias_ok has held 21 clock cycles (and at least 16 cycles from bias
+enable), keeps the baseline holder fast 36 cycles more, and masks the output for 3 + N cycles after
+that, N being the count on cnt[5:0]: a count is one clock cycle (25 ns at 40 MHz) more of mask, each
+bit moving the mask's end and ready by its weight. Ready then rises: 1.64 to 1.76 us + N x 25 ns
+after enable over the three corners (wake bench at N = 0, 4 and 63), so within 2 us of enable for
+counts 0 to 9 at every corner (the benches use 4). On disable it resets the integrator and masks
+the output at once and removes the bias two cycles later.
 
 ## Operating conditions
 
@@ -41,7 +44,7 @@ integrator and masks the output at once and removes the bias two cycles later.
 | temperature | -20 to 70 C |
 | detector | 14 pF, 10 nA leakage |
 | charge | 1.25 to 10 fC (80 fC tolerated: the next 2 fC pulse 0.3 us later is seen) |
-| threshold common mode | 1.0 V in every figure; the trip stays within 2 % of its value at the shaper's output common mode for 0.89 to 1.33 V at ss_cold, 0.85 to 1.50 V at tt and 0.83 to 1.67 V at ff_hot (comp bench, 100 mV threshold, schematic) |
+| threshold common mode | 1.0 V in every figure; the comparator alone on an ideal 5 uA bias keeps its trip within 2 % of its value at the shaper's output common mode for 0.89 to 1.33 V at ss_cold, 0.85 to 1.50 V at tt and 0.83 to 1.67 V at ff_hot (comp bench, 100 mV threshold, extracted comparator); in the channel the trip moves by more than 2 % inside that range at ff_hot: 0.649 fC at 1.667 V against 0.680 fC at 1.0 V for 0.7 fC set (-4.6 %; tt, 1.499 V: -2.2 %; thresh, nominal, extracted core) |
 | sequencer clock | 40 MHz |
 
 Corners of every figure: tt (typical, 1.8 V, 27 C), ss_cold (ss MOS, worst-case passives and HBT,
@@ -120,15 +123,17 @@ equations and units, not a prediction from other blocks (the block benches compo
 to 22 % high: doc/design-notes.md 83). The S-curve and the noise-hit rate (model/records/, `make
 records`) use it.
 
-At tt (model/params_tt.svh): gain 149.7 mV/fC, peaking time 35.2 ns, baseline -0.12 mV, ENC 874 e,
-trip 3.9 mV under the threshold, hysteresis 11.5 mV, delay 10.9 ns at 40 mV overdrive, bias flag
-121 ns after bias enable. Its S-curve at the 0.7 fC threshold (400 pulses at each of 17 charges)
-has its 50 % point at 0.655 fC (the model's own threshold is 0.675 fC: the noise's largest value
-within the 150 ns window, not its value at the peak, decides a hit) and a width of 886 e against
-the 874 e ENC. Its noise-hit rate (eight copies, 10 ms each) is 0.76 to 0.91 of Rice's formula from
-1 to 3 sigma, where the comparator's hysteresis keeps a re-crossing from counting, and 1.07 and
-1.25 at 3.5 and 4 sigma (104 and 19 hits); at the 0.7 fC threshold (4.8 sigma) Rice's formula
-gives about 40 Hz.
+At tt (model/params_tt.svh): gain 150.1 mV/fC, peaking time 35.0 ns, baseline -0.12 mV, ENC 875 e,
+trip 3.9 mV under the threshold, hysteresis 11.5 mV, delay 10.9 ns at 40 mV overdrive, bias flag 63
+ns after bias enable. The records below were made from the previous parameters (gain 149.7 mV/fC,
+peaking time 35.2 ns, ENC 874 e, flag 121 ns; `make records` on commit b8f0c50), before the bias'
+base resistor; they were not made again. Its S-curve at the 0.7 fC threshold (400 pulses at each of
+17 charges) has its 50 % point at 0.655 fC (the model's own threshold is 0.675 fC: the noise's
+largest value within the 150 ns window, not its value at the peak, decides a hit) and a width of 886
+e against the 874 e ENC. Its noise-hit rate (eight copies, 10 ms each) is 0.76 to 0.91 of Rice's
+formula from 1 to 3 sigma, where the comparator's hysteresis keeps a re-crossing from counting, and
+1.07 and 1.25 at 3.5 and 4 sigma (104 and 19 hits); at the 0.7 fC threshold (4.8 sigma) Rice's
+formula gives about 40 Hz.
 
 ## The sequencer
 
@@ -142,8 +147,18 @@ known after reset, with every input at 0, 1 or unknown) give no failure (bench l
 
 ## Not met
 
-Listed with cause and attempts in signoff/pending: the first 2 fC pulse after ready at ss_cold lands
-7.0 / 5.0 / 10.1 % under the settled gain at counts 60 / 0 / 63 (limit 5 %; the shaper's
-hand-over); after an 80 fC hit, a 2 fC pulse 0.3 us later at ss_cold gives no hit of its own; the
-highest Vce of any npn reaches 1.56 V at ff_hot (project row 1.5 V; the input npn stays under
-1.2 V); the ENC stretch goal of 900 e is missed at ff_hot.
+Listed with cause and attempts in signoff/pending:
+- The first 2 fC pulse after ready at ss_cold with the count at 0 lands 8.3 % under the settled gain
+  (limit 5 %; 2.5 % at the benches' count 4, 0.8 % at 63). Every wake-up figure is for a pulse
+  0.4 us after ready: a 2 fC pulse two clock cycles after ready fails the 5 % row at tt (7.0 % at
+  count 4) and at ff_hot (6.9 % at count 63), the baseline still settling from the servo's hand-over.
+- After an 80 fC hit, a 2 fC pulse 0.3 us later at ss_cold gives no hit of its own.
+- The highest Vce of any npn reaches 1.56 V at ff_hot in power-down, wake-up and awake (project row
+  1.5 V; the input npn stays under 1.2 V). On disable, with the supplies steady, the shaper's
+  common-base npn sees most of VDDA for a few hundred ns: 1.85 V at ff_hot and 1.69 V at tt, above
+  1.5 V for 0.28 and 0.33 us (a run of the wake deck with en falling, extracted core), failing the
+  project's 1.5 V row there as well; VDDA dropping out and returning in 10 ns gives it 1.84 V.
+- At the slow process at 70 C and 1.62 V: ENC 1111 e (limit 1100 e; 1091 e at 1.8 V), and time
+  walk 19.9 ns (limit 15 ns; 14.1 ns at 1.8 V), where the shaper's output common mode (0.74 V) is
+  under the comparator's input range and the channel set to 0.7 fC fires at 1.01 fC.
+- The ENC stretch goal of 900 e is missed at ff_hot (917 e).

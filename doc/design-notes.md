@@ -822,3 +822,26 @@ dumped from signoff's run folder) showed four causes; each fix below was run on 
     (4) more compensation (Rb 500 kOhm with R1 at one unit): core 1 did not start (0.44 uA, start-up
     bench). Open: a noise margin at that corner needs the noise redesign of the pole-zero (a charge
     gain in it, architecture) or more of Q1's headroom for the load.
+
+## The count on the sequencer's pins, and the wake bench's charge meter (logic, wake, wakefunc benches)
+111. **The wake bench's charge meter read the 2 fC step up to a few % off** (wake and wakefunc,
+    extracted core): with the step timed from ready (a bench source that follows ready, whose edge is
+    no breakpoint of the simulator) the charge integrated from the saved points read 1.99 instead of
+    2.06 fC at tt, and wakefunc's 10 fC window 9.70 fC (a test deck: an ideal 100 fF on a 1 ns step
+    read 102.8 and 121.5 fC from the saved points, 100.0 fC from the simulator's own integral).
+    Cause: the trapezoid over a 1 ns edge sampled at 0.5 ns steps; the fixed step before had a
+    breakpoint, and still read 0.3 to 0.6 % high (2.0727 against 2.0603 fC at tt), which went
+    straight into the first pulse's gain deviation. Fix: the meter is integrated by the simulator
+    (a 1 pF integrator of i(vq), as the settled copy's), and gaindev.ctl takes that running charge;
+    the windows then read 2.0004 / 1.2502 / 0.3502 / 9.9994 fC against 2 / 1.25 / 0.35 / 10.
+112. **The count on the pins did not set the mask** (logic, count_tb: each bit of cnt alone moved
+    ready by 0 cycles, cnt 63 against 0 by 4 cycles with the model's flag). Cause: the count only set
+    a floor on the reset, max(16, N/2) cycles, and the bias flag's count of 21 cycles after bias_ok
+    came later for every count up to about 52. Fix: the release waits for the flag's count alone
+    (and 16 cycles), and the mask ends NB + NM + N cycles after it: each bit moves mask and ready by
+    its weight (count_misses 0). A count is now one clock cycle more of mask after the hand-over:
+    ready comes 1.64 to 1.76 us + N x 25 ns after enable over the corners (wake), within 2 us for
+    N up to 9, so the wake bench runs at N = 4 (ready 1.76 / 1.86 / 1.74 us at tt / ss_cold /
+    ff_hot), with rows at 0 and 63, and times its pulse 0.4 us after ready instead of at a fixed
+    2.4 us. The first pulse's deviation moves with where it lands after the hand-over: at ss_cold
+    2.5 % at N = 4, 8.3 % at N = 0, 0.8 % at N = 63 (wake, extracted core).
