@@ -138,12 +138,15 @@ formula gives about 40 Hz.
 ## The sequencer
 
 rtl/sequencer.sv, synthesised to sg13g2_stdcell and placed and routed by the kit's stock OpenROAD
-flow (flow/run.sh): 125 cells, 28 flip-flops; at 40 MHz with a 5 % derate the worst setup slack is
-18.95 ns (slow library) and the worst hold slack 0.107 ns (fast library), with no routing violation
+flow (flow/run.sh): 164 cells, 29 flip-flops; at 40 MHz with a 5 % derate the worst setup slack is
+18.11 ns (slow library) and the worst hold slack 0.119 ns (fast library), with no routing violation
 (bench flow). Its self-checking bench around the channel model (benches/logic/sequencer_tb.sv: the
-counts 0, 32, 60 and 63, disables in every phase, a glitch on enable shorter than a clock, reset in
-every state, a flag that never comes or drops before release) and its reset test (every output
-known after reset, with every input at 0, 1 or unknown) give no failure (bench logic).
+counts 0, 32, 60 and 63 with the model's flag and with a flag high at once, disables in every
+phase, a glitch on enable shorter than a clock, reset in every state, a flag that never comes or
+drops before release, the count raised while ready), its count test (benches/logic/count_tb.sv:
+each bit of cnt, set alone, and cnt 63 move mask's fall and ready's rise by their weight in clock
+cycles, with both flags) and its reset test (every output known after reset, with every input at 0,
+1 or unknown) give no failure and no miss (bench logic).
 
 ## Not met
 

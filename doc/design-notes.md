@@ -845,3 +845,11 @@ dumped from signoff's run folder) showed four causes; each fix below was run on 
     ff_hot), with rows at 0 and 63, and times its pulse 0.4 us after ready instead of at a fixed
     2.4 us. The first pulse's deviation moves with where it lands after the hand-over: at ss_cold
     2.5 % at N = 4, 8.3 % at N = 0, 0.8 % at N = 63 (wake, extracted core).
+113. **The channel bench with a real ground return lost its operating point at ff_hot and ss_cold**
+    (channel --at rret=1 lret=1n, the row func_return, in the clean-clone CI after the bias' vcasc
+    filter came in: singular matrix at the filter's rhigh units, gmin and source stepping failed,
+    the transient fallback failed too; tt and the benches with the 10 mOhm return converged).
+    Cause: vcf, the filter's node, has 1 MOhm of rhigh to vbp and only MIM caps and XPC's gate
+    besides, and Newton started it at 0 V. Fix: a start for it in benches/awake.inc, VDDA - 0.94 V
+    (vbp's level over the corners): the same operating point (x and vbp equal to 1e-10 V at
+    ff_hot), reached by dynamic gmin stepping at both corners.
