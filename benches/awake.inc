@@ -8,8 +8,3 @@
 * levels are the circuit's own (x 0.97 to 1.12 V, the input in 0.70 to 0.80 V over the corners; in is the
 * fixture's node, the channel's input pin).
 .nodeset v(xch.x)=1.1 v(in)=0.8
-* The bias block's vcasc filter node vcf (1 MOhm of rhigh from vbp, only MIM caps and a gate
-* besides; vbp sits 0.92 to 0.94 V under VDDA): without a start the channel bench with 1 Ohm and
-* 1 nH in its ground returns failed its operating point at ff_hot and ss_cold (singular matrix at
-* that chain's resistors, gmin and source stepping failed).
-.nodeset v(xch.xbias.vcf)={vdd-0.94}

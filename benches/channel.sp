@@ -9,6 +9,13 @@
 .include benches/fixture.inc
 .include benches/awake.inc
 .include benches/start.inc
+* A start for the bias block's vcasc filter node vcf (1 MOhm of rhigh from vbp, only MIM caps and
+* a gate besides; vbp sits 0.92 to 0.94 V under VDDA), in this bench alone: with 1 Ohm and 1 nH in
+* the ground returns (func_return) the operating point failed without it at ff_hot and ss_cold
+* (gmin and source stepping, then the transient fallback); the same start in benches/awake.inc
+* lost the operating points of blrfast at ss_cold and of the noise bench with a planted fault at
+* ff_hot, and starts 20 mV off it lost others (doc/design-notes.md 113).
+.nodeset v(xch.xbias.vcf)={vdd-0.94}
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 vbe ben 0 {vddd}
 vrs rs 0 0

@@ -125,9 +125,9 @@ later gives no hit of its own at ss_cold (2 of 3 pairs; design note 94).
 **The model** (model/channel.sv, bench `model`): its 2 fC peak against the transistors' is within
 0.001 % at tt (model, tt, commit b980f8d) by construction, since its gain and peaking time are the
 channel's own (doc/datasheet.md); its S-curve at 0.7 fC has its 50 % point at 0.655 fC and a width
-of 886 e against the ENC's 874 e (make records, commit b8f0c50), and its noise-hit rate follows Rice's formula within 0.76 to
-1.25 from 1 to 4 sigma (model/records, `make records`). At 0.7 fC the noise-hit rate from Rice's
-formula with the typical corner's figures (4.8 sigma) is about 40 Hz.
+of 886 e against the ENC's 874 e (make records, commit b8f0c50), and its noise-hit rate follows
+Rice's formula within 0.76 to 1.25 from 1 to 4 sigma (model/records, `make records`). At 0.7 fC the
+noise-hit rate from Rice's formula with the typical corner's figures (4.8 sigma) is about 40 Hz.
 
 **The sequencer** (bench logic): its self-checking bench around the channel model gives no failure;
 the count test (benches/logic/count_tb.sv) finds every bit of the count moving the mask's end and
@@ -149,17 +149,17 @@ Q1 base shot 335 e, shaper references 335 e, bleed and load 238 e, bias 175 e, s
   100 mV threshold, extracted comparator, commit 60c0bbe). In the channel, on the bias block's nb,
   the trip moves by more than 2 % inside that range: set to 0.7 fC with the threshold's common mode
   at 1.667 V it fires at 0.649 fC at ff_hot, against 0.680 fC at 1.0 V (-4.6 %), and at 1.499 V at
-  tt at 0.680 fC against 0.696 fC (-2.2 %) (thresh, nominal, extracted core). The benches use 1.0 V. At the crossing ss, 1.98 V, -20 C the comp bench now gives all
-  its figures (schematic, trip 97.4 mV for 100 mV, delays 18.08 / 14.88 ns at 40 / 800 mV). At the
-  crossing ff, 1.62 V, 70 C the shaper's outputs sit at 0.705 V, under the comparator's input
-  range: the signal pair's tail node is at 0.12 V, under its saturation voltage (an
-  operating-point run of the comparator at that corner). The trip then depends on the threshold's
-  common mode: for 100 mV set it is 102.3 mV at the benches' 1.0 V (+2.3 %) and 94.5 mV at 0.705 V
-  (comp, doc/crossings.md). The channel's own threshold was not searched at that crossing (thresh
-  is not among the crossing runs); at the slow process, 70 C, 1.62 V (a row's corner) the channel
-  set to 0.7 fC fires at 1.01 fC (thresh, nominal, extracted core); signoff/pending, crossing_thcm.
-  The shaper's outputs sit at VDDA - 0.8 V x T/300 K (0.95 V at ss_cold, 1.0 V at tt, 1.07 V at
-  ff_hot).
+  tt at 0.680 fC against 0.696 fC (-2.2 %) (thresh, nominal, extracted core). The benches use 1.0 V.
+  At the crossing ss, 1.98 V, -20 C the comp bench now gives all its figures (schematic, trip 97.4
+  mV for 100 mV, delays 18.08 / 14.88 ns at 40 / 800 mV). At the crossing ff, 1.62 V, 70 C the
+  shaper's outputs sit at 0.705 V, under the comparator's input range: the signal pair's tail node
+  is at 0.12 V, under its saturation voltage (an operating-point run of the comparator at that
+  corner). The trip then depends on the threshold's common mode: for 100 mV set it is 102.3 mV at
+  the benches' 1.0 V (+2.3 %) and 94.5 mV at 0.705 V (comp, doc/crossings.md). The channel's own
+  threshold was not searched at that crossing (thresh is not among the crossing runs); at the slow
+  process, 70 C, 1.62 V (a row's corner) the channel set to 0.7 fC fires at 1.01 fC (thresh,
+  nominal, extracted core); signoff/pending, crossing_thcm. The shaper's outputs sit at VDDA - 0.8 V
+  x T/300 K (0.95 V at ss_cold, 1.0 V at tt, 1.07 V at ff_hot).
 - **Output**: an open-drain sink of about 100 uA (PTAT: about 83, 100 and 115 uA at ss_cold, tt and
   ff_hot), returned on its own pin vsso, not on the channel's vss. Compliance: the sink holds its
   current for out down to about 0.25 V (comp bench); the benches' receiver is 8 kOhm to VDDD with

@@ -847,9 +847,15 @@ dumped from signoff's run folder) showed four causes; each fix below was run on 
     2.5 % at N = 4, 8.3 % at N = 0, 0.8 % at N = 63 (wake, extracted core).
 113. **The channel bench with a real ground return lost its operating point at ff_hot and ss_cold**
     (channel --at rret=1 lret=1n, the row func_return, in the clean-clone CI after the bias' vcasc
-    filter came in: singular matrix at the filter's rhigh units, gmin and source stepping failed,
-    the transient fallback failed too; tt and the benches with the 10 mOhm return converged).
-    Cause: vcf, the filter's node, has 1 MOhm of rhigh to vbp and only MIM caps and XPC's gate
-    besides, and Newton started it at 0 V. Fix: a start for it in benches/awake.inc, VDDA - 0.94 V
-    (vbp's level over the corners): the same operating point (x and vbp equal to 1e-10 V at
-    ff_hot), reached by dynamic gmin stepping at both corners.
+    filter came in: gmin and source stepping failed, then the transient fallback; tt, and the
+    benches with the 10 mOhm return, converged). 0.1 Ohm converges, 1 Ohm with a 1 fH return does
+    not: Newton's path, not the circuit (the same point within 0.6 mV of vss where it converges).
+    Fix: a start on the filter's node vcf (1 MOhm of rhigh to vbp, only MIM caps and XPC's gate
+    besides) at VDDA - 0.94 V in the channel bench: the same operating point (x and vbp equal to
+    1e-10 V at ff_hot, plain return), reached by dynamic gmin stepping at every corner. Tried first
+    in benches/awake.inc for every awake bench: blrfast at ss_cold and the noise bench with the
+    planted cf_two_units at ff_hot then fell to the transient fallback (clean-clone CI), and op-only
+    copies of the 72 awake decks of that CI gave 1 to 3 lost points each with the start at VDDA -
+    0.92 or 0.93 V, on vcf alone or with vbp; with none, only the two ground-return decks were lost.
+    The awake operating point is this sensitive to Newton's start; the benches refuse a fallback
+    point (opcheck), so a lost point shows as a bench with no figure.
