@@ -191,8 +191,8 @@ runs (extracted csa, shaper and comparator, the bias from its schematic). Crossi
        configurations run side by side
      - the clean-clone ``.ci/run`` of commit 3e562e3: make test 1933 s; of commit 03985dd 1798 s;
        of commit f268be8, with the model at three corners, the logic and flow benches and two more
-       faults, 2103 s
-     - open: 35 minutes against 30 (signoff/pending ci_time)
+       faults, 2103 s; of commit ad36ef3, with the rows at 70 C and the count test, 2282 s
+     - open: 38 minutes against 30 (signoff/pending ci_time)
    * - E6 noise shares lost on the extracted core
      - devices grouped by their block, kind and the nets they touch (benches/meas/noise_shares.py,
        resistor chains by connectivity)
