@@ -29,8 +29,9 @@
 // NB and NM are the shortest mask that the analog schedule needs, at N = 0: shorter ones left the
 // baseline unsettled at ready (wake bench, N = 0 with NB = NM = 1, and with NB = 8 or 12, NM = 3:
 // one false hit at ss_cold).
-// At 40 MHz: en to bias_en 2 to 3 cycles, bias_ok 0.04 to 0.08 us after bias_en (start-up bench),
-// the release OK_SETTLE + 1 to 2 cycles after bias_ok; ready 1.64 to 1.76 us + N x 25 ns after en
+// At 40 MHz: en to bias_en 2 to 3 cycles, bias_ok 0.04 to 0.08 us after bias_en (at ss_cold it drops
+// for 11 ns and rises again 0.15 us after bias_en: wake bench), the release OK_SETTLE + 1 to 2
+// cycles after its last rise; ready 1.64 to 1.76 us + N x 25 ns after en
 // (wake bench at N = 0, 4 and 63: 1.66 / 1.76 / 1.64 us at N = 0 at tt / ss_cold / ff_hot, 3.21 to
 // 3.34 us at N = 63), so within 2 us of en for N up to 9 at every corner. In Icarus with the typical
 // model's flag (bias_ok 62.9 ns after bias_en, en 9 ns after a clock edge): release 25 cycles and

@@ -20,7 +20,7 @@ from their extracted netlists (capacitance only); the bias block is simulated fr
 | out | open-drain output | sinks about 100 uA while a hit is reported (83 / 100 / 115 uA at ss_cold / tt / ff_hot, PTAT) |
 | vsso | ground | the output sink's own return (each hit's current flows here, not in vss) |
 | bias_en_l, rst_l, blr_fast_l, mask_l | VDDD logic inputs | the sequencer's controls (bias on, integrator reset, fast baseline window, output mask) |
-| bias_ok | VDDD logic output | high once both bias cores run |
+| bias_ok | VDDD logic output | high once both bias cores run (at ss_cold it drops once for 11 ns 0.06 us after it first rises: Not met) |
 | vdda | supply | analog, 1.62 to 1.98 V |
 | vddd | supply | logic, 1.08 to 1.32 V (level shifters, bias_ok) |
 | vss | ground | the channel's ground |
@@ -174,3 +174,5 @@ Listed with cause and attempts in signoff/pending:
   walk 19.9 ns (limit 15 ns; 14.1 ns at 1.8 V), where the shaper's output common mode (0.74 V) is
   under the comparator's input range and the channel set to 0.7 fC fires at 1.01 fC.
 - The ENC stretch goal of 900 e is missed at ff_hot (917 e).
+- At ss_cold bias_ok drops once for 11 ns, 0.06 us after it first rises, while core 1's start-up
+  kick hands over; the sequencer restarts its count and the wake-up rows hold (design note 114).

@@ -859,3 +859,13 @@ dumped from signoff's run folder) showed four causes; each fix below was run on 
     0.92 or 0.93 V, on vcf alone or with vbp; with none, only the two ground-return decks were lost.
     The awake operating point is this sensitive to Newton's start; the benches refuse a fallback
     point (opcheck), so a lost point shows as a bench with no figure.
+114. **bias_ok drops once for 11 ns at ss_cold** (wake, ss_cold, a run of the wake deck with the
+    bias' start-up nodes saved, commit 013fcd8). Core 1's kick pulls vbp to 0.72 V and d1 rises
+    0.34 us after enable; the kick stops, but the 8x bases follow vb1 only through Rb (375 kOhm,
+    XCRB 0.3 pF), so the core's current sags, vbp climbs back to 0.97 V and d1 falls under d1b's
+    switching point at 0.40 us; the kick runs again and the core holds from 0.41 us. bias_ok follows
+    d1, so it drops for 11 ns (not at tt or ff_hot). The sequencer restarts its count on the drop
+    (release 0.99 us after enable at ss_cold against 0.89 us at tt) and every wake-up row holds, but
+    a flag that falls once is not what its users expect. Not mended yet: a hold on the kick's end
+    (d1 latched until the core has settled, or a slower d1b) is the fix to try; signoff/pending
+    bias_ok_glitch.
